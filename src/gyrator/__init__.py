@@ -1,0 +1,1 @@
+"""Sizing and layout generator for a grounded FB-VDBA lossy inductor."""

@@ -1,0 +1,63 @@
+"""Process kit interface: layers, design rules, device names and models."""
+
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path
+    grid_nm: int
+    layers: dict[str, tuple[int, int]]
+    rules_nm: dict[str, int]
+    devices: dict[str, str]
+    models: Path
+    spiceinit: Path
+    extras: dict[str, int] = field(default_factory=dict)
+
+    def layer(self, name: str) -> tuple[int, int]:
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no layer {name!r}") from None
+
+    def rule(self, name: str) -> int:
+        try:
+            return self.rules_nm[name]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no rule {name!r}") from None
+
+    def device(self, role: str) -> str:
+        try:
+            return self.devices[role]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no device for {role!r}") from None
+
+    def snap(self, value_nm: float) -> int:
+        """Round up to the manufacturing grid."""
+        grid = self.grid_nm
+        return int(-(-round(value_nm) // grid) * grid)
+
+
+KITS = ("sky130",)
+
+
+def load_kit(name: str, pdk_root: Path | None = None) -> Kit:
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}; known kits: {', '.join(KITS)}")
+    if pdk_root is None:
+        env = os.environ.get("PDK_ROOT")
+        if not env:
+            raise KitError("PDK_ROOT is not set")
+        pdk_root = Path(env)
+    from gyrator.kit import sky130
+
+    return sky130.load(pdk_root)

@@ -1,0 +1,54 @@
+"""Every view of the design, written from one set of cell objects."""
+
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+from gyrator.cells import transconductor
+from gyrator.design import Design
+from gyrator.kit import Kit
+from gyrator.layout.shapes import Layout
+from gyrator.lef import write_lef
+from gyrator.netlist import write_spice
+
+GENERATOR = "gyrator views (make views) from build/design"
+VIEW_FOLDERS = ("spice", "gds", "lef")
+
+
+def at_origin(layout: Layout) -> Layout:
+    box = layout.bbox()
+    moved = Layout(layout.name, layout.kit)
+    moved.merge(layout, -box.x0, -box.y0)
+    return moved
+
+
+def directions(ports: list[str]) -> dict[str, str]:
+    outputs = {"ZP", "ZN", "YP", "YN"}
+    supplies = {"VDD", "VSS"}
+    return {p: "OUTPUT" if p in outputs else "INOUT" if p in supplies else "INPUT" for p in ports}
+
+
+def clear(build: Path) -> None:
+    for folder in VIEW_FOLDERS:
+        shutil.rmtree(build / folder, ignore_errors=True)
+
+
+def write_views(design: Design, kit: Kit, build: Path) -> list[Path]:
+    if design.kit != kit.name:
+        raise ValueError(f"design {design.name} is for kit {design.kit}, not {kit.name}")
+    clear(build)
+    cell = transconductor.build(kit, design.transconductor)
+    layout = at_origin(cell.layout)
+    name = cell.subckt.name
+    paths = {
+        "spice": build / "spice" / f"{name}.spice",
+        "gds": build / "gds" / f"{name}.gds",
+        "lef": build / "lef" / f"{name}.lef",
+    }
+    for path in paths.values():
+        path.parent.mkdir(parents=True, exist_ok=True)
+    paths["spice"].write_text(write_spice([cell.subckt], GENERATOR))
+    layout.write_gds(str(paths["gds"]))
+    paths["lef"].write_text(write_lef(layout, directions(cell.subckt.ports), GENERATOR))
+    return list(paths.values())
