@@ -37,6 +37,13 @@ class Row:
     below: dict[str, int] = field(default_factory=dict)
     content: Rect | None = None
 
+    def finger_w(self, kit: Kit) -> int:
+        """w is the total width, as the models take it; each finger gets w/nf."""
+        finger, rest = divmod(self.w, self.nf)
+        if rest or finger % kit.grid_nm:
+            raise LayoutError(f"W {self.w} nm does not split into {self.nf} fingers on the {kit.grid_nm} nm grid")
+        return finger
+
     def width(self, kit: Kit) -> int:
         return len(self.units) * mos_width(kit, self.l, self.nf) + (len(self.units) - 1) * kit.rule("difftap.3")
 
@@ -63,13 +70,14 @@ def draw_row(layout: Layout, row: Row, x: int, y: int, above: list[str], below: 
     for missing in sorted(sd_nets - set(above)) + sorted(gate_nets - set(below)):
         raise LayoutError(f"row has no track for net {missing}")
     step = mos_width(kit, row.l, row.nf) + kit.rule("difftap.3")
+    finger = row.finger_w(kit)
     for i, unit in enumerate(row.units):
-        row.placed.append(mosfet(layout, row.kind, row.w, row.l, row.nf, x + i * step, y, implant=False))
+        row.placed.append(mosfet(layout, row.kind, finger, row.l, row.nf, x + i * step, y, implant=False))
     diffs = row.placed[0].diff.union(row.placed[-1].diff)
     implant_around(layout, row.kind, diffs)
 
     top = max(max(c.y1 for c in m.columns) for m in row.placed)
-    top = max(top, y + row.w + kit.rule("poly.8"))
+    top = max(top, y + finger + kit.rule("poly.8"))
     bottom = min(min(m.gate.y0, m.bar.y0) for m in row.placed)
     pitch = track_pitch()
     first_above = kit.snap(top + TRACK_CLEAR_NM)
