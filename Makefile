@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 DESIGN := build/design/grounded_inductor.json
 
-.PHONY: all env design views check test typecheck clean
+.PHONY: all env design views tables crosscheck plots bench-tables check test typecheck clean
 
 all: views
 
@@ -20,6 +20,19 @@ design: env
 views: design
 	$(BIN)/gyrator views $(DESIGN) --build build
 
+tables: env
+	$(BIN)/gyrator tables --out build/gmid
+
+crosscheck: env
+	$(BIN)/gyrator crosscheck --tables build/gmid
+
+plots: env
+	$(BIN)/gyrator plots --tables build/gmid --corner tt --out docs/figures
+
+# tt built twice, as the tables are and with a model load for every (L, VSB) step
+bench-tables: env
+	$(BIN)/gyrator bench-tables --corners tt --jobs 1 --out build/bench-tables
+
 test: env
 	$(BIN)/pytest -q
 
@@ -27,7 +40,7 @@ typecheck: env
 	$(BIN)/mypy
 
 # pending is printed whatever the verdict
-check: views test typecheck
+check: views tables crosscheck test typecheck
 	signoff run signoff/grounded_inductor.toml -v; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -1,12 +1,11 @@
 from __future__ import annotations
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from gyrator.kit import Kit
+from gyrator.spice import run
 
 CASES = Path(__file__).parent / "cases"
 FIGURES = ("gm_one", "gm_core", "dzp", "dzn", "izp")
@@ -26,15 +25,9 @@ def parse(text: str) -> dict[str, float]:
 
 @pytest.fixture(scope="module")
 def middle_code(built: Path, kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    run = tmp_path_factory.mktemp("core")
-    shutil.copy(kit.spiceinit, run / ".spiceinit")
     deck = (CASES / "core_middle_code.cir").read_text()
     deck = deck.replace("{models}", str(kit.models)).replace("{core}", str(built / "spice" / "transconductor.spice"))
-    (run / "core.cir").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "core.cir"], cwd=run, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stderr
-    return parse(done.stdout)
+    return parse(run(kit, tmp_path_factory.mktemp("core"), deck, "core.cir").stdout)
 
 
 def test_core_signs(middle_code: dict[str, float]) -> None:

@@ -1,22 +1,19 @@
 from __future__ import annotations
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from gyrator.kit import Kit
+from gyrator.spice import run
 
 DECK = Path(__file__).parent.parent / "study" / "review" / "follower_swing.cir"
 FIGURES = ("swing1", "swing2", "wmin1", "wmin2", "ipk1_ua", "ipk2_ua", "leq1_uh", "leq3_uh")
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    run = tmp_path_factory.mktemp("review")
-    shutil.copy(DECK, run)
-    done = subprocess.run(["ngspice", "-b", DECK.name], cwd=run, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stderr
+def figures(kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
+    done = run(kit, tmp_path_factory.mktemp("review"), DECK.read_text(), DECK.name)
     found = {}
     for line in done.stdout.splitlines():
         words = line.split()

@@ -1,0 +1,158 @@
+from __future__ import annotations
+
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gyrator import cli, crosscheck, tables
+from gyrator.corners import CORNERS, CornerError, corner
+from gyrator.crosscheck import Compared
+from gyrator.kit import Kit
+from gyrator.lookup import Table, strongest_crossing
+from gyrator.spice import SpiceError, run
+from gyrator.tables import TableError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+@pytest.fixture(scope="module")
+def tt_tables(kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> Path:
+    out = tmp_path_factory.mktemp("gmid")
+    tables.build(kit, [corner("tt")], out, out / "runs", 1)
+    return out
+
+
+def test_corners_match_the_specification() -> None:
+    limits = tomllib.loads((ROOT / "signoff" / "grounded_inductor.limits.toml").read_text())
+    locked = [(c["name"], c["process"], c["vdd"], c["temp"]) for c in limits["corner"]]
+    assert locked == [(c.name, c.process, c.vdd, c.temp) for c in CORNERS]
+
+
+def test_nokit_corner_is_refused(capsys: pytest.CaptureFixture[str]) -> None:
+    with pytest.raises(CornerError, match="unknown corner 'nokit'"):
+        corner("nokit")
+    assert cli.main(["tables", "--corners", "nokit"]) == 2
+    assert "unknown corner 'nokit'" in capsys.readouterr().err
+
+
+def test_missing_ngspice_fails(kit: Kit, tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        run(kit, tmp_path / "run", "* nothing\n.end\n")
+    with pytest.raises(TableError, match="ngspice is not on PATH"):
+        tables.build(kit, [corner("tt")], tmp_path / "out", tmp_path / "runs", 1)
+
+
+def test_deck_loads_the_models_once_and_loops(kit: Kit) -> None:
+    deck = tables.deck(kit, corner("ss_hot"))
+    assert deck.count(".lib ") == 1
+    assert f".lib {kit.models} ss" in deck
+    assert ".temp 85" in deck
+    for word in ("foreach l", "foreach v", "alterparam length=$l", "alterparam vsb=$v", "reset", "wrdata $name"):
+        assert word in deck
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("wrdata_garbled.txt", "line 4: not a number"),
+        ("wrdata_truncated.txt", "line 4: 2 fields, expected 4"),
+        ("wrdata_short.txt", "3 rows, expected 4"),
+        ("wrdata_no_header.txt", "line 1: no wrdata header"),
+        ("no_such_file.txt", "missing"),
+    ],
+)
+def test_bad_wrdata_fails_and_names_the_line(case: str, message: str) -> None:
+    with pytest.raises(TableError, match=message):
+        read_wrdata(CASES / case, 3, 4)
+
+
+def test_good_wrdata_reads() -> None:
+    data = read_wrdata(CASES / "wrdata_good.txt", 3, 4)
+    assert data.shape == (4, 4)
+    assert data[2, 2] == pytest.approx(6.0e-13)
+
+
+def test_table_holds_its_provenance(tt_tables: Path) -> None:
+    data = np.load(tt_tables / "tt.npz")
+    assert str(data["corner"]) == "tt"
+    assert float(data["temp"]) == 27
+    assert str(data["ngspice"]).startswith("ngspice-")
+    assert data["nfet_id"].shape == (len(tables.LENGTHS_UM), len(tables.VSB), 36, 73)
+
+
+@pytest.mark.parametrize(
+    "l_um, gm_id, vds, vsb, message",
+    [
+        (0.14, 12, 0.63, 0.3, "L 0.14 is outside"),
+        (8.5, 12, 0.63, 0.3, "L 8.5 is outside"),
+        (1.25, 12, 1.85, 0.3, "VDS 1.85 is outside"),
+        (1.25, 12, 0.63, -0.1, "VSB -0.1 is outside"),
+        (1.25, 40, 0.63, 0.3, "gm/ID 40 is outside"),
+        (1.25, 0.5, 0.63, 0.3, "gm/ID 0.5 is outside"),
+    ],
+)
+def test_lookup_outside_the_grid_fails(tt_tables: Path, l_um: float, gm_id: float, vds: float, vsb: float, message: str) -> None:
+    with pytest.raises(TableError, match=message):
+        Table(tt_tables / "tt.npz", "pfet").at(l_um, gm_id, vds, vsb)
+
+
+def test_lookup_senses(tt_tables: Path) -> None:
+    table = Table(tt_tables / "tt.npz", "nfet")
+    weak, strong = table.at(1.0, 20, 0.9, 0), table.at(1.0, 8, 0.9, 0)
+    assert weak.id_per_um < strong.id_per_um
+    assert weak.vgs < strong.vgs
+    assert table.at(1.0, 12, 0.9, 0.6).vgs > table.at(1.0, 12, 0.9, 0).vgs
+    assert table.at(4.0, 12, 0.9, 0).gm_gds > table.at(0.5, 12, 0.9, 0).gm_gds
+
+
+def test_crosscheck_at_tt(kit: Kit, tt_tables: Path) -> None:
+    compared = crosscheck.check(kit, [corner("tt")], tt_tables, tt_tables / "crosscheck", 1)
+    assert len(compared) == 16
+    failed = [f"{c.device} {c.quantity} {c.error_pct:+.2f}%" for c in compared if not c.passed]
+    assert not failed
+
+
+def compared(quantity: str, table: float) -> Compared:
+    return Compared("tt", "nfet", quantity, table, 1.0)
+
+
+@pytest.mark.parametrize(
+    "quantity, inside, outside",
+    [("id_per_um", 1.0199, 1.0201), ("gm_id", 0.9801, 0.9799), ("gds_per_um", 1.0499, 1.0501)],
+)
+def test_limits_just_inside_and_past(quantity: str, inside: float, outside: float) -> None:
+    assert compared(quantity, inside).passed
+    assert not compared(quantity, outside).passed
+
+
+def test_worst_in_both_orders() -> None:
+    small, large = compared("gds_per_um", 1.01), compared("gds_per_um", 0.97)
+    assert crosscheck.worst([small, large], "gds_per_um") is large
+    assert crosscheck.worst([large, small], "gds_per_um") is large
+    with pytest.raises(TableError, match="no cross-check of gm_id"):
+        crosscheck.worst([small, large], "gm_id")
+
+
+def test_direct_output_missing_or_garbled_fails() -> None:
+    good = "".join(f"direct {t}_{q} 1e-6\n" for t in "np" for q in crosscheck.QUANTITIES)
+    assert len(crosscheck.parse_direct(good)) == 14
+    with pytest.raises(TableError, match="printed no p_cgs"):
+        crosscheck.parse_direct(good.replace("direct p_cgs 1e-6\n", ""))
+    with pytest.raises(TableError, match="not a number"):
+        crosscheck.parse_direct(good.replace("direct n_gm 1e-6", "direct n_gm 1e-6x"))
+
+
+def test_strongest_crossing_takes_the_highest_vgs() -> None:
+    vgs = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.5])
+    hump = np.array([30.0, 20.0, 10.0, 16.0, 17.0, 5.0])
+    assert strongest_crossing(vgs, hump, 15.0, "case") == pytest.approx(0.4 + 0.1 * 2 / 12)
+    plain = np.array([30.0, 17.0, 16.0, 10.0, 8.0, 5.0])
+    assert strongest_crossing(vgs, plain, 15.0, "case") == pytest.approx(0.2 + 0.1 * 1 / 6)
+    with pytest.raises(TableError, match="gm/ID 35 is outside"):
+        strongest_crossing(vgs, plain, 35.0, "case")
+    with pytest.raises(TableError, match="gm/ID 4 is outside"):
+        strongest_crossing(vgs, plain, 4.0, "case")

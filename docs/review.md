@@ -8,7 +8,7 @@ Each finding of the design review of the plan is covered by the test or run name
 | DR2 | the wake-up figure passed a block that never wakes | post-processing tests with a constant \|Z\|, one settling at 2.1 us and one at 1.9 us; fault:startup_dead failing spec:wake | no: gyrator.measure and the wake bench not built (spec:wake, fault:startup_dead rows) |
 | DR3 | below a few hundred kHz the port is not a parallel RL | fit of Rp, Rs and L on 10 kohm parallel to 2 ohm plus 200 uH within 1% | no: gyrator.measure not built (study:leq_two_ways row) |
 | DR4 | the follower carries the whole port current | the sizing tool's Rw and headroom report; rs_ohm, req_kohm and thd_pct of the ac and sine benches; the ideal-source study study/review/follower_swing.cir and its test in tests/test_review.py | partly: the study and its test exist, the follower and benches do not (cell:fbvdba, miss:review_follower_swing rows) |
-| DR5 | the gm/ID tables had no VDS or body-bias axis | the one-point cross-check of each device and corner against a direct operating point | no: tables not built (sizing:gmid_tables row) |
+| DR5 | the gm/ID tables had no VDS or body-bias axis | tables on L, VGS, VDS and VSB with gmbs, interpolated on L, gm/ID, VDS and VSB; the cross-check of each device and corner against a direct operating point, off the grid in every axis (`gyrator crosscheck` in `make check`, and tests/test_tables.py, test_crosscheck_at_tt) | yes (docs/gmid.md) |
 | DR6 | a magnitude-only flatness budget let the port turn active | the sizing tool's delay figure against Leq/(6 R2); req_kohm positive at every code and corner | no: sizing and ac bench not built (sizing:target, spec:leq_band rows) |
 | DR7 | Leq spread over temperature, passive corners and mismatch | the tool's Leq at -40 C and 85 C against the extracted ac bench; crossing runs at the passive corners | no: not built (sizing:target, study:crossings rows) |
 | DR8 | minimum-length PMOS leakage spends the shutdown budget | the primitive refuses a pfet_01v8 below L = 0.25 um (tests/test_inputs.py, test_pfet_length_limit); every drawn pfet read back from the GDS at 0.25 um or more (tests/test_views.py); the ioff figure at ff_hot against the tool's leakage sum | partly: the length tests exist, the ioff bench and the leakage sum do not (spec:ioff row) |
