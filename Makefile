@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 DESIGN := build/design/grounded_inductor.json
 
-.PHONY: all env design views tables crosscheck plots bench-tables check test typecheck clean
+.PHONY: all env design views study paper tables crosscheck plots bench-tables check test typecheck clean
 
 all: views
 
@@ -20,6 +20,12 @@ design: env
 views: design
 	$(BIN)/gyrator views $(DESIGN) --build build
 
+study: env
+	$(BIN)/gyrator study --out study/paper
+
+paper: study
+	$(BIN)/gyrator paper --work build/paper
+
 tables: env
 	$(BIN)/gyrator tables --out build/gmid
 
@@ -30,7 +36,13 @@ plots: env
 	$(BIN)/gyrator plots --tables build/gmid --corner tt --out docs/figures
 
 # tt built twice, as the tables are and with a model load for every (L, VSB) step
-bench-tables: env
+bench-study: env
+	$(BIN)/gyrator study --out study/paper
+
+paper: study
+	$(BIN)/gyrator paper --work build/paper
+
+tables: env
 	$(BIN)/gyrator bench-tables --corners tt --jobs 1 --out build/bench-tables
 
 test: env
@@ -40,7 +52,7 @@ typecheck: env
 	$(BIN)/mypy
 
 # pending is printed whatever the verdict
-check: views tables crosscheck test typecheck
+check: views study tables crosscheck paper test typecheck
 	signoff run signoff/grounded_inductor.toml -v; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

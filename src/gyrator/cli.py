@@ -14,12 +14,16 @@ from gyrator.corners import CORNERS, Corner, CornerError, corner
 from gyrator.design import DesignError
 from gyrator.kit import KitError, load_kit
 from gyrator.layout.shapes import LayoutError
+from gyrator.measure import MeasureError
 from gyrator.netlist import NetlistError
+from gyrator.paper import PaperError
 from gyrator.spice import SpiceError
 from gyrator.tables import TableError
 from gyrator.views import clear, write_views
 
-ERRORS = (CornerError, DesignError, KitError, LayoutError, NetlistError, SpiceError, TableError, ValueError)
+ERRORS = (
+    CornerError, DesignError, KitError, LayoutError, MeasureError, NetlistError, PaperError, SpiceError, TableError, ValueError,
+)
 
 
 def command_design(args: argparse.Namespace) -> None:
@@ -98,6 +102,33 @@ def command_plots(args: argparse.Namespace) -> None:
         print(f"wrote {path}")
 
 
+def command_study(args: argparse.Namespace) -> None:
+    from gyrator import ideal
+    from gyrator.netlist import write_spice
+
+    path = Path(args.out) / f"{ideal.NAME}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(write_spice([ideal.fbvdba()], ideal.GENERATOR))
+    print(f"wrote {path}")
+
+
+def command_paper(args: argparse.Namespace) -> None:
+    from gyrator import paper
+
+    kit = load_kit(args.kit)
+    work = Path(args.work)
+    points = paper.lowpass(kit, work / "lowpass")
+    print("low-pass filter, tuning points (the paper's figures are a comparison, not a pass mark)")
+    print(paper.comparison(points))
+    found = paper.grounded(kit, work / "grounded")
+    print("grounded example, 1 kohm parallel to 0.2 mH at 1 MHz")
+    print(f"  phase by .ac {found.phase_ac_deg:.2f} deg, by transient {found.phase_tran_deg:.2f} deg, paper {paper.PAPER_GROUNDED_DEG:g} deg")
+    print(f"  Leq by fit {found.leq_fit_h * 1e6:.3f} uH, by transient {found.leq_tran_h * 1e6:.3f} uH, Req by fit {found.req_fit_ohm:.1f} ohm")
+    phase = paper.floating(kit, work / "floating")
+    print("floating example, 2 kohm in series with 0.2 mH at 1 MHz")
+    print(f"  phase {phase:.2f} deg, paper {paper.PAPER_FLOATING_DEG:g} deg")
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="gyrator")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -133,6 +164,13 @@ def main(argv: list[str] | None = None) -> int:
     plot.add_argument("--tables", default="build/gmid")
     plot.add_argument("--out", default="docs/figures")
     plot.set_defaults(run=command_plots)
+    study = commands.add_parser("study", help="write the ideal FB-VDBA for the study decks")
+    study.add_argument("--out", default="study/paper")
+    study.set_defaults(run=command_study)
+    reproduce = commands.add_parser("paper", help="reproduce the FB-VDBA paper's examples with the ideal FB-VDBA")
+    reproduce.add_argument("--work", default="build/paper")
+    reproduce.add_argument("--kit", default="sky130")
+    reproduce.set_defaults(run=command_paper)
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -41,21 +41,40 @@ class Instance:
         return f"X{self.name} {' '.join(self.nets)} {self.cell}"
 
 
+@dataclass(frozen=True)
+class Element:
+    """An ideal element (R, C, E or G) for study decks; never part of a signed-off cell."""
+
+    name: str
+    nodes: tuple[str, ...]
+    value: str
+
+    def line(self) -> str:
+        return f"{self.name} {' '.join(self.nodes)} {self.value}"
+
+
 @dataclass
 class Subckt:
     name: str
     ports: list[str]
     devices: list[Mos] = field(default_factory=list)
     instances: list[Instance] = field(default_factory=list)
+    elements: list[Element] = field(default_factory=list)
+    params: dict[str, str] = field(default_factory=dict)
 
     def check(self) -> None:
         names = [self.name, *self.ports, *(d.name for d in self.devices), *(i.name for i in self.instances)]
+        names += [e.name for e in self.elements] + list(self.params)
         for name in names:
             if not NAME.match(name):
                 raise NetlistError(f"{self.name}: bad name {name!r}")
         if len(set(self.ports)) != len(self.ports):
             raise NetlistError(f"{self.name}: a port is listed twice")
-        instances = [d.name for d in self.devices] + [i.name for i in self.instances]
+        instances = [d.name for d in self.devices] + [i.name for i in self.instances] + [e.name for e in self.elements]
+        for element in self.elements:
+            expected = {"R": 2, "C": 2, "E": 4, "G": 4}.get(element.name[0].upper())
+            if expected is None or len(element.nodes) != expected:
+                raise NetlistError(f"{self.name}: {element.name} is not an R, C, E or G with its nodes")
         if len(set(instances)) != len(instances):
             raise NetlistError(f"{self.name}: an instance name is used twice")
         for device in self.devices:
@@ -64,9 +83,11 @@ class Subckt:
 
     def text(self) -> str:
         self.check()
-        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        params = "".join(f" {key}={value}" for key, value in self.params.items())
+        lines = [f".subckt {self.name} {' '.join(self.ports)}{params}"]
         lines += [d.line() for d in self.devices]
         lines += [i.line() for i in self.instances]
+        lines += [e.line() for e in self.elements]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

@@ -39,6 +39,8 @@ def write_views(design: Design, kit: Kit, build: Path) -> list[Path]:
         raise ValueError(f"design {design.name} is for kit {design.kit}, not {kit.name}")
     clear(build)
     cell = transconductor.build(kit, design.transconductor)
+    if cell.subckt.elements:
+        raise ValueError(f"{cell.subckt.name}: an ideal element is in a signed-off cell")
     layout = at_origin(cell.layout)
     name = cell.subckt.name
     paths = {

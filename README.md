@@ -2,7 +2,7 @@
 
 A sizing and layout generator for a grounded parallel lossy inductor on SKY130 at 1.8 V. The simulated inductor is one fully balanced voltage differencing buffered amplifier (FB-VDBA) with a resistor R2 and a capacitor C2, biased from a constant-gm reference with four bias codes. The same Python objects write each cell's SPICE netlist, GDS and LEF.
 
-The first cell built is the transconductor core of the FB-VDBA (docs/transconductor.md). The gm/ID tables of nfet_01v8 and pfet_01v8 at every corner are built in ngspice by the tool itself (docs/gmid.md). The other cells, the benches and the sizing from the tables are not built yet, and every such part is a row of signoff/pending.
+The first cell built is the transconductor core of the FB-VDBA (docs/transconductor.md). The gm/ID tables of nfet_01v8 and pfet_01v8 at every corner are built in ngspice by the tool itself (docs/gmid.md), and the equations and measurement code reproduce the FB-VDBA paper's examples with an ideal FB-VDBA (docs/paper-reproduction.md). The other cells, the benches and the sizing from the tables are not built yet, and every such part is a row of signoff/pending.
 
 ## Commands
 
