@@ -36,13 +36,7 @@ plots: env
 	$(BIN)/gyrator plots --tables build/gmid --corner tt --out docs/figures
 
 # tt built twice, as the tables are and with a model load for every (L, VSB) step
-bench-study: env
-	$(BIN)/gyrator study --out study/paper
-
-paper: study
-	$(BIN)/gyrator paper --work build/paper
-
-tables: env
+bench-tables: env
 	$(BIN)/gyrator bench-tables --corners tt --jobs 1 --out build/bench-tables
 
 test: env
