@@ -59,7 +59,7 @@ At the tt, ss and ff corners the errors stay below 0.8%. At sf and fs they reach
 
 ## Build time
 
-`gyrator tables --jobs 2` built all 11 corners in 146.8 s on 2026-12-25, with two ngspice processes at a time on a machine of 8 cores, each corner taking 21.5 s to 26.9 s. CI builds the tables from source on two cores and prints the time of its own run.
+`gyrator tables --jobs 2` built all 11 corners in 146.8 s on 2026-12-25, with two ngspice processes at a time on a machine of 8 cores, each corner taking 21.5 s to 26.9 s. Run as `taskset -c 0,1 .ci/run` on a clean clone, so on two cores, the same build took 160.6 s. CI builds the tables from source and prints the time of its own run.
 
 `make bench-tables` builds the tt table twice in one run, once as above and once with one ngspice process, and so one load of the models, for every (L, VSB) step. On 2026-12-25 it took 20.0 s and 585.0 s on one job, a ratio of 29.2, and the two tables were identical. The 144 model loads are what the second variant spends its time on.
 
