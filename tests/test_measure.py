@@ -22,7 +22,7 @@ from gyrator.measure import (
     transient_leq,
     wake_time,
 )
-from gyrator.spice import run
+from gyrator.spice import read_wrdata, run
 
 CASES = Path(__file__).parent / "cases"
 
@@ -42,14 +42,6 @@ def hand_leq(freq_hz: float) -> float:
 
 def decade(points: int) -> npt.NDArray[np.float64]:
     return np.asarray(np.geomspace(10e3, 2e6, points), dtype=np.float64)
-
-
-def read_data(path: Path, columns: int) -> npt.NDArray[np.float64]:
-    lines = path.read_text().splitlines()
-    assert len(lines[0].split()) == columns, lines[0]
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    assert data.shape[1] == columns and len(data) >= 1 and np.all(np.isfinite(data))
-    return np.asarray(data, dtype=np.float64)
 
 
 # admittance fit
@@ -338,7 +330,7 @@ def passive(kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> Path:
 
 
 def test_fit_of_the_passive_port_in_ngspice(passive: Path) -> None:
-    data = read_data(passive / "ac.txt", 5)
+    data = read_wrdata(passive / "ac.txt", 5, header=True)
     y = (data[:, 3] + 1j * data[:, 4]) / (data[:, 1] + 1j * data[:, 2])
     fit = fit_admittance(data[:, 0], y)
     print(f"fit: Rp {fit.rp_ohm / RP - 1:+.2e}, Rs {fit.rs_ohm / RS - 1:+.2e}, L {fit.l_h / L - 1:+.2e} of the hand values")
@@ -348,7 +340,7 @@ def test_fit_of_the_passive_port_in_ngspice(passive: Path) -> None:
 
 
 def test_transient_leq_of_the_passive_port_in_ngspice(passive: Path) -> None:
-    data = read_data(passive / "tran.txt", 3)
+    data = read_wrdata(passive / "tran.txt", 3, header=True)
     leq = transient_leq(data[:, 0], data[:, 1], data[:, 2], 1e6, 5)
     print(f"transient Leq: {leq * 1e6:.4f} uH against {hand_leq(1e6) * 1e6:.4f} uH")
     assert leq == pytest.approx(hand_leq(1e6), rel=0.01)
@@ -360,9 +352,9 @@ def test_wake_of_an_exponential_port_in_ngspice(kit: Kit, tmp_path: Path) -> Non
     deck = (CASES / "measure_wake.cir").read_text().format(tau=tau, en=EN, decay=0.05 * math.exp(3), stop=stop)
     run(kit, tmp_path, deck, "measure_wake.cir")
 
-    settled_data = read_data(tmp_path / "settled.txt", 5)
+    settled_data = read_wrdata(tmp_path / "settled.txt", 5, header=True)
     settled = abs(complex(*settled_data[0, 1:3]) / complex(*settled_data[0, 3:5]))
-    data = read_data(tmp_path / "wake.txt", 3)
+    data = read_wrdata(tmp_path / "wake.txt", 3, header=True)
     time = data[:, 0]
     ends, zmag = [], []
     for end in np.arange(EN + 0.5e-6, stop, 10e-9):
@@ -380,7 +372,7 @@ def test_wake_of_an_exponential_port_in_ngspice(kit: Kit, tmp_path: Path) -> Non
 def test_thd_of_known_harmonics_in_ngspice(kit: Kit, tmp_path: Path) -> None:
     h2, h3 = 0.01, 0.005
     run(kit, tmp_path, (CASES / "measure_thd.cir").read_text().format(h2=h2, h3=h3), "measure_thd.cir")
-    data = read_data(tmp_path / "thd.txt", 2)
+    data = read_wrdata(tmp_path / "thd.txt", 2, header=True)
     print(f"THD: {thd_pct(data[:, 0], data[:, 1], 1e6, 5):.4f}% against {100 * math.hypot(h2, h3):.4f}%")
     assert thd_pct(data[:, 0], data[:, 1], 1e6, 5) == pytest.approx(100 * math.hypot(h2, h3), abs=0.1)
 

@@ -11,6 +11,7 @@ from gyrator.ideal import GENERATOR, fbvdba
 from gyrator.kit import Kit
 from gyrator.netlist import Element, NetlistError, write_spice
 from gyrator.paper import PaperError
+from gyrator.spice import SpiceError, read_wrdata
 
 ROOT = Path(__file__).parent.parent
 
@@ -95,16 +96,22 @@ def test_pole_of_a_known_second_order_response() -> None:
         paper.pole(freq[:100], response[:100])
 
 
-def test_missing_or_garbled_wrdata_fails(tmp_path: Path) -> None:
-    with pytest.raises(PaperError, match="missing"):
-        paper.read_table(tmp_path / "none.txt", 3)
+def test_wrdata_without_header_missing_or_garbled_fails(tmp_path: Path) -> None:
+    with pytest.raises(SpiceError, match="missing"):
+        read_wrdata(tmp_path / "none.txt", 3)
     path = tmp_path / "bad.txt"
     path.write_text(" 1.0e6 2.0e3 1.2e3\n 1.1e6 2.0e3\n")
-    with pytest.raises(PaperError, match="line 2: 2 fields"):
-        paper.read_table(path, 3)
+    with pytest.raises(SpiceError, match="line 2: 2 fields"):
+        read_wrdata(path, 3)
     path.write_text(" 1.0e6 2.0e3 x\n")
-    with pytest.raises(PaperError, match="line 1: not a number"):
-        paper.read_table(path, 3)
+    with pytest.raises(SpiceError, match="line 1: not a number"):
+        read_wrdata(path, 3)
+    path.write_text("")
+    with pytest.raises(SpiceError, match="no data"):
+        read_wrdata(path, 3)
+    path.write_text(" 1.0e6 2.0e3 1.2e3\n")
+    with pytest.raises(SpiceError, match="no wrdata header"):
+        read_wrdata(path, 3, header=True)
 
 
 def test_ideal_fbvdba_signs_and_committed_copy() -> None:

@@ -12,7 +12,8 @@ from gyrator.crosscheck import Compared
 from gyrator.kit import Kit
 from gyrator.lookup import Table, strongest_crossing
 from gyrator.spice import SpiceError, run
-from gyrator.tables import TableError, read_wrdata
+from gyrator.spice import read_wrdata
+from gyrator.tables import TableError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -61,17 +62,19 @@ def test_deck_loads_the_models_once_and_loops(kit: Kit) -> None:
         ("wrdata_garbled.txt", "line 4: not a number"),
         ("wrdata_truncated.txt", "line 4: 2 fields, expected 4"),
         ("wrdata_short.txt", "3 rows, expected 4"),
+        ("wrdata_good.txt", "line 1: 4 columns named, expected 5"),
         ("wrdata_no_header.txt", "line 1: no wrdata header"),
         ("no_such_file.txt", "missing"),
     ],
 )
 def test_bad_wrdata_fails_and_names_the_line(case: str, message: str) -> None:
-    with pytest.raises(TableError, match=message):
-        read_wrdata(CASES / case, 3, 4)
+    columns = 5 if case == "wrdata_good.txt" else 4
+    with pytest.raises(SpiceError, match=message):
+        read_wrdata(CASES / case, columns, 4, header=True)
 
 
 def test_good_wrdata_reads() -> None:
-    data = read_wrdata(CASES / "wrdata_good.txt", 3, 4)
+    data = read_wrdata(CASES / "wrdata_good.txt", 4, 4, header=True)
     assert data.shape == (4, 4)
     assert data[2, 2] == pytest.approx(6.0e-13)
 
@@ -122,7 +125,16 @@ def compared(quantity: str, table: float) -> Compared:
 
 @pytest.mark.parametrize(
     "quantity, inside, outside",
-    [("id_per_um", 1.0199, 1.0201), ("gm_id", 0.9801, 0.9799), ("gds_per_um", 1.0499, 1.0501)],
+    [
+        ("id_per_um", 1.0199, 1.0201),
+        ("gm_id", 0.9801, 0.9799),
+        ("gds_per_um", 1.0499, 1.0501),
+        ("gmbs_gm", 0.9501, 0.9499),
+        ("vth", 1.0199, 1.0201),
+        ("cgg_per_um", 1.0499, 1.0501),
+        ("cgs_per_um", 0.9501, 0.9499),
+        ("ft_hz", 1.0499, 1.0501),
+    ],
 )
 def test_limits_just_inside_and_past(quantity: str, inside: float, outside: float) -> None:
     assert compared(quantity, inside).passed
@@ -156,3 +168,18 @@ def test_strongest_crossing_takes_the_highest_vgs() -> None:
         strongest_crossing(vgs, plain, 35.0, "case")
     with pytest.raises(TableError, match="gm/ID 4 is outside"):
         strongest_crossing(vgs, plain, 4.0, "case")
+
+
+def test_ngspice_error_line_fails(kit: Kit, tmp_path: Path) -> None:
+    deck = "* error\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nosuch)\nquit\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="nosuch"):
+        run(kit, tmp_path, deck)
+
+
+def test_garbled_table_or_unknown_device_fails(tt_tables: Path, tmp_path: Path) -> None:
+    garbled = tmp_path / "tt.npz"
+    garbled.write_bytes(b"not a table")
+    with pytest.raises(TableError, match="cannot read table"):
+        Table(garbled, "nfet")
+    with pytest.raises(TableError, match="unknown device 'nokit'"):
+        Table(tt_tables / "tt.npz", "nokit")

@@ -108,13 +108,6 @@ class Table:
         points = np.column_stack([np.full(count, math.log(l_um)), np.full(count, vsb), np.full(count, vds), vgs])
         return np.asarray(self.interpolators["gm_id"](points))
 
-    def at_vgs(self, l_um: float, vgs: float, vds: float, vsb: float) -> Point:
-        self._inside("L", l_um, self.lengths)
-        self._inside("VDS", vds, self.vds)
-        self._inside("VSB", vsb, self.vsb)
-        self._inside("VGS", vgs, self.vgs)
-        return self._point(l_um, vds, vsb, vgs)
-
     def _point(self, l_um: float, vds: float, vsb: float, vgs: float) -> Point:
         where = np.array([[math.log(l_um), vsb, vds, vgs]])
         value = {name: float(f(where)[0]) for name, f in self.interpolators.items()}

@@ -40,28 +40,24 @@ class Wake:
     reason: str
 
 
-def real_vector(name: str, values: npt.ArrayLike) -> npt.NDArray[np.float64]:
+def vector(name: str, values: npt.ArrayLike, kind: type[np.float64] | type[np.complex128]) -> npt.NDArray[np.generic]:
     try:
-        array = np.asarray(values, dtype=np.float64)
+        array = np.asarray(values, dtype=kind)
     except (TypeError, ValueError):
-        raise MeasureError(f"{name}: not a real vector") from None
+        raise MeasureError(f"{name}: not a {'real' if kind is np.float64 else 'complex'} vector") from None
     if array.ndim != 1 or array.size == 0:
         raise MeasureError(f"{name}: expected a non-empty vector, got shape {array.shape}")
     if not np.all(np.isfinite(array)):
         raise MeasureError(f"{name}: a value is not finite")
     return array
+
+
+def real_vector(name: str, values: npt.ArrayLike) -> npt.NDArray[np.float64]:
+    return np.asarray(vector(name, values, np.float64), dtype=np.float64)
 
 
 def complex_vector(name: str, values: npt.ArrayLike) -> npt.NDArray[np.complex128]:
-    try:
-        array = np.asarray(values, dtype=np.complex128)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name}: not a complex vector") from None
-    if array.ndim != 1 or array.size == 0:
-        raise MeasureError(f"{name}: expected a non-empty vector, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name}: a value is not finite")
-    return array
+    return np.asarray(vector(name, values, np.complex128), dtype=np.complex128)
 
 
 def same_length(**vectors: npt.NDArray[np.generic]) -> None:

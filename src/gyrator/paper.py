@@ -12,7 +12,7 @@ import numpy as np
 from gyrator import equations, measure
 from gyrator.ideal import NAME
 from gyrator.kit import Kit
-from gyrator.spice import run
+from gyrator.spice import read_wrdata, run
 
 STUDY = Path(__file__).resolve().parents[2] / "study" / "paper"
 R1, C1, CLP = 1e3, 0.1e-9, 50e-12
@@ -28,24 +28,6 @@ SINE_PERIODS = 5
 
 class PaperError(Exception):
     pass
-
-
-def read_table(path: Path, columns: int) -> np.ndarray:
-    """A wrdata file without a header: every line must hold exactly `columns` numbers."""
-    if not path.is_file():
-        raise PaperError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if len(words) != columns:
-            raise PaperError(f"{path}: line {number}: {len(words)} fields, expected {columns}")
-        try:
-            rows.append([float(w) for w in words])
-        except ValueError:
-            raise PaperError(f"{path}: line {number}: not a number: {line.strip()}") from None
-    if not rows:
-        raise PaperError(f"{path}: empty")
-    return np.array(rows)
 
 
 def simulate(kit: Kit, deck: str, folder: Path) -> Path:
@@ -82,7 +64,7 @@ def lowpass(kit: Kit, folder: Path) -> list[LowpassPoint]:
     simulate(kit, "lowpass.cir", folder)
     points = []
     for gm in TUNING_MA_V:
-        data = read_table(folder / f"lowpass_{gm}.txt", 3)
+        data = read_wrdata(folder / f"lowpass_{gm}.txt", 3)
         found = pole(data[:, 0], data[:, 1] + 1j * data[:, 2])
         points.append(LowpassPoint(gm, found.fp_hz, found.q))
     return points
@@ -99,11 +81,11 @@ class Grounded:
 
 def grounded(kit: Kit, folder: Path) -> Grounded:
     simulate(kit, "grounded.cir", folder)
-    one = read_table(folder / "grounded_1meg.txt", 3)
+    one = read_wrdata(folder / "grounded_1meg.txt", 3)
     z_ac = complex(one[0, 1], one[0, 2])
-    sweep = read_table(folder / "grounded_ac.txt", 3)
+    sweep = read_wrdata(folder / "grounded_ac.txt", 3)
     fit = measure.fit_admittance(sweep[:, 0], 1 / (sweep[:, 1] + 1j * sweep[:, 2]))
-    tran = read_table(folder / "grounded_tran.txt", 4)
+    tran = read_wrdata(folder / "grounded_tran.txt", 4)
     y_tran = measure.transient_admittance(tran[:, 0], tran[:, 1], tran[:, 3], 1e6, SINE_PERIODS)
     return Grounded(
         phase_ac_deg=math.degrees(np.angle(z_ac)),
@@ -116,7 +98,7 @@ def grounded(kit: Kit, folder: Path) -> Grounded:
 
 def floating(kit: Kit, folder: Path) -> float:
     simulate(kit, "floating.cir", folder)
-    one = read_table(folder / "floating.txt", 3)
+    one = read_wrdata(folder / "floating.txt", 3)
     return math.degrees(math.atan2(one[0, 2], one[0, 1]))
 
 

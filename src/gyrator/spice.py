@@ -9,6 +9,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from gyrator.kit import Kit
 
 
@@ -42,8 +44,49 @@ def run(kit: Kit, folder: Path, deck: str, name: str = "deck.cir") -> Run:
     (folder / "ngspice.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SpiceError(f"ngspice failed in {folder} (exit {done.returncode}); see ngspice.log")
-    fatal = re.search(r"^.*(fatal error|error:).*$", done.stdout + done.stderr, re.IGNORECASE | re.MULTILINE)
+    # a vector that does not exist is only a warning to ngspice, and here it is an error
+    fatal = re.search(r"^.*(fatal error|error:|warning from checkvalid).*$", done.stdout + done.stderr, re.IGNORECASE | re.MULTILINE)
     if fatal:
         raise SpiceError(f"ngspice in {folder}: {fatal.group(0).strip()}")
     version = re.search(r"ngspice-(\d+)", done.stdout + done.stderr)
     return Run(folder, done.stdout, version.group(0) if version else "ngspice")
+
+
+def is_number(word: str) -> bool:
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path: Path, columns: int, rows: int | None = None, header: bool = False) -> np.ndarray:
+    """A file of wrdata, every line checked: `columns` numbers a line, after a line of names when header is set."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise SpiceError(f"{path}: missing") from None
+    first = 1
+    if header:
+        names = lines[0].split() if lines else []
+        if not names or any(is_number(name) for name in names):
+            raise SpiceError(f"{path}: line 1: no wrdata header")
+        if len(names) != columns:
+            raise SpiceError(f"{path}: line 1: {len(names)} columns named, expected {columns}")
+        lines, first = lines[1:], 2
+    data = np.empty((len(lines), columns))
+    for number, line in enumerate(lines, start=first):
+        words = line.split()
+        if len(words) != columns:
+            raise SpiceError(f"{path}: line {number}: {len(words)} fields, expected {columns}")
+        try:
+            data[number - first] = [float(word) for word in words]
+        except ValueError:
+            raise SpiceError(f"{path}: line {number}: not a number: {line.strip()}") from None
+    if not len(data):
+        raise SpiceError(f"{path}: no data")
+    if rows is not None and len(data) != rows:
+        raise SpiceError(f"{path}: {len(data)} rows, expected {rows} (truncated?)")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: a value is not finite")
+    return data

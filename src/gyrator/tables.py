@@ -13,7 +13,7 @@ import numpy as np
 
 from gyrator.corners import Corner
 from gyrator.kit import Kit
-from gyrator.spice import Run, SpiceError, run
+from gyrator.spice import Run, SpiceError, read_wrdata, run
 
 # grid: L in um, voltages as magnitudes (VSB is the reverse bias of the body)
 # steps of about 1.2 in L hold the interpolation error of ID near 0.4%
@@ -83,40 +83,14 @@ def deck(kit: Kit, corner: Corner, reload: tuple[float, float] | None = None) ->
     return "\n".join(lines)
 
 
-def read_wrdata(path: Path, columns: int, rows: int) -> np.ndarray:
-    """A wrdata file with one scale column and a header; every line is checked."""
-    try:
-        text = path.read_text()
-    except OSError:
-        raise TableError(f"{path}: missing") from None
-    lines = text.splitlines()
-    if not lines or not lines[0].split() or lines[0].split()[0] != "v-sweep":
-        raise TableError(f"{path}: line 1: no wrdata header")
-    if len(lines[0].split()) != columns + 1:
-        raise TableError(f"{path}: line 1: {len(lines[0].split()) - 1} vectors, expected {columns}")
-    data = np.empty((len(lines) - 1, columns + 1))
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != columns + 1:
-            raise TableError(f"{path}: line {number}: {len(words)} fields, expected {columns + 1}")
-        try:
-            data[number - 2] = [float(word) for word in words]
-        except ValueError:
-            raise TableError(f"{path}: line {number}: not a number: {line.strip()}") from None
-    if len(data) != rows:
-        raise TableError(f"{path}: {len(data)} rows, expected {rows} (truncated?)")
-    if not np.all(np.isfinite(data)):
-        raise TableError(f"{path}: a value is not finite")
-    return data
-
-
 def collect(folder: Path, device: str, lengths: tuple[float, ...], biases: tuple[float, ...]) -> dict[str, np.ndarray]:
     vgs, vds = axis(*VGS), axis(*VDS)
     shape = (len(lengths), len(biases), len(vds), len(vgs))
     table = {q: np.empty(shape) for q in QUANTITIES}
     for i, length in enumerate(lengths):
         for j, bias in enumerate(biases):
-            data = read_wrdata(folder / f"{device}_{length:g}_{bias:g}.txt", len(QUANTITIES), len(vgs) * len(vds))
+            path = folder / f"{device}_{length:g}_{bias:g}.txt"
+            data = read_wrdata(path, len(QUANTITIES) + 1, len(vgs) * len(vds), header=True)
             sweep = data[:, 0].reshape(len(vds), len(vgs))
             if not np.allclose(sweep, vgs[np.newaxis, :], atol=1e-9):
                 raise TableError(f"{folder}: {device} L {length:g} VSB {bias:g}: VGS column out of order")

@@ -10,7 +10,7 @@ from gyrator.design import Design
 from gyrator.kit import Kit
 from gyrator.layout.shapes import Layout
 from gyrator.lef import write_lef
-from gyrator.netlist import write_spice
+from gyrator.netlist import Subckt, write_spice
 
 GENERATOR = "gyrator views (make views) from build/design"
 VIEW_FOLDERS = ("spice", "gds", "lef")
@@ -34,13 +34,19 @@ def clear(build: Path) -> None:
         shutil.rmtree(build / folder, ignore_errors=True)
 
 
+def signed_off(subckts: list[Subckt]) -> None:
+    """Every cell written here is signed off, so none may hold an ideal element."""
+    for subckt in subckts:
+        if subckt.elements:
+            raise ValueError(f"{subckt.name}: an ideal element is in a signed-off cell")
+
+
 def write_views(design: Design, kit: Kit, build: Path) -> list[Path]:
     if design.kit != kit.name:
         raise ValueError(f"design {design.name} is for kit {design.kit}, not {kit.name}")
     clear(build)
     cell = transconductor.build(kit, design.transconductor)
-    if cell.subckt.elements:
-        raise ValueError(f"{cell.subckt.name}: an ideal element is in a signed-off cell")
+    signed_off([cell.subckt])
     layout = at_origin(cell.layout)
     name = cell.subckt.name
     paths = {
