@@ -4,7 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from gyrator.design import PROVISIONAL
+from gyrator import tables
+from gyrator.corners import corner
+from gyrator.design import Design, load
 from gyrator.kit import Kit, load_kit
 from gyrator.views import write_views
 
@@ -17,7 +19,21 @@ def kit() -> Kit:
 
 
 @pytest.fixture(scope="session")
-def built(kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> Path:
+def design() -> Design:
+    """The default target as sized by the tool, kept as a fixed input of the view and bench tests."""
+    return load(CASES / "design_default.json")
+
+
+@pytest.fixture(scope="session")
+def built(kit: Kit, design: Design, tmp_path_factory: pytest.TempPathFactory) -> Path:
     build = tmp_path_factory.mktemp("build")
-    write_views(PROVISIONAL, kit, build)
+    write_views(design, kit, build)
     return build
+
+
+@pytest.fixture(scope="session")
+def tt_tables(kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> Path:
+    """The tables at tt alone, built by the tests themselves."""
+    out = tmp_path_factory.mktemp("gmid")
+    tables.build(kit, [corner("tt")], out, out / "runs", 1)
+    return out

@@ -60,12 +60,31 @@ def is_number(word: str) -> bool:
     return True
 
 
+def quick_read(lines: list[str], columns: int, header: bool) -> np.ndarray | None:
+    """The whole file in one parse when it is clean, or None to let the line-by-line reader name the fault."""
+    if header and (not lines or len(lines[0].split()) != columns or any(is_number(w) for w in lines[0].split())):
+        return None
+    body = lines[1:] if header else lines
+    if not body:
+        return None
+    try:
+        data = np.loadtxt(body, ndmin=2)
+    except ValueError:
+        return None
+    if data.shape != (len(body), columns) or not np.all(np.isfinite(data)):
+        return None
+    return data
+
+
 def read_wrdata(path: Path, columns: int, rows: int | None = None, header: bool = False) -> np.ndarray:
     """A file of wrdata, every line checked: `columns` numbers a line, after a line of names when header is set."""
     try:
         lines = path.read_text().splitlines()
     except OSError:
         raise SpiceError(f"{path}: missing") from None
+    fast = quick_read(lines, columns, header)
+    if fast is not None and (rows is None or len(fast) == rows):
+        return fast
     first = 1
     if header:
         names = lines[0].split() if lines else []

@@ -1,4 +1,4 @@
-"""gm/ID tables of the kit's core devices, one ngspice run for each corner."""
+"""gm/ID tables of the kit's core and lvt devices, one ngspice run for each corner and flavour."""
 
 from __future__ import annotations
 
@@ -13,7 +13,7 @@ import numpy as np
 
 from gyrator.corners import Corner
 from gyrator.kit import Kit
-from gyrator.spice import Run, SpiceError, read_wrdata, run
+from gyrator.spice import SpiceError, read_wrdata, run
 
 # grid: L in um, voltages as magnitudes (VSB is the reverse bias of the body)
 # steps of about 1.2 in L hold the interpolation error of ID near 0.4%
@@ -23,10 +23,30 @@ LENGTHS_UM = (
 )
 VSB = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25)
 VGS = (0.0, 1.8, 0.025)
-VDS = (0.05, 1.8, 0.05)
+# VDS in two sweeps: fine where devices leave saturation, coarse above, which keeps the
+# whole build inside its time on two cores
+VDS = ((0.05, 0.8, 0.05), (0.9, 1.8, 0.1))
 WIDTH_UM = 5.0
-DEVICES = ("nfet", "pfet")
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vth")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "capbd", "vth")
+
+
+@dataclass(frozen=True)
+class Flavour:
+    """Devices swept together in one ngspice run: an n-type and a p-type on one L grid."""
+
+    name: str
+    devices: tuple[str, str]
+    lengths: tuple[float, ...]
+    biases: tuple[float, ...]
+
+
+# pfet_01v8_lvt has no model below L = 0.35 um, so the lvt run starts there; its VSB
+# axis stops at 0.75 V, which keeps the whole build inside its time on two cores
+FLAVOURS = (
+    Flavour("regular", ("nfet", "pfet"), LENGTHS_UM, VSB),
+    Flavour("lvt", ("nfet_lvt", "pfet_lvt"), tuple(length for length in LENGTHS_UM if length >= 0.35), VSB[:4]),
+)
+DEVICES = tuple(device for flavour in FLAVOURS for device in flavour.devices)
 
 
 class TableError(Exception):
@@ -38,19 +58,24 @@ def axis(start: float, stop: float, step: float) -> np.ndarray:
     return np.round(start + step * np.arange(count), 6)
 
 
+def tag(device: str) -> str:
+    """Instance name of a device in the decks: xn for an n-type, xp for a p-type."""
+    return "n" if device.startswith("n") else "p"
+
+
 def vectors(kit: Kit, device: str) -> str:
-    return " ".join(f"@m.x{device[0]}.m{kit.device(device)}[{q}]" for q in QUANTITIES)
+    return " ".join(f"@m.x{tag(device)}.m{kit.device(device)}[{q}]" for q in QUANTITIES)
 
 
-def deck(kit: Kit, corner: Corner, reload: tuple[float, float] | None = None) -> str:
-    """The table deck of one corner. With reload, one (L, VSB) step alone.
+def deck(kit: Kit, corner: Corner, flavour: Flavour = FLAVOURS[0], reload: tuple[float, float] | None = None) -> str:
+    """The table deck of one corner and flavour. With reload, one (L, VSB) step alone.
 
-    Both devices hang on the same two swept sources, the pfet through inverting
+    Both devices hang on the same two swept sources, the p-type through inverting
     E sources, so that every point of a sweep serves both tables.
     """
-    n, p = kit.device("nfet"), kit.device("pfet")
+    n, p = (kit.device(device) for device in flavour.devices)
     lines = [
-        f"* gm/ID tables at {corner.name}",
+        f"* gm/ID tables of {n} and {p} at {corner.name}",
         f".lib {kit.models} {corner.process}",
         f".temp {corner.temp:g}",
         ".param length=1 vsb=0",
@@ -66,45 +91,67 @@ def deck(kit: Kit, corner: Corner, reload: tuple[float, float] | None = None) ->
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    lengths = LENGTHS_UM if reload is None else (reload[0],)
-    biases = VSB if reload is None else (reload[1],)
+    lengths = flavour.lengths if reload is None else (reload[0],)
+    biases = flavour.biases if reload is None else (reload[1],)
+    saved = " ".join(vectors(kit, device) for device in flavour.devices)
     lines += [
         f"foreach l {' '.join(f'{v:g}' for v in lengths)}",
         f"  foreach v {' '.join(f'{v:g}' for v in biases)}",
         "    alterparam length=$l",
         "    alterparam vsb=$v",
         "    reset",
-        f"    save {vectors(kit, 'nfet')} {vectors(kit, 'pfet')}",
-        f"    dc vgs {VGS[0]:g} {VGS[1]:g} {VGS[2]:g} vds {VDS[0]:g} {VDS[1]:g} {VDS[2]:g}",
+        f"    save {saved}",
     ]
-    for device in DEVICES:
-        lines += [f"    set name = {device}_{{$l}}_{{$v}}.txt", f"    wrdata $name {vectors(kit, device)}"]
+    for part, (start, stop, step) in enumerate(VDS):
+        lines.append(f"    dc vgs {VGS[0]:g} {VGS[1]:g} {VGS[2]:g} vds {start:g} {stop:g} {step:g}")
+        for device in flavour.devices:
+            lines += [f"    set name = {device}_{{$l}}_{{$v}}_{part}.txt", f"    wrdata $name {vectors(kit, device)}"]
     lines += ["    destroy all", "  end", "end", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def collect(folder: Path, device: str, lengths: tuple[float, ...], biases: tuple[float, ...]) -> dict[str, np.ndarray]:
-    vgs, vds = axis(*VGS), axis(*VDS)
+    vgs = axis(*VGS)
+    parts = [axis(*part) for part in VDS]
+    vds = np.concatenate(parts)
     shape = (len(lengths), len(biases), len(vds), len(vgs))
     table = {q: np.empty(shape) for q in QUANTITIES}
     for i, length in enumerate(lengths):
         for j, bias in enumerate(biases):
-            path = folder / f"{device}_{length:g}_{bias:g}.txt"
-            data = read_wrdata(path, len(QUANTITIES) + 1, len(vgs) * len(vds), header=True)
-            sweep = data[:, 0].reshape(len(vds), len(vgs))
-            if not np.allclose(sweep, vgs[np.newaxis, :], atol=1e-9):
-                raise TableError(f"{folder}: {device} L {length:g} VSB {bias:g}: VGS column out of order")
+            found = []
+            for part, values in enumerate(parts):
+                path = folder / f"{device}_{length:g}_{bias:g}_{part}.txt"
+                data = read_wrdata(path, len(QUANTITIES) + 1, len(vgs) * len(values), header=True)
+                sweep = data[:, 0].reshape(len(values), len(vgs))
+                if not np.allclose(sweep, vgs[np.newaxis, :], atol=1e-9):
+                    raise TableError(f"{folder}: {device} L {length:g} VSB {bias:g}: VGS column out of order")
+                found.append(data[:, 1:].reshape(len(values), len(vgs), len(QUANTITIES)))
+            block = np.concatenate(found)
             for k, name in enumerate(QUANTITIES):
-                values = data[:, k + 1].reshape(len(vds), len(vgs))
                 # magnitudes; ngspice gives the gate transcapacitances as -dQg/dV
-                table[name][i, j] = np.abs(values)
+                table[name][i, j] = np.abs(block[:, :, k])
     return table
+
+
+def vds_axis() -> np.ndarray:
+    return np.concatenate([axis(*part) for part in VDS])
 
 
 @dataclass(frozen=True)
 class Built:
     corner: Corner
     path: Path
+    seconds: float
+
+
+@dataclass(frozen=True)
+class Swept:
+    """The arrays of one flavour at one corner, read back from its run folder."""
+
+    corner: Corner
+    flavour: Flavour
+    version: str
+    arrays: dict[str, np.ndarray]
     seconds: float
 
 
@@ -115,62 +162,79 @@ def fresh(folder: Path) -> Path:
     return folder
 
 
-def build_corner(kit: Kit, corner: Corner, out: Path, work: Path) -> Built:
-    start = time.monotonic()
-    folder = fresh(work / corner.name)
-    result = run(kit, folder, deck(kit, corner))
-    save(kit, corner, result, folder, out / f"{corner.name}.npz")
-    return Built(corner, out / f"{corner.name}.npz", time.monotonic() - start)
+def read_flavour(kit: Kit, flavour: Flavour, folder: Path) -> dict[str, np.ndarray]:
+    arrays: dict[str, np.ndarray] = {}
+    for device in flavour.devices:
+        arrays[f"{device}_model"] = np.array(kit.device(device))
+        arrays[f"{device}_l"] = np.array(flavour.lengths)
+        arrays[f"{device}_vsb"] = np.array(flavour.biases)
+        for name, values in collect(folder, device, flavour.lengths, flavour.biases).items():
+            arrays[f"{device}_{name}"] = values
+    return arrays
 
 
-def build_corner_reloading(kit: Kit, corner: Corner, out: Path, work: Path) -> Built:
-    """The same table with one ngspice run, and so one model load, for every (L, VSB) step."""
+def sweep(kit: Kit, corner: Corner, flavour: Flavour, work: Path) -> Swept:
     start = time.monotonic()
-    folder = fresh(work / corner.name)
+    folder = fresh(work / corner.name / flavour.name)
+    result = run(kit, folder, deck(kit, corner, flavour))
+    return Swept(corner, flavour, result.version, read_flavour(kit, flavour, folder), time.monotonic() - start)
+
+
+def sweep_reloading(kit: Kit, corner: Corner, flavour: Flavour, work: Path) -> Swept:
+    """The same sweep with one ngspice run, and so one model load, for every (L, VSB) step."""
+    start = time.monotonic()
+    folder = fresh(work / corner.name / flavour.name)
     result = None
-    for length in LENGTHS_UM:
-        for bias in VSB:
-            result = run(kit, folder, deck(kit, corner, reload=(length, bias)), f"step_{length:g}_{bias:g}.cir")
+    for length in flavour.lengths:
+        for bias in flavour.biases:
+            result = run(kit, folder, deck(kit, corner, flavour, reload=(length, bias)), f"step_{length:g}_{bias:g}.cir")
     assert result is not None
-    save(kit, corner, result, folder, out / f"{corner.name}.npz")
-    return Built(corner, out / f"{corner.name}.npz", time.monotonic() - start)
+    return Swept(corner, flavour, result.version, read_flavour(kit, flavour, folder), time.monotonic() - start)
 
 
-def save(kit: Kit, corner: Corner, result: Run, folder: Path, path: Path) -> None:
+def save(corner: Corner, parts: list[Swept], path: Path) -> None:
+    versions = {part.version for part in parts}
+    if len(versions) != 1:
+        raise TableError(f"corner {corner.name}: runs of different ngspice versions {sorted(versions)}")
     arrays: dict[str, np.ndarray] = {
         "corner": np.array(corner.name),
         "process": np.array(corner.process),
         "temp": np.array(corner.temp),
-        "ngspice": np.array(result.version),
+        "ngspice": np.array(versions.pop()),
         "width_um": np.array(WIDTH_UM),
-        "vsb": np.array(VSB),
-        "vds": axis(*VDS),
+        "vds": vds_axis(),
         "vgs": axis(*VGS),
     }
-    for device in DEVICES:
-        arrays[f"{device}_model"] = np.array(kit.device(device))
-        arrays[f"{device}_l"] = np.array(LENGTHS_UM)
-        for name, values in collect(folder, device, LENGTHS_UM, VSB).items():
-            arrays[f"{device}_{name}"] = values
+    for part in parts:
+        arrays.update(part.arrays)
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(path, **arrays)  # type: ignore[arg-type]
 
 
 def build(kit: Kit, corners: list[Corner], out: Path, work: Path, jobs: int, reloading: bool = False) -> list[Built]:
-    """Every corner in parallel, a progress line as each one ends."""
-    worker = build_corner_reloading if reloading else build_corner
+    """Every corner and flavour in parallel; a corner is written, with a progress line, once all its flavours are in."""
+    worker = sweep_reloading if reloading else sweep
     if jobs < 1:
         raise TableError(f"jobs must be 1 or more, not {jobs}")
+    parts: dict[str, list[Swept]] = {c.name: [] for c in corners}
     done: list[Built] = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(worker, kit, c, out, work): c for c in corners}
+        futures = {pool.submit(worker, kit, c, f, work): (c, f) for c in corners for f in FLAVOURS}
         for future in as_completed(futures):
             try:
-                built = future.result()
+                swept = future.result()
             except (SpiceError, TableError) as error:
                 for other in futures:
                     other.cancel()
-                raise TableError(f"corner {futures[future].name}: {error}") from None
-            done.append(built)
-            print(f"tables: {len(done)}/{len(corners)} corners, {built.corner.name} in {built.seconds:.1f} s", file=sys.stderr, flush=True)
+                failed, flavour = futures[future]
+                raise TableError(f"corner {failed.name} ({flavour.name}): {error}") from None
+            found = parts[swept.corner.name]
+            found.append(swept)
+            if len(found) < len(FLAVOURS):
+                continue
+            path = out / f"{swept.corner.name}.npz"
+            save(swept.corner, found, path)
+            seconds = sum(part.seconds for part in found)
+            done.append(Built(swept.corner, path, seconds))
+            print(f"tables: {len(done)}/{len(corners)} corners, {swept.corner.name} in {seconds:.1f} s of runs", file=sys.stderr, flush=True)
     return sorted(done, key=lambda b: corners.index(b.corner))

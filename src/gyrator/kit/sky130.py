@@ -18,6 +18,8 @@ MAGIC_KINDS = ("width", "spacing", "surround", "overhang", "extend", "area")
 DEVICES = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",
+    "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
 }
 
 # every pfet_01v8 at 0.25 um or more: a 0.15 um one leaks about 40 nA per um at ff and 85 C
