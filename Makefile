@@ -1,11 +1,15 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
+TARGET := targets/grounded_inductor.toml
 DESIGN := build/design/grounded_inductor.json
+TABLES := build/gmid/built
+SOURCES := $(wildcard src/gyrator/*.py src/gyrator/*/*.py)
 
-.PHONY: all env design views study paper tables crosscheck plots bench-tables check test typecheck clean
+.PHONY: all env tables size views study paper crosscheck compare plots bench-tables bench-lookup check test typecheck clean
 
-all: views
+all: $(DESIGN)
+	$(MAKE) --no-print-directory views
 
 env: $(BIN)/gyrator
 
@@ -14,10 +18,21 @@ $(BIN)/gyrator: pyproject.toml
 	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[dev]'
 	touch $@
 
-design: env
-	$(BIN)/gyrator design --out $(DESIGN)
+# the tables take minutes, so a stamp keeps them until make clean
+$(TABLES): | $(BIN)/gyrator
+	$(BIN)/gyrator tables --out build/gmid
+	touch $@
 
-views: design
+tables: $(TABLES)
+
+$(DESIGN): $(TARGET) $(TABLES) $(SOURCES) | $(BIN)/gyrator
+	$(BIN)/gyrator size $(TARGET) --tables build/gmid --out $@
+
+size: env $(TABLES)
+	$(BIN)/gyrator size $(TARGET) --tables build/gmid --out $(DESIGN)
+
+# views are written from the design as it stands, never re-sized: this is also the build of every planted fault
+views: env
 	$(BIN)/gyrator views $(DESIGN) --build build
 
 study: env
@@ -26,18 +41,21 @@ study: env
 paper: study
 	$(BIN)/gyrator paper --work build/paper
 
-tables: env
-	$(BIN)/gyrator tables --out build/gmid
-
-crosscheck: env
+crosscheck: env $(TABLES)
 	$(BIN)/gyrator crosscheck --tables build/gmid
 
-plots: env
-	$(BIN)/gyrator plots --tables build/gmid --corner tt --out docs/figures
+compare: env $(DESIGN)
+	$(BIN)/gyrator compare $(DESIGN) --target $(TARGET) --tables build/gmid
+
+plots: env $(TABLES)
+	$(BIN)/gyrator plots --tables build/gmid --corner tt --out doc/figures
 
 # tt built twice, as the tables are and with a model load for every (L, VSB) step
 bench-tables: env
 	$(BIN)/gyrator bench-tables --corners tt --jobs 1 --out build/bench-tables
+
+bench-lookup: env $(TABLES)
+	$(BIN)/gyrator bench-lookup --tables build/gmid
 
 test: env
 	$(BIN)/pytest -q
@@ -46,7 +64,7 @@ typecheck: env
 	$(BIN)/mypy
 
 # pending is printed whatever the verdict
-check: views study tables crosscheck paper test typecheck
+check: all study crosscheck compare paper test typecheck
 	signoff run signoff/grounded_inductor.toml -v; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

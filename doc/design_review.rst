@@ -1,10 +1,142 @@
+Design review table
+===================
+
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S5 are findings on the sizing step. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+
+Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - A voltage source on IN puts the offset times gm Rz on Z, so Z rails in the operating point.
+     - high
+     - IN is fed from a current source with no DC part in every bench; the datasheet will say IN is left free at DC.
+     - Open: the dc bench and the bench-writer test do not exist (spec:idd and spec:ioff rows).
+   * - DR2
+     - A dead block has a constant \|Z\| and passed the wake-up figure.
+     - high
+     - Settled value from an .ac around the EN-high point, a liveness floor, a 5 us run.
+     - ``gyrator.measure.wake_time`` in tests/test_measure.py (a constant \|Z\| and one settling at 2.1 us fail, one at 1.9 us passes). Open: the wake bench and fault:startup_dead.
+   * - DR3
+     - Below a few hundred kHz Re Y is set by Rs, so Req read from Re Y is about 0.7 kohm.
+     - high
+     - The port is fitted to Y = 1/Rp + 1/(Rs + sL).
+     - ``fit_admittance`` on 10 kohm parallel to 2 ohm plus 200 uH within 1% (tests/test_measure.py). Open: the ac bench (spec:leq_mid).
+   * - DR4
+     - The W- follower carries the whole port current, 80 uA peak at the thd point.
+     - high
+     - The study of two buffer candidates decides the buffer (study:buffer).
+     - study/review/follower_swing.cir with tests/test_review.py. Open: study:buffer, cell:fbvdba, miss:review_follower_swing.
+   * - DR5
+     - Tables without VDS and VSB lose gds and the body effect.
+     - high
+     - Tables on L, VGS, VDS and VSB with gmbs, interpolated on L, gm/ID, VDS and VSB.
+     - ``gyrator crosscheck`` in make check for all four devices at every corner, and test_crosscheck_at_tt (doc/gmid.md).
+   * - DR6
+     - A pole that meets a flatness bound still delays the loop, and -tau/Leq turns the port active at the top code.
+     - high
+     - Excess-delay budget of Leq/(6 R2).
+     - Open: the sizing step has no buffer yet, so no delay figure (cell:fbvdba, issue of the buffer study).
+   * - DR7
+     - Leq moves with temperature and the passive corners multiply.
+     - high
+     - Rb in res_generic_nd; the tool reports Leq over temperature and passive corners.
+     - Open: gm reference not built (cell:gm_reference, study:crossings).
+   * - DR8
+     - A 0.15 um pfet_01v8 leaks 40 nA per um at ff and 85 C.
+     - high
+     - Every pfet_01v8 at L of 0.25 um or more.
+     - test_pfet_length_limit (tests/test_inputs.py) and the GDS read-back in tests/test_views.py. Open: the leakage sum and the ioff bench.
+   * - DR9
+     - A fault in the sizing step is sized away or stops the build.
+     - high
+     - Faults are patches on view writers built by make views; a refused target deletes the design and the views.
+     - test_refused_target_leaves_no_design_or_views (tests/test_sizing.py) and test_bad_design_fails_with_its_reason (tests/test_inputs.py). Open: the fault entries.
+   * - DR10
+     - A larger C2 does not ease Rz C2.
+     - medium
+     - The tool reports Rz C2 at two values of C2 with the same lengths.
+     - ``gyrator size`` report (doc/sizing.md) and test_rz_c2_does_not_follow_c2.
+   * - DR11
+     - The two Leq methods had opposite signs.
+     - high
+     - One convention, Leq = -1/(w Im Y).
+     - tests/test_measure.py and tests/test_paper.py. Open: the sine bench (spec:leq_methods).
+   * - DR12
+     - A plain cascode was expected to reach only 7 us of Rz C2.
+     - high
+     - The 7 Mohm of the plan's sweep came from a cascode whose lower device sat at 0.16 V, in triode (S5). With each lower device held 0.1 V above saturation by its cascode gate level and 4 um devices, plain cascodes give 205 us at the worst corner.
+     - The Rz C2 and gain budgets of ``gyrator size``, and ``gyrator compare`` (Rz within 3.3% of a direct operating point at tt and sf at -40 C). Open: leq_band_mhz and rs_ohm of the extracted ac bench.
+   * - DR13
+     - A thd-point swing as a budget refused every target.
+     - medium
+     - The Z range budget gates on the binding benches' swings only.
+     - test_budget_just_inside_and_past (Z range case) and test_default_target_sizes_at_tt; the default target sizes at every corner.
+   * - DR14
+     - REF placed from tt, ss and ff alone left the tail 76 mV at sf and -40 C, and gm fell 21%.
+     - high
+     - REF is placed at the worst of all 11 corners.
+     - test_ref_at_the_least_upper_limit (both orders); the default design places REF at sf_cold. Open: gm at sf and -40 C in the study.
+   * - DR15
+     - Candidate B could not be sized by the tool.
+     - medium
+     - Tables of nfet_01v8_lvt and pfet_01v8_lvt with the same cross-check; ``gyrator size --input pfet_01v8_lvt``.
+     - ``gyrator crosscheck`` (doc/gmid.md) and the lvt cases of tests/test_tables.py. Open: both candidates sized in the study.
+   * - DR16
+     - A small W+ follower stops the floating simulator from reusing fbvdba.
+     - medium
+     - W+ is a second instance of the W- buffer.
+     - Open: cell:fbvdba.
+   * - R1
+     - W swings 0.8 V peak about REF at 100 mV and 1 MHz (10 kohm, 200 uH).
+     - high
+     - None yet: the buffer study decides REF and the buffer.
+     - tests/test_review.py (strict expected failure), miss:review_follower_swing.
+   * - R2
+     - With IN on the inverting input the loop is a negative inductor that latches.
+     - high
+     - IN on INP, REF on INN, z- and W- in the loop.
+     - tests/test_review.py and test_core_signs (tests/test_core_bench.py). Open: the fbvdba cell keeps the rule (cell:fbvdba).
+   * - S1
+     - C2 was set from Leq gm / R2, leaving out the follower gain and Cz, so Leq read 237 to 288 uH against the 250 uH limit at the hot corners, and Rz C2 was 1/beta too high.
+     - high
+     - C2 = Leq gm beta / R2 - Cz, with beta the one follower gain that also sets the Z swing (0.86 until the buffer is sized) and Cz the drain capacitance of the two cascodes on Z. The output length moved from 3 um to 4 um.
+     - test_default_target_sizes_at_tt (Leq recovered from R2 (C2 + Cz) / (gm beta)), and Cz against an .ac in ``gyrator compare``. The tables gained cdd and capbd for Cz, and Cz still reads about 35% under the .ac (miss:sizing_cz, strict expected failure test_cz_within_a_tenth).
+   * - S2
+     - Z was placed as one free level in the middle of the output stage's range, but the loop holds it at REF plus a follower VGS, which moves with the corner. The printed Z range was about 0.1 V too large.
+     - medium
+     - Z at each corner is REF plus the VGS of a placeholder nfet_01v8 follower (L 1 um, gm/ID 10, body on VSS) for a pfet_01v8 pair, and REF for an lvt pair, until the buffer is sized. REF comes down when Z lacks room above.
+     - ``gyrator size`` report (Z 0.999 to 1.154 V, worst Z range at fs_hot), test_range_margin_takes_the_nearer_side.
+   * - S3
+     - None of the sizing step's own tests existed.
+     - medium
+     - Tests of every budget just inside and just past, the worst corner in both orders, refused targets and lookups outside the grid.
+     - tests/test_sizing.py, tests/test_target.py, tests/test_compare.py, tests/test_tables.py.
+   * - S4
+     - An empty REF window for the lvt pair was split with no word of it.
+     - low
+     - The report says that no REF holds the design margin at both ends and by how much.
+     - test_empty_ref_window_goes_midway_and_says_so.
+   * - S5
+     - The plan's 7 Mohm cascode (two 4 by 2 um nfet_01v8 at 10 uA, ff and 85 C) had its cascode gate at 0.9 V, which left the lower device 0.163 V and 21.9 uS of gds. With the gate at 1.15 V the lower device has 0.356 V and the same cascode gives 108 Mohm, against 107 Mohm from the operating-point parameters.
+     - medium
+     - The sizing places each cascode gate for 0.1 V above saturation at the top code and checks every margin.
+     - A one-off ngspice sweep of that cascode (output resistance from a DC sweep of the drain); the margins of ``gyrator compare``.
+
 Second review of the plan
-=========================
+-------------------------
 
-Two cases from a second reading of the plan held when simulated. Both were run on ideal elements with ``ngspice -b study/review/follower_swing.cir`` (ngspice-45), the deck that tests/test_review.py also runs.
+Both cases were run on ideal elements with ``ngspice -b study/review/follower_swing.cir`` (ngspice-45), the deck that tests/test_review.py also runs.
 
-Follower swing against the THD and Req rows
--------------------------------------------
+Follower swing against the THD and Req rows (R1)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At the middle code, W swings R2/(w Leq) times the port voltage. At 100 mV peak and 1 MHz the deck gives the following.
 
@@ -16,9 +148,9 @@ lowest W with REF at 0.4 V    -0.396 V           -0.109 V
 port current (uA peak)        80.2               64.9
 ============================  =================  =================
 
-A W- follower that idles at 0.3 to 0.5 V would have to go below VSS and deliver several times the 16 uA of its planned bias, so the thd row and the req row cannot both be met with the planned follower and REF level. This is the record that DR4 of the design review asks for. The case stays open as miss:review_follower_swing in signoff/pending, and tests/test_review.py keeps it as a strict expected failure. A follower that swings 0.8 V both ways would need W and REF near mid-supply, which in turn needs an NMOS input pair, because a pfet_01v8 at 3.3 uA already takes about 1.1 V of source-gate voltage. The PMOS-input core that is drawn now serves the binding rows, and the follower choice is made when the fbvdba cell is built.
+A W- follower that idles at 0.3 to 0.5 V would have to go below VSS and deliver several times the 16 uA of its planned bias, so the thd row and the req row cannot both be met with the planned follower and REF level. The case stays open as miss:review_follower_swing in signoff/pending, and tests/test_review.py keeps it as a strict expected failure. The sized default design places REF at 0.245 V, which makes the case no easier.
 
-Sign of the inductor
---------------------
+Sign of the inductor (R2)
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In a fully balanced VDBA the currents out of the two outputs are Iz+ = +gm (V+ - V-) and Iz- = -gm (V+ - V-). With IN on the inverting input and z- in the loop, as the plan first had it, the deck reads Leq = -200 uH, a negative inductor whose loop latches at DC. With IN on the non-inverting input (INP), REF on the inverting input (INN), and z- and W- in the loop, it reads +200 uH. The transconductor core keeps these signs (tests/test_core_bench.py, test_core_signs), and the rule is written into the cell:fbvdba row of signoff/pending until that cell is built.

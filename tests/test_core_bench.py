@@ -4,7 +4,10 @@ from pathlib import Path
 
 import pytest
 
+from gyrator.design import Design
 from gyrator.kit import Kit
+from gyrator.netlist import um
+from gyrator.sizing import PAIR_GM_ID
 from gyrator.spice import run
 
 CASES = Path(__file__).parent / "cases"
@@ -24,9 +27,22 @@ def parse(text: str) -> dict[str, float]:
 
 
 @pytest.fixture(scope="module")
-def middle_code(built: Path, kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
+def middle_code(built: Path, kit: Kit, design: Design, tmp_path_factory: pytest.TempPathFactory) -> dict[str, float]:
+    core = design.transconductor
+    values = {
+        "models": str(kit.models),
+        "core": str(built / "spice" / "transconductor.spice"),
+        "ref": f"{design.at('tt').ref_v:g}",
+        "tail_w": um(2 * core.tail.w_nm),
+        "tail_l": um(core.tail.l_nm),
+        "tail": f"{design.tail_a:g}",
+        "pair_w": um(2 * core.pair.w_nm),
+        "pair_l": um(core.pair.l_nm),
+        "half": f"{design.tail_a / 2:g}",
+    }
     deck = (CASES / "core_middle_code.cir").read_text()
-    deck = deck.replace("{models}", str(kit.models)).replace("{core}", str(built / "spice" / "transconductor.spice"))
+    for key, value in values.items():
+        deck = deck.replace("{" + key + "}", value)
     return parse(run(kit, tmp_path_factory.mktemp("core"), deck, "core.cir").stdout)
 
 
@@ -36,15 +52,17 @@ def test_core_signs(middle_code: dict[str, float]) -> None:
     assert middle_code["dzn"] < 0
 
 
-def test_core_gm_against_one_device(middle_code: dict[str, float]) -> None:
+def test_core_gm_against_one_device(middle_code: dict[str, float], design: Design) -> None:
     """Two slices of the core against twice the gm of one pair device at its share of the tail."""
     hand = 2 * middle_code["gm_one"]
     assert middle_code["gm_core"] == pytest.approx(hand, rel=0.15)
-    assert middle_code["gm_core"] == pytest.approx(100e-6, rel=0.15)
+    # and against the sizing's own point: gm/ID of 12 at half a tail current, two slices
+    assert middle_code["gm_core"] == pytest.approx(2 * PAIR_GM_ID * design.tail_a / 2, rel=0.15)
 
 
-def test_core_output_sinks_its_side(middle_code: dict[str, float]) -> None:
-    assert middle_code["izp"] == pytest.approx(-6.667e-6, rel=0.15)
+def test_core_output_sinks_its_side(middle_code: dict[str, float], design: Design) -> None:
+    """ZP sinks the A sides of two slices, one tail current."""
+    assert middle_code["izp"] == pytest.approx(-design.tail_a, rel=0.15)
 
 
 def test_parse_fails_on_missing_figure() -> None:

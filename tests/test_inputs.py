@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 from gyrator import cli
-from gyrator.design import PROVISIONAL, DesignError, from_dict, load
+import json
+
+from gyrator.design import Design, DesignError, from_dict, load
 from gyrator.kit import Kit, KitError, load_kit
 from gyrator.kit.sky130 import parse_layers, parse_magic_rules, parse_rules
 from gyrator.layout.arrays import Row, Unit
@@ -32,6 +34,7 @@ def views(design: Path, build: Path, capsys: pytest.CaptureFixture[str]) -> str:
         ("design_text_width.json", "transconductor.pair.w_nm: expected an integer, found '4u'"),
         ("design_nokit.json", "unknown kit 'nokit'"),
         ("design_short_pfet.json", "pfet L of 245 nm is below the project's 250 nm"),
+        ("design_lvt_pair.json", "draw no pfet_lvt pair yet"),
         ("no_such_design.json", "cannot read design"),
     ],
 )
@@ -40,16 +43,27 @@ def test_bad_design_fails_with_its_reason(case: str, message: str, tmp_path: Pat
     assert message in error
 
 
-def test_good_design_round_trips(tmp_path: Path) -> None:
+def test_good_design_round_trips(design: Design, tmp_path: Path) -> None:
     path = tmp_path / "design.json"
-    path.write_text(PROVISIONAL.to_json())
-    assert load(path) == PROVISIONAL
+    path.write_text(design.to_json())
+    assert load(path) == design
 
 
 @pytest.mark.parametrize("value", [0, -1000, True])
 def test_size_must_be_a_positive_integer(value: object) -> None:
-    data = {"name": "g", "kit": "sky130", "status": "provisional", "transconductor": {"slices": value}}
+    data = json.loads((CASES / "design_default.json").read_text())
+    data["transconductor"]["slices"] = value
     with pytest.raises(DesignError, match="slices"):
+        from_dict(data, "case")
+
+
+def test_design_needs_levels_at_a_corner() -> None:
+    data = json.loads((CASES / "design_default.json").read_text())
+    data["bias"] = []
+    with pytest.raises(DesignError, match="bias: no corner"):
+        from_dict(data, "case")
+    data["bias"] = [{"corner": "tt", "ref_v": 0.2, "z_v": 0.9, "vcn_v": 1.2}]
+    with pytest.raises(DesignError, match="missing vcp_v"):
         from_dict(data, "case")
 
 

@@ -1,14 +1,16 @@
-"""Command line: gyrator design, views, tables, bench-tables, crosscheck and plots."""
+"""Command line of the sizing tool."""
 
 from __future__ import annotations
 
 import argparse
 import os
+import shutil
 import sys
 import time
 from pathlib import Path
 
 from gyrator import crosscheck, tables
+from gyrator.compare import CompareError
 from gyrator import design as designs
 from gyrator.corners import CORNERS, Corner, CornerError, corner
 from gyrator.design import DesignError
@@ -17,20 +19,64 @@ from gyrator.layout.shapes import LayoutError
 from gyrator.measure import MeasureError
 from gyrator.netlist import NetlistError
 from gyrator.paper import PaperError
+from gyrator.sizing import SizingError
 from gyrator.spice import SpiceError
+from gyrator.target import TargetError
 from gyrator.tables import TableError
 from gyrator.views import clear, write_views
 
 ERRORS = (
-    CornerError, DesignError, KitError, LayoutError, MeasureError, NetlistError, PaperError, SpiceError, TableError, ValueError,
+    CornerError, DesignError, KitError, LayoutError, MeasureError, NetlistError, PaperError, SizingError, SpiceError, TableError,
+    TargetError, ValueError, CompareError,
 )
 
 
-def command_design(args: argparse.Namespace) -> None:
-    path = Path(args.out)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(designs.PROVISIONAL.to_json())
-    print(f"wrote {path} ({designs.PROVISIONAL.status} sizes)")
+def clear_design(build: Path) -> None:
+    """A refused target leaves no design and no views, so that no later step reads an old one."""
+    shutil.rmtree(build / "design", ignore_errors=True)
+    clear(build)
+
+
+def command_size(args: argparse.Namespace) -> None:
+    from gyrator import sized, sizing
+    from gyrator import target as targets
+
+    build = Path(args.build)
+    try:
+        target = targets.load(Path(args.target))
+        load_kit(target.kit)
+        found = sizing.Tables(Path(args.tables), tuple(chosen_corners(args.corners)))
+        result = sizing.size(found, target, args.input)
+        scaled = sizing.same_lengths(found, result, target, 2.0)
+    except ERRORS:
+        clear_design(build)
+        raise
+    design = sized.design_of(result, target, f"gyrator size {args.target} --input {args.input}")
+    out = Path(args.out) if args.out else build / "design" / f"{target.name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(design.to_json())
+    text = sized.report(result, target, scaled)
+    out.with_suffix(".txt").write_text(text + "\n" + sized.corner_table(result))
+    print(text, end="")
+    print(f"wrote {out} and {out.with_suffix('.txt')}")
+
+
+def command_compare(args: argparse.Namespace) -> None:
+    from gyrator import compare
+    from gyrator import target as targets
+
+    design = designs.load(Path(args.design))
+    target = targets.load(Path(args.target))
+    kit = load_kit(design.kit)
+    compared = compare.compare(kit, design, target, Path(args.tables), Path(args.work))
+    print(compare.table(compared), end="")
+    for figure in ("gm", "rz", "gain", "cz", "margin"):
+        worst = compare.worst(compared, figure)
+        size = f"{100 * worst.error:+.1f}%" if figure != "margin" else f"{1000 * worst.error:+.1f} mV"
+        print(f"worst {figure}: {size} ({worst.figure} at {worst.corner}, code {worst.code})")
+    failed = [c for c in compared if not c.passed]
+    if failed:
+        raise compare.CompareError(f"{len(failed)} of {len(compared)} predictions are off the direct operating point")
 
 
 def command_views(args: argparse.Namespace) -> None:
@@ -79,6 +125,14 @@ def command_bench_tables(args: argparse.Namespace) -> None:
         print(f"bench-tables: {label}: {times[label]:.1f} s for {len(corners)} corners on {args.jobs} jobs")
     ratio = times["one model load a step"] / times["one model load a corner"]
     print(f"bench-tables: ratio {ratio:.1f}")
+
+
+def command_bench_lookup(args: argparse.Namespace) -> None:
+    from gyrator import lookup_bench
+
+    kit = load_kit(args.kit)
+    timed = lookup_bench.bench(kit, corner(args.corner), Path(args.tables), Path(args.work))
+    print(lookup_bench.report(timed, args.corner), end="")
 
 
 def command_crosscheck(args: argparse.Namespace) -> None:
@@ -132,9 +186,20 @@ def command_paper(args: argparse.Namespace) -> None:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="gyrator")
     commands = parser.add_subparsers(dest="command", required=True)
-    design = commands.add_parser("design", help="write the design with the hand-calculated provisional sizes")
-    design.add_argument("--out", default="build/design/grounded_inductor.json")
-    design.set_defaults(run=command_design)
+    size = commands.add_parser("size", help="size the design from a target and the gm/ID tables, checking every budget")
+    size.add_argument("target", help="target file (TOML)")
+    size.add_argument("--input", default="pfet_01v8", help="input pair device: pfet_01v8 or pfet_01v8_lvt")
+    size.add_argument("--tables", default="build/gmid")
+    size.add_argument("--corners", default="all", help="comma-separated corner names, or all; tt must be among them")
+    size.add_argument("--build", default="build", help="build folder whose design and views a refused target deletes")
+    size.add_argument("--out", help="design file; default: BUILD/design/NAME.json")
+    size.set_defaults(run=command_size)
+    check = commands.add_parser("compare", help="compare the sizing's figures with a direct operating point at tt and sf_cold")
+    check.add_argument("design", nargs="?", default="build/design/grounded_inductor.json")
+    check.add_argument("--target", default="targets/grounded_inductor.toml")
+    check.add_argument("--tables", default="build/gmid")
+    check.add_argument("--work", default="build/compare")
+    check.set_defaults(run=command_compare)
     views = commands.add_parser("views", help="write the netlist, GDS and LEF of every cell from the design")
     views.add_argument("design", nargs="?", default="build/design/grounded_inductor.json")
     views.add_argument("--build", default="build")
@@ -152,6 +217,12 @@ def main(argv: list[str] | None = None) -> int:
     bench.add_argument("--out", default="build/bench-tables")
     bench.add_argument("--kit", default="sky130")
     bench.set_defaults(run=command_bench_tables)
+    timing = commands.add_parser("bench-lookup", help="time the vectorised lookup against the first one and a direct operating point")
+    timing.add_argument("--corner", default="tt")
+    timing.add_argument("--tables", default="build/gmid")
+    timing.add_argument("--work", default="build/bench-lookup")
+    timing.add_argument("--kit", default="sky130")
+    timing.set_defaults(run=command_bench_lookup)
     cross = commands.add_parser("crosscheck", help="compare the tables with direct operating points")
     cross.add_argument("--corners", default="all")
     cross.add_argument("--jobs", type=int, default=default_jobs())
@@ -162,7 +233,7 @@ def main(argv: list[str] | None = None) -> int:
     plot = commands.add_parser("plots", help="plot the tables of one corner")
     plot.add_argument("--corner", default="tt")
     plot.add_argument("--tables", default="build/gmid")
-    plot.add_argument("--out", default="docs/figures")
+    plot.add_argument("--out", default="doc/figures")
     plot.set_defaults(run=command_plots)
     study = commands.add_parser("study", help="write the ideal FB-VDBA for the study decks")
     study.add_argument("--out", default="study/paper")

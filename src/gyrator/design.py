@@ -1,4 +1,4 @@
-"""The sized design: what the view writers read, and nothing else."""
+"""The sized design: what the view writers and benches read, and nothing else."""
 
 from __future__ import annotations
 
@@ -14,6 +14,8 @@ class DesignError(Exception):
 
 @dataclass(frozen=True)
 class Size:
+    """One unit of a matched device (each device is drawn as two units): total width over nf fingers."""
+
     w_nm: int
     l_nm: int
     nf: int
@@ -25,6 +27,25 @@ class TransconductorSizes:
     pair: Size
     tail: Size
     mirror: Size
+    pair_device: str
+
+
+@dataclass(frozen=True)
+class OutputStageSizes:
+    ncascode: Size
+    pmirror: Size
+    pcascode: Size
+
+
+@dataclass(frozen=True)
+class Bias:
+    """Levels at one corner for benches with ideal sources: REF is the same at every corner."""
+
+    corner: str
+    ref_v: float
+    z_v: float
+    vcn_v: float
+    vcp_v: float
 
 
 @dataclass(frozen=True)
@@ -32,15 +53,27 @@ class Design:
     name: str
     kit: str
     status: str
+    generator: str
+    input: str
+    r2_ohm: float
+    c2_f: float
+    cz_f: float
+    tail_a: float
     transconductor: TransconductorSizes
+    output_stage: OutputStageSizes
+    bias: tuple[Bias, ...]
 
     def to_json(self) -> str:
         return json.dumps(asdict(self), indent=2) + "\n"
 
+    def at(self, corner: str) -> Bias:
+        for level in self.bias:
+            if level.corner == corner:
+                return level
+        raise DesignError(f"design {self.name} has no bias levels for corner {corner!r}")
 
-def _size(data: Any, where: str) -> Size:
-    fields = {"w_nm": int, "l_nm": int, "nf": int}
-    return Size(**{key: _field(data, key, kind, where) for key, kind in fields.items()})
+
+KINDS = {int: "an integer", float: "a number", str: "a string", dict: "a table", list: "a list"}
 
 
 def _field(data: Any, key: str, kind: type, where: str) -> Any:
@@ -49,28 +82,54 @@ def _field(data: Any, key: str, kind: type, where: str) -> Any:
     if key not in data:
         raise DesignError(f"{where}: missing {key}")
     value = data[key]
-    if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
-        raise DesignError(f"{where}.{key}: expected an integer, found {value!r}")
-    if kind is str and not isinstance(value, str):
-        raise DesignError(f"{where}.{key}: expected a string, found {value!r}")
-    if kind is int and value <= 0:
+    wrong = isinstance(value, bool) or not isinstance(value, int if kind is int else (int, float) if kind is float else kind)
+    if wrong:
+        raise DesignError(f"{where}.{key}: expected {KINDS[kind]}, found {value!r}")
+    if kind in (int, float) and value <= 0:
         raise DesignError(f"{where}.{key}: must be positive, found {value}")
-    return value
+    if kind is str and not value:
+        raise DesignError(f"{where}.{key}: empty")
+    return float(value) if kind is float else value
+
+
+def _size(data: Any, where: str) -> Size:
+    return Size(**{key: _field(data, key, int, where) for key in ("w_nm", "l_nm", "nf")})
+
+
+def _bias(data: Any, where: str) -> Bias:
+    corner = _field(data, "corner", str, where)
+    return Bias(corner, *(_field(data, key, float, f"{where} ({corner})") for key in ("ref_v", "z_v", "vcn_v", "vcp_v")))
 
 
 def from_dict(data: Any, source: str) -> Design:
     core = _field(data, "transconductor", dict, source)
+    where = f"{source}: transconductor"
     sizes = TransconductorSizes(
-        slices=_field(core, "slices", int, f"{source}: transconductor"),
-        pair=_size(_field(core, "pair", dict, f"{source}: transconductor"), f"{source}: transconductor.pair"),
-        tail=_size(_field(core, "tail", dict, f"{source}: transconductor"), f"{source}: transconductor.tail"),
-        mirror=_size(_field(core, "mirror", dict, f"{source}: transconductor"), f"{source}: transconductor.mirror"),
+        slices=_field(core, "slices", int, where),
+        pair=_size(_field(core, "pair", dict, where), f"{where}.pair"),
+        tail=_size(_field(core, "tail", dict, where), f"{where}.tail"),
+        mirror=_size(_field(core, "mirror", dict, where), f"{where}.mirror"),
+        pair_device=_field(core, "pair_device", str, where),
     )
+    stage = _field(data, "output_stage", dict, source)
+    where = f"{source}: output_stage"
+    output = OutputStageSizes(*(_size(_field(stage, key, dict, where), f"{where}.{key}") for key in ("ncascode", "pmirror", "pcascode")))
+    levels = tuple(_bias(entry, f"{source}: bias") for entry in _field(data, "bias", list, source))
+    if not levels:
+        raise DesignError(f"{source}: bias: no corner")
     return Design(
         name=_field(data, "name", str, source),
         kit=_field(data, "kit", str, source),
         status=_field(data, "status", str, source),
+        generator=_field(data, "generator", str, source),
+        input=_field(data, "input", str, source),
+        r2_ohm=_field(data, "r2_ohm", float, source),
+        c2_f=_field(data, "c2_f", float, source),
+        cz_f=_field(data, "cz_f", float, source),
+        tail_a=_field(data, "tail_a", float, source),
         transconductor=sizes,
+        output_stage=output,
+        bias=levels,
     )
 
 
@@ -84,17 +143,3 @@ def load(path: Path) -> Design:
     except json.JSONDecodeError as error:
         raise DesignError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
     return from_dict(data, str(path))
-
-
-# hand-calculated sizes for about 100 uS at the middle code, until the sizing tool sizes the block
-PROVISIONAL = Design(
-    name="grounded_inductor",
-    kit="sky130",
-    status="provisional",
-    transconductor=TransconductorSizes(
-        slices=4,
-        pair=Size(w_nm=4000, l_nm=1000, nf=1),
-        tail=Size(w_nm=4000, l_nm=1000, nf=1),
-        mirror=Size(w_nm=1000, l_nm=2000, nf=1),
-    ),
-)

@@ -45,6 +45,8 @@ def write_views(design: Design, kit: Kit, build: Path) -> list[Path]:
     if design.kit != kit.name:
         raise ValueError(f"design {design.name} is for kit {design.kit}, not {kit.name}")
     clear(build)
+    if design.transconductor.pair_device != "pfet":
+        raise ValueError(f"design {design.name}: the layout primitives draw no {design.transconductor.pair_device} pair yet")
     cell = transconductor.build(kit, design.transconductor)
     signed_off([cell.subckt])
     layout = at_origin(cell.layout)

@@ -3,12 +3,12 @@
 .include {core}
 
 Vdd vdd 0 1.8
-Vref ref 0 0.4
+Vref ref 0 {ref}
 Vd vd 0 0
 Einp inp ref vd 0 0.5
 Einn inn ref vd 0 -0.5
-Xbias vb vb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
-Ibias vb 0 6.667u
+Xbias vb vb vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1
+Ibias vb 0 {tail}
 Vzp zp 0 0.9
 Vzn zn 0 0.9
 Vyp yp 0 0.9
@@ -17,10 +17,10 @@ Vyn yn 0 0.9
 Xcore inp inn vb vb vdd vdd zp zn yp yn vdd 0 transconductor
 
 * half a slice's tail current through one pair device, gate at REF
-Xone one_d one_g one_s vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1
-Vone_g one_g 0 0.4
+Xone one_d one_g one_s vdd sky130_fd_pr__pfet_01v8 w={pair_w} l={pair_l} nf=1
+Vone_g one_g 0 {ref}
 Vone_d one_d 0 0.8
-Ione vdd one_s 3.3335u
+Ione vdd one_s {half}
 
 .control
 op

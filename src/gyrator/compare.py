@@ -1,0 +1,227 @@
+"""The tool's predictions against a direct ngspice operating point of the sized transconductor.
+
+The deck holds the transconductor as the view writer draws it, both Z output stages
+as the sizing counts them, and ideal bias sources: the tail gates from a replica that
+carries the design's tail current with its drain held at the tail's drain voltage,
+the cascode gates and REF at the design's levels, and each Z held at the design's
+Z level by a voltage source.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from gyrator.cells import transconductor
+from gyrator.corners import corner as corner_named
+from gyrator.design import Design, Size
+from gyrator.kit import Kit
+from gyrator.netlist import Mos, Subckt, um, write_spice
+from gyrator.sized import levels_of, sizing_of
+from gyrator.sizing import MIDDLE_CODE, ROLES, SLICES, Grid, Tables, figures, operate
+from gyrator.spice import SpiceError, run
+from gyrator.target import Target
+
+GENERATOR = "gyrator compare"
+STEP_IN_V = 1e-3
+STEP_Z_V = 10e-3
+CZ_HZ = 1e6
+# bounds of the comparison: each catches a factor of 2 or a swapped sign with room to spare
+# Cz leaves out the charge that Z couples through each cascode into its source node,
+# so it reads low, and its bound is set just to catch a factor of 2
+RATIO_LIMITS = {"gm": 0.10, "rz": 0.30, "gain": 0.30, "cz": 0.40}
+# a margin may differ by 30 mV or a tenth of its direct value, whichever is more
+MARGIN_LIMIT_V = 0.03
+MARGIN_LIMIT_SHARE = 0.10
+CODES_COMPARED = (MIDDLE_CODE, SLICES - 1)
+CORNERS_COMPARED = ("tt", "sf_cold")
+# where each device of the sizing sits in the deck: unit A of each matched device
+PLACES = {
+    "tail": ("x1.xmt1a", "pfet"),
+    "pair": ("x1.xma1a", "pfet"),
+    "diode": ("x1.xmnaa", "nfet"),
+    "out_z": ("x1.xmzna", "nfet"),
+    "out_y": ("x1.xmyna", "nfet"),
+    "ncas_z": ("xzm.xmnca", "nfet"),
+    "pmir_z": ("xzm.xmpoa", "pfet"),
+    "pmir_y": ("xzm.xmpda", "pfet"),
+    "pcas_z": ("xzm.xmpcoa", "pfet"),
+    "pcas_y": ("xzm.xmpcda", "pfet"),
+}
+PARAMETERS = ("vds", "gm", "id")
+
+
+class CompareError(Exception):
+    pass
+
+
+def z_stage(kit: Kit, design: Design) -> Subckt:
+    """One Z output stage: the n cascode on the core's Z-side output, and the p cascode mirror from its Y side."""
+    stage = design.output_stage
+    nfet, pfet = kit.device("nfet"), kit.device("pfet")
+    subckt = Subckt("zstage", ["Z", "N", "Y", "VCN", "VCP", "VDD", "VSS"])
+
+    def pair_of(name: str, model: str, drain: str, gate: str, source: str, body: str, size: Size) -> None:
+        for unit in "AB":
+            subckt.devices.append(Mos(f"M{name}{unit}", model, drain, gate, source, body, size.w_nm, size.l_nm, size.nf))
+
+    pair_of("NC", nfet, "Z", "VCN", "N", "VSS", stage.ncascode)
+    pair_of("PD", pfet, "PD", "Y", "VDD", "VDD", stage.pmirror)
+    pair_of("PCD", pfet, "Y", "VCP", "PD", "VDD", stage.pcascode)
+    pair_of("PO", pfet, "PO", "Y", "VDD", "VDD", stage.pmirror)
+    pair_of("PCO", pfet, "Z", "VCP", "PO", "VDD", stage.pcascode)
+    return subckt
+
+
+def deck(kit: Kit, design: Design, corner: str, code: int, tail_drain: float) -> str:
+    level = design.at(corner)
+    found = corner_named(corner)
+    tail = design.transconductor.tail
+    core = transconductor.build(kit, design.transconductor).subckt
+    gates = " ".join("vb" if k <= code else "vdd" for k in range(SLICES))
+    lines = [
+        f"* the sized transconductor and its Z output stages at {corner}, code {code}",
+        f".lib {kit.models} {found.process}",
+        f".temp {found.temp:g}",
+        write_spice([core, z_stage(kit, design)], GENERATOR),
+        "Vdd vdd 0 1.8",
+        f"Vref inn 0 {level.ref_v:g}",
+        f"Vinp inp 0 {level.ref_v:g}",
+        f"Vcn vcn 0 {level.vcn_v:g}",
+        f"Vcp vcp 0 {level.vcp_v:g}",
+        # a diode replica would sit at a VSD near VSG and carry more than the tails, so the
+        # replica's drain is held at the tail's own drain level by a loop on its gate
+        f"Xreplica rd vb vdd vdd {kit.device('pfet')} w={um(2 * tail.w_nm)} l={um(tail.l_nm)} nf={2 * tail.nf}",
+        f"Ibias rd 0 {design.tail_a:g}",
+        f"Vhold hold 0 {tail_drain:.6f}",
+        "Eloop vb 0 rd hold 100",
+        f"X1 inp inn {gates} zp zn yp yn vdd 0 transconductor",
+        "Xzm zm zn yn vcn vcp vdd 0 zstage",
+        "Xzp zpo zp yp vcn vcp vdd 0 zstage",
+        f"Vzm zm 0 dc {level.z_v:g} ac 1",
+        f"Vzp zpo 0 {level.z_v:g}",
+        ".control",
+        "op",
+    ]
+    for role, (place, kind) in PLACES.items():
+        model = kit.device(kind)
+        for parameter in PARAMETERS:
+            lines.append(f"let {role}_{parameter} = abs(@m.{place}.m{model}[{parameter}])")
+            lines.append(f'echo "direct {role}_{parameter} $&{role}_{parameter}"')
+    ref, z = level.ref_v, level.z_v
+    lines += [
+        f"dc vinp {ref - STEP_IN_V:.6f} {ref + STEP_IN_V:.6f} {STEP_IN_V:g}",
+        f"let gm = -(i(vzm)[2] - i(vzm)[0]) / {2 * STEP_IN_V:g}",
+        'echo "direct gm $&gm"',
+        f"dc vzm {z - STEP_Z_V:.6f} {z + STEP_Z_V:.6f} {STEP_Z_V:g}",
+        f"let rz = -{2 * STEP_Z_V:g} / (i(vzm)[2] - i(vzm)[0])",
+        'echo "direct rz $&rz"',
+        f"ac lin 1 {CZ_HZ:g} {CZ_HZ:g}",
+        f"let cz = -imag(i(vzm)) / (2 * pi * {CZ_HZ:g})",
+        'echo "direct cz $&cz"',
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def parse_direct(text: str) -> dict[str, float]:
+    found: dict[str, float] = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["direct"]:
+            if len(words) != 3:
+                raise CompareError(f"direct operating point: garbled line: {line.strip()}")
+            try:
+                found[words[1]] = float(words[2])
+            except ValueError:
+                raise CompareError(f"direct operating point: not a number: {line.strip()}") from None
+    wanted = ["gm", "rz", "cz", *(f"{role}_{p}" for role in PLACES for p in PARAMETERS)]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise CompareError(f"direct operating point printed no {', '.join(missing)}")
+    return found
+
+
+@dataclass(frozen=True)
+class Compared:
+    corner: str
+    code: int
+    figure: str
+    tool: float
+    direct: float
+
+    @property
+    def error(self) -> float:
+        """Relative error for gm, Rz and the gain; the difference in V for a margin."""
+        if self.figure in RATIO_LIMITS:
+            return (self.tool - self.direct) / self.direct
+        return self.tool - self.direct
+
+    @property
+    def limit(self) -> float:
+        if self.figure in RATIO_LIMITS:
+            return RATIO_LIMITS[self.figure]
+        return max(MARGIN_LIMIT_V, MARGIN_LIMIT_SHARE * abs(self.direct))
+
+    @property
+    def passed(self) -> bool:
+        same_sense = self.figure not in RATIO_LIMITS or (self.direct > 0 and self.tool > 0)
+        return same_sense and abs(self.error) <= self.limit
+
+
+def direct_figures(found: dict[str, float]) -> dict[str, float]:
+    """gm, Rz, gm Rz and each device's margin VDS - 2/(gm/ID), from the direct operating point."""
+    figures_of = {"gm": found["gm"], "rz": found["rz"], "gain": found["gm"] * found["rz"], "cz": found["cz"]}
+    for role in PLACES:
+        figures_of[f"margin:{role}"] = found[f"{role}_vds"] - 2 * found[f"{role}_id"] / found[f"{role}_gm"]
+    return figures_of
+
+
+def compare(
+    kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, names: tuple[str, ...] = CORNERS_COMPARED
+) -> list[Compared]:
+    tables = Tables(tables_folder, tuple(corner_named(name) for name in names))
+    sizing = sizing_of(design)
+    levels = levels_of(design, tables.names())
+    grid = Grid(tables.names())
+    op = operate(tables, sizing, levels)
+    predicted = figures(op, sizing, target, levels, grid)
+    compared: list[Compared] = []
+    for corner in names:
+        for code in CODES_COMPARED:
+            try:
+                entry = predicted.at(corner, code)
+                text = deck(kit, design, corner, code, float(op.nodes["source"][entry]))
+                result = run(kit, work / f"{corner}_{code}", text, "compare.cir")
+            except SpiceError as error:
+                raise CompareError(str(error)) from None
+            direct = direct_figures(parse_direct(result.stdout))
+            tool = {"gm": predicted.gm[entry], "rz": predicted.rz[entry], "gain": predicted.gain[entry], "cz": sizing.cz_f}
+            tool.update({f"margin:{role}": predicted.margins[role][entry] for role in ROLES})
+            for name, value in tool.items():
+                compared.append(Compared(corner, code, name, float(value), direct[name]))
+    return compared
+
+
+def worst(compared: list[Compared], figure: str) -> Compared:
+    """The largest error of one kind of figure, whatever its sign."""
+    chosen = [c for c in compared if c.figure == figure or (figure == "margin" and c.figure.startswith("margin:"))]
+    if not chosen:
+        raise CompareError(f"no comparison of {figure}")
+    return max(chosen, key=lambda c: abs(c.error))
+
+
+def table(compared: list[Compared]) -> str:
+    lines = ["| corner | code | figure | tool | direct | error | limit | result |", "|---|---|---|---|---|---|---|---|"]
+    for c in compared:
+        if c.figure in RATIO_LIMITS:
+            scale, unit = {"gm": (1e6, "uS"), "rz": (1e-6, "Mohm"), "gain": (1, ""), "cz": (1e15, "fF")}[c.figure]
+            values = f"{c.tool * scale:.4g} {unit} | {c.direct * scale:.4g} {unit} | {100 * c.error:+.1f}% | {100 * c.limit:g}%"
+        else:
+            values = f"{c.tool:.3f} V | {c.direct:.3f} V | {1000 * c.error:+.1f} mV | {1000 * c.limit:.0f} mV"
+        lines.append(f"| {c.corner} | {c.code} | {c.figure} | {values} | {'pass' if c.passed else 'FAIL'} |")
+    return "\n".join(lines) + "\n"
+

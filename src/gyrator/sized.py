@@ -1,0 +1,122 @@
+"""A sizing result as the design file and as the printed report of its budgets."""
+
+from __future__ import annotations
+
+import numpy as np
+
+from gyrator.design import Bias, Design, DesignError, OutputStageSizes, Size, TransconductorSizes
+from gyrator.sizing import FOLLOWER_GAIN, INPUTS, SLICES, Device, Levels, Result, Sizing
+from gyrator.target import Target
+
+
+def unit(device: Device) -> Size:
+    """One of the two units of a device, as the layout draws it."""
+    return Size(w_nm=round(device.w_um * 1000 / 2), l_nm=round(device.l_um * 1000), nf=device.nf)
+
+
+def design_of(result: Result, target: Target, generator: str) -> Design:
+    d = result.sizing.devices
+    levels = result.levels
+    return Design(
+        name=target.name,
+        kit=target.kit,
+        status="sized",
+        generator=generator,
+        input=result.sizing.input,
+        r2_ohm=result.sizing.r2_ohm,
+        c2_f=round(result.sizing.c2_f, 17),
+        cz_f=round(result.sizing.cz_f, 18),
+        tail_a=round(result.sizing.tail_a, 12),
+        transconductor=TransconductorSizes(SLICES, unit(d["pair"]), unit(d["tail"]), unit(d["mirror"]), d["pair"].table),
+        output_stage=OutputStageSizes(unit(d["ncascode"]), unit(d["pmirror"]), unit(d["pcascode"])),
+        bias=tuple(
+            Bias(corner, round(levels.ref, 4), round(float(levels.z[i]), 4), round(float(levels.vcn[i]), 4), round(float(levels.vcp[i]), 4))
+            for i, corner in enumerate(result.figures.grid.corners)
+        ),
+    )
+
+
+def value(number: float, unit_name: str) -> str:
+    return f"{number:.4g} {unit_name}".strip()
+
+
+def report(result: Result, target: Target, scaled: Result | None = None) -> str:
+    s = result.sizing
+    lines = [
+        f"sized {target.name} for Leq {target.leq_uh:g} uH and Req {target.req_kohm:g} kOhm, input pair {s.input}",
+        f"  R2 {s.r2_ohm / 1e3:.3f} kOhm, C2 {s.c2_f * 1e12:.4f} pF, gm {result.gm_middle_tt * 1e6:.2f} uS at the middle code at tt",
+        f"  tail {s.tail_a * 1e6:.3f} uA a slice; tails and z- branches {SLICES * s.tail_a * 2 * 1e6:.1f} uA at the top code",
+        f"  {result.placed.describe()}",
+        f"  Z {result.levels.z.min():.3f} to {result.levels.z.max():.3f} V over the corners, "
+        f"Cz {s.cz_f * 1e15:.1f} fF, follower gain {FOLLOWER_GAIN:g} (placeholders until the buffer is sized)",
+        "",
+        "  device     model                      W (um)    L (um)  nf",
+    ]
+    for role, device in s.devices.items():
+        lines.append(f"  {role:<10} {device.table:<24} {device.w_um:8.2f} {device.l_um:9.2f} {device.nf:3d}")
+    lines += ["", "  budget                                       worst at            value        limit       margin"]
+    for b in result.budgets:
+        where = f"{b.corner}, code {b.code}"
+        name = f"{b.name} ({b.where})" if b.where else b.name
+        verdict = "" if b.passed else "  FAILS"
+        lines.append(
+            f"  {name:<44} {where:<16} {value(b.value, b.unit):>12} {value(b.limit, b.unit):>12} {value(b.margin, b.unit):>12}{verdict}"
+        )
+    if scaled is not None:
+        first = next(b for b in result.budgets if b.name == "Rz C2")
+        second = next(b for b in scaled.budgets if b.name == "Rz C2")
+        lines += [
+            "",
+            "  Rz C2 at two values of C2 with the same lengths (least over corners and codes):",
+            f"    C2 {s.c2_f * 1e12:.3f} pF: {first.value:.1f} us at {first.corner}, code {first.code}",
+            f"    C2 {scaled.sizing.c2_f * 1e12:.3f} pF: {second.value:.1f} us at {second.corner}, code {second.code}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def corner_table(result: Result) -> str:
+    """Each corner's figures at every code, as a Markdown table."""
+    f = result.figures
+    lines = [
+        "| corner | code | gm (uS) | Rz (Mohm) | Rz C2 (us) | gm Rz | least margin (V) | device | Z range (V) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for entry in range(len(f.gm)):
+        corner, code = f.grid.label(entry)
+        role = min(f.margins, key=lambda r: float(f.margins[r][entry]))
+        lines.append(
+            f"| {corner} | {code} | {f.gm[entry] * 1e6:.1f} | {f.rz[entry] / 1e6:.1f} | {f.rz_c2[entry] * 1e6:.1f} | "
+            f"{f.gain[entry]:.0f} | {f.margins[role][entry]:.3f} | {role} | {f.z_range[entry]:.3f} |"
+        )
+    return "\n".join(lines) + "\n"
+
+
+
+def device_of(size: Size, table: str) -> Device:
+    """The whole device of two units, as the sizing counts it."""
+    return Device(table, 2 * size.w_nm / 1000, size.l_nm / 1000, size.nf)
+
+
+def sizing_of(design: Design) -> Sizing:
+    core, stage = design.transconductor, design.output_stage
+    inputs = {table: name for name, (table, _) in INPUTS.items()}
+    if core.pair_device not in inputs:
+        raise DesignError(f"design {design.name}: unknown pair device {core.pair_device!r}")
+    devices = {
+        "tail": device_of(core.tail, "pfet"),
+        "pair": device_of(core.pair, core.pair_device),
+        "mirror": device_of(core.mirror, "nfet"),
+        "ncascode": device_of(stage.ncascode, "nfet"),
+        "pmirror": device_of(stage.pmirror, "pfet"),
+        "pcascode": device_of(stage.pcascode, "pfet"),
+    }
+    return Sizing(inputs[core.pair_device], design.tail_a, design.r2_ohm, design.c2_f, devices, design.cz_f)
+
+
+def levels_of(design: Design, corners: list[str]) -> Levels:
+    """The design's levels at the given corners, in their order."""
+    found = [design.at(corner) for corner in corners]
+    if len({level.ref_v for level in found}) != 1:
+        raise DesignError(f"design {design.name}: REF must be one value at every corner")
+    values = {key: np.array([getattr(f, key) for f in found]) for key in ("z_v", "vcn_v", "vcp_v")}
+    return Levels(found[0].ref_v, values["z_v"], values["vcn_v"], values["vcp_v"])

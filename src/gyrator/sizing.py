@@ -1,0 +1,586 @@
+"""Sizing of the transconductor and its Z output stages from the gm/ID tables, and the budgets they bear.
+
+The devices are sized at tt for the middle code. Every budget is then checked at
+all 11 corners and all four codes from operating points found in the tables, with
+the bias currents taken as ideal and equal at every corner.
+"""
+
+from __future__ import annotations
+
+import math
+from collections.abc import Callable
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from gyrator.corners import CORNERS, Corner
+from gyrator.lookup import Points, Table
+from gyrator.target import Target
+from gyrator.tables import TableError
+
+VDD = 1.8
+SLICES = 4
+CODES = tuple(range(SLICES))
+MIDDLE_CODE = 1
+# every transistor keeps this much drain-source voltage above 2/(gm/ID)
+MARGIN_LIMIT_V = 0.05
+# REF and the cascode gate levels are placed for this much at their worst corner
+MARGIN_DESIGN_V = 0.1
+RZ_C2_LIMIT_S = 100e-6
+# the output lengths grow until Rz C2 holds this multiple of its limit at every corner and code
+RZ_C2_DESIGN = 1.5
+# share of the target's supply current spent by the tails and the z- branches at the top code
+SUPPLY_SHARE = 0.4
+# until the buffer is sized, its gain is the plan's figure for an NMOS follower (Z swings
+# W over it, and Leq = R2 C2 / (gm beta)) and Z sits one follower VGS above REF for a
+# pfet_01v8 pair (a flipped voltage follower) or at REF for an lvt pair (a class AB loop)
+FOLLOWER_GAIN = 0.86
+FOLLOWER_L_UM, FOLLOWER_GM_ID, FOLLOWER_VDS = 1.0, 10.0, 0.5
+OUTPUT_LENGTHS_UM = (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)
+TAIL_L_UM, TAIL_GM_ID = 1.0, 13.0
+PAIR_L_UM, PAIR_GM_ID = 1.0, 12.0
+NMIRROR_GM_ID, NCASCODE_GM_ID = 10.0, 12.0
+# the p side runs at higher gm/ID: its gate levels sit low, and VCP must stay inside the supply
+PMIRROR_GM_ID, PCASCODE_GM_ID = 12.0, 16.0
+# a cascode gate level stays this far inside the supply, so that a device of the bias generator can hold it
+BIAS_RAIL_V = 0.15
+# unit widths on a 10 nm step, and fingers of at most 8 um
+WIDTH_STEP_NM = 10
+MIN_WIDTH_NM = 420
+MAX_FINGER_NM = 8000
+ITERATIONS = 30
+SETTLED_V = 1e-6
+REF_STEPS = 4
+# table device and body of the input pair: an lvt pair has each slice's well on its common source
+INPUTS = {"pfet_01v8": ("pfet", "VDD"), "pfet_01v8_lvt": ("pfet_lvt", "source")}
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    """One matched device of the design: the total width of its two units, its length and fingers."""
+
+    table: str
+    w_um: float
+    l_um: float
+    nf: int
+
+
+@dataclass(frozen=True)
+class Sizing:
+    input: str
+    tail_a: float
+    r2_ohm: float
+    c2_f: float
+    devices: dict[str, Device]
+    cz_f: float = 0.0
+
+
+class Tables:
+    """The tables of the chosen corners, each device stacked with one page a corner."""
+
+    def __init__(self, folder: Path, corners: tuple[Corner, ...] = CORNERS) -> None:
+        self.folder = folder
+        self.corners = corners
+        self.cache: dict[str, Table] = {}
+
+    def get(self, device: str) -> Table:
+        if device not in self.cache:
+            pages = []
+            for corner in self.corners:
+                path = self.folder / f"{corner.name}.npz"
+                if not path.is_file():
+                    raise TableError(f"no table for corner {corner.name} in {self.folder} (run gyrator tables)")
+                pages.append(Table(path, device))
+            self.cache[device] = Table.stack(pages)
+        return self.cache[device]
+
+    def names(self) -> list[str]:
+        return [c.name for c in self.corners]
+
+
+def inside(values: np.ndarray, axis: np.ndarray) -> np.ndarray:
+    """A voltage for a lookup, held on the grid; margins are always taken from the true value."""
+    return np.asarray(np.clip(values, axis[0], axis[-1]))
+
+
+def bias(table: Table, device: Device, current: np.ndarray, vds: np.ndarray, vsb: np.ndarray, page: np.ndarray) -> Points:
+    return table.by_current(device.l_um, current / device.w_um, inside(vds, table.vds), inside(vsb, table.vsb), page)
+
+
+def settle(update: Callable[[np.ndarray], np.ndarray], start: np.ndarray, what: str) -> np.ndarray:
+    """Fixed point of a node voltage, to SETTLED_V within ITERATIONS steps or an error."""
+    value = start
+    for _ in range(ITERATIONS):
+        following = np.asarray(update(value))
+        if np.max(np.abs(following - value)) < SETTLED_V:
+            return following
+        value = following
+    raise SizingError(f"{what} did not settle within {ITERATIONS} steps")
+
+
+@dataclass(frozen=True)
+class Grid:
+    """Every (corner, code) pair, the codes of one corner together."""
+
+    corners: list[str]
+
+    @property
+    def page(self) -> np.ndarray:
+        return np.repeat(np.arange(len(self.corners)), len(CODES))
+
+    @property
+    def slices(self) -> np.ndarray:
+        return np.tile(np.arange(1, SLICES + 1, dtype=float), len(self.corners))
+
+    @property
+    def codes(self) -> np.ndarray:
+        return np.tile(np.array(CODES), len(self.corners))
+
+    def spread(self, per_corner: np.ndarray) -> np.ndarray:
+        return np.repeat(per_corner, len(CODES))
+
+    def label(self, entry: int) -> tuple[str, int]:
+        return self.corners[entry // len(CODES)], entry % len(CODES)
+
+
+@dataclass(frozen=True)
+class Levels:
+    """REF is one value for every corner; Z and the cascode gate levels follow the corner."""
+
+    ref: float
+    z: np.ndarray
+    vcn: np.ndarray
+    vcp: np.ndarray
+
+
+@dataclass
+class Operating:
+    """Every device at every corner and code: drain-source voltage (magnitude) and bias point."""
+
+    vds: dict[str, np.ndarray] = field(default_factory=dict)
+    points: dict[str, Points] = field(default_factory=dict)
+    nodes: dict[str, np.ndarray] = field(default_factory=dict)
+    gains: dict[str, np.ndarray] = field(default_factory=dict)
+
+    def margin(self, role: str) -> np.ndarray:
+        return np.asarray(self.vds[role] - 2 / self.points[role].gm_id)
+
+    def gds(self, role: str, device: Device) -> np.ndarray:
+        return np.asarray(self.points[role].gds_per_um * device.w_um)
+
+
+# the devices of the z- half; the z+ half is the same by symmetry
+ROLES = ("tail", "pair", "diode", "out_z", "out_y", "ncas_z", "pmir_z", "pmir_y", "pcas_z", "pcas_y")
+
+
+def operate(tables: Tables, sizing: Sizing, levels: Levels) -> Operating:
+    """Operating point of each device at each corner and code, each node found by fixed-point iteration."""
+    d = sizing.devices
+    grid = Grid(tables.names())
+    page = grid.page
+    table = {role: tables.get(device.table) for role, device in d.items()}
+    count = len(page)
+    zeros = np.zeros(count)
+    device_current = np.full(count, sizing.tail_a / 2)
+    branch = grid.slices * device_current
+    body_on_vdd = INPUTS[sizing.input][1] == "VDD"
+    z, vcn, vcp = grid.spread(levels.z), grid.spread(levels.vcn), grid.spread(levels.vcp)
+    op = Operating()
+
+    def at(role: str, current: np.ndarray, vds: np.ndarray, vsb: np.ndarray) -> Points:
+        return bias(table[role], d[role], current, vds, vsb, page)
+
+    xa = settle(lambda v: at("mirror", branch, v, zeros).vgs, np.full(count, 0.7), "XA")
+    op.points["diode"], op.vds["diode"] = at("mirror", branch, xa, zeros), xa
+
+    def pair_vsb(source: np.ndarray) -> np.ndarray:
+        return np.asarray(VDD - source) if body_on_vdd else zeros
+
+    def pair(source: np.ndarray) -> np.ndarray:
+        return np.asarray(levels.ref + at("pair", device_current, source - xa, pair_vsb(source)).vgs)
+
+    source = settle(pair, np.full(count, levels.ref + 1.0), "the pair's source")
+    op.points["pair"], op.vds["pair"] = at("pair", device_current, source - xa, pair_vsb(source)), source - xa
+    op.vds["tail"] = VDD - source
+    op.points["tail"] = at("tail", np.full(count, sizing.tail_a), op.vds["tail"], zeros)
+
+    # Y is the diode node of the p cascode mirror: the gate of both lower p devices
+    def p_top(drain: np.ndarray) -> Callable[[np.ndarray], np.ndarray]:
+        return lambda top: vcp + at("pcascode", branch, top - drain, VDD - top).vgs
+
+    def y_side(y: np.ndarray) -> np.ndarray:
+        top = settle(p_top(y), np.full(count, VDD - 0.4), "the Y cascode's source")
+        return np.asarray(VDD - at("pmirror", branch, VDD - top, zeros).vgs)
+
+    y = settle(y_side, np.full(count, VDD - 1.0), "Y")
+    tops = {"y": settle(p_top(y), np.full(count, VDD - 0.4), "the Y cascode's source")}
+    tops["z"] = settle(p_top(z), tops["y"], "the Z cascode's source")
+    for side, drain in (("y", y), ("z", z)):
+        op.points[f"pcas_{side}"] = at("pcascode", branch, tops[side] - drain, VDD - tops[side])
+        op.vds[f"pcas_{side}"] = tops[side] - drain
+        op.points[f"pmir_{side}"] = at("pmirror", branch, VDD - tops[side], zeros)
+        op.vds[f"pmir_{side}"] = VDD - tops[side]
+
+    foot = settle(lambda f: vcn - at("ncascode", branch, z - f, f).vgs, np.full(count, 0.3), "the Z cascode's foot")
+    op.points["ncas_z"], op.vds["ncas_z"] = at("ncascode", branch, z - foot, foot), z - foot
+    op.points["out_z"], op.vds["out_z"] = at("mirror", branch, foot, zeros), foot
+    op.points["out_y"], op.vds["out_y"] = at("mirror", branch, y, zeros), y
+
+    op.nodes = {"xa": xa, "source": source, "y": y, "top_z": tops["z"], "foot_z": foot, "top_y": tops["y"]}
+
+    # mirror gains from the drain voltages that differ between input and output devices
+    def copied(role: str, vgs: np.ndarray, vds: np.ndarray) -> np.ndarray:
+        found = table[role].at_vgs(d[role].l_um, vgs, inside(vds, table[role].vds), zeros, page)
+        return np.asarray(found.id_per_um * d[role].w_um)
+
+    diode_current = copied("mirror", xa, xa)
+    op.gains["z"] = copied("mirror", xa, foot) / diode_current
+    op.gains["y"] = copied("mirror", xa, y) / diode_current
+    vsg = VDD - y
+    op.gains["p"] = copied("pmirror", vsg, VDD - tops["z"]) / copied("pmirror", vsg, VDD - tops["y"])
+    return op
+
+
+@dataclass(frozen=True)
+class Figures:
+    """What the budgets read, an entry for each corner and code (Grid order)."""
+
+    grid: Grid
+    gm: np.ndarray
+    rz: np.ndarray
+    rz_c2: np.ndarray
+    gain: np.ndarray
+    margins: dict[str, np.ndarray]
+    z_range: np.ndarray
+    z_window: tuple[np.ndarray, np.ndarray]
+    current: np.ndarray
+
+    def at(self, corner: str, code: int) -> int:
+        return self.grid.corners.index(corner) * len(CODES) + code
+
+
+def cascode_resistance(gds_low: np.ndarray, gds_high: np.ndarray, gm_high: np.ndarray) -> np.ndarray:
+    """Output resistance of a cascode: ro1 + ro2 + (gm2 + gmbs2) ro1 ro2."""
+    r_low, r_high = 1 / gds_low, 1 / gds_high
+    return np.asarray(r_low + r_high + gm_high * r_low * r_high)
+
+
+def z_swing(target: Target, code: int) -> float:
+    """Peak swing of Z at the binding benches: W swings R2/(w Leq) times the port voltage."""
+    leq = target.leq_uh * 1e-6 * (MIDDLE_CODE + 1) / (code + 1)
+    r2 = target.req_kohm * 1e3
+    frequencies = [target.wake_mhz] + ([target.sine_mhz] if code == MIDDLE_CODE else [])
+    w = max(target.port_mv * 1e-3 * r2 / (2 * math.pi * f * 1e6 * leq) for f in frequencies)
+    return w / FOLLOWER_GAIN
+
+
+def range_margin(level: np.ndarray, swing: np.ndarray, low: np.ndarray, high: np.ndarray) -> np.ndarray:
+    """How far a node swinging by swing about level stays inside [low, high], on its nearer side."""
+    return np.asarray(np.minimum(level - swing - low, high - level - swing))
+
+
+def figures(op: Operating, sizing: Sizing, target: Target, levels: Levels, grid: Grid) -> Figures:
+    d = sizing.devices
+    branch = grid.slices * sizing.tail_a / 2
+    # the B side reaches Z through the n mirror, the A side through Y and the p mirror
+    mirror = (op.gains["z"] + op.gains["y"] * op.gains["p"]) / 2
+    gm = grid.slices * op.points["pair"].gm_id * sizing.tail_a / 2 * mirror
+
+    def gm_total(role: str) -> np.ndarray:
+        return np.asarray(op.points[role].gm_id * branch * (1 + op.points[role].gmbs_gm))
+
+    r_n = cascode_resistance(op.gds("out_z", d["mirror"]), op.gds("ncas_z", d["ncascode"]), gm_total("ncas_z"))
+    r_p = cascode_resistance(op.gds("pmir_z", d["pmirror"]), op.gds("pcas_z", d["pcascode"]), gm_total("pcas_z"))
+    rz = r_n * r_p / (r_n + r_p)
+
+    swing = np.array([z_swing(target, int(code)) for code in grid.codes])
+    low = op.nodes["foot_z"] + 2 / op.points["ncas_z"].gm_id
+    high = op.nodes["top_z"] - 2 / op.points["pcas_z"].gm_id
+    z_range = range_margin(grid.spread(levels.z), swing, low, high)
+    current = grid.slices * sizing.tail_a * 2
+    margins = {role: op.margin(role) for role in ROLES}
+    return Figures(grid, gm, rz, rz * (sizing.c2_f + sizing.cz_f), gm * rz, margins, z_range, (low, high), current)
+
+
+@dataclass(frozen=True)
+class Budget:
+    name: str
+    unit: str
+    limit: float
+    value: float
+    corner: str
+    code: int
+    where: str = ""
+
+    @property
+    def margin(self) -> float:
+        return self.value - self.limit
+
+    @property
+    def passed(self) -> bool:
+        return self.value >= self.limit
+
+
+def worst(candidates: list[Budget]) -> Budget:
+    """The candidate with the least margin; the first of equals."""
+    if not candidates:
+        raise SizingError("no budget value to judge")
+    chosen = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate.margin < chosen.margin:
+            chosen = candidate
+    return chosen
+
+
+def gain_limit(target: Target, code: int) -> float:
+    """Least DC gain gm Rz: 100 us times R2 over the target's Leq at this code."""
+    leq = target.leq_uh * 1e-6 * (MIDDLE_CODE + 1) / (code + 1)
+    return RZ_C2_LIMIT_S * target.req_kohm * 1e3 / leq
+
+
+def budgets(found: Figures, target: Target, levels: Levels) -> list[Budget]:
+    rz_c2, gain, margin, z_range, rails = [], [], [], [], []
+    for page, corner in enumerate(found.grid.corners):
+        rails.append(Budget("cascode gate level", "V", BIAS_RAIL_V, float(levels.vcp[page]), corner, SLICES - 1, "VCP above VSS"))
+        rails.append(Budget("cascode gate level", "V", BIAS_RAIL_V, VDD - float(levels.vcn[page]), corner, SLICES - 1, "VCN below VDD"))
+    for entry in range(len(found.gm)):
+        corner, code = found.grid.label(entry)
+        rz_c2.append(Budget("Rz C2", "us", RZ_C2_LIMIT_S * 1e6, float(found.rz_c2[entry]) * 1e6, corner, code))
+        gain.append(Budget("DC gain gm Rz", "", gain_limit(target, code), float(found.gain[entry]), corner, code))
+        for role, values in found.margins.items():
+            margin.append(Budget("drain-source margin", "V", MARGIN_LIMIT_V, float(values[entry]), corner, code, role))
+        z_range.append(Budget("Z range at the binding swings", "V", MARGIN_LIMIT_V, float(found.z_range[entry]), corner, code))
+    return [worst(rz_c2), worst(gain), worst(margin), worst(z_range), worst(rails)]
+
+
+def round_width(w_um: float) -> int:
+    """Unit width in nm, half the device's total, on the width step."""
+    unit = w_um * 1000 / 2
+    return max(MIN_WIDTH_NM, WIDTH_STEP_NM * round(unit / WIDTH_STEP_NM))
+
+
+def drawn(w_um: float) -> tuple[float, int]:
+    """Total width as drawn (two units, fingers on the step) and the finger count."""
+    unit = round_width(w_um)
+    nf = max(1, math.ceil(unit / MAX_FINGER_NM))
+    finger = max(MIN_WIDTH_NM, WIDTH_STEP_NM * round(unit / nf / WIDTH_STEP_NM))
+    return 2 * finger * nf / 1000, nf
+
+
+def width_for(table: Table, l_um: float, gm_id: float, current: float, vds: float, vsb: float, page: int) -> Device:
+    point = table.lookup(l_um, gm_id, vds, vsb, page)
+    w_um, nf = drawn(current / float(point.id_per_um[0]))
+    return Device(table.device, w_um, l_um, nf)
+
+
+def size_devices(tables: Tables, input_name: str, tail_a: float, output_l_um: float) -> dict[str, Device]:
+    """Widths at tt for the middle code, from each role's length and gm/ID."""
+    pair_device, body = INPUTS[input_name]
+    branch = (MIDDLE_CODE + 1) * tail_a / 2
+    nfet, pfet = tables.get("nfet"), tables.get("pfet")
+    tt = tables.names().index("tt")
+    return {
+        "tail": width_for(pfet, TAIL_L_UM, TAIL_GM_ID, tail_a, 0.4, 0, tt),
+        "pair": width_for(tables.get(pair_device), PAIR_L_UM, PAIR_GM_ID, tail_a / 2, 0.6, 0.4 if body == "VDD" else 0, tt),
+        "mirror": width_for(nfet, output_l_um, NMIRROR_GM_ID, branch, 0.4, 0, tt),
+        "ncascode": width_for(nfet, output_l_um, NCASCODE_GM_ID, branch, 0.5, 0.3, tt),
+        "pmirror": width_for(pfet, output_l_um, PMIRROR_GM_ID, branch, 0.4, 0, tt),
+        "pcascode": width_for(pfet, output_l_um, PCASCODE_GM_ID, branch, 0.5, 0.3, tt),
+    }
+
+
+def cascode_levels(tables: Tables, sizing: Sizing, z: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """Cascode gate levels, one a corner, that leave the lower devices MARGIN_DESIGN_V above saturation at the top code."""
+    d = sizing.devices
+    page = np.arange(len(tables.corners))
+    count = len(page)
+    branch = np.full(count, SLICES * sizing.tail_a / 2)
+    zeros, z_level = np.zeros(count), z
+    nfet, pfet = tables.get("nfet"), tables.get("pfet")
+
+    def n_foot(foot: np.ndarray) -> np.ndarray:
+        return np.asarray(2 / bias(nfet, d["mirror"], branch, foot, zeros, page).gm_id + MARGIN_DESIGN_V)
+
+    def p_drop(drop: np.ndarray) -> np.ndarray:
+        return np.asarray(2 / bias(pfet, d["pmirror"], branch, drop, zeros, page).gm_id + MARGIN_DESIGN_V)
+
+    foot = settle(n_foot, np.full(count, 0.3), "the n cascode level")
+    vcn = foot + bias(nfet, d["ncascode"], branch, z_level - foot, foot, page).vgs
+    drop = settle(p_drop, np.full(count, 0.3), "the p cascode level")
+    top = VDD - drop
+    vcp = top - bias(pfet, d["pcascode"], branch, top - z_level, drop, page).vgs
+    return vcn, vcp
+
+
+def ref_limits(tables: Tables, sizing: Sizing) -> tuple[np.ndarray, np.ndarray]:
+    """REF window, one a corner: the highest REF that leaves the tail MARGIN_DESIGN_V above
+    saturation, and the lowest that leaves the pair as much at the top code."""
+    d = sizing.devices
+    pair_device, body = INPUTS[sizing.input]
+    page = np.arange(len(tables.corners))
+    count = len(page)
+    zeros = np.zeros(count)
+    tail, nfet, pair = tables.get("pfet"), tables.get("nfet"), tables.get(pair_device)
+    device_current = np.full(count, sizing.tail_a / 2)
+
+    def vsb(source: np.ndarray) -> np.ndarray:
+        return np.asarray(VDD - source) if body == "VDD" else zeros
+
+    def tail_drop(drop: np.ndarray) -> np.ndarray:
+        return np.asarray(2 / bias(tail, d["tail"], np.full(count, sizing.tail_a), drop, zeros, page).gm_id + MARGIN_DESIGN_V)
+
+    def diode(xa: np.ndarray) -> np.ndarray:
+        return bias(nfet, d["mirror"], np.full(count, SLICES * sizing.tail_a / 2), xa, zeros, page).vgs
+
+    xa = settle(diode, np.full(count, 0.7), "XA")
+    high_source = VDD - settle(tail_drop, np.full(count, 0.3), "the tail's drop")
+    high = high_source - bias(pair, d["pair"], device_current, high_source - xa, vsb(high_source), page).vgs
+
+    def pair_drop(drop: np.ndarray) -> np.ndarray:
+        source = xa + drop
+        return np.asarray(2 / bias(pair, d["pair"], device_current, drop, vsb(source), page).gm_id + MARGIN_DESIGN_V)
+
+    low_source = xa + settle(pair_drop, np.full(count, 0.3), "the pair's drop")
+    low = low_source - bias(pair, d["pair"], device_current, low_source - xa, vsb(low_source), page).vgs
+    return np.asarray(high), np.asarray(low)
+
+
+@dataclass(frozen=True)
+class Placed:
+    """REF and the window it came from: the least upper limit (tail) and greatest lower limit (pair)."""
+
+    ref: float
+    high: float
+    high_corner: str
+    low: float
+    low_corner: str
+    lowered: bool = False
+
+    @property
+    def empty(self) -> bool:
+        return self.high < self.low
+
+    def describe(self) -> str:
+        if self.lowered:
+            return f"REF {self.ref:.3f} V, below the tail's limit of {self.high:.3f} V at {self.high_corner} to leave Z room above"
+        if not self.empty:
+            return f"REF {self.ref:.3f} V, the tail's limit at {self.high_corner} (the pair's is {self.low:.3f} V at {self.low_corner})"
+        return (
+            f"REF {self.ref:.3f} V, midway: no REF leaves {MARGIN_DESIGN_V:g} V to both the tail (below {self.high:.3f} V "
+            f"at {self.high_corner}) and the pair (above {self.low:.3f} V at {self.low_corner}), "
+            f"{1000 * (self.low - self.high):.0f} mV short"
+        )
+
+
+def place_ref(high: np.ndarray, low: np.ndarray, corners: list[str]) -> Placed:
+    """REF at the least upper limit of all corners, or in the middle of the window where the
+    pair would be left short at its own worst corner; on a 5 mV step."""
+    top = int(np.argmin(high))
+    bottom = int(np.argmax(low))
+    if high[top] >= low[bottom]:
+        ref = math.floor(float(high[top]) / 0.005) * 0.005
+    else:
+        ref = round((float(high[top]) + float(low[bottom])) / 2 / 0.005) * 0.005
+    return Placed(ref, float(high[top]), corners[top], float(low[bottom]), corners[bottom])
+
+
+def z_levels(tables: Tables, sizing: Sizing, ref: float) -> np.ndarray:
+    """Z at each corner for the placeholder buffer of the input device chosen."""
+    count = len(tables.corners)
+    if INPUTS[sizing.input][0] != "pfet":
+        return np.full(count, ref)
+    follower = tables.get("nfet").lookup(FOLLOWER_L_UM, FOLLOWER_GM_ID, FOLLOWER_VDS, ref, np.arange(count))
+    return np.asarray(ref + follower.vgs)
+
+
+def z_capacitance(op: Operating, sizing: Sizing, grid: Grid) -> float:
+    """Drain capacitance of the two cascodes on Z (cdd and the junction) at tt, middle code; the buffer's input is not counted yet."""
+    entry = grid.corners.index("tt") * len(CODES) + MIDDLE_CODE
+    d = sizing.devices
+    return float(op.points["ncas_z"].drain_per_um[entry] * d["ncascode"].w_um + op.points["pcas_z"].drain_per_um[entry] * d["pcascode"].w_um)
+
+
+@dataclass(frozen=True)
+class Result:
+    sizing: Sizing
+    placed: Placed
+    levels: Levels
+    figures: Figures
+    budgets: list[Budget]
+    gm_middle_tt: float
+
+    @property
+    def ref(self) -> float:
+        return self.levels.ref
+
+
+def place(tables: Tables, sizing: Sizing, target: Target) -> Result:
+    """REF at the worst corner, Z where the placeholder buffer holds it, C2 from gm, then every budget."""
+    grid = Grid(tables.names())
+    high, low = ref_limits(tables, sizing)
+    placed = place_ref(high, low, grid.corners)
+    swing = np.array([z_swing(target, int(code)) for code in grid.codes])
+    for _ in range(REF_STEPS):
+        z = z_levels(tables, sizing, placed.ref)
+        vcn, vcp = cascode_levels(tables, sizing, z)
+        levels = Levels(placed.ref, z, vcn, vcp)
+        op = operate(tables, sizing, levels)
+        found = figures(op, sizing, target, levels, grid)
+        # Z rides one follower VGS above REF, so REF comes down while Z is short of room above
+        above = found.z_window[1] - grid.spread(z) - swing
+        short = MARGIN_LIMIT_V - float(above.min())
+        if short <= 0 or placed.ref - short < max(placed.low, 0.0):
+            break
+        placed = replace(placed, ref=math.floor((placed.ref - short) / 0.005) * 0.005, lowered=True)
+    gm_middle = float(found.gm[found.at("tt", MIDDLE_CODE)])
+    # Leq = R2 (C2 + Cz) / (gm beta) at the middle code at tt
+    cz = z_capacitance(op, sizing, grid)
+    c2 = target.leq_uh * 1e-6 * gm_middle * FOLLOWER_GAIN / sizing.r2_ohm - cz
+    if c2 <= 0:
+        raise SizingError(f"infeasible target: C2 comes out at {c2 * 1e15:.0f} fF, with Cz of {cz * 1e15:.0f} fF, at tt, code {MIDDLE_CODE}")
+    sizing = replace(sizing, c2_f=c2, cz_f=cz)
+    found = figures(op, sizing, target, levels, grid)
+    return Result(sizing, placed, levels, found, budgets(found, target, levels), gm_middle)
+
+
+def sizing_at(tables: Tables, target: Target, input_name: str, tail_a: float, output_l_um: float) -> Sizing:
+    """Device sizes for a tail current and output length; C2 is chosen later, from gm (place)."""
+    devices = size_devices(tables, input_name, tail_a, output_l_um)
+    return Sizing(input_name, tail_a, target.req_kohm * 1e3, 0.0, devices)
+
+
+def size(tables: Tables, target: Target, input_name: str) -> Result:
+    """The shortest output length that holds Rz C2 with its design factor and every other budget."""
+    if input_name not in INPUTS:
+        raise SizingError(f"unknown input device {input_name!r}; input devices: {', '.join(INPUTS)}")
+    if "tt" not in tables.names():
+        raise SizingError("the devices are sized at tt, which is not among the corners")
+    tail_a = SUPPLY_SHARE * target.current_ua * 1e-6 / (2 * SLICES)
+    best: Result | None = None
+    for length in OUTPUT_LENGTHS_UM:
+        result = place(tables, sizing_at(tables, target, input_name, tail_a, length), target)
+        best = result
+        rz_c2 = next(b for b in result.budgets if b.name == "Rz C2")
+        if rz_c2.value >= RZ_C2_DESIGN * rz_c2.limit and all(b.passed for b in result.budgets):
+            return result
+    assert best is not None
+    failed = [b for b in best.budgets if not b.passed]
+    if failed:
+        told = "; ".join(
+            f"{b.name}{f' ({b.where})' if b.where else ''} is {b.value:.4g} {b.unit} against {b.limit:.4g} {b.unit} at {b.corner}, code {b.code}"
+            for b in failed
+        )
+        raise SizingError(f"infeasible target, with output devices {OUTPUT_LENGTHS_UM[-1]:g} um long: {told}")
+    return best
+
+
+def same_lengths(tables: Tables, result: Result, target: Target, factor: float) -> Result:
+    """The same design with every branch current, and so C2, scaled by factor (DR10)."""
+    length = result.sizing.devices["mirror"].l_um
+    scaled = sizing_at(tables, target, result.sizing.input, result.sizing.tail_a * factor, length)
+    return place(tables, scaled, target)

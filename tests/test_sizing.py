@@ -1,0 +1,205 @@
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gyrator import cli, sizing
+from gyrator.corners import corner
+from gyrator.sizing import Budget, Figures, Grid, Levels, SizingError, Tables
+from gyrator.target import load
+
+CASES = Path(__file__).parent / "cases"
+DEFAULT = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
+NAMES = ("Rz C2", "DC gain gm Rz", "drain-source margin", "Z range at the binding swings", "cascode gate level")
+
+
+def figures_of(grid: Grid, rz_c2_us: float = 200, gain: float = 2e4, margin: float = 0.2, z_range: float = 0.2) -> Figures:
+    count = len(grid.corners) * len(sizing.CODES)
+    full = np.full(count, 1.0)
+    margins = {role: margin * full for role in sizing.ROLES}
+    return Figures(grid, 1e-4 * full, 1e8 * full, rz_c2_us * 1e-6 * full, gain * full, margins, z_range * full, (full, full), full)
+
+
+def levels_of(grid: Grid, vcp: float = 0.3, vcn: float = 1.2) -> Levels:
+    count = len(grid.corners)
+    return Levels(0.25, np.full(count, 1.0), np.full(count, vcn), np.full(count, vcp))
+
+
+def judged(found: Figures, levels: Levels) -> dict[str, Budget]:
+    return {b.name: b for b in sizing.budgets(found, load(DEFAULT), levels)}
+
+
+GRID = Grid(["tt", "sf_cold"])
+
+
+@pytest.mark.parametrize(
+    "name, inside, outside",
+    [
+        ("Rz C2", {"rz_c2_us": 100.01}, {"rz_c2_us": 99.99}),
+        ("DC gain gm Rz", {"gain": 10000.1}, {"gain": 9999.9}),
+        ("drain-source margin", {"margin": 0.0501}, {"margin": 0.0499}),
+        ("Z range at the binding swings", {"z_range": 0.0501}, {"z_range": 0.0499}),
+    ],
+)
+def test_budget_just_inside_and_past(name: str, inside: dict[str, float], outside: dict[str, float]) -> None:
+    assert judged(figures_of(GRID, **inside), levels_of(GRID))[name].passed
+    assert not judged(figures_of(GRID, **outside), levels_of(GRID))[name].passed
+
+
+def test_gate_levels_just_inside_and_past() -> None:
+    found = figures_of(GRID)
+    assert judged(found, levels_of(GRID, vcp=0.1501))["cascode gate level"].passed
+    assert not judged(found, levels_of(GRID, vcp=0.1499))["cascode gate level"].passed
+    assert not judged(found, levels_of(GRID, vcn=1.8 - 0.1499))["cascode gate level"].passed
+
+
+def test_gain_limit_by_code() -> None:
+    target = load(DEFAULT)
+    # 100 us times 10 kohm over 200 uH at the middle code, over 100 uH at the top
+    assert sizing.gain_limit(target, 1) == pytest.approx(5000)
+    assert sizing.gain_limit(target, 3) == pytest.approx(10000)
+    assert sizing.gain_limit(target, 0) == pytest.approx(2500)
+
+
+@pytest.mark.parametrize("order", [("tt", "sf_cold"), ("sf_cold", "tt")])
+def test_worst_corner_and_code_in_both_orders(order: tuple[str, str]) -> None:
+    grid = Grid(list(order))
+    found = figures_of(grid)
+    low = found.at("sf_cold", 2)
+    found.rz_c2[low] = 150e-6
+    found.rz_c2[found.at("tt", 3)] = 170e-6
+    found.margins["pcas_z"][found.at("sf_cold", 0)] = 0.07
+    found.margins["tail"][found.at("tt", 1)] = 0.09
+    found.z_range[found.at("tt", 0)] = 0.06
+    found.z_range[found.at("sf_cold", 3)] = 0.08
+    budgets = judged(found, levels_of(grid))
+    assert (budgets["Rz C2"].corner, budgets["Rz C2"].code) == ("sf_cold", 2)
+    margin = budgets["drain-source margin"]
+    assert (margin.corner, margin.code, margin.where) == ("sf_cold", 0, "pcas_z")
+    assert (budgets["Z range at the binding swings"].corner, budgets["Z range at the binding swings"].code) == ("tt", 0)
+
+
+def test_worst_takes_the_least_margin_in_either_order() -> None:
+    small = Budget("Rz C2", "us", 100, 120, "tt", 1)
+    large = Budget("Rz C2", "us", 100, 180, "ss_hot", 3)
+    assert sizing.worst([small, large]) is small
+    assert sizing.worst([large, small]) is small
+    with pytest.raises(SizingError, match="no budget value"):
+        sizing.worst([])
+
+
+def test_z_swing_against_hand_calculation() -> None:
+    target = load(DEFAULT)
+    # W = 10 mV * 10 kohm / (2 pi 2 MHz 100 uH) at the top code, over the follower gain
+    top = 0.01 * 1e4 / (2 * math.pi * 2e6 * 100e-6) / sizing.FOLLOWER_GAIN
+    assert sizing.z_swing(target, 3) == pytest.approx(top)
+    # the middle code takes the larger of the 1 MHz sine and the 2 MHz wake drive
+    middle = 0.01 * 1e4 / (2 * math.pi * 1e6 * 200e-6) / sizing.FOLLOWER_GAIN
+    assert sizing.z_swing(target, 1) == pytest.approx(middle)
+
+
+def test_range_margin_takes_the_nearer_side() -> None:
+    low, high = np.array([0.5, 0.5]), np.array([1.5, 1.5])
+    swing = np.array([0.1, 0.1])
+    found = sizing.range_margin(np.array([0.7, 1.2]), swing, low, high)
+    assert found == pytest.approx([0.1, 0.2])
+    assert sizing.range_margin(np.array([0.55]), np.array([0.1]), low[:1], high[:1])[0] == pytest.approx(-0.05)
+
+
+def test_cascode_resistance_against_hand_calculation() -> None:
+    # ro1 = 1 Mohm, ro2 = 2 Mohm, gm2 = 100 uS: 1 + 2 + 200 Mohm
+    found = sizing.cascode_resistance(np.array([1e-6]), np.array([0.5e-6]), np.array([100e-6]))
+    assert found[0] == pytest.approx(203e6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_ref_at_the_least_upper_limit(order: int) -> None:
+    corners = ["tt", "sf_cold"] if order == 0 else ["sf_cold", "tt"]
+    high = np.array([0.40, 0.247]) if order == 0 else np.array([0.247, 0.40])
+    low = np.array([-0.1, 0.0]) if order == 0 else np.array([0.0, -0.1])
+    placed = sizing.place_ref(high, low, corners)
+    assert placed.ref == pytest.approx(0.245)
+    assert placed.high_corner == "sf_cold"
+    assert not placed.empty
+
+
+def test_empty_ref_window_goes_midway_and_says_so() -> None:
+    placed = sizing.place_ref(np.array([0.70, 0.76]), np.array([0.60, 0.80]), ["sf_cold", "fs_hot"])
+    assert placed.empty
+    assert placed.ref == pytest.approx(0.75)
+    assert "(below 0.700 V at sf_cold) and the pair (above 0.800 V at fs_hot), 100 mV short" in placed.describe()
+
+
+def test_widths_round_to_units_and_fingers() -> None:
+    assert sizing.drawn(14.68) == (pytest.approx(14.68), 1)
+    width, fingers = sizing.drawn(148.6)
+    assert fingers == 10 and width == pytest.approx(148.6)
+    assert sizing.drawn(0.1) == (pytest.approx(0.84), 1)
+
+
+def test_settle_refuses_a_node_that_does_not_settle() -> None:
+    assert sizing.settle(lambda v: 0.5 * v + 0.5, np.array([0.0]), "case")[0] == pytest.approx(1.0, abs=1e-5)
+    with pytest.raises(SizingError, match="case did not settle within"):
+        sizing.settle(lambda v: -v + 1, np.array([0.0]), "case")
+
+
+@pytest.fixture(scope="module")
+def sized_at_tt(tt_tables: Path) -> sizing.Result:
+    return sizing.size(Tables(tt_tables, (corner("tt"),)), load(DEFAULT), "pfet_01v8")
+
+
+def test_default_target_sizes_at_tt(sized_at_tt: sizing.Result) -> None:
+    assert all(b.passed for b in sized_at_tt.budgets)
+    assert [b.name for b in sized_at_tt.budgets] == list(NAMES)
+    s = sized_at_tt.sizing
+    # Leq = R2 (C2 + Cz) / (gm beta) gives the target back
+    leq = s.r2_ohm * (s.c2_f + s.cz_f) / (sized_at_tt.gm_middle_tt * sizing.FOLLOWER_GAIN)
+    assert leq == pytest.approx(200e-6, rel=1e-9)
+    assert 1e-12 < s.c2_f < 4e-12
+
+
+def test_rz_c2_does_not_follow_c2(tt_tables: Path, sized_at_tt: sizing.Result) -> None:
+    tables = Tables(tt_tables, (corner("tt"),))
+    scaled = sizing.same_lengths(tables, sized_at_tt, load(DEFAULT), 2.0)
+    assert scaled.sizing.c2_f == pytest.approx(2 * sized_at_tt.sizing.c2_f, rel=0.05)
+    first, second = (next(b for b in r.budgets if b.name == "Rz C2").value for r in (sized_at_tt, scaled))
+    assert second == pytest.approx(first, rel=0.05)
+
+
+def stale_views(build: Path) -> list[Path]:
+    paths = [build / folder / f"stale.{folder}" for folder in ("design", "spice", "gds", "lef")]
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("stale\n")
+    return paths
+
+
+@pytest.mark.parametrize(
+    "case, extra, message",
+    [
+        ("target_infeasible.toml", [], "infeasible target, with output devices 8 um long: Rz C2 is .* at tt, code 3"),
+        ("target_nokit.toml", [], "unknown kit 'nokit'"),
+        ("target_garbled.toml", [], "not TOML"),
+        ("target_no_band.toml", [], "inductor.band_mhz: missing"),
+        ("no_such_target.toml", [], "cannot read target"),
+        ("../../targets/grounded_inductor.toml", ["--input", "nokit"], "unknown input device 'nokit'"),
+    ],
+)
+def test_refused_target_leaves_no_design_or_views(
+    case: str, extra: list[str], message: str, tt_tables: Path, tmp_path: Path, capsys: pytest.CaptureFixture[str]
+) -> None:
+    paths = stale_views(tmp_path)
+    code = cli.main(["size", str(CASES / case), "--tables", str(tt_tables), "--corners", "tt", "--build", str(tmp_path), *extra])
+    assert code == 2
+    import re
+
+    assert re.search(message, capsys.readouterr().err)
+    assert not any(path.exists() for path in paths), "a refused target left an old view behind"
+
+
+def test_missing_tables_fail(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    assert cli.main(["size", str(DEFAULT), "--tables", str(tmp_path / "none"), "--build", str(tmp_path)]) == 2
+    assert "no table for corner tt" in capsys.readouterr().err

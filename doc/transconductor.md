@@ -24,42 +24,41 @@ with V+ on INP and V- on INN. In the grounded inductor, IN goes to INP and REF t
 
 ## Devices
 
-The sizes are provisional. They come from the hand calculation below and stand until the sizing tool sizes the block from gm/ID tables (sizing:target in signoff/pending). Every device is split into two units of the size given, placed symmetrically about the middle of its row.
+The sizes come from `gyrator size targets/grounded_inductor.toml` (doc/sizing.md) on 2026-12-25, at a tail current of 7.5 uA a slice. Every device is split into two units of the size given, placed symmetrically about the middle of its row.
 
 | device | model | W per unit (um) | L (um) | nf | units |
 |---|---|---|---|---|---|
-| Tk, tail of slice k | pfet_01v8 | 4 | 1 | 1 | 2 per slice |
-| Ak, Bk, input pair | pfet_01v8 | 4 | 1 | 1 | 2 per device |
-| NA, NB, diodes | nfet_01v8 | 1 | 2 | 1 | 2 per device |
-| ZP, ZN, YP, YN, outputs | nfet_01v8 | 1 | 2 | 1 | 2 per device |
+| Tk, tail of slice k | pfet_01v8 | 7.34 | 1 | 1 | 2 per slice |
+| Ak, Bk, input pair | pfet_01v8 | 2.6 | 1 | 1 | 2 per device |
+| NA, NB, diodes | nfet_01v8 | 3.26 | 4 | 1 | 2 per device |
+| ZP, ZN, YP, YN, outputs | nfet_01v8 | 3.26 | 4 | 1 | 2 per device |
 
-## Hand calculation
-
-The target is gm of about 100 uS at the middle code, which gives C2 = Leq gm / R2 = 2 pF for 200 uH and 10 kohm. With a tail of 6.67 uA per slice, each pair device carries 3.33 uA at balance. At gm/ID of about 14, a moderate-inversion point at which a 8 um by 1 um pfet_01v8 with its gate at a REF of 0.4 V still leaves the tail about 0.25 V of VSD, each pair device gives about 47 uS. The FB-VDBA output takes the difference of the two side currents, so the gm of one slice is that of one pair device, and two slices give about 93 uS.
-
-The mirror devices are 2 um by 2 um in all, so that the diode sits near 0.8 V at 6.67 uA and XA and XB are far from the rails. Long devices are chosen for matching here. Output resistance is the business of the FB-VDBA output stage (DR12 of the design review).
+The pair runs at gm/ID = 12 and the tail at 13 at the middle code at tt. The mirror devices are 4 um long because the core's ZN and ZP outputs are the lower devices of the Z cascodes, and their output resistance sets Rz.
 
 ## Simulated figures
 
-The figures below come from `pytest tests/test_core_bench.py` (deck tests/cases/core_middle_code.cir, tt at 27 C, ngspice-45, run on 2026-12-25), with the bias VB1 = VB2 taken from a diode-connected pfet of the same size carrying 6.67 uA, VB3 = VB4 at VDD, inputs at 0.4 V and every output held at 0.9 V.
+The figures below come from `pytest tests/test_core_bench.py` (deck tests/cases/core_middle_code.cir filled in from the design, tt at 27 C, ngspice-45, run on 2026-12-25). VB1 = VB2 are taken from a diode-connected pfet of the tail's size carrying 7.5 uA, VB3 = VB4 are at VDD, the inputs are at REF (0.245 V), and every output is held at 0.9 V.
 
 | figure | value | compared with |
 |---|---|---|
-| gm of one pair device at 3.33 uA, alone | 46.5 uS | |
-| gm of the core, d(I out of ZP - I out of YP)/d(V+ - V-), middle code | 99.8 uS | twice the single device, 93.0 uS (within 15%) |
-| d(I out of ZP)/d(V+ - V-) | +49.9 uS | sign of Iz+ |
-| d(I out of ZN)/d(V+ - V-) | -49.9 uS | sign of Iz- |
+| gm of one pair device at 3.75 uA, alone | 45.0 uS | |
+| gm of the core, d(I out of ZP - I out of YP)/d(V+ - V-), middle code | 89.1 uS | twice the single device, 90.0 uS, and the sizing's 2 x 12 x 3.75 uA = 90 uS (each within 15%) |
+| d(I out of ZP)/d(V+ - V-) | +44.5 uS | sign of Iz+ |
+| d(I out of ZN)/d(V+ - V-) | -44.5 uS | sign of Iz- |
+| current out of ZP | -7.67 uA | one tail current, 7.5 uA (within 15%) |
+
+The replica diode sits at a VSD near its VSG, so it sets the tails about 2% above 7.5 uA here. The sizing's own comparison (doc/sizing.md) holds the replica's drain at the tail's level instead.
 
 ## Layout
 
 The three matched groups are stacked, each in its own guard ring: the NMOS mirror in a p+ tap ring on VSS, the input pair and the tail sources each in an n+ tap ring on VDD. Each row is mirrored about its middle (A1 B1 A2 B2 ... A4 B4 B4 A4 ... B1 A1, and the same for the tails and the mirror), and a dummy tied to the row's rail sits at each end. Source and drain tracks run in metal 2 above each row and gate tracks below it, and metal-3 risers join a net's tracks across rows. Pins are metal 2 at the right-hand end of one track of each port.
 
-The run of `signoff run signoff/grounded_inductor.toml` on 2026-12-25 gave the following for this cell.
+The run of `signoff run signoff/grounded_inductor.toml` on 2026-12-25 on the sized design gave the following for this cell.
 
 | check | result |
 |---|---|
 | drc (KLayout and Magic) | pass |
 | lvs | pass, 36 devices and 12 ports |
-| pex | pass, 337.6 fF in all |
-| lef | pass, 41.43 um by 33.195 um, 12 pins |
-| area | 1375.3 um2 |
+| pex | pass, 538.8 fF in all |
+| lef | pass, 69.43 um by 37.395 um, 12 pins |
+| area | 2596.3 um2 |
