@@ -161,6 +161,14 @@ def test_default_target_sizes_at_tt(sized_at_tt: sizing.Result) -> None:
     assert 1e-12 < s.c2_f < 4e-12
 
 
+def test_ref_comes_down_to_leave_z_room(sized_at_tt: sizing.Result) -> None:
+    """At tt alone the tail would allow a REF that lifts Z out of the output stage's range."""
+    placed = sized_at_tt.placed
+    assert placed.lowered and placed.ref < placed.high
+    assert sized_at_tt.levels.ref == placed.ref
+    assert "to leave Z room above" in placed.describe()
+
+
 def test_rz_c2_does_not_follow_c2(tt_tables: Path, sized_at_tt: sizing.Result) -> None:
     tables = Tables(tt_tables, (corner("tt"),))
     scaled = sizing.same_lengths(tables, sized_at_tt, load(DEFAULT), 2.0)

@@ -525,7 +525,7 @@ def place(tables: Tables, sizing: Sizing, target: Target) -> Result:
     high, low = ref_limits(tables, sizing)
     placed = place_ref(high, low, grid.corners)
     swing = np.array([z_swing(target, int(code)) for code in grid.codes])
-    for _ in range(REF_STEPS):
+    for step in range(REF_STEPS + 1):
         z = z_levels(tables, sizing, placed.ref)
         vcn, vcp = cascode_levels(tables, sizing, z)
         levels = Levels(placed.ref, z, vcn, vcp)
@@ -534,7 +534,7 @@ def place(tables: Tables, sizing: Sizing, target: Target) -> Result:
         # Z rides one follower VGS above REF, so REF comes down while Z is short of room above
         above = found.z_window[1] - grid.spread(z) - swing
         short = MARGIN_LIMIT_V - float(above.min())
-        if short <= 0 or placed.ref - short < max(placed.low, 0.0):
+        if short <= 0 or step == REF_STEPS or placed.ref - short < max(placed.low, 0.0):
             break
         placed = replace(placed, ref=math.floor((placed.ref - short) / 0.005) * 0.005, lowered=True)
     gm_middle = float(found.gm[found.at("tt", MIDDLE_CODE)])

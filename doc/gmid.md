@@ -59,7 +59,7 @@ The fingers of the drawn devices are narrower than the tables' 5 um, and narrowe
 
 ## Build time
 
-Run as `taskset -c 0,1 gyrator tables --jobs 2` on 2026-12-25, so on two cores, all 11 corners and both runs of each took 182.2 s. Each corner's two runs took 27.8 s to 38.2 s together. CI builds the tables from source and prints the time of its own run.
+Run as `taskset -c 0,1 gyrator tables --jobs 2` on 2026-12-25, so on two cores, all 11 corners and both runs of each took 182.2 s. Each corner's two runs took 27.8 s to 38.2 s together. In `.ci/run` on a clean clone under `taskset -c 0,1` on the same day the build took 151.4 s. CI builds the tables from source and prints the time of its own run.
 
 `make bench-tables` builds the tt table twice in one run, once as above and once with one ngspice process, and so one load of the models, for every (L, VSB) step. Before the lvt devices were added, on 2026-12-25, it took 20.0 s and 585.0 s on one job, a ratio of 29.2, and the two tables were identical. It has not been run on the tables with the lvt devices.
 
