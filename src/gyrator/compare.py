@@ -27,8 +27,8 @@ STEP_IN_V = 1e-3
 STEP_Z_V = 10e-3
 CZ_HZ = 1e6
 # bounds of the comparison: each catches a factor of 2 or a swapped sign with room to spare
-# Cz leaves out the charge that Z couples through each cascode into its source node,
-# so it reads low, and its bound is set just to catch a factor of 2
+# the tool's Cz reads about 35% under the .ac (miss:sizing_cz), so its bound only
+# catches a factor of 2
 RATIO_LIMITS = {"gm": 0.10, "rz": 0.30, "gain": 0.30, "cz": 0.40}
 # a margin may differ by 30 mV or a tenth of its direct value, whichever is more
 MARGIN_LIMIT_V = 0.03

@@ -142,7 +142,7 @@ The figures below come from `gyrator compare` on 2026-12-25 on the default desig
 The margins that bind (ZN output and lower p devices at the top code, 0.100 V from the tool) read 0.095 to 0.103 V in ngspice. Three differences are known.
 
 * The pair's margin reads about 25 mV high. The pair devices are 2.6 um wide and the tables' device 5 um, and at the same current the drawn pair needs about 14 mV less VSG at tt, so its source and VSD sit lower. The tables hold one finger width, and narrower fingers are not cross-checked. The same width effect is the larger part of gm reading 3 to 6% high.
-* Cz reads about 35% low. The drain capacitances of the two cascodes in the deck add up to the tool's 34.5 fF (16.2 fF a unit of the p cascode and 0.8 fF a unit of the n cascode at tt), but the node takes about 53 fF in the .ac, so the rest couples through the cascodes. C2 is therefore about 19 fF high, which puts Leq about 1.2% above the target. This stands as miss:sizing_cz in signoff/pending.
+* Cz reads about 35% low. The drain capacitances of the two cascodes in the deck add up to the tool's 34.5 fF (16.2 fF a unit of the p cascode and 0.8 fF a unit of the n cascode, from an operating point of the same deck at tt, code 1), but the node takes about 53 fF in the .ac, and where the rest comes from was not traced. C2 is therefore about 19 fF high, which puts Leq about 1.2% above the target. This stands as miss:sizing_cz in signoff/pending.
 * Z is held by a source in the deck, at the level the placeholder buffer gives. The sized buffer will set it.
 
 `tests/test_compare.py` runs the same comparison at tt on the tables that the tests build.
