@@ -72,8 +72,8 @@ Severity is high where the case makes a row of the specification fail or a check
    * - DR12
      - A plain cascode was expected to reach only 7 us of Rz C2.
      - high
-     - The 7 Mohm of the plan's sweep came from a cascode whose lower device sat at 0.16 V, in triode (S5). With each lower device held 0.1 V above saturation by its cascode gate level and 4 um devices, plain cascodes give 205 us at the worst corner.
-     - The Rz C2 and gain budgets of ``gyrator size``, and ``gyrator compare`` (Rz within 3.3% of a direct operating point at tt and sf at -40 C). Open: leq_band_mhz and rs_ohm of the extracted ac bench.
+     - The 7 Mohm of the plan's sweep came from a cascode whose lower device sat at 0.16 V, in triode (S5). With each lower device held 0.1 V above saturation by its cascode gate level and 4 um devices, plain cascodes give 205.5 us at the worst corner (``gyrator size`` on 2026-12-25).
+     - The Rz C2 and gain budgets of ``gyrator size``, and ``gyrator compare`` (Rz within 3.3% of a direct operating point at tt and sf at -40 C, run on 2026-12-25). Open: leq_band_mhz and rs_ohm of the extracted ac bench.
    * - DR13
      - A thd-point swing as a budget refused every target.
      - medium
@@ -105,7 +105,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - IN on INP, REF on INN, z- and W- in the loop.
      - tests/test_review.py and test_core_signs (tests/test_core_bench.py). Open: the fbvdba cell keeps the rule (cell:fbvdba).
    * - S1
-     - C2 was set from Leq gm / R2, leaving out the follower gain and Cz, so Leq read 237 to 288 uH against the 250 uH limit at the hot corners, and Rz C2 was 1/beta too high.
+     - C2 was set from Leq gm / R2, leaving out the follower gain and Cz, so Leq read 237 to 288 uH against the 250 uH limit at the hot corners (the review's runs on 2026-12-25, with beta of 0.86 and 0.8), and Rz C2 was 1/beta too high.
      - high
      - C2 = Leq gm beta / R2 - Cz, with beta the one follower gain that also sets the Z swing (0.86 until the buffer is sized) and Cz the drain capacitance of the two cascodes on Z. The output length moved from 3 um to 4 um.
      - test_default_target_sizes_at_tt (Leq recovered from R2 (C2 + Cz) / (gm beta)), and Cz against an .ac in ``gyrator compare``. The tables gained cdd and capbd for Cz, and Cz still reads about 35% under the .ac (miss:sizing_cz, strict expected failure test_cz_within_a_tenth).
@@ -113,7 +113,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - Z was placed as one free level in the middle of the output stage's range, but the loop holds it at REF plus a follower VGS, which moves with the corner. The printed Z range was about 0.1 V too large.
      - medium
      - Z at each corner is REF plus the VGS of a placeholder nfet_01v8 follower (L 1 um, gm/ID 10, body on VSS) for a pfet_01v8 pair, and REF for an lvt pair, until the buffer is sized. REF comes down when Z lacks room above.
-     - ``gyrator size`` report (Z 0.999 to 1.154 V, worst Z range at fs_hot), test_range_margin_takes_the_nearer_side.
+     - ``gyrator size`` report of 2026-12-25 (Z 0.999 to 1.154 V, worst Z range at fs_hot), test_range_margin_takes_the_nearer_side.
    * - S3
      - None of the sizing step's own tests existed.
      - medium
@@ -128,7 +128,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - The plan's 7 Mohm cascode (two 4 by 2 um nfet_01v8 at 10 uA, ff and 85 C) had its cascode gate at 0.9 V, which left the lower device 0.163 V and 21.9 uS of gds. With the gate at 1.15 V the lower device has 0.356 V and the same cascode gives 108 Mohm, against 107 Mohm from the operating-point parameters.
      - medium
      - The sizing places each cascode gate for 0.1 V above saturation at the top code and checks every margin.
-     - A one-off ngspice sweep of that cascode (output resistance from a DC sweep of the drain); the margins of ``gyrator compare``.
+     - A one-off ngspice-45 sweep of that cascode on 2026-12-25 (output resistance from a DC sweep of the drain); the margins of ``gyrator compare``.
 
 Second review of the plan
 -------------------------

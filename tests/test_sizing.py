@@ -211,3 +211,27 @@ def test_refused_target_leaves_no_design_or_views(
 def test_missing_tables_fail(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
     assert cli.main(["size", str(DEFAULT), "--tables", str(tmp_path / "none"), "--build", str(tmp_path)]) == 2
     assert "no table for corner tt" in capsys.readouterr().err
+
+
+def test_design_file_round_trips_to_the_sizing(sized_at_tt: sizing.Result) -> None:
+    from dataclasses import replace as altered
+
+    from gyrator.design import DesignError
+    from gyrator.sized import design_of, levels_of, sizing_of
+
+    design = design_of(sized_at_tt, load(DEFAULT), "case")
+    again = sizing_of(design)
+    for role, device in sized_at_tt.sizing.devices.items():
+        assert again.devices[role] == device
+    assert again.c2_f == pytest.approx(sized_at_tt.sizing.c2_f) and again.cz_f == pytest.approx(sized_at_tt.sizing.cz_f)
+    levels = levels_of(design, ["tt"])
+    assert levels.ref == sized_at_tt.ref
+    assert levels.vcp[0] == pytest.approx(float(sized_at_tt.levels.vcp[0]), abs=1e-4)
+    with pytest.raises(DesignError, match="no bias levels for corner 'sf_cold'"):
+        levels_of(design, ["tt", "sf_cold"])
+    other = altered(design.bias[0], corner="sf_cold", ref_v=design.bias[0].ref_v + 0.01)
+    with pytest.raises(DesignError, match="REF must be one value"):
+        levels_of(altered(design, bias=(design.bias[0], other)), ["tt", "sf_cold"])
+    odd = altered(design, transconductor=altered(design.transconductor, pair_device="nokit"))
+    with pytest.raises(DesignError, match="unknown pair device 'nokit'"):
+        sizing_of(odd)
