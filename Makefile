@@ -6,7 +6,7 @@ DESIGN := build/design/grounded_inductor.json
 TABLES := build/gmid/built
 SOURCES := $(wildcard src/gyrator/*.py src/gyrator/*/*.py)
 
-.PHONY: all env tables size views study paper crosscheck compare plots bench-tables bench-lookup check test typecheck clean
+.PHONY: all env tables size views study paper crosscheck compare characterise plots bench-tables bench-lookup check test typecheck clean
 
 all: $(DESIGN)
 	$(MAKE) --no-print-directory views
@@ -47,6 +47,10 @@ crosscheck: env $(TABLES)
 compare: env $(DESIGN)
 	$(BIN)/gyrator compare $(DESIGN) --target $(TARGET) --tables build/gmid
 
+# the fbvdba at every corner and code; the decks of candidate A in study/buffer are copies of these
+characterise: env $(DESIGN)
+	$(BIN)/gyrator characterise $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise
+
 plots: env $(TABLES)
 	$(BIN)/gyrator plots --tables build/gmid --corner tt --out doc/figures
 
@@ -64,7 +68,7 @@ typecheck: env
 	$(BIN)/mypy
 
 # pending is printed whatever the verdict
-check: all study crosscheck compare paper test typecheck
+check: all study crosscheck compare characterise paper test typecheck
 	signoff run signoff/grounded_inductor.toml -v; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

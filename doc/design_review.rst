@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S5 are findings on the sizing step. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
 
 Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
 
@@ -32,8 +32,8 @@ Severity is high where the case makes a row of the specification fail or a check
    * - DR4
      - The W- follower carries the whole port current, 80 uA peak at the thd point.
      - high
-     - The study of two buffer candidates decides the buffer (study:buffer).
-     - study/review/follower_swing.cir with tests/test_review.py. Open: study:buffer, cell:fbvdba, miss:review_follower_swing.
+     - The study of two buffer candidates chose a flipped voltage follower idling at twice the peak port current of the binding benches (doc/fbvdba.md). The thd point stays out of reach.
+     - ``gyrator characterise`` on 2026-12-25 (Rw 26.8 to 52.5 ohm at every corner against 280 ohm). Open: miss:review_follower_swing, with the buffer's part of THD at 31%.
    * - DR5
      - Tables without VDS and VSB lose gds and the body effect.
      - high
@@ -42,8 +42,8 @@ Severity is high where the case makes a row of the specification fail or a check
    * - DR6
      - A pole that meets a flatness bound still delays the loop, and -tau/Leq turns the port active at the top code.
      - high
-     - Excess-delay budget of Leq/(6 R2).
-     - Open: the sizing step has no buffer yet, so no delay figure (cell:fbvdba, issue of the buffer study).
+     - Excess-delay budget of Leq/(6 R2), with each code's Leq, held by the sizing to 0.6 of the limit (S6).
+     - test_budget_just_inside_and_past (excess delay case); ``gyrator compare`` and ``gyrator characterise`` against the .ac (2.09 to 2.64 ns against 2.57 to 3.58 ns at the top code, 2026-12-25). Open: req_kohm of the block's ac bench.
    * - DR7
      - Leq moves with temperature and the passive corners multiply.
      - high
@@ -72,8 +72,8 @@ Severity is high where the case makes a row of the specification fail or a check
    * - DR12
      - A plain cascode was expected to reach only 7 us of Rz C2.
      - high
-     - The 7 Mohm of the plan's sweep came from a cascode whose lower device sat at 0.16 V, in triode (S5). With each lower device held 0.1 V above saturation by its cascode gate level and 4 um devices, plain cascodes give 205.5 us at the worst corner (``gyrator size`` on 2026-12-25).
-     - The Rz C2 and gain budgets of ``gyrator size``, and ``gyrator compare`` (Rz within 3.3% of a direct operating point at tt and sf at -40 C, run on 2026-12-25). Open: leq_band_mhz and rs_ohm of the extracted ac bench.
+     - The 7 Mohm of the plan's sweep came from a cascode whose lower device sat at 0.16 V, in triode (S5). Plain cascodes with 4 um devices held Rz C2 but broke the delay budget (S6), so the tool lowers R2 until short mirrors and a 3 um n cascode hold both: 191.3 us at the worst corner with R2 = 5.6 kohm (``gyrator size`` on 2026-12-25).
+     - The Rz C2 and gain budgets of ``gyrator size``, ``gyrator compare`` (Rz within 12.4%) and ``gyrator characterise`` (Rz C2 210 us or more, 2026-12-25). Open: leq_band_mhz and rs_ohm of the extracted ac bench.
    * - DR13
      - A thd-point swing as a budget refused every target.
      - medium
@@ -83,17 +83,17 @@ Severity is high where the case makes a row of the specification fail or a check
      - REF placed from tt, ss and ff alone left the tail 76 mV at sf and -40 C, and gm fell 21%.
      - high
      - REF is placed at the worst of all 11 corners.
-     - test_ref_at_the_least_upper_limit (both orders); the default design places REF at sf_cold. Open: gm at sf and -40 C in the study.
+     - test_ref_at_the_least_upper_limit (both orders); the default design places REF at sf_cold. ``gyrator characterise`` on 2026-12-25 reads gm at sf_cold within 2.4% of the tool at every code.
    * - DR15
      - Candidate B could not be sized by the tool.
      - medium
      - Tables of nfet_01v8_lvt and pfet_01v8_lvt with the same cross-check; ``gyrator size --input pfet_01v8_lvt``.
-     - ``gyrator crosscheck`` (doc/gmid.md) and the lvt cases of tests/test_tables.py. Open: both candidates sized in the study.
+     - ``gyrator crosscheck`` (doc/gmid.md) and the lvt cases of tests/test_tables.py. The tool places REF for the lvt core (0.750 V). Open: study:buffer, B's class AB buffer is sized by hand and not in the tool.
    * - DR16
      - A small W+ follower stops the floating simulator from reusing fbvdba.
      - medium
      - W+ is a second instance of the W- buffer.
-     - Open: cell:fbvdba.
+     - test_fbvdba_holds_two_instances_of_one_buffer (tests/test_views.py). Open: the grounded block's supply current with W+ off (spec:idd).
    * - R1
      - W swings 0.8 V peak about REF at 100 mV and 1 MHz (10 kohm, 200 uH).
      - high
@@ -129,6 +129,21 @@ Severity is high where the case makes a row of the specification fail or a check
      - medium
      - The sizing places each cascode gate for 0.1 V above saturation at the top code and checks every margin.
      - A one-off ngspice-45 sweep of that cascode on 2026-12-25 (output resistance from a DC sweep of the drain); the margins of ``gyrator compare``.
+   * - S6
+     - The design of the previous sizing (4 um mirrors and cascodes, pmirror 45 um wide) had an excess delay of 17.3 ns in an .ac of its transconductor at tt, code 1, against 3.3 ns. The Y node of the p mirror alone took about 19 ns. Req would have read about 74 kohm at the middle code and the port would have turned active at the top code.
+     - high
+     - The sizing gained the delay estimate and budget, separate lengths for the mirrors and cascodes, and the search over R2.
+     - The excess-delay budget of ``gyrator size``; ``gyrator compare`` (delay within 40%); ``gyrator characterise`` at every corner.
+   * - S7
+     - The kit's models are binned by width. A pfet_01v8 finger of 7.57 um at L = 6 um has four times the gds per um of the tables' 5 um finger, and the 0.86 um mirror units drew 1.4 times the gds of the tables. The tool over-read Rz by up to 70%.
+     - high
+     - Every unit is drawn in whole 5 um fingers, at least one.
+     - test_widths_round_to_whole_table_fingers; ``gyrator compare`` (Rz within 12.4%, 2026-12-25).
+   * - S8
+     - The tool's excess delay reads 24 to 32% under the .ac, on the A side past Y, not traced.
+     - medium
+     - The sizing holds the estimate to 0.6 of the limit; the compare bound is 40%.
+     - test_delay_within_a_tenth, a strict expected failure (miss:sizing_delay).
 
 Second review of the plan
 -------------------------

@@ -14,7 +14,7 @@ TARGET = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
 
 
 def good_output() -> str:
-    lines = ["direct gm 9e-05", "direct rz 4e+08", "direct cz 5e-14"]
+    lines = ["direct gm 9e-05", "direct rz 4e+08", "direct cz 5e-14", "direct delay 3e-09"]
     lines += [f"direct {role}_{p} 1e-06" for role in compare.PLACES for p in compare.PARAMETERS]
     return "\n".join(lines) + "\n"
 
@@ -45,6 +45,8 @@ def test_direct_margin_against_hand_calculation() -> None:
         ("rz", 100e6, 129.9e6, 130.1e6),
         ("gain", 1e4, 0.701e4, 0.699e4),
         ("cz", 50e-15, 30.1e-15, 29.9e-15),
+        ("delay", 3e-9, 1.801e-9, 1.799e-9),
+        ("delay", 3e-9, 4.199e-9, 4.201e-9),
         ("margin:tail", 0.1, 0.1299, 0.1301),
         ("margin:pair", 0.5, 0.4501, 0.4499),
     ],
@@ -57,6 +59,8 @@ def test_limits_just_inside_and_past(figure: str, direct: float, inside: float, 
 def test_swapped_sign_and_factor_of_two_fail() -> None:
     assert not Compared("tt", 1, "gm", 100e-6, -100e-6).passed
     assert not Compared("tt", 1, "rz", 2e8, 1e8).passed
+    assert not Compared("tt", 1, "delay", 2e-9, -2e-9).passed
+    assert not Compared("tt", 1, "delay", 1e-9, 2e-9).passed
     assert not Compared("tt", 1, "margin:out_z", 0.2, 0.1).passed
 
 
@@ -78,7 +82,7 @@ def at_tt(kit: Kit, design: Design, tt_tables: Path, tmp_path_factory: pytest.Te
 
 def test_tool_against_a_direct_operating_point_at_tt(at_tt: list[Compared]) -> None:
     compared = at_tt
-    assert len(compared) == 2 * (4 + len(compare.PLACES))
+    assert len(compared) == 2 * (5 + len(compare.PLACES))
     failed = [f"{c.figure} code {c.code}: {c.tool:.4g} against {c.direct:.4g}" for c in compared if not c.passed]
     assert not failed
 
@@ -87,4 +91,11 @@ def test_tool_against_a_direct_operating_point_at_tt(at_tt: list[Compared]) -> N
 def test_cz_within_a_tenth(at_tt: list[Compared]) -> None:
     for c in at_tt:
         if c.figure == "cz":
+            assert abs(c.error) <= 0.10
+
+
+@pytest.mark.xfail(strict=True, reason="miss:sizing_delay")
+def test_delay_within_a_tenth(at_tt: list[Compared]) -> None:
+    for c in at_tt:
+        if c.figure == "delay":
             assert abs(c.error) <= 0.10

@@ -7,7 +7,7 @@ import pytest
 from gyrator.design import Design
 from gyrator.kit import Kit
 from gyrator.netlist import um
-from gyrator.sizing import PAIR_GM_ID
+from gyrator.lookup import Table
 from gyrator.spice import run
 
 CASES = Path(__file__).parent / "cases"
@@ -52,12 +52,14 @@ def test_core_signs(middle_code: dict[str, float]) -> None:
     assert middle_code["dzn"] < 0
 
 
-def test_core_gm_against_one_device(middle_code: dict[str, float], design: Design) -> None:
+def test_core_gm_against_one_device(middle_code: dict[str, float], design: Design, tt_tables: Path) -> None:
     """Two slices of the core against twice the gm of one pair device at its share of the tail."""
     hand = 2 * middle_code["gm_one"]
     assert middle_code["gm_core"] == pytest.approx(hand, rel=0.15)
-    # and against the sizing's own point: gm/ID of 12 at half a tail current, two slices
-    assert middle_code["gm_core"] == pytest.approx(2 * PAIR_GM_ID * design.tail_a / 2, rel=0.15)
+    # and against the table's gm/ID of the drawn pair device at half a tail current, two slices
+    pair = design.transconductor.pair
+    point = Table(tt_tables / "tt.npz", "pfet").by_current(pair.l_nm / 1000, design.tail_a / 2 / (2 * pair.w_nm / 1000), 0.6, 0.4)
+    assert middle_code["gm_core"] == pytest.approx(2 * float(point.gm_id[0]) * design.tail_a / 2, rel=0.15)
 
 
 def test_core_output_sinks_its_side(middle_code: dict[str, float], design: Design) -> None:

@@ -13,14 +13,24 @@ from gyrator.target import load
 
 CASES = Path(__file__).parent / "cases"
 DEFAULT = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
-NAMES = ("Rz C2", "DC gain gm Rz", "drain-source margin", "Z range at the binding swings", "cascode gate level")
+NAMES = (
+    "Rz C2", "DC gain gm Rz", "drain-source margin", "Z range at the binding swings", "W range at the binding swings",
+    "Rw", "excess delay", "cascode gate level",
+)
+R2_OHM = 1e4
 
 
-def figures_of(grid: Grid, rz_c2_us: float = 200, gain: float = 2e4, margin: float = 0.2, z_range: float = 0.2) -> Figures:
+def figures_of(
+    grid: Grid, rz_c2_us: float = 200, gain: float = 2e4, margin: float = 0.2, z_range: float = 0.2,
+    w_range: float = 0.2, rw: float = 100, delay_ns: float = 1.0, leq_uh: float = 200,
+) -> Figures:
     count = len(grid.corners) * len(sizing.CODES)
     full = np.full(count, 1.0)
-    margins = {role: margin * full for role in sizing.ROLES}
-    return Figures(grid, 1e-4 * full, 1e8 * full, rz_c2_us * 1e-6 * full, gain * full, margins, z_range * full, (full, full), full)
+    margins = {role: margin * full for role in sizing.ROLES + sizing.BUFFER_ROLES}
+    return Figures(
+        grid, 1e-4 * full, 1e8 * full, rz_c2_us * 1e-6 * full, gain * full, margins, z_range * full, (full, full), full,
+        rw * full, 0.85 * full, delay_ns * 1e-9 * full, leq_uh * 1e-6 * full, w_range * full, w_range * full, z_range * full,
+    )
 
 
 def levels_of(grid: Grid, vcp: float = 0.3, vcn: float = 1.2) -> Levels:
@@ -29,7 +39,7 @@ def levels_of(grid: Grid, vcp: float = 0.3, vcn: float = 1.2) -> Levels:
 
 
 def judged(found: Figures, levels: Levels) -> dict[str, Budget]:
-    return {b.name: b for b in sizing.budgets(found, load(DEFAULT), levels)}
+    return {b.name: b for b in sizing.budgets(found, load(DEFAULT), levels, R2_OHM)}
 
 
 GRID = Grid(["tt", "sf_cold"])
@@ -42,6 +52,10 @@ GRID = Grid(["tt", "sf_cold"])
         ("DC gain gm Rz", {"gain": 10000.1}, {"gain": 9999.9}),
         ("drain-source margin", {"margin": 0.0501}, {"margin": 0.0499}),
         ("Z range at the binding swings", {"z_range": 0.0501}, {"z_range": 0.0499}),
+        ("W range at the binding swings", {"w_range": 0.0501}, {"w_range": 0.0499}),
+        # 5% of 10 kohm, and 200 uH over 6 times 10 kohm
+        ("Rw", {"rw": 499.9}, {"rw": 500.1}),
+        ("excess delay", {"delay_ns": 3.333}, {"delay_ns": 3.334}),
     ],
 )
 def test_budget_just_inside_and_past(name: str, inside: dict[str, float], outside: dict[str, float]) -> None:
@@ -59,9 +73,10 @@ def test_gate_levels_just_inside_and_past() -> None:
 def test_gain_limit_by_code() -> None:
     target = load(DEFAULT)
     # 100 us times 10 kohm over 200 uH at the middle code, over 100 uH at the top
-    assert sizing.gain_limit(target, 1) == pytest.approx(5000)
-    assert sizing.gain_limit(target, 3) == pytest.approx(10000)
-    assert sizing.gain_limit(target, 0) == pytest.approx(2500)
+    assert sizing.gain_limit(target, 1, 1e4) == pytest.approx(5000)
+    assert sizing.gain_limit(target, 3, 1e4) == pytest.approx(10000)
+    assert sizing.gain_limit(target, 0, 1e4) == pytest.approx(2500)
+    assert sizing.gain_limit(target, 1, 5.6e3) == pytest.approx(2800)
 
 
 @pytest.mark.parametrize("order", [("tt", "sf_cold"), ("sf_cold", "tt")])
@@ -75,7 +90,16 @@ def test_worst_corner_and_code_in_both_orders(order: tuple[str, str]) -> None:
     found.margins["tail"][found.at("tt", 1)] = 0.09
     found.z_range[found.at("tt", 0)] = 0.06
     found.z_range[found.at("sf_cold", 3)] = 0.08
+    found.w_range[found.at("sf_cold", 1)] = 0.07
+    found.w_range[found.at("tt", 2)] = 0.09
+    found.rw[found.at("tt", 0)] = 300
+    found.rw[found.at("sf_cold", 0)] = 200
+    found.tau[found.at("sf_cold", 3)] = 2.5e-9
+    found.tau[found.at("tt", 3)] = 2.0e-9
     budgets = judged(found, levels_of(grid))
+    assert (budgets["W range at the binding swings"].corner, budgets["W range at the binding swings"].code) == ("sf_cold", 1)
+    assert (budgets["Rw"].corner, budgets["Rw"].code) == ("tt", 0)
+    assert (budgets["excess delay"].corner, budgets["excess delay"].code) == ("sf_cold", 3)
     assert (budgets["Rz C2"].corner, budgets["Rz C2"].code) == ("sf_cold", 2)
     margin = budgets["drain-source margin"]
     assert (margin.corner, margin.code, margin.where) == ("sf_cold", 0, "pcas_z")
@@ -91,14 +115,18 @@ def test_worst_takes_the_least_margin_in_either_order() -> None:
         sizing.worst([])
 
 
-def test_z_swing_against_hand_calculation() -> None:
+def test_w_swing_against_hand_calculation() -> None:
     target = load(DEFAULT)
-    # W = 10 mV * 10 kohm / (2 pi 2 MHz 100 uH) at the top code, over the follower gain
-    top = 0.01 * 1e4 / (2 * math.pi * 2e6 * 100e-6) / sizing.FOLLOWER_GAIN
-    assert sizing.z_swing(target, 3) == pytest.approx(top)
+    # W = 10 mV * 10 kohm / (2 pi 2 MHz 100 uH) at the top code
+    top = 0.01 * 1e4 / (2 * math.pi * 2e6 * 100e-6)
+    assert sizing.w_swing(target, 1e4, 3) == pytest.approx(top)
     # the middle code takes the larger of the 1 MHz sine and the 2 MHz wake drive
-    middle = 0.01 * 1e4 / (2 * math.pi * 1e6 * 200e-6) / sizing.FOLLOWER_GAIN
-    assert sizing.z_swing(target, 1) == pytest.approx(middle)
+    middle = 0.01 * 1e4 / (2 * math.pi * 1e6 * 200e-6)
+    assert sizing.w_swing(target, 1e4, 1) == pytest.approx(middle)
+    # the thd point: 100 mV at 1 MHz, 0.80 V at 10 kohm and 200 uH
+    assert sizing.w_swing(target, 1e4, 1, thd=True) == pytest.approx(0.1 * 1e4 / (2 * math.pi * 1e6 * 200e-6))
+    # the buffer idles at twice the largest peak port current, 8 uA at the top code
+    assert sizing.buffer_current(target) == pytest.approx(2 * 0.01 / (2 * math.pi * 2e6 * 100e-6))
 
 
 def test_range_margin_takes_the_nearer_side() -> None:
@@ -133,11 +161,12 @@ def test_empty_ref_window_goes_midway_and_says_so() -> None:
     assert "(below 0.700 V at sf_cold) and the pair (above 0.800 V at fs_hot), 100 mV short" in placed.describe()
 
 
-def test_widths_round_to_units_and_fingers() -> None:
-    assert sizing.drawn(14.68) == (pytest.approx(14.68), 1)
+def test_widths_round_to_whole_table_fingers() -> None:
+    assert sizing.drawn(14.68) == (pytest.approx(10.0), 1)
+    assert sizing.drawn(15.02) == (pytest.approx(20.0), 2)
     width, fingers = sizing.drawn(148.6)
-    assert fingers == 10 and width == pytest.approx(148.6)
-    assert sizing.drawn(0.1) == (pytest.approx(0.84), 1)
+    assert fingers == 15 and width == pytest.approx(150.0)
+    assert sizing.drawn(0.1) == (pytest.approx(10.0), 1)
 
 
 def test_settle_refuses_a_node_that_does_not_settle() -> None:
@@ -155,26 +184,48 @@ def test_default_target_sizes_at_tt(sized_at_tt: sizing.Result) -> None:
     assert all(b.passed for b in sized_at_tt.budgets)
     assert [b.name for b in sized_at_tt.budgets] == list(NAMES)
     s = sized_at_tt.sizing
-    # Leq = R2 (C2 + Cz) / (gm beta) gives the target back
-    leq = s.r2_ohm * (s.c2_f + s.cz_f) / (sized_at_tt.gm_middle_tt * sizing.FOLLOWER_GAIN)
+    f = sized_at_tt.figures
+    middle = f.at("tt", sizing.MIDDLE_CODE)
+    # Leq = (R2 + Rw)(C2 + Cz) / (gm beta) gives the target back
+    leq = (s.r2_ohm + f.rw[middle]) * (s.c2_f + s.cz_f) / (sized_at_tt.gm_middle_tt * f.beta[middle])
     assert leq == pytest.approx(200e-6, rel=1e-9)
-    assert 1e-12 < s.c2_f < 4e-12
+    assert 1e-12 < s.c2_f < 6e-12
+    assert s.r2_ohm <= 1e4 and s.r2_ohm / 1e4 in [pytest.approx(step) for step in sizing.R2_STEPS]
 
 
-def test_ref_comes_down_to_leave_z_room(sized_at_tt: sizing.Result) -> None:
-    """At tt alone the tail would allow a REF that lifts Z out of the output stage's range."""
-    placed = sized_at_tt.placed
+def test_follower_figures_against_hand_calculation(sized_at_tt: sizing.Result, tt_tables: Path) -> None:
+    """Rw, beta and Z of the flipped voltage follower from its own devices' points."""
+    s = sized_at_tt.sizing
+    f = sized_at_tt.figures
+    middle = f.at("tt", sizing.MIDDLE_CODE)
+    tables = Tables(tt_tables, (corner("tt"),))
+    point = s.follower().point(tables.get("nfet"), tables.get("pfet"), np.array([sized_at_tt.ref]), np.array([s.buffer_a]), np.array([0]))
+    gm1 = point.follower.gm_id[0] * s.buffer_a
+    eta = point.follower.gmbs_gm[0]
+    # beta is near 1/(1 + eta), the body effect of a follower whose current is held
+    assert f.beta[middle] == pytest.approx(1 / (1 + eta), rel=0.02)
+    # Rw is 1/gm' over the loop gain, far under 1/gm' of a plain follower
+    assert f.rw[middle] < 0.1 / (gm1 * (1 + eta))
+    assert sized_at_tt.levels.z[0] == pytest.approx(sized_at_tt.ref + point.follower.vgs[0], abs=1e-6)
+
+
+def test_ref_comes_down_to_leave_z_room(tt_tables: Path) -> None:
+    """With three times the port amplitude, the tail's limit would lift Z out of the output stage's range."""
+    result = sizing.size(Tables(tt_tables, (corner("tt"),)), load(CASES / "target_large_port.toml"), "pfet_01v8")
+    placed = result.placed
     assert placed.lowered and placed.ref < placed.high
-    assert sized_at_tt.levels.ref == placed.ref
+    assert result.levels.ref == placed.ref
     assert "to leave Z room above" in placed.describe()
 
 
 def test_rz_c2_does_not_follow_c2(tt_tables: Path, sized_at_tt: sizing.Result) -> None:
+    """Twice the currents give about twice C2 and no more Rz C2 (DR10); with whole fingers the
+    narrow devices run at a lower gm/ID, so Rz C2 even falls."""
     tables = Tables(tt_tables, (corner("tt"),))
     scaled = sizing.same_lengths(tables, sized_at_tt, load(DEFAULT), 2.0)
-    assert scaled.sizing.c2_f == pytest.approx(2 * sized_at_tt.sizing.c2_f, rel=0.05)
-    first, second = (next(b for b in r.budgets if b.name == "Rz C2").value for r in (sized_at_tt, scaled))
-    assert second == pytest.approx(first, rel=0.05)
+    assert scaled.sizing.c2_f == pytest.approx(2 * sized_at_tt.sizing.c2_f, rel=0.2)
+    first, second = (r.budget("Rz C2").value for r in (sized_at_tt, scaled))
+    assert second < 1.1 * first
 
 
 def stale_views(build: Path) -> list[Path]:
@@ -188,7 +239,7 @@ def stale_views(build: Path) -> list[Path]:
 @pytest.mark.parametrize(
     "case, extra, message",
     [
-        ("target_infeasible.toml", [], "infeasible target, with output devices 8 um long: Rz C2 is .* at tt, code 3"),
+        ("target_infeasible.toml", [], "infeasible target: no R2 from 50 down to 11 kOhm and no shape holds every budget"),
         ("target_nokit.toml", [], "unknown kit 'nokit'"),
         ("target_garbled.toml", [], "not TOML"),
         ("target_no_band.toml", [], "inductor.band_mhz: missing"),

@@ -125,3 +125,16 @@ def test_sized_widths_reach_the_netlist(built: Path, kit: Kit, design: Design) -
     assert ("pfet", core.pair.w_nm, core.pair.l_nm, core.pair.nf) in listed
     assert ("pfet", core.tail.w_nm, core.tail.l_nm, core.tail.nf) in listed
     assert ("nfet", core.mirror.w_nm, core.mirror.l_nm, core.mirror.nf) in listed
+
+
+def test_fbvdba_holds_two_instances_of_one_buffer(kit: Kit, design: Design) -> None:
+    from gyrator.cells import fbvdba
+
+    cells = fbvdba.build(kit, design)
+    top = cells[-1]
+    buffers = [i for i in top.instances if i.cell == fbvdba.BUFFER]
+    assert [i.nets[:2] for i in buffers] == [("ZP", "WP"), ("ZN", "WN")]
+    stages = {i.name: i.nets for i in top.instances if i.cell == fbvdba.STAGE}
+    # z- takes the core's B-side output (FN) and the A side through YN
+    assert stages["STAGEN"][:3] == ("ZN", "FN", "YN") and stages["STAGEP"][:3] == ("ZP", "FP", "YP")
+    assert all(not cell.elements for cell in cells)

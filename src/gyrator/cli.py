@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from gyrator import crosscheck, tables
+from gyrator.characterise import CharacteriseError
 from gyrator.compare import CompareError
 from gyrator import design as designs
 from gyrator.corners import CORNERS, Corner, CornerError, corner
@@ -27,7 +28,7 @@ from gyrator.views import clear, write_views
 
 ERRORS = (
     CornerError, DesignError, KitError, LayoutError, MeasureError, NetlistError, PaperError, SizingError, SpiceError, TableError,
-    TargetError, ValueError, CompareError,
+    TargetError, ValueError, CompareError, CharacteriseError,
 )
 
 
@@ -59,6 +60,28 @@ def command_size(args: argparse.Namespace) -> None:
     out.with_suffix(".txt").write_text(text + "\n" + sized.corner_table(result))
     print(text, end="")
     print(f"wrote {out} and {out.with_suffix('.txt')}")
+
+
+def command_characterise(args: argparse.Namespace) -> None:
+    from gyrator import characterise
+    from gyrator import target as targets
+
+    design = designs.load(Path(args.design))
+    target = targets.load(Path(args.target))
+    kit = load_kit(design.kit)
+    work = Path(args.work)
+    corners = tuple(c.name for c in chosen_corners(args.corners))
+    found = characterise.characterise(kit, design, target, Path(args.tables), work, corners)
+    predicted = characterise.predictions(design, target, Path(args.tables), corners)
+    compared = characterise.checks(found, predicted, design)
+    made_by = f"gyrator characterise {args.design} on {time.strftime('%Y-%m-%d')}"
+    text = characterise.report(found, compared, design, made_by)
+    (work / "report.md").write_text(text)
+    print(text, end="")
+    failed = [c for c in compared if not c.passed]
+    if failed:
+        told = "; ".join(f"{c.figure} at {c.corner}, code {c.code}: {c.tool:.4g} against {c.bench:.4g}" for c in failed[:6])
+        raise characterise.CharacteriseError(f"{len(failed)} of {len(compared)} tool figures are off the bench: {told}")
 
 
 def command_compare(args: argparse.Namespace) -> None:
@@ -200,6 +223,13 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--tables", default="build/gmid")
     check.add_argument("--work", default="build/compare")
     check.set_defaults(run=command_compare)
+    bench = commands.add_parser("characterise", help="simulate the fbvdba at every corner and code, and hold the tool against it")
+    bench.add_argument("design", nargs="?", default="build/design/grounded_inductor.json")
+    bench.add_argument("--target", default="targets/grounded_inductor.toml")
+    bench.add_argument("--tables", default="build/gmid")
+    bench.add_argument("--work", default="build/characterise")
+    bench.add_argument("--corners", default="all")
+    bench.set_defaults(run=command_characterise)
     views = commands.add_parser("views", help="write the netlist, GDS and LEF of every cell from the design")
     views.add_argument("design", nargs="?", default="build/design/grounded_inductor.json")
     views.add_argument("--build", default="build")

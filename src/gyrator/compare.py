@@ -13,12 +13,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gyrator.cells import transconductor
+from gyrator.cells.fbvdba import z_stage
 from gyrator.corners import corner as corner_named
-from gyrator.design import Design, Size
+from gyrator.design import Design
 from gyrator.kit import Kit
-from gyrator.netlist import Mos, Subckt, um, write_spice
+from gyrator.netlist import um, write_spice
 from gyrator.sized import levels_of, sizing_of
-from gyrator.sizing import MIDDLE_CODE, ROLES, SLICES, Grid, Tables, figures, operate
+from gyrator.sizing import MIDDLE_CODE, ROLES, SLICES, Grid, Tables, cascode_capacitance, core_delay, figures, operate
 from gyrator.spice import SpiceError, run
 from gyrator.target import Target
 
@@ -29,7 +30,8 @@ CZ_HZ = 1e6
 # bounds of the comparison: each catches a factor of 2 or a swapped sign with room to spare
 # the tool's Cz reads about 35% under the .ac (miss:sizing_cz), so its bound only
 # catches a factor of 2
-RATIO_LIMITS = {"gm": 0.10, "rz": 0.30, "gain": 0.30, "cz": 0.40}
+# the delay estimate reads 24 to 29% under the .ac (miss:sizing_delay), so its bound too only catches a factor of 2
+RATIO_LIMITS = {"gm": 0.10, "rz": 0.30, "gain": 0.30, "cz": 0.40, "delay": 0.40}
 # a margin may differ by 30 mV or a tenth of its direct value, whichever is more
 MARGIN_LIMIT_V = 0.03
 MARGIN_LIMIT_SHARE = 0.10
@@ -55,24 +57,6 @@ class CompareError(Exception):
     pass
 
 
-def z_stage(kit: Kit, design: Design) -> Subckt:
-    """One Z output stage: the n cascode on the core's Z-side output, and the p cascode mirror from its Y side."""
-    stage = design.output_stage
-    nfet, pfet = kit.device("nfet"), kit.device("pfet")
-    subckt = Subckt("zstage", ["Z", "N", "Y", "VCN", "VCP", "VDD", "VSS"])
-
-    def pair_of(name: str, model: str, drain: str, gate: str, source: str, body: str, size: Size) -> None:
-        for unit in "AB":
-            subckt.devices.append(Mos(f"M{name}{unit}", model, drain, gate, source, body, size.w_nm, size.l_nm, size.nf))
-
-    pair_of("NC", nfet, "Z", "VCN", "N", "VSS", stage.ncascode)
-    pair_of("PD", pfet, "PD", "Y", "VDD", "VDD", stage.pmirror)
-    pair_of("PCD", pfet, "Y", "VCP", "PD", "VDD", stage.pcascode)
-    pair_of("PO", pfet, "PO", "Y", "VDD", "VDD", stage.pmirror)
-    pair_of("PCO", pfet, "Z", "VCP", "PO", "VDD", stage.pcascode)
-    return subckt
-
-
 def deck(kit: Kit, design: Design, corner: str, code: int, tail_drain: float) -> str:
     level = design.at(corner)
     found = corner_named(corner)
@@ -86,7 +70,7 @@ def deck(kit: Kit, design: Design, corner: str, code: int, tail_drain: float) ->
         write_spice([core, z_stage(kit, design)], GENERATOR),
         "Vdd vdd 0 1.8",
         f"Vref inn 0 {level.ref_v:g}",
-        f"Vinp inp 0 {level.ref_v:g}",
+        f"Vinp inp 0 dc {level.ref_v:g} ac 0",
         f"Vcn vcn 0 {level.vcn_v:g}",
         f"Vcp vcp 0 {level.vcp_v:g}",
         # a diode replica would sit at a VSD near VSG and carry more than the tails, so the
@@ -119,6 +103,12 @@ def deck(kit: Kit, design: Design, corner: str, code: int, tail_drain: float) ->
         f"ac lin 1 {CZ_HZ:g} {CZ_HZ:g}",
         f"let cz = -imag(i(vzm)) / (2 * pi * {CZ_HZ:g})",
         'echo "direct cz $&cz"',
+        # the z- current falls as INP rises, so its phase is measured on -i(vzm)
+        "alter vzm acmag = 0",
+        "alter vinp acmag = 1",
+        f"ac lin 1 {CZ_HZ:g} {CZ_HZ:g}",
+        f"let delay = -cph(-i(vzm)) / (2 * pi * {CZ_HZ:g})",
+        'echo "direct delay $&delay"',
         "quit",
         ".endc",
         ".end",
@@ -138,7 +128,7 @@ def parse_direct(text: str) -> dict[str, float]:
                 found[words[1]] = float(words[2])
             except ValueError:
                 raise CompareError(f"direct operating point: not a number: {line.strip()}") from None
-    wanted = ["gm", "rz", "cz", *(f"{role}_{p}" for role in PLACES for p in PARAMETERS)]
+    wanted = ["gm", "rz", "cz", "delay", *(f"{role}_{p}" for role in PLACES for p in PARAMETERS)]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise CompareError(f"direct operating point printed no {', '.join(missing)}")
@@ -173,8 +163,8 @@ class Compared:
 
 
 def direct_figures(found: dict[str, float]) -> dict[str, float]:
-    """gm, Rz, gm Rz and each device's margin VDS - 2/(gm/ID), from the direct operating point."""
-    figures_of = {"gm": found["gm"], "rz": found["rz"], "gain": found["gm"] * found["rz"], "cz": found["cz"]}
+    """gm, Rz, gm Rz, Cz, the delay and each device's margin VDS - 2/(gm/ID), from the direct simulation."""
+    figures_of = {"gm": found["gm"], "rz": found["rz"], "gain": found["gm"] * found["rz"], "cz": found["cz"], "delay": found["delay"]}
     for role in PLACES:
         figures_of[f"margin:{role}"] = found[f"{role}_vds"] - 2 * found[f"{role}_id"] / found[f"{role}_gm"]
     return figures_of
@@ -188,7 +178,10 @@ def compare(
     levels = levels_of(design, tables.names())
     grid = Grid(tables.names())
     op = operate(tables, sizing, levels)
-    predicted = figures(op, sizing, target, levels, grid)
+    predicted = figures(op, sizing, target, levels, grid, tables)
+    delay = core_delay(op, sizing, grid)
+    # the deck has no buffer, so only the cascodes' part of Cz is compared
+    cz = cascode_capacitance(op, sizing)
     compared: list[Compared] = []
     for corner in names:
         for code in CODES_COMPARED:
@@ -199,7 +192,7 @@ def compare(
             except SpiceError as error:
                 raise CompareError(str(error)) from None
             direct = direct_figures(parse_direct(result.stdout))
-            tool = {"gm": predicted.gm[entry], "rz": predicted.rz[entry], "gain": predicted.gain[entry], "cz": sizing.cz_f}
+            tool = {"gm": predicted.gm[entry], "rz": predicted.rz[entry], "gain": predicted.gain[entry], "cz": cz[entry], "delay": delay[entry]}
             tool.update({f"margin:{role}": predicted.margins[role][entry] for role in ROLES})
             for name, value in tool.items():
                 compared.append(Compared(corner, code, name, float(value), direct[name]))
@@ -218,7 +211,7 @@ def table(compared: list[Compared]) -> str:
     lines = ["| corner | code | figure | tool | direct | error | limit | result |", "|---|---|---|---|---|---|---|---|"]
     for c in compared:
         if c.figure in RATIO_LIMITS:
-            scale, unit = {"gm": (1e6, "uS"), "rz": (1e-6, "Mohm"), "gain": (1, ""), "cz": (1e15, "fF")}[c.figure]
+            scale, unit = {"gm": (1e6, "uS"), "rz": (1e-6, "Mohm"), "gain": (1, ""), "cz": (1e15, "fF"), "delay": (1e9, "ns")}[c.figure]
             values = f"{c.tool * scale:.4g} {unit} | {c.direct * scale:.4g} {unit} | {100 * c.error:+.1f}% | {100 * c.limit:g}%"
         else:
             values = f"{c.tool:.3f} V | {c.direct:.3f} V | {1000 * c.error:+.1f} mV | {1000 * c.limit:.0f} mV"

@@ -38,6 +38,17 @@ class OutputStageSizes:
 
 
 @dataclass(frozen=True)
+class BufferSizes:
+    """The W buffer: a flipped voltage follower whose source device carries current_a."""
+
+    kind: str
+    current_a: float
+    follower: Size
+    shunt: Size
+    source: Size
+
+
+@dataclass(frozen=True)
 class Bias:
     """Levels at one corner for benches with ideal sources: REF is the same at every corner."""
 
@@ -61,6 +72,7 @@ class Design:
     tail_a: float
     transconductor: TransconductorSizes
     output_stage: OutputStageSizes
+    buffer: BufferSizes
     bias: tuple[Bias, ...]
 
     def to_json(self) -> str:
@@ -114,6 +126,14 @@ def from_dict(data: Any, source: str) -> Design:
     stage = _field(data, "output_stage", dict, source)
     where = f"{source}: output_stage"
     output = OutputStageSizes(*(_size(_field(stage, key, dict, where), f"{where}.{key}") for key in ("ncascode", "pmirror", "pcascode")))
+    part = _field(data, "buffer", dict, source)
+    where = f"{source}: buffer"
+    kind = _field(part, "kind", str, where)
+    if kind != "follower":
+        raise DesignError(f"{where}.kind: unknown buffer {kind!r}")
+    buffer = BufferSizes(
+        kind, _field(part, "current_a", float, where), *(_size(_field(part, key, dict, where), f"{where}.{key}") for key in ("follower", "shunt", "source"))
+    )
     levels = tuple(_bias(entry, f"{source}: bias") for entry in _field(data, "bias", list, source))
     if not levels:
         raise DesignError(f"{source}: bias: no corner")
@@ -129,6 +149,7 @@ def from_dict(data: Any, source: str) -> Design:
         tail_a=_field(data, "tail_a", float, source),
         transconductor=sizes,
         output_stage=output,
+        buffer=buffer,
         bias=levels,
     )
 

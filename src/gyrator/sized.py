@@ -4,8 +4,8 @@ from __future__ import annotations
 
 import numpy as np
 
-from gyrator.design import Bias, Design, DesignError, OutputStageSizes, Size, TransconductorSizes
-from gyrator.sizing import FOLLOWER_GAIN, INPUTS, SLICES, Device, Levels, Result, Sizing
+from gyrator.design import Bias, BufferSizes, Design, DesignError, OutputStageSizes, Size, TransconductorSizes
+from gyrator.sizing import INPUTS, MIDDLE_CODE, SLICES, Device, Figures, Levels, Result, Sizing
 from gyrator.target import Target
 
 
@@ -29,6 +29,7 @@ def design_of(result: Result, target: Target, generator: str) -> Design:
         tail_a=round(result.sizing.tail_a, 12),
         transconductor=TransconductorSizes(SLICES, unit(d["pair"]), unit(d["tail"]), unit(d["mirror"]), d["pair"].table),
         output_stage=OutputStageSizes(unit(d["ncascode"]), unit(d["pmirror"]), unit(d["pcascode"])),
+        buffer=BufferSizes("follower", round(result.sizing.buffer_a, 12), unit(d["follower"]), unit(d["shunt"]), unit(d["source"])),
         bias=tuple(
             Bias(corner, round(levels.ref, 4), round(float(levels.z[i]), 4), round(float(levels.vcn[i]), 4), round(float(levels.vcp[i]), 4))
             for i, corner in enumerate(result.figures.grid.corners)
@@ -42,13 +43,21 @@ def value(number: float, unit_name: str) -> str:
 
 def report(result: Result, target: Target, scaled: Result | None = None) -> str:
     s = result.sizing
+    f = result.figures
+    middle = f.at("tt", MIDDLE_CODE)
+    short = "" if s.r2_ohm >= target.req_kohm * 1e3 else f", below the target's Req of {target.req_kohm:g} kOhm"
+    w_thd, z_thd = worst_entry(f, f.w_range_thd), worst_entry(f, f.z_range_thd)
     lines = [
         f"sized {target.name} for Leq {target.leq_uh:g} uH and Req {target.req_kohm:g} kOhm, input pair {s.input}",
-        f"  R2 {s.r2_ohm / 1e3:.3f} kOhm, C2 {s.c2_f * 1e12:.4f} pF, gm {result.gm_middle_tt * 1e6:.2f} uS at the middle code at tt",
+        f"  R2 {s.r2_ohm / 1e3:.3f} kOhm{short}, C2 {s.c2_f * 1e12:.4f} pF, gm {result.gm_middle_tt * 1e6:.2f} uS at the middle code at tt",
+        f"  lengths: {result.shape.describe()}",
         f"  tail {s.tail_a * 1e6:.3f} uA a slice; tails and z- branches {SLICES * s.tail_a * 2 * 1e6:.1f} uA at the top code",
+        f"  W buffer: flipped voltage follower at {s.buffer_a * 1e6:.2f} uA, Rw {f.rw[middle]:.1f} ohm, beta {f.beta[middle]:.3f}, "
+        f"excess delay {f.tau[middle] * 1e9:.2f} ns with the transconductor (tt, code {MIDDLE_CODE})",
         f"  {result.placed.describe()}",
-        f"  Z {result.levels.z.min():.3f} to {result.levels.z.max():.3f} V over the corners, "
-        f"Cz {s.cz_f * 1e15:.1f} fF, follower gain {FOLLOWER_GAIN:g} (placeholders until the buffer is sized)",
+        f"  Z {result.levels.z.min():.3f} to {result.levels.z.max():.3f} V over the corners, Cz {s.cz_f * 1e15:.1f} fF",
+        f"  at the thd point (100 mV, code {MIDDLE_CODE}), not a budget: W range {f.w_range_thd[w_thd]:.3f} V at {label(f, w_thd)}, "
+        f"Z range {f.z_range_thd[z_thd]:.3f} V at {label(f, z_thd)}",
         "",
         "  device     model                      W (um)    L (um)  nf",
     ]
@@ -74,19 +83,29 @@ def report(result: Result, target: Target, scaled: Result | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
+def worst_entry(f: Figures, values: np.ndarray) -> int:
+    return int(np.argmin(values))
+
+
+def label(f: Figures, entry: int) -> str:
+    corner, code = f.grid.label(entry)
+    return f"{corner}, code {code}"
+
+
 def corner_table(result: Result) -> str:
     """Each corner's figures at every code, as a Markdown table."""
     f = result.figures
     lines = [
-        "| corner | code | gm (uS) | Rz (Mohm) | Rz C2 (us) | gm Rz | least margin (V) | device | Z range (V) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| corner | code | gm (uS) | Rz (Mohm) | Rz C2 (us) | gm Rz | Rw (ohm) | beta | delay (ns) | least margin (V) | device | Z range (V) | W range (V) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for entry in range(len(f.gm)):
         corner, code = f.grid.label(entry)
         role = min(f.margins, key=lambda r: float(f.margins[r][entry]))
         lines.append(
             f"| {corner} | {code} | {f.gm[entry] * 1e6:.1f} | {f.rz[entry] / 1e6:.1f} | {f.rz_c2[entry] * 1e6:.1f} | "
-            f"{f.gain[entry]:.0f} | {f.margins[role][entry]:.3f} | {role} | {f.z_range[entry]:.3f} |"
+            f"{f.gain[entry]:.0f} | {f.rw[entry]:.1f} | {f.beta[entry]:.3f} | {f.tau[entry] * 1e9:.2f} | "
+            f"{f.margins[role][entry]:.3f} | {role} | {f.z_range[entry]:.3f} | {f.w_range[entry]:.3f} |"
         )
     return "\n".join(lines) + "\n"
 
@@ -99,7 +118,7 @@ def device_of(size: Size, table: str) -> Device:
 
 def sizing_of(design: Design) -> Sizing:
     core, stage = design.transconductor, design.output_stage
-    inputs = {table: name for name, (table, _) in INPUTS.items()}
+    inputs = {table: name for name, (table, _, _) in INPUTS.items()}
     if core.pair_device not in inputs:
         raise DesignError(f"design {design.name}: unknown pair device {core.pair_device!r}")
     devices = {
@@ -109,8 +128,11 @@ def sizing_of(design: Design) -> Sizing:
         "ncascode": device_of(stage.ncascode, "nfet"),
         "pmirror": device_of(stage.pmirror, "pfet"),
         "pcascode": device_of(stage.pcascode, "pfet"),
+        "follower": device_of(design.buffer.follower, "nfet"),
+        "shunt": device_of(design.buffer.shunt, "nfet"),
+        "source": device_of(design.buffer.source, "pfet"),
     }
-    return Sizing(inputs[core.pair_device], design.tail_a, design.r2_ohm, design.c2_f, devices, design.cz_f)
+    return Sizing(inputs[core.pair_device], design.tail_a, design.r2_ohm, design.c2_f, devices, design.cz_f, design.buffer.current_a)
 
 
 def levels_of(design: Design, corners: list[str]) -> Levels:

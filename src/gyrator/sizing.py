@@ -1,4 +1,4 @@
-"""Sizing of the transconductor and its Z output stages from the gm/ID tables, and the budgets they bear.
+"""Sizing of the transconductor, its Z output stages and the W buffer from the gm/ID tables, and the budgets they bear.
 
 The devices are sized at tt for the middle code. Every budget is then checked at
 all 11 corners and all four codes from operating points found in the tables, with
@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gyrator import buffer as buffers
 from gyrator.corners import CORNERS, Corner
 from gyrator.lookup import Points, Table
 from gyrator.target import Target
@@ -30,14 +31,14 @@ MARGIN_DESIGN_V = 0.1
 RZ_C2_LIMIT_S = 100e-6
 # the output lengths grow until Rz C2 holds this multiple of its limit at every corner and code
 RZ_C2_DESIGN = 1.5
+# the excess delay is held to this share of its limit, because the estimate reads 24 to 29% under .ac
+DELAY_DESIGN = 0.6
+# Rw at most this share of R2
+RW_SHARE = 0.05
 # share of the target's supply current spent by the tails and the z- branches at the top code
 SUPPLY_SHARE = 0.4
-# until the buffer is sized, its gain is the plan's figure for an NMOS follower (Z swings
-# W over it, and Leq = R2 C2 / (gm beta)) and Z sits one follower VGS above REF for a
-# pfet_01v8 pair (a flipped voltage follower) or at REF for an lvt pair (a class AB loop)
-FOLLOWER_GAIN = 0.86
-FOLLOWER_L_UM, FOLLOWER_GM_ID, FOLLOWER_VDS = 1.0, 10.0, 0.5
-OUTPUT_LENGTHS_UM = (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0)
+# R2 steps down the E12 series from the target's Req until every budget holds
+R2_STEPS = (1.0, 0.82, 0.68, 0.56, 0.47, 0.39, 0.33, 0.27, 0.22)
 TAIL_L_UM, TAIL_GM_ID = 1.0, 13.0
 PAIR_L_UM, PAIR_GM_ID = 1.0, 12.0
 NMIRROR_GM_ID, NCASCODE_GM_ID = 10.0, 12.0
@@ -45,15 +46,49 @@ NMIRROR_GM_ID, NCASCODE_GM_ID = 10.0, 12.0
 PMIRROR_GM_ID, PCASCODE_GM_ID = 12.0, 16.0
 # a cascode gate level stays this far inside the supply, so that a device of the bias generator can hold it
 BIAS_RAIL_V = 0.15
-# unit widths on a 10 nm step, and fingers of at most 8 um
+# every unit is drawn in whole fingers of the tables' width: the kit's models are binned by
+# width, and between bins gds moves by up to four times and VGS by tens of mV
 WIDTH_STEP_NM = 10
-MIN_WIDTH_NM = 420
-MAX_FINGER_NM = 8000
+FINGER_NM = 5000
 ITERATIONS = 30
 SETTLED_V = 1e-6
 REF_STEPS = 4
-# table device and body of the input pair: an lvt pair has each slice's well on its common source
-INPUTS = {"pfet_01v8": ("pfet", "VDD"), "pfet_01v8_lvt": ("pfet_lvt", "source")}
+# table device and body of the input pair (an lvt pair has each slice's well on its common source), and its W buffer
+INPUTS = {"pfet_01v8": ("pfet", "VDD", "follower"), "pfet_01v8_lvt": ("pfet_lvt", "source", "class_ab")}
+
+
+@dataclass(frozen=True)
+class Shape:
+    """Lengths of the output devices: the core's n mirror (also the bottom of the n cascode), the n cascode, the p mirror and the p cascode.
+
+    The n mirror and the p mirror sit in the signal path, so their lengths set the excess
+    delay; the p cascodes of the Y and Z sides cancel in it, so the p cascode can be long."""
+
+    mirror_l_um: float
+    ncascode_l_um: float
+    pmirror_l_um: float
+    pcascode_l_um: float
+
+    def describe(self) -> str:
+        return (
+            f"n mirror {self.mirror_l_um:g} um, n cascode {self.ncascode_l_um:g} um, "
+            f"p mirror {self.pmirror_l_um:g} um, p cascode {self.pcascode_l_um:g} um"
+        )
+
+
+# tried in this order at each R2; the first that holds every budget is kept
+SHAPES = (
+    Shape(1.0, 2.0, 1.0, 2.0),
+    Shape(1.0, 3.0, 1.0, 4.0),
+    Shape(1.5, 3.0, 1.0, 4.0),
+    Shape(1.0, 4.0, 1.0, 6.0),
+    Shape(1.5, 4.0, 1.0, 6.0),
+    Shape(1.0, 6.0, 1.0, 8.0),
+    Shape(2.0, 4.0, 1.5, 6.0),
+    Shape(2.0, 6.0, 1.5, 8.0),
+    Shape(3.0, 6.0, 2.0, 8.0),
+    Shape(4.0, 8.0, 3.0, 8.0),
+)
 
 
 class SizingError(Exception):
@@ -78,6 +113,16 @@ class Sizing:
     c2_f: float
     devices: dict[str, Device]
     cz_f: float = 0.0
+    buffer_a: float = 0.0
+
+    def follower(self) -> buffers.Follower:
+        d = self.devices
+        if not all(role in d for role in ("follower", "shunt", "source")):
+            raise SizingError("the design has no flipped voltage follower")
+        def part(role: str) -> buffers.Part:
+            return buffers.Part(d[role].w_um, d[role].l_um)
+
+        return buffers.Follower(part("follower"), part("shunt"), part("source"), self.buffer_a)
 
 
 class Tables:
@@ -166,6 +211,7 @@ class Operating:
     points: dict[str, Points] = field(default_factory=dict)
     nodes: dict[str, np.ndarray] = field(default_factory=dict)
     gains: dict[str, np.ndarray] = field(default_factory=dict)
+    buffer: buffers.FollowerPoint | None = None
 
     def margin(self, role: str) -> np.ndarray:
         return np.asarray(self.vds[role] - 2 / self.points[role].gm_id)
@@ -176,6 +222,7 @@ class Operating:
 
 # the devices of the z- half; the z+ half is the same by symmetry
 ROLES = ("tail", "pair", "diode", "out_z", "out_y", "ncas_z", "pmir_z", "pmir_y", "pcas_z", "pcas_y")
+BUFFER_ROLES = ("follower", "shunt", "source")
 
 
 def operate(tables: Tables, sizing: Sizing, levels: Levels) -> Operating:
@@ -243,6 +290,12 @@ def operate(tables: Tables, sizing: Sizing, levels: Levels) -> Operating:
     op.gains["y"] = copied("mirror", xa, y) / diode_current
     vsg = VDD - y
     op.gains["p"] = copied("pmirror", vsg, VDD - tops["z"]) / copied("pmirror", vsg, VDD - tops["y"])
+
+    quiet = sizing.follower().point(tables.get("nfet"), tables.get("pfet"), np.full(count, levels.ref), np.full(count, sizing.buffer_a), page)
+    op.buffer = quiet
+    for role in BUFFER_ROLES:
+        op.vds[role] = {"follower": quiet.x - levels.ref, "shunt": np.full(count, levels.ref), "source": VDD - quiet.x}[role]
+        op.points[role] = getattr(quiet, role)
     return op
 
 
@@ -259,6 +312,13 @@ class Figures:
     z_range: np.ndarray
     z_window: tuple[np.ndarray, np.ndarray]
     current: np.ndarray
+    rw: np.ndarray
+    beta: np.ndarray
+    tau: np.ndarray
+    leq: np.ndarray
+    w_range: np.ndarray
+    w_range_thd: np.ndarray
+    z_range_thd: np.ndarray
 
     def at(self, corner: str, code: int) -> int:
         return self.grid.corners.index(corner) * len(CODES) + code
@@ -270,13 +330,30 @@ def cascode_resistance(gds_low: np.ndarray, gds_high: np.ndarray, gm_high: np.nd
     return np.asarray(r_low + r_high + gm_high * r_low * r_high)
 
 
-def z_swing(target: Target, code: int) -> float:
-    """Peak swing of Z at the binding benches: W swings R2/(w Leq) times the port voltage."""
-    leq = target.leq_uh * 1e-6 * (MIDDLE_CODE + 1) / (code + 1)
-    r2 = target.req_kohm * 1e3
+THD_PORT_V = 0.1
+
+
+def code_leq(target: Target, code: int) -> float:
+    """The target's Leq at a code: gm steps with the number of slices turned on."""
+    return target.leq_uh * 1e-6 * (MIDDLE_CODE + 1) / (code + 1)
+
+
+def port_current(target: Target, code: int, thd: bool = False) -> float:
+    """Peak port current at the binding benches (the wake drive at every code, the sine at the middle code), or at the thd point."""
+    if thd:
+        return buffers.port_current(THD_PORT_V, target.sine_mhz * 1e6, code_leq(target, MIDDLE_CODE))
     frequencies = [target.wake_mhz] + ([target.sine_mhz] if code == MIDDLE_CODE else [])
-    w = max(target.port_mv * 1e-3 * r2 / (2 * math.pi * f * 1e6 * leq) for f in frequencies)
-    return w / FOLLOWER_GAIN
+    return max(buffers.port_current(target.port_mv * 1e-3, f * 1e6, code_leq(target, code)) for f in frequencies)
+
+
+def w_swing(target: Target, r2_ohm: float, code: int, thd: bool = False) -> float:
+    """Peak swing of W: the port current times R2, which is R2/(w Leq) times the port voltage."""
+    return port_current(target, code, thd) * r2_ohm
+
+
+def buffer_current(target: Target) -> float:
+    """Quiescent current of the W buffer: PEAK_SHARE times the largest peak port current of the binding benches."""
+    return buffers.PEAK_SHARE * max(port_current(target, code) for code in CODES)
 
 
 def range_margin(level: np.ndarray, swing: np.ndarray, low: np.ndarray, high: np.ndarray) -> np.ndarray:
@@ -284,7 +361,56 @@ def range_margin(level: np.ndarray, swing: np.ndarray, low: np.ndarray, high: np
     return np.asarray(np.minimum(level - swing - low, high - level - swing))
 
 
-def figures(op: Operating, sizing: Sizing, target: Target, levels: Levels, grid: Grid) -> Figures:
+def core_delay(op: Operating, sizing: Sizing, grid: Grid) -> np.ndarray:
+    """Excess delay of the transconductor from IN to the z- current, the mean of its two paths.
+
+    The B side reaches Z through the n mirror (XB) and the n cascode; the A side through
+    XA, the Y node of the p mirror and the p cascode on Z. The p cascode of the Y side
+    puts a zero where the one on the Z side puts a pole, so the two cancel."""
+    d = sizing.devices
+    p = op.points
+    branch = grid.slices * sizing.tail_a / 2
+
+    def gate(role: str, device: str) -> np.ndarray:
+        return np.asarray(p[role].cgg_per_um * d[device].w_um)
+
+    def drain(role: str, device: str) -> np.ndarray:
+        return np.asarray(p[role].drain_per_um * d[device].w_um)
+
+    def gm(role: str) -> np.ndarray:
+        return np.asarray(p[role].gm_id * branch)
+
+    x = (3 * gate("diode", "mirror") + drain("diode", "mirror") + SLICES * p["pair"].drain_per_um * d["pair"].w_um) / gm("diode")
+    y = (2 * gate("pmir_y", "pmirror") + drain("pcas_y", "pcascode") + drain("out_y", "mirror")) / gm("pmir_y")
+
+    def cascode(role: str, below: str, below_device: str, device: str) -> np.ndarray:
+        # the cascode's own source junction is taken as large as its drain junction
+        c = drain(below, below_device) + (p[role].cgs_per_um + p[role].capbd_per_um) * d[device].w_um
+        return np.asarray(c / (gm(role) * (1 + p[role].gmbs_gm)))
+
+    foot = cascode("ncas_z", "out_z", "mirror", "ncascode")
+    top_z = cascode("pcas_z", "pmir_z", "pmirror", "pcascode")
+    top_y = cascode("pcas_y", "pmir_y", "pmirror", "pcascode")
+    return np.asarray(x + (foot + y + top_z - top_y) / 2)
+
+
+def buffer_range(sizing: Sizing, tables: Tables, levels: Levels, grid: Grid, swing: np.ndarray, current: np.ndarray) -> np.ndarray:
+    """Least drain-source margin of the follower and its current source at the two peaks of a W swing:
+    W low while the buffer sinks the peak current, W high while it sources it.
+
+    The shunt device may leave saturation at the low peak, because the loop raises its gate
+    until it sinks the current; the loop holds as long as the follower stays saturated. The
+    follower cannot source more than its quiescent current."""
+    follower = sizing.follower()
+    nfet, pfet = tables.get("nfet"), tables.get("pfet")
+    least = np.full(len(swing), np.inf)
+    for sign in (-1, 1):
+        point = follower.point(nfet, pfet, levels.ref + sign * swing, sizing.buffer_a - sign * current, grid.page)
+        least = np.minimum(least, np.minimum(point.margins["follower"], point.margins["source"]))
+    return np.asarray(np.where(current >= sizing.buffer_a, -np.inf, least))
+
+
+def figures(op: Operating, sizing: Sizing, target: Target, levels: Levels, grid: Grid, tables: Tables) -> Figures:
     d = sizing.devices
     branch = grid.slices * sizing.tail_a / 2
     # the B side reaches Z through the n mirror, the A side through Y and the p mirror
@@ -298,13 +424,26 @@ def figures(op: Operating, sizing: Sizing, target: Target, levels: Levels, grid:
     r_p = cascode_resistance(op.gds("pmir_z", d["pmirror"]), op.gds("pcas_z", d["pcascode"]), gm_total("pcas_z"))
     rz = r_n * r_p / (r_n + r_p)
 
-    swing = np.array([z_swing(target, int(code)) for code in grid.codes])
+    assert op.buffer is not None
+    rw, beta, tau_buffer, _ = sizing.follower().small_signal(op.buffer)
+    tau = core_delay(op, sizing, grid) + tau_buffer
+    leq = (sizing.r2_ohm + rw) * (sizing.c2_f + sizing.cz_f) / (gm * beta)
+
+    codes = [int(code) for code in grid.codes]
+    w = np.array([w_swing(target, sizing.r2_ohm, code) for code in codes])
+    w_thd = np.array([w_swing(target, sizing.r2_ohm, code, thd=True) for code in codes])
     low = op.nodes["foot_z"] + 2 / op.points["ncas_z"].gm_id
     high = op.nodes["top_z"] - 2 / op.points["pcas_z"].gm_id
-    z_range = range_margin(grid.spread(levels.z), swing, low, high)
-    current = grid.slices * sizing.tail_a * 2
-    margins = {role: op.margin(role) for role in ROLES}
-    return Figures(grid, gm, rz, rz * (sizing.c2_f + sizing.cz_f), gm * rz, margins, z_range, (low, high), current)
+    z_range = range_margin(grid.spread(levels.z), w / beta, low, high)
+    z_range_thd = range_margin(grid.spread(levels.z), w_thd / beta, low, high)
+    w_range = buffer_range(sizing, tables, levels, grid, w, np.array([port_current(target, code) for code in codes]))
+    w_range_thd = buffer_range(sizing, tables, levels, grid, w_thd, np.array([port_current(target, code, thd=True) for code in codes]))
+    current = grid.slices * sizing.tail_a * 2 + sizing.buffer_a
+    margins = {role: op.margin(role) for role in ROLES + BUFFER_ROLES}
+    return Figures(
+        grid, gm, rz, rz * (sizing.c2_f + sizing.cz_f), gm * rz, margins, z_range, (low, high), current,
+        rw, beta, tau, leq, w_range, w_range_thd, z_range_thd,
+    )
 
 
 @dataclass(frozen=True)
@@ -316,14 +455,16 @@ class Budget:
     corner: str
     code: int
     where: str = ""
+    # a least value by default; an upper limit when True
+    most: bool = False
 
     @property
     def margin(self) -> float:
-        return self.value - self.limit
+        return self.limit - self.value if self.most else self.value - self.limit
 
     @property
     def passed(self) -> bool:
-        return self.value >= self.limit
+        return self.margin >= 0
 
 
 def worst(candidates: list[Budget]) -> Budget:
@@ -337,39 +478,41 @@ def worst(candidates: list[Budget]) -> Budget:
     return chosen
 
 
-def gain_limit(target: Target, code: int) -> float:
+def gain_limit(target: Target, code: int, r2_ohm: float) -> float:
     """Least DC gain gm Rz: 100 us times R2 over the target's Leq at this code."""
-    leq = target.leq_uh * 1e-6 * (MIDDLE_CODE + 1) / (code + 1)
-    return RZ_C2_LIMIT_S * target.req_kohm * 1e3 / leq
+    return RZ_C2_LIMIT_S * r2_ohm / code_leq(target, code)
 
 
-def budgets(found: Figures, target: Target, levels: Levels) -> list[Budget]:
-    rz_c2, gain, margin, z_range, rails = [], [], [], [], []
+def budgets(found: Figures, target: Target, levels: Levels, r2_ohm: float) -> list[Budget]:
+    rz_c2, gain, margin, z_range, rails, rw, delay, w_range = [], [], [], [], [], [], [], []
     for page, corner in enumerate(found.grid.corners):
         rails.append(Budget("cascode gate level", "V", BIAS_RAIL_V, float(levels.vcp[page]), corner, SLICES - 1, "VCP above VSS"))
         rails.append(Budget("cascode gate level", "V", BIAS_RAIL_V, VDD - float(levels.vcn[page]), corner, SLICES - 1, "VCN below VDD"))
     for entry in range(len(found.gm)):
         corner, code = found.grid.label(entry)
         rz_c2.append(Budget("Rz C2", "us", RZ_C2_LIMIT_S * 1e6, float(found.rz_c2[entry]) * 1e6, corner, code))
-        gain.append(Budget("DC gain gm Rz", "", gain_limit(target, code), float(found.gain[entry]), corner, code))
+        gain.append(Budget("DC gain gm Rz", "", gain_limit(target, code, r2_ohm), float(found.gain[entry]), corner, code))
         for role, values in found.margins.items():
             margin.append(Budget("drain-source margin", "V", MARGIN_LIMIT_V, float(values[entry]), corner, code, role))
         z_range.append(Budget("Z range at the binding swings", "V", MARGIN_LIMIT_V, float(found.z_range[entry]), corner, code))
-    return [worst(rz_c2), worst(gain), worst(margin), worst(z_range), worst(rails)]
+        w_range.append(Budget("W range at the binding swings", "V", MARGIN_LIMIT_V, float(found.w_range[entry]), corner, code))
+        rw.append(Budget("Rw", "ohm", RW_SHARE * r2_ohm, float(found.rw[entry]), corner, code, most=True))
+        limit = float(found.leq[entry]) / (6 * r2_ohm)
+        delay.append(Budget("excess delay", "ns", limit * 1e9, float(found.tau[entry]) * 1e9, corner, code, "Leq/(6 R2)", most=True))
+    return [worst(rz_c2), worst(gain), worst(margin), worst(z_range), worst(w_range), worst(rw), worst(delay), worst(rails)]
 
 
 def round_width(w_um: float) -> int:
     """Unit width in nm, half the device's total, on the width step."""
     unit = w_um * 1000 / 2
-    return max(MIN_WIDTH_NM, WIDTH_STEP_NM * round(unit / WIDTH_STEP_NM))
+    return max(WIDTH_STEP_NM, WIDTH_STEP_NM * round(unit / WIDTH_STEP_NM))
 
 
 def drawn(w_um: float) -> tuple[float, int]:
-    """Total width as drawn (two units, fingers on the step) and the finger count."""
-    unit = round_width(w_um)
-    nf = max(1, math.ceil(unit / MAX_FINGER_NM))
-    finger = max(MIN_WIDTH_NM, WIDTH_STEP_NM * round(unit / nf / WIDTH_STEP_NM))
-    return 2 * finger * nf / 1000, nf
+    """Total width as drawn (two units of whole table fingers, at least one each) and the finger count.
+    A device narrower than two fingers runs at a higher gm/ID than it was sized for."""
+    nf = max(1, round(round_width(w_um) / FINGER_NM))
+    return 2 * FINGER_NM * nf / 1000, nf
 
 
 def width_for(table: Table, l_um: float, gm_id: float, current: float, vds: float, vsb: float, page: int) -> Device:
@@ -378,20 +521,32 @@ def width_for(table: Table, l_um: float, gm_id: float, current: float, vds: floa
     return Device(table.device, w_um, l_um, nf)
 
 
-def size_devices(tables: Tables, input_name: str, tail_a: float, output_l_um: float) -> dict[str, Device]:
+def size_devices(tables: Tables, input_name: str, tail_a: float, shape: Shape) -> dict[str, Device]:
     """Widths at tt for the middle code, from each role's length and gm/ID."""
-    pair_device, body = INPUTS[input_name]
+    pair_device, body, _ = INPUTS[input_name]
     branch = (MIDDLE_CODE + 1) * tail_a / 2
     nfet, pfet = tables.get("nfet"), tables.get("pfet")
     tt = tables.names().index("tt")
     return {
         "tail": width_for(pfet, TAIL_L_UM, TAIL_GM_ID, tail_a, 0.4, 0, tt),
         "pair": width_for(tables.get(pair_device), PAIR_L_UM, PAIR_GM_ID, tail_a / 2, 0.6, 0.4 if body == "VDD" else 0, tt),
-        "mirror": width_for(nfet, output_l_um, NMIRROR_GM_ID, branch, 0.4, 0, tt),
-        "ncascode": width_for(nfet, output_l_um, NCASCODE_GM_ID, branch, 0.5, 0.3, tt),
-        "pmirror": width_for(pfet, output_l_um, PMIRROR_GM_ID, branch, 0.4, 0, tt),
-        "pcascode": width_for(pfet, output_l_um, PCASCODE_GM_ID, branch, 0.5, 0.3, tt),
+        "mirror": width_for(nfet, shape.mirror_l_um, NMIRROR_GM_ID, branch, 0.4, 0, tt),
+        "ncascode": width_for(nfet, shape.ncascode_l_um, NCASCODE_GM_ID, branch, 0.5, 0.3, tt),
+        "pmirror": width_for(pfet, shape.pmirror_l_um, PMIRROR_GM_ID, branch, 0.4, 0, tt),
+        "pcascode": width_for(pfet, shape.pcascode_l_um, PCASCODE_GM_ID, branch, 0.5, 0.3, tt),
     }
+
+
+def with_follower(tables: Tables, sizing: Sizing, ref: float) -> Sizing:
+    """The flipped voltage follower sized at tt with W at REF, its devices drawn like the others."""
+    tt = tables.names().index("tt")
+    found = buffers.size_follower(tables.get("nfet"), tables.get("pfet"), sizing.buffer_a, ref, tt)
+    devices = dict(sizing.devices)
+    for role, table in (("follower", "nfet"), ("shunt", "nfet"), ("source", "pfet")):
+        part = getattr(found, role)
+        w_um, nf = drawn(part.w_um)
+        devices[role] = Device(table, w_um, part.l_um, nf)
+    return replace(sizing, devices=devices)
 
 
 def cascode_levels(tables: Tables, sizing: Sizing, z: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
@@ -421,7 +576,7 @@ def ref_limits(tables: Tables, sizing: Sizing) -> tuple[np.ndarray, np.ndarray]:
     """REF window, one a corner: the highest REF that leaves the tail MARGIN_DESIGN_V above
     saturation, and the lowest that leaves the pair as much at the top code."""
     d = sizing.devices
-    pair_device, body = INPUTS[sizing.input]
+    pair_device, body, _ = INPUTS[sizing.input]
     page = np.arange(len(tables.corners))
     count = len(page)
     zeros = np.zeros(count)
@@ -490,19 +645,24 @@ def place_ref(high: np.ndarray, low: np.ndarray, corners: list[str]) -> Placed:
 
 
 def z_levels(tables: Tables, sizing: Sizing, ref: float) -> np.ndarray:
-    """Z at each corner for the placeholder buffer of the input device chosen."""
+    """Z at each corner: one follower VGS above W, which sits at REF."""
     count = len(tables.corners)
-    if INPUTS[sizing.input][0] != "pfet":
-        return np.full(count, ref)
-    follower = tables.get("nfet").lookup(FOLLOWER_L_UM, FOLLOWER_GM_ID, FOLLOWER_VDS, ref, np.arange(count))
-    return np.asarray(ref + follower.vgs)
+    point = sizing.follower().point(tables.get("nfet"), tables.get("pfet"), np.full(count, ref), np.full(count, sizing.buffer_a), np.arange(count))
+    return point.z
+
+
+def cascode_capacitance(op: Operating, sizing: Sizing) -> np.ndarray:
+    """Drain capacitance of the two cascodes on Z (cdd and the junction), each corner and code."""
+    d = sizing.devices
+    return np.asarray(op.points["ncas_z"].drain_per_um * d["ncascode"].w_um + op.points["pcas_z"].drain_per_um * d["pcascode"].w_um)
 
 
 def z_capacitance(op: Operating, sizing: Sizing, grid: Grid) -> float:
-    """Drain capacitance of the two cascodes on Z (cdd and the junction) at tt, middle code; the buffer's input is not counted yet."""
+    """Capacitance at Z at tt, middle code: the two cascodes and the buffer's input."""
     entry = grid.corners.index("tt") * len(CODES) + MIDDLE_CODE
-    d = sizing.devices
-    return float(op.points["ncas_z"].drain_per_um[entry] * d["ncascode"].w_um + op.points["pcas_z"].drain_per_um[entry] * d["pcascode"].w_um)
+    assert op.buffer is not None
+    cin = sizing.follower().small_signal(op.buffer)[3]
+    return float(cascode_capacitance(op, sizing)[entry] + cin[entry])
 
 
 @dataclass(frozen=True)
@@ -513,74 +673,95 @@ class Result:
     figures: Figures
     budgets: list[Budget]
     gm_middle_tt: float
+    shape: Shape
 
     @property
     def ref(self) -> float:
         return self.levels.ref
 
+    def budget(self, name: str) -> Budget:
+        return next(b for b in self.budgets if b.name == name)
 
-def place(tables: Tables, sizing: Sizing, target: Target) -> Result:
-    """REF at the worst corner, Z where the placeholder buffer holds it, C2 from gm, then every budget."""
+
+def place(tables: Tables, sizing: Sizing, target: Target, shape: Shape) -> Result:
+    """REF at the worst corner, the buffer at REF, Z where the buffer holds it, C2 from gm, then every budget."""
+    if INPUTS[sizing.input][2] != "follower":
+        raise SizingError(f"no W buffer for an input pair of {sizing.input} yet")
     grid = Grid(tables.names())
     high, low = ref_limits(tables, sizing)
     placed = place_ref(high, low, grid.corners)
-    swing = np.array([z_swing(target, int(code)) for code in grid.codes])
+    w = np.array([w_swing(target, sizing.r2_ohm, int(code)) for code in grid.codes])
     for step in range(REF_STEPS + 1):
+        sizing = with_follower(tables, sizing, placed.ref)
         z = z_levels(tables, sizing, placed.ref)
         vcn, vcp = cascode_levels(tables, sizing, z)
         levels = Levels(placed.ref, z, vcn, vcp)
         op = operate(tables, sizing, levels)
-        found = figures(op, sizing, target, levels, grid)
+        found = figures(op, sizing, target, levels, grid, tables)
         # Z rides one follower VGS above REF, so REF comes down while Z is short of room above
-        above = found.z_window[1] - grid.spread(z) - swing
+        above = found.z_window[1] - grid.spread(z) - w / found.beta
         short = MARGIN_LIMIT_V - float(above.min())
         if short <= 0 or step == REF_STEPS or placed.ref - short < max(placed.low, 0.0):
             break
         placed = replace(placed, ref=math.floor((placed.ref - short) / 0.005) * 0.005, lowered=True)
-    gm_middle = float(found.gm[found.at("tt", MIDDLE_CODE)])
-    # Leq = R2 (C2 + Cz) / (gm beta) at the middle code at tt
+    middle = found.at("tt", MIDDLE_CODE)
+    gm_middle = float(found.gm[middle])
+    # Leq = (R2 + Rw)(C2 + Cz) / (gm beta) at the middle code at tt
     cz = z_capacitance(op, sizing, grid)
-    c2 = target.leq_uh * 1e-6 * gm_middle * FOLLOWER_GAIN / sizing.r2_ohm - cz
+    c2 = target.leq_uh * 1e-6 * gm_middle * float(found.beta[middle]) / (sizing.r2_ohm + float(found.rw[middle])) - cz
     if c2 <= 0:
         raise SizingError(f"infeasible target: C2 comes out at {c2 * 1e15:.0f} fF, with Cz of {cz * 1e15:.0f} fF, at tt, code {MIDDLE_CODE}")
     sizing = replace(sizing, c2_f=c2, cz_f=cz)
-    found = figures(op, sizing, target, levels, grid)
-    return Result(sizing, placed, levels, found, budgets(found, target, levels), gm_middle)
+    found = figures(op, sizing, target, levels, grid, tables)
+    return Result(sizing, placed, levels, found, budgets(found, target, levels, sizing.r2_ohm), gm_middle, shape)
 
 
-def sizing_at(tables: Tables, target: Target, input_name: str, tail_a: float, output_l_um: float) -> Sizing:
-    """Device sizes for a tail current and output length; C2 is chosen later, from gm (place)."""
-    devices = size_devices(tables, input_name, tail_a, output_l_um)
-    return Sizing(input_name, tail_a, target.req_kohm * 1e3, 0.0, devices)
+def sizing_at(tables: Tables, target: Target, input_name: str, tail_a: float, shape: Shape, r2_ohm: float) -> Sizing:
+    """Device sizes for a tail current, lengths and R2; the buffer and C2 are chosen later (place)."""
+    devices = size_devices(tables, input_name, tail_a, shape)
+    return Sizing(input_name, tail_a, r2_ohm, 0.0, devices, buffer_a=buffer_current(target))
+
+
+def designed(result: Result) -> bool:
+    """Every budget holds, Rz C2 with its design factor and the delay with its own."""
+    rz_c2, delay = result.budget("Rz C2"), result.budget("excess delay")
+    return (
+        all(b.passed for b in result.budgets)
+        and rz_c2.value >= RZ_C2_DESIGN * rz_c2.limit
+        and delay.value <= DELAY_DESIGN * delay.limit
+    )
 
 
 def size(tables: Tables, target: Target, input_name: str) -> Result:
-    """The shortest output length that holds Rz C2 with its design factor and every other budget."""
+    """The largest R2 of the series, and at it the first shape, that holds every budget with its design factor."""
     if input_name not in INPUTS:
         raise SizingError(f"unknown input device {input_name!r}; input devices: {', '.join(INPUTS)}")
     if "tt" not in tables.names():
         raise SizingError("the devices are sized at tt, which is not among the corners")
     tail_a = SUPPLY_SHARE * target.current_ua * 1e-6 / (2 * SLICES)
     best: Result | None = None
-    for length in OUTPUT_LENGTHS_UM:
-        result = place(tables, sizing_at(tables, target, input_name, tail_a, length), target)
-        best = result
-        rz_c2 = next(b for b in result.budgets if b.name == "Rz C2")
-        if rz_c2.value >= RZ_C2_DESIGN * rz_c2.limit and all(b.passed for b in result.budgets):
-            return result
+    for step in R2_STEPS:
+        r2 = round(target.req_kohm * 1e3 * step, 0)
+        for shape in SHAPES:
+            result = place(tables, sizing_at(tables, target, input_name, tail_a, shape, r2), target, shape)
+            if designed(result):
+                return result
+            if best is None or sum(b.passed for b in result.budgets) > sum(b.passed for b in best.budgets):
+                best = result
     assert best is not None
-    failed = [b for b in best.budgets if not b.passed]
-    if failed:
-        told = "; ".join(
-            f"{b.name}{f' ({b.where})' if b.where else ''} is {b.value:.4g} {b.unit} against {b.limit:.4g} {b.unit} at {b.corner}, code {b.code}"
-            for b in failed
-        )
-        raise SizingError(f"infeasible target, with output devices {OUTPUT_LENGTHS_UM[-1]:g} um long: {told}")
-    return best
+    failed = [b for b in best.budgets if not b.passed] or [best.budget("Rz C2"), best.budget("excess delay")]
+    told = "; ".join(
+        f"{b.name}{f' ({b.where})' if b.where else ''} is {b.value:.4g} {b.unit} against {b.limit:.4g} {b.unit} at {b.corner}, code {b.code}"
+        for b in failed
+    )
+    lowest = target.req_kohm * R2_STEPS[-1]
+    raise SizingError(
+        f"infeasible target: no R2 from {target.req_kohm:g} down to {lowest:g} kOhm and no shape holds every budget; "
+        f"closest, with R2 {best.sizing.r2_ohm / 1e3:g} kOhm and {best.shape.describe()}: {told}"
+    )
 
 
 def same_lengths(tables: Tables, result: Result, target: Target, factor: float) -> Result:
     """The same design with every branch current, and so C2, scaled by factor (DR10)."""
-    length = result.sizing.devices["mirror"].l_um
-    scaled = sizing_at(tables, target, result.sizing.input, result.sizing.tail_a * factor, length)
-    return place(tables, scaled, target)
+    scaled = sizing_at(tables, target, result.sizing.input, result.sizing.tail_a * factor, result.shape, result.sizing.r2_ohm)
+    return place(tables, replace(scaled, buffer_a=result.sizing.buffer_a * factor), target, result.shape)

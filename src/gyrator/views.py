@@ -5,7 +5,7 @@ from __future__ import annotations
 import shutil
 from pathlib import Path
 
-from gyrator.cells import transconductor
+from gyrator.cells import fbvdba, transconductor
 from gyrator.design import Design
 from gyrator.kit import Kit
 from gyrator.layout.shapes import Layout
@@ -24,7 +24,7 @@ def at_origin(layout: Layout) -> Layout:
 
 
 def directions(ports: list[str]) -> dict[str, str]:
-    outputs = {"ZP", "ZN", "YP", "YN"}
+    outputs = {"ZP", "ZN", "YP", "YN", "WP", "WN"}
     supplies = {"VDD", "VSS"}
     return {p: "OUTPUT" if p in outputs else "INOUT" if p in supplies else "INPUT" for p in ports}
 
@@ -61,4 +61,10 @@ def write_views(design: Design, kit: Kit, build: Path) -> list[Path]:
     paths["spice"].write_text(write_spice([cell.subckt], GENERATOR))
     layout.write_gds(str(paths["gds"]))
     paths["lef"].write_text(write_lef(layout, directions(cell.subckt.ports), GENERATOR))
+
+    # the fbvdba has a netlist only until its output stages and buffers are drawn
+    netlist = fbvdba.build(kit, design)
+    signed_off(netlist)
+    paths["fbvdba"] = build / "spice" / f"{fbvdba.NAME}.spice"
+    paths["fbvdba"].write_text(write_spice(netlist, GENERATOR))
     return list(paths.values())

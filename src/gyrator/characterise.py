@@ -1,0 +1,439 @@
+"""Characterisation of the fbvdba at every corner: one ngspice run a corner, two runs at a time.
+
+Each deck holds the cell twice. The first copy is open: Z is held at the design's level
+by a source, and W drives R2 into a source at REF. It gives gm, Rz, the delays, beta and
+Rw. The second copy is the grounded block, with R2 and C2 from the kit and the port fed
+by a current source with no DC part. It gives the DC levels, the supply current and the
+port admittance. The z+ half of both copies is switched off by ties. Bias comes from
+ideal sources, in the bench only: each tail gate and the buffer's source gate from a
+replica device that carries the design's current at the tool's drain level.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gyrator.cells import fbvdba
+from gyrator.corners import CORNERS
+from gyrator.corners import corner as corner_named
+from gyrator.design import Design
+from gyrator.kit import Kit
+from gyrator.measure import MeasureError, fit_admittance, thd_pct
+from gyrator.netlist import um, write_spice
+from gyrator.sized import levels_of, sizing_of
+from gyrator.sizing import CODES, MIDDLE_CODE, SLICES, Figures, Grid, Tables, figures, operate, w_swing
+from gyrator.spice import SpiceError, read_wrdata, run
+from gyrator.target import Target
+
+GENERATOR = "gyrator characterise"
+WORKERS = 2
+STEP_IN_V = 1e-3
+STEP_Z_V = 10e-3
+LOW_HZ, DELAY_HZ, THD_HZ = 1e4, 1e6, 1e6
+THD_PORT_V = 0.1
+THD_PERIODS, THD_SETTLE = 4, 4
+PORT_POINTS = "ac dec 20 1e4 2e6"
+FIGURES = ("gm", "rz", "core_delay", "beta", "buffer_delay", "rw", "cz", "in", "z", "w", "idd")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Passives:
+    """R2 and C2 as drawn from the kit: the resistor's length at its 0.35 um width and the capacitor's side."""
+
+    r2_l_um: float
+    c2_side_um: float
+
+
+def passive_deck(kit: Kit) -> str:
+    """Two lengths of resistor and two sides of capacitor at tt, for a straight-line fit of each."""
+    return "\n".join(
+        [
+            "* res_xhigh_po_0p35 and cap_mim_m3_1 at tt, two sizes each",
+            f".lib {kit.models} tt",
+            "V1 a 0 1",
+            "XR1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=1",
+            "V2 b 0 1",
+            "XR2 b 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=2",
+            "V3 c 0 dc 0 ac 1",
+            "XC1 c 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
+            "V4 d 0 dc 0 ac 1",
+            "XC2 d 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40",
+            ".control",
+            "op",
+            "let r1 = i(v1)",
+            "let r2 = i(v2)",
+            'echo "passive r1 $&r1"',
+            'echo "passive r2 $&r2"',
+            "ac lin 1 1e6 1e6",
+            "let c1 = imag(i(v3))",
+            "let c2 = imag(i(v4))",
+            'echo "passive c1 $&c1"',
+            'echo "passive c2 $&c2"',
+            "quit",
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+def echoed(text: str, tag: str, where: str) -> dict[str, float]:
+    """Every "tag name value" line of a run; a line of another shape or a value that is no number fails."""
+    found: dict[str, float] = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != [tag]:
+            continue
+        if len(words) != 3:
+            raise CharacteriseError(f"{where}: garbled line: {line.strip()}")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise CharacteriseError(f"{where}: not a number: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{where}: not finite: {line.strip()}")
+        found[words[1]] = value
+    return found
+
+
+def solve_passives(found: dict[str, float], r2_ohm: float, c2_f: float) -> Passives:
+    """R = a + b l from l of 1 and 2 um; C = p s^2 + q s from sides of 20 and 40 um (imag(i) of 1 V at 1 MHz)."""
+    missing = [name for name in ("r1", "r2", "c1", "c2") if name not in found]
+    if missing:
+        raise CharacteriseError(f"passive calibration printed no {', '.join(missing)}")
+    r1, r2 = 1 / abs(found["r1"]), 1 / abs(found["r2"])
+    per_um = r2 - r1
+    if per_um <= 0:
+        raise CharacteriseError(f"passive calibration: resistance does not grow with length ({r1:g} and {r2:g} ohm)")
+    length = 1 + (r2_ohm - r1) / per_um
+    omega = 2 * math.pi * 1e6
+    c1, c2 = abs(found["c1"]) / omega, abs(found["c2"]) / omega
+    # c1 = 400 p + 20 q, c2 = 1600 p + 40 q
+    area = (c2 - 2 * c1) / 800
+    edge = (c1 - 400 * area) / 20
+    if area <= 0 or length <= 0:
+        raise CharacteriseError(f"passive calibration: no size for R2 {r2_ohm:g} ohm or C2 {c2_f:g} F")
+    side = (-edge + math.sqrt(edge**2 + 4 * area * c2_f)) / (2 * area)
+    return Passives(round(length, 3), round(side, 2))
+
+
+def passives(kit: Kit, design: Design, work: Path) -> Passives:
+    result = run(kit, work / "passives", passive_deck(kit), "passives.cir")
+    return solve_passives(echoed(result.stdout, "passive", "passive calibration"), design.r2_ohm, design.c2_f)
+
+
+@dataclass(frozen=True)
+class Levels:
+    """What the bench needs from the tool at one corner."""
+
+    ref: float
+    z: float
+    vcn: float
+    vcp: float
+    tail_drain: float
+    x: float
+    beta: float
+    w_thd: float
+    port_a: float
+
+
+def port_amplitude(design: Design, leq_h: float) -> float:
+    """Peak port current that puts THD_PORT_V on the port at THD_HZ: R2 beside Leq."""
+    omega = 2 * math.pi * THD_HZ
+    return THD_PORT_V * math.hypot(1 / design.r2_ohm, 1 / (omega * leq_h))
+
+
+def say(code: int, name: str, expression: str) -> list[str]:
+    """Print a figure of a code as "c<code> name value"; ngspice prints only a named vector."""
+    return [f"let {name} = {expression}", f'echo "c{code} {name} $&{name}"']
+
+
+def deck(kit: Kit, design: Design, corner: str, level: Levels, parts: Passives) -> str:
+    found = corner_named(corner)
+    nfet, pfet = kit.device("nfet"), kit.device("pfet")
+    tail, source = design.transconductor.tail, design.buffer.source
+    gates = [f"g{k}" for k in range(1, SLICES + 1)]
+    lines = [
+        f"* the fbvdba at {corner}, open and in the grounded block",
+        f".lib {kit.models} {found.process}",
+        f".temp {found.temp:g}",
+        write_spice(fbvdba.build(kit, design), GENERATOR),
+        ".param " + " ".join(f"on{k}=1" for k in range(1, SLICES + 1)) + " pair_amp=0 z_amp=0 port_amp=0",
+        "Vdd vdd 0 1.8",
+        "Vdd2 vdd2 0 1.8",
+        f"Vref ref 0 {level.ref:g}",
+        f"Vcn vcn 0 {level.vcn:g}",
+        f"Vcp vcp 0 {level.vcp:g}",
+        # a replica at the tail's own drain level sets each tail gate, as in gyrator compare
+        f"Xtail rt vb vdd vdd {pfet} w={um(2 * tail.w_nm)} l={um(tail.l_nm)} nf={2 * tail.nf}",
+        f"Itail rt 0 {design.tail_a:g}",
+        f"Vtail holdt 0 {level.tail_drain:.6f}",
+        "Etail vb 0 rt holdt 100",
+        f"Xsource rs vbw vdd vdd {pfet} w={um(2 * source.w_nm)} l={um(source.l_nm)} nf={2 * source.nf}",
+        f"Isource rs 0 {design.buffer.current_a:g}",
+        f"Vsource holds 0 {level.x:.6f}",
+        "Esource vbw 0 rs holds 100",
+        # a slice is off with its tail gate at VDD
+        *(f"E{g} {g} vdd vb vdd {{on{k}}}" for k, g in enumerate(gates, start=1)),
+        "* open copy",
+        f"Vinp inp0 0 dc {level.ref:g} ac 0",
+        "Vpair inp inp0 dc 0 sin(0 {pair_amp} 1meg)",
+        f"Vz z0 0 dc {level.z:g} ac 0",
+        "Vzs zn z0 dc 0 sin(0 {z_amp} 1meg)",
+        f"X1 inp ref {' '.join(gates)} 0 vdd vdd vcn vcp vbw 0 zn 0 wn vdd 0 fbvdba",
+        f"XR1 wn rin 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l={parts.r2_l_um:g}",
+        f"Vrin rin 0 {level.ref:g}",
+        "Iw 0 wn dc 0 ac 0",
+        "* grounded block",
+        f"X2 in2 ref {' '.join(gates)} 0 vdd2 vdd2 vcn vcp vbw 0 z2 0 w2 vdd2 0 fbvdba",
+        f"XR2 w2 in2 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l={parts.r2_l_um:g}",
+        f"XC2 z2 0 sky130_fd_pr__cap_mim_m3_1 w={parts.c2_side_um:g} l={parts.c2_side_um:g}",
+        "Iport 0 in2 dc 0 ac 0 sin(0 {port_amp} 1meg)",
+        f".nodeset v(in2)={level.ref:g} v(z2)={level.z:g} v(w2)={level.ref:g}",
+        # the sources of the slices that are off float, and trapezoidal steps stall on them
+        ".option method=gear",
+        ".control",
+    ]
+    omega = 2 * math.pi * DELAY_HZ
+    for code in CODES:
+        lines += [f"alterparam on{k}={1 if k <= code + 1 else 0}" for k in range(1, SLICES + 1)]
+        lines += [
+            "reset",
+            "op",
+            *say(code, "in", "v(in2)"),
+            *say(code, "z", "v(z2)"),
+            *say(code, "w", "v(w2)"),
+            *say(code, "idd", "-i(vdd2)"),
+            f"dc vinp {level.ref - STEP_IN_V:.6f} {level.ref + STEP_IN_V:.6f} {STEP_IN_V:g}",
+            f'let gm = -(i(vz)[2] - i(vz)[0]) / {2 * STEP_IN_V:g}',
+            f'echo "c{code} gm $&gm"',
+            f"dc vz {level.z - STEP_Z_V:.6f} {level.z + STEP_Z_V:.6f} {STEP_Z_V:g}",
+            f"let rz = -{2 * STEP_Z_V:g} / (i(vz)[2] - i(vz)[0])",
+            f'echo "c{code} rz $&rz"',
+            # the z- current falls as INP rises
+            "alter vinp acmag = 1",
+            f"ac lin 1 {DELAY_HZ:g} {DELAY_HZ:g}",
+            f"let delay = -cph(-i(vz)) / {omega:.6e}",
+            f'echo "c{code} core_delay $&delay"',
+            "alter vinp acmag = 0",
+            "alter vz acmag = 1",
+            f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
+            "let beta = real(v(wn))",
+            f'echo "c{code} beta $&beta"',
+            f"let cz = -imag(i(vz)) / {2 * math.pi * LOW_HZ:.6e}",
+            f'echo "c{code} cz $&cz"',
+            f"ac lin 1 {DELAY_HZ:g} {DELAY_HZ:g}",
+            f"let delay = -cph(v(wn)) / {omega:.6e}",
+            f'echo "c{code} buffer_delay $&delay"',
+            "alter vz acmag = 0",
+            "alter iw acmag = 1",
+            f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
+            # Rw beside R2, whose far end is held
+            f"let rw = 1 / (1 / mag(v(wn)) - 1 / {design.r2_ohm:g})",
+            f'echo "c{code} rw $&rw"',
+            "alter iw acmag = 0",
+            "alter iport acmag = 1",
+            PORT_POINTS,
+            "let y = 1 / v(in2)",
+            f"wrdata port_{code}.txt real(y) imag(y)",
+            "alter iport acmag = 0",
+        ]
+    stop = (THD_SETTLE + THD_PERIODS) / THD_HZ
+    middle = [f"alterparam on{k}={1 if k <= MIDDLE_CODE + 1 else 0}" for k in range(1, SLICES + 1)]
+    for name, amplitude, probe in (
+        ("pair", "pair_amp=0.1", "-i(vz)"),
+        ("buffer", f"z_amp={level.w_thd / level.beta:.6f}", "v(wn)"),
+        ("block", f"port_amp={level.port_a:.6e}", "v(in2)"),
+    ):
+        lines += [*middle, f"alterparam {amplitude}", "reset", f"tran 2n {stop:g} 0 2n", f"wrdata thd_{name}.txt {probe}"]
+        lines.append(f"alterparam {amplitude.split('=')[0]}=0")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class Row:
+    corner: str
+    code: int
+    gm: float
+    rz: float
+    core_delay: float
+    beta: float
+    buffer_delay: float
+    rw: float
+    cz: float
+    in_v: float
+    z_v: float
+    w_v: float
+    idd: float
+    leq: float
+    req: float
+
+
+@dataclass(frozen=True)
+class Corner:
+    rows: list[Row]
+    thd: dict[str, float]
+
+
+def read_corner(folder: Path, text: str, corner: str) -> Corner:
+    rows = []
+    for code in CODES:
+        values = echoed(text, f"c{code}", f"{corner}, code {code}")
+        missing = [name for name in FIGURES if name not in values]
+        if missing:
+            raise CharacteriseError(f"{corner}, code {code}: the run printed no {', '.join(missing)}")
+        port = read_wrdata(folder / f"port_{code}.txt", 4)
+        try:
+            fit = fit_admittance(port[:, 0], port[:, 1] + 1j * port[:, 3])
+        except MeasureError as error:
+            raise CharacteriseError(f"{corner}, code {code}: {error}") from None
+        rows.append(
+            Row(
+                corner, code, values["gm"], values["rz"], values["core_delay"], values["beta"], values["buffer_delay"],
+                values["rw"], values["cz"], values["in"], values["z"], values["w"], values["idd"], fit.l_h, fit.rp_ohm,
+            )
+        )
+    thd = {}
+    for name in ("pair", "buffer", "block"):
+        data = read_wrdata(folder / f"thd_{name}.txt", 2)
+        # ngspice writes a time point twice at a breakpoint of a source
+        data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
+        try:
+            thd[name] = thd_pct(data[:, 0], data[:, 1], THD_HZ, THD_PERIODS)
+        except MeasureError as error:
+            raise CharacteriseError(f"{corner}: thd of the {name}: {error}") from None
+    return Corner(rows, thd)
+
+
+def bench_levels(design: Design, target: Target, tables_folder: Path, corners: tuple[str, ...]) -> dict[str, Levels]:
+    tables = Tables(tables_folder, tuple(corner_named(name) for name in corners))
+    sizing = sizing_of(design)
+    levels = levels_of(design, list(corners))
+    grid = Grid(list(corners))
+    op = operate(tables, sizing, levels)
+    found = figures(op, sizing, target, levels, grid, tables)
+    assert op.buffer is not None
+    out = {}
+    for page, name in enumerate(corners):
+        entry = found.at(name, MIDDLE_CODE)
+        out[name] = Levels(
+            levels.ref, float(levels.z[page]), float(levels.vcn[page]), float(levels.vcp[page]),
+            float(op.nodes["source"][entry]), float(op.buffer.x[entry]), float(found.beta[entry]),
+            w_swing(target, design.r2_ohm, MIDDLE_CODE, thd=True), port_amplitude(design, float(found.leq[entry])),
+        )
+    return out
+
+
+def predictions(design: Design, target: Target, tables_folder: Path, corners: tuple[str, ...]) -> Figures:
+    tables = Tables(tables_folder, tuple(corner_named(name) for name in corners))
+    sizing = sizing_of(design)
+    levels = levels_of(design, list(corners))
+    grid = Grid(list(corners))
+    op = operate(tables, sizing, levels)
+    return figures(op, sizing, target, levels, grid, tables)
+
+
+def characterise(kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, corners: tuple[str, ...] | None = None) -> dict[str, Corner]:
+    names = corners or tuple(c.name for c in CORNERS)
+    parts = passives(kit, design, work)
+    levels = bench_levels(design, target, tables_folder, names)
+
+    def one(name: str) -> tuple[str, Corner]:
+        folder = work / name
+        try:
+            result = run(kit, folder, deck(kit, design, name, levels[name], parts), "fbvdba.cir")
+            return name, read_corner(folder, result.stdout, name)
+        except SpiceError as error:
+            raise CharacteriseError(str(error)) from None
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = dict(pool.map(one, names))
+    (work / "results.json").write_text(json.dumps({"passives": asdict(parts), "corners": {k: {"rows": [asdict(r) for r in v.rows], "thd": v.thd} for k, v in found.items()}}, indent=1) + "\n")
+    return found
+
+
+# bounds of the tool against the bench: each catches a factor of 2 or a swapped sign
+BOUNDS = {"gm": 0.10, "rz": 0.30, "rw": 0.50, "beta": 0.03, "delay": 0.40, "leq": 0.10}
+
+
+@dataclass(frozen=True)
+class Check:
+    corner: str
+    code: int
+    figure: str
+    tool: float
+    bench: float
+
+    @property
+    def error(self) -> float:
+        return (self.tool - self.bench) / self.bench
+
+    @property
+    def passed(self) -> bool:
+        return self.bench > 0 and self.tool > 0 and abs(self.error) <= BOUNDS[self.figure]
+
+
+def hand_leq(row: Row, design: Design) -> float:
+    """Leq = (R2 + Rw)(C2 + Cz)/(gm beta) from the bench's own open figures."""
+    return (design.r2_ohm + row.rw) * (design.c2_f + row.cz) / (row.gm * row.beta)
+
+
+def checks(found: dict[str, Corner], predicted: Figures, design: Design) -> list[Check]:
+    out = []
+    for name, corner in found.items():
+        for row in corner.rows:
+            entry = predicted.at(name, row.code)
+            tool = {
+                "gm": predicted.gm[entry], "rz": predicted.rz[entry], "rw": predicted.rw[entry],
+                "beta": predicted.beta[entry], "delay": predicted.tau[entry],
+            }
+            bench = {"gm": row.gm, "rz": row.rz, "rw": row.rw, "beta": row.beta, "delay": row.core_delay + row.buffer_delay}
+            out += [Check(name, row.code, key, float(tool[key]), float(bench[key])) for key in tool]
+            out.append(Check(name, row.code, "leq", hand_leq(row, design), row.leq))
+    return out
+
+
+def worst(compared: list[Check], figure: str) -> Check:
+    """The check of one figure with the largest error, whatever its sign; the first of equals."""
+    chosen = [c for c in compared if c.figure == figure]
+    if not chosen:
+        raise CharacteriseError(f"no check of {figure}")
+    return max(chosen, key=lambda c: abs(c.error))
+
+
+def report(found: dict[str, Corner], compared: list[Check], design: Design, made_by: str) -> str:
+    lines = [
+        f"fbvdba at every corner, made by {made_by}",
+        "",
+        "| corner | code | gm (uS) | Rz (Mohm) | Rz C2 (us) | gm Rz | Rw (ohm) | beta | delay (ns) | limit (ns) | Leq (uH) | Req (kohm) | IN (V) | Z (V) | W (V) | IDD (uA) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name, corner in found.items():
+        for r in corner.rows:
+            delay = r.core_delay + r.buffer_delay
+            lines.append(
+                f"| {name} | {r.code} | {r.gm * 1e6:.1f} | {r.rz / 1e6:.1f} | {r.rz * (design.c2_f + r.cz) * 1e6:.0f} | {r.gm * r.rz:.0f} | "
+                f"{r.rw:.1f} | {r.beta:.3f} | {delay * 1e9:.2f} | {r.leq / (6 * design.r2_ohm) * 1e9:.2f} | {r.leq * 1e6:.1f} | "
+                f"{r.req / 1e3:.2f} | {r.in_v:.3f} | {r.z_v:.3f} | {r.w_v:.3f} | {r.idd * 1e6:.1f} |"
+            )
+    lines += ["", f"THD at 100 mV and 1 MHz, code {MIDDLE_CODE}", "", "| corner | pair (%) | buffer (%) | block (%) |", "|---|---|---|---|"]
+    for name, corner in found.items():
+        lines.append(f"| {name} | {corner.thd['pair']:.2f} | {corner.thd['buffer']:.2f} | {corner.thd['block']:.2f} |")
+    lines += ["", "Tool against bench, worst at each figure", "", "| figure | corner | code | tool | bench | error | bound |", "|---|---|---|---|---|---|---|"]
+    for figure in BOUNDS:
+        last = worst(compared, figure)
+        lines.append(
+            f"| {figure} | {last.corner} | {last.code} | {last.tool:.4g} | {last.bench:.4g} | {100 * last.error:+.1f}% | {100 * BOUNDS[figure]:g}% |"
+        )
+    return "\n".join(lines) + "\n"

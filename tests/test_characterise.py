@@ -1,0 +1,109 @@
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gyrator import characterise
+from gyrator.characterise import CharacteriseError, Check
+from gyrator.design import Design
+from gyrator.sizing import CODES
+
+
+def test_echoed_lines_missing_or_garbled_fail() -> None:
+    assert characterise.echoed("c1 gm 1e-4\nother line\n", "c1", "case") == {"gm": pytest.approx(1e-4)}
+    with pytest.raises(CharacteriseError, match="garbled line"):
+        characterise.echoed("c1 gm = 1e-4\n", "c1", "case")
+    with pytest.raises(CharacteriseError, match="not a number"):
+        characterise.echoed("c1 gm 1e-4x\n", "c1", "case")
+    with pytest.raises(CharacteriseError, match="not finite"):
+        characterise.echoed("c1 gm nan\n", "c1", "case")
+
+
+def test_passives_against_hand_calculation() -> None:
+    omega = 2 * math.pi * 1e6
+    # 7.16 kohm at 1 um and 14.54 kohm at 2 um; 2 fF/um2 and 0.2 fF per um of side
+    found = {
+        "r1": -1 / 7160, "r2": -1 / 14540,
+        "c1": omega * (400 * 2e-15 + 20 * 0.2e-15), "c2": omega * (1600 * 2e-15 + 40 * 0.2e-15),
+    }
+    parts = characterise.solve_passives(found, 5600, 3e-12)
+    assert parts.r2_l_um == pytest.approx(1 + (5600 - 7160) / 7380, abs=1e-3)
+    side = parts.c2_side_um
+    assert 2e-15 * side**2 + 0.2e-15 * side == pytest.approx(3e-12, rel=1e-3)
+    with pytest.raises(CharacteriseError, match="printed no c2"):
+        characterise.solve_passives({k: v for k, v in found.items() if k != "c2"}, 5600, 3e-12)
+    with pytest.raises(CharacteriseError, match="does not grow with length"):
+        characterise.solve_passives(dict(found, r2=found["r1"]), 5600, 3e-12)
+
+
+@pytest.mark.parametrize(
+    "figure, bench, inside, outside",
+    [
+        ("gm", 100e-6, 109.9e-6, 110.1e-6),
+        ("rz", 100e6, 70.1e6, 69.9e6),
+        ("rw", 40.0, 59.9, 60.1),
+        ("beta", 0.83, 0.83 * 1.0299, 0.83 * 1.0301),
+        ("delay", 3e-9, 1.801e-9, 1.799e-9),
+        ("leq", 200e-6, 219.9e-6, 220.1e-6),
+    ],
+)
+def test_bounds_just_inside_and_past(figure: str, bench: float, inside: float, outside: float) -> None:
+    assert Check("tt", 1, figure, inside, bench).passed
+    assert not Check("tt", 1, figure, outside, bench).passed
+
+
+def test_swapped_sign_and_factor_of_two_fail() -> None:
+    assert not Check("tt", 1, "delay", 2e-9, -2e-9).passed
+    assert not Check("tt", 1, "rw", 80.0, 40.0).passed
+    assert not Check("tt", 1, "gm", 50e-6, 100e-6).passed
+
+
+def test_worst_in_both_orders() -> None:
+    near, far = Check("tt", 1, "rz", 1.05e8, 1e8), Check("sf_cold", 3, "rz", 0.8e8, 1e8)
+    assert characterise.worst([near, far], "rz") is far
+    assert characterise.worst([far, near], "rz") is far
+    with pytest.raises(CharacteriseError, match="no check of gm"):
+        characterise.worst([near], "gm")
+
+
+def test_hand_leq(design: Design) -> None:
+    row = characterise.Row("tt", 1, 100e-6, 2e8, 2e-9, 0.8, 1e-10, 50.0, 50e-15, 0.27, 1.0, 0.27, 45e-6, 0.0, 0.0)
+    expected = (design.r2_ohm + 50.0) * (design.c2_f + 50e-15) / (100e-6 * 0.8)
+    assert characterise.hand_leq(row, design) == pytest.approx(expected)
+
+
+def write_corner(folder: Path, drop: str = "") -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for code in CODES:
+        for name in characterise.FIGURES:
+            if name != drop:
+                lines.append(f"c{code} {name} 1e-3")
+        freq = np.logspace(4, np.log10(2e6), 30)
+        y = 1 / 5600 + 1 / (2j * np.pi * freq * 200e-6)
+        data = np.column_stack([freq, y.real, freq, y.imag])
+        np.savetxt(folder / f"port_{code}.txt", data)
+    time = np.linspace(0, 8e-6, 4001)
+    for name in ("pair", "buffer", "block"):
+        np.savetxt(folder / f"thd_{name}.txt", np.column_stack([time, np.sin(2 * np.pi * 1e6 * time) + 0.01 * np.sin(6 * np.pi * 1e6 * time)]))
+    return "\n".join(lines) + "\n"
+
+
+def test_read_corner_against_a_made_record(tmp_path: Path) -> None:
+    text = write_corner(tmp_path)
+    found = characterise.read_corner(tmp_path, text, "tt")
+    assert found.rows[1].leq == pytest.approx(200e-6, rel=1e-3)
+    assert found.rows[1].req == pytest.approx(5600, rel=1e-3)
+    assert found.thd["pair"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_read_corner_missing_or_garbled_fails(tmp_path: Path) -> None:
+    with pytest.raises(CharacteriseError, match="printed no rw"):
+        characterise.read_corner(tmp_path, write_corner(tmp_path, drop="rw"), "tt")
+    text = write_corner(tmp_path)
+    (tmp_path / "port_2.txt").write_text("1e4 garbled\n")
+    with pytest.raises(Exception, match="port_2.txt"):
+        characterise.read_corner(tmp_path, text, "tt")

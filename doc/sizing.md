@@ -1,29 +1,51 @@
 # Sizing
 
-`gyrator size TARGET` sizes the transconductor and its two Z output stages from the gm/ID tables (doc/gmid.md), chooses C2 from gm, places REF, and checks the budgets that these parts bear at all 11 corners and all four codes. It writes build/design/NAME.json, which the view writers and benches read, and a report beside it (NAME.txt) with each budget's worst corner and code and the figures of every corner. An infeasible target stops the tool with the budget, corner and code named, and build/design, build/spice, build/gds and build/lef are deleted so that no later step reads an older design.
+`gyrator size TARGET` sizes the transconductor, its two Z output stages and the W buffer from the gm/ID tables (doc/gmid.md), chooses R2 and C2, places REF, and checks every budget these parts bear at all 11 corners and all four codes. It writes build/design/NAME.json, which the view writers and benches read, and a report beside it (NAME.txt) with each budget's worst corner and code and the figures of every corner and code. A target that no R2 and no shape can meet stops the tool with the closest attempt's failing budgets named, and build/design, build/spice, build/gds and build/lef are removed.
 
-    gyrator size targets/grounded_inductor.toml                         # pfet_01v8 input pair
-    gyrator size targets/grounded_inductor.toml --input pfet_01v8_lvt   # lvt pair, well on each slice's source
-    gyrator compare                                                      # predictions against ngspice (make compare)
+    gyrator size targets/grounded_inductor.toml      # size the default target
+    gyrator compare                                   # the transconductor against ngspice (make compare)
+    gyrator characterise                              # the fbvdba at every corner (make characterise, doc/fbvdba.md)
 
-The buffer, R2 array, gm reference and code mirrors are not sized yet (sizing:target in signoff/pending).
+The R2 array, the gm reference and the code mirrors are not sized yet (sizing:target in signoff/pending). An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
 
 ## Circuit
 
-The transconductor is the core of doc/transconductor.md. CODE = c turns on c + 1 slices. Each Z output stage takes the core's Z-side output (ZN for z-) through an n cascode to Z, and mirrors the core's Y-side output (YN) into Z through a wide-swing p cascode mirror. Node Y is the gate of both lower p devices and is reached through the Y-side cascode, so both lower p devices sit at the same VSD. The Y side needs no n cascode, because Y is a low-impedance node, and an n cascode there leaves no room under the p mirror's VSG of about 1.2 V.
+The transconductor is the core of doc/transconductor.md, and the whole cell is doc/fbvdba.md. CODE = c turns on c + 1 slices. Each Z output stage takes the core's Z-side output through an n cascode to Z, and mirrors the core's Y-side output into Z through a wide-swing p cascode mirror. The W buffer is a flipped voltage follower.
 
-| device | role | model | L (um) | gm/ID at tt, middle code |
+| device | role | model | L (um) | gm/ID aimed at, tt, middle code |
 |---|---|---|---|---|
 | tail | tail source of a slice | pfet_01v8 | 1 | 13 |
-| pair | input pair device | pfet_01v8 or pfet_01v8_lvt | 1 | 12 |
-| mirror | core diodes NA, NB and outputs ZN, ZP, YN, YP | nfet_01v8 | output length | 10 |
-| ncascode | n cascode on Z | nfet_01v8 | output length | 12 |
-| pmirror | lower p mirror devices | pfet_01v8 | output length | 12 |
-| pcascode | p cascodes of the mirror | pfet_01v8 | output length | 16 |
+| pair | input pair device | pfet_01v8 | 1 | 12 |
+| mirror | core diodes and outputs, the lower n device on Z | nfet_01v8 | n mirror length | 10 |
+| ncascode | n cascode on Z | nfet_01v8 | n cascode length | 12 |
+| pmirror | lower p mirror devices | pfet_01v8 | p mirror length | 12 |
+| pcascode | p cascodes of the mirror | pfet_01v8 | p cascode length | 16 |
+| follower | buffer, gate Z and source W | nfet_01v8 | 0.5 | 18 |
+| shunt | buffer, sinks at W | nfet_01v8 | 0.5 | 16 |
+| source | buffer, feeds node X | pfet_01v8 | 1 | 10 |
 
-The p side runs at higher gm/ID than the n side because its VSG sets how far VCP sits above VSS. The tail and the z- branches together spend 40% of the target's supply current at the top code, eight tail currents in all, which sets the tail current. Each device is drawn as two units of equal size, rounded to 10 nm, in fingers of at most 8 um.
+Every unit is drawn in whole fingers of 5 um, the width of the tables' device, and at least one. The kit's models are binned by width, and at L = 6 um a 7.57 um finger of pfet_01v8 shows four times the gds per um of a 5 um finger (ngspice, tt). A device narrower than two fingers therefore runs at a higher gm/ID than aimed at, and the budgets are taken at the drawn size.
 
-The output length is the shortest of 1, 1.5, 2, 3, 4, 5, 6 and 8 um at which Rz C2 reaches 1.5 times its limit at every corner and code and every other budget holds. At a fixed length and gm/ID every branch current scales with C2, so Rz C2 does not improve with a larger C2 (DR10).
+The tail and the z- branches spend 40% of the target's supply current at the top code. The buffer idles at twice the largest peak port current of the binding benches (the wake drive at every code and the sine at the middle code), which is 8 uA at 10 mV, 2 MHz and the top code.
+
+## Search
+
+R2 starts at the target's Req and steps down the E12 series (10, 8.2, 6.8, 5.6, 4.7, 3.9, 3.3, 2.7 and 2.2 kOhm for a 10 kOhm target). At each R2 the shapes below are tried in turn, and the first that holds every budget, with Rz C2 at 1.5 times its limit and the delay at 0.6 of its limit, is kept. A smaller R2 lowers the gain that Rz C2 needs and raises the delay that the port can bear, both in proportion, at the cost of the req stretch row.
+
+| n mirror (um) | n cascode (um) | p mirror (um) | p cascode (um) |
+|---|---|---|---|
+| 1 | 2 | 1 | 2 |
+| 1 | 3 | 1 | 4 |
+| 1.5 | 3 | 1 | 4 |
+| 1 | 4 | 1 | 6 |
+| 1.5 | 4 | 1 | 6 |
+| 1 | 6 | 1 | 8 |
+| 2 | 4 | 1.5 | 6 |
+| 2 | 6 | 1.5 | 8 |
+| 3 | 6 | 2 | 8 |
+| 4 | 8 | 3 | 8 |
+
+The mirrors sit in the signal path, so their lengths set the delay. The two p cascodes cancel in it (the Y-side one puts a zero where the Z-side one puts a pole), so the p cascode can be long.
 
 ## Target
 
@@ -32,7 +54,7 @@ The target file is TOML. A field that is missing, not a number, outside its rang
 | field | meaning | range accepted |
 |---|---|---|
 | inductor.leq_uh | Leq at the middle code | 20 to 2000 uH |
-| inductor.req_kohm | Req, taken as R2 | 1 to 50 kOhm |
+| inductor.req_kohm | Req, the largest R2 tried | 1 to 50 kOhm |
 | inductor.band_mhz | frequency up to which Leq holds | 0.1 to 20 MHz |
 | supply.current_ua | supply current at the top code | 20 to 1000 uA |
 | wake.time_us | wake-up time | 0.1 to 100 us |
@@ -40,27 +62,30 @@ The target file is TOML. A field that is missing, not a number, outside its rang
 | bench.sine_mhz | frequency of the sine bench, middle code | 0.01 to 20 MHz |
 | bench.wake_mhz | frequency of the wake bench, every code | 0.01 to 20 MHz |
 
-The band and the wake-up time are not yet read by any budget. They bind the buffer's delay and the reference's start-up, which later issues size.
+The band and the wake-up time are not yet read by any budget.
 
 ## Operating points
 
-The devices are sized at tt for the middle code. Every budget is then checked at all 11 corners and four codes from operating points in the tables, with the bias currents taken as ideal and equal at every corner. Each node voltage (XA, the pair's source, Y, the cascode sources) is found by fixed-point iteration to 1 uV, and a node that does not settle within 30 steps stops the tool. The lookups take each device's current and size (`Table.by_current`), with VDS and VSB from the nodes. Vdsat is taken as 2/(gm/ID), and a device's drain-source margin is VDS less Vdsat.
+The devices are sized at tt for the middle code. Every budget is then checked at all 11 corners and four codes from operating points in the tables, with the bias currents held equal at every corner. gm is the pair's gm times the number of slices, times the mirror gains that the unequal drain voltages of the mirrors give. Rz is the n cascode's output resistance beside the p cascode's. REF is one value at every corner, placed at the highest level that leaves each tail 0.1 V above Vdsat at its worst corner. W sits at REF and Z one follower VGS above it, and REF comes down in 5 mV steps while Z lacks room above.
 
-gm is the pair's gm times the number of slices, times the mirror gains that the unequal drain voltages of the n mirror (diode against ZN and YN) and the p mirror give (about 0.98 to 1.00). Rz is the n and p cascodes on Z in parallel, each ro1 + ro2 + (gm2 + gmbs2) ro1 ro2. C2 comes from Leq = R2 (C2 + Cz)/(gm beta) at the middle code at tt, where Cz is the drain capacitance (cdd and the drain junction, from the tables) of the two cascodes on Z.
+The buffer's figures come from its three devices. The loop through the shunt device holds the follower's current, so beta is gm/(gm + gmbs + gds) of the follower and Rw is 1/(gm + gmbs) of the follower divided by the loop gain gm(shunt) R(X). Its delay is C(W)/(gm + gmbs) of the follower, the bound without the loop. Its input capacitance is counted in Cz. C2 then follows from Leq = (R2 + Rw)(C2 + Cz)/(gm beta) at the middle code at tt.
 
-REF is one value at every corner. It is placed at the highest level that leaves each tail 0.1 V above Vdsat at its worst corner, or midway when no REF leaves both the tail and the pair that much, and the report says so. REF is also lowered while Z lacks room above. The cascode gate levels VCN and VCP are set at each corner for 0.1 V above Vdsat in the lower devices at the top code, and the design file holds them for the benches. Until the buffer is sized (study:buffer), Z sits one VGS of an nfet_01v8 follower (L 1 um, gm/ID 10, body on VSS) above REF for a pfet_01v8 pair, as a flipped voltage follower would hold it, and at REF for an lvt pair, as a class AB loop would. Its swing is counted with a follower gain beta of 0.86.
+The excess delay of the transconductor is the mean of its two paths to z-: the B side through XB and the n cascode, the A side through XA, the Y node and the p cascode on Z. Each node adds its capacitance over the conductance that drives it.
 
 ## Budgets
 
 | budget | limit |
 |---|---|
 | Rz C2 (with Cz) | at least 100 us |
-| DC gain gm Rz | at least 100 us times R2 over the target's Leq at that code (5000 at the middle code, 10000 at the top) |
-| drain-source margin | at least 50 mV in every transistor of the z- half (the z+ half is the same) |
-| Z range at the binding swings | Z plus and minus its swing keeps both cascodes on Z 50 mV above Vdsat |
-| cascode gate level | VCP at least 0.15 V above VSS and VCN at least 0.15 V below VDD, so that a bias device can hold it |
+| DC gain gm Rz | at least 100 us times R2 over the target's Leq at that code |
+| drain-source margin | at least 50 mV in every transistor of the z- half and its buffer (the z+ half is the same) |
+| Z range at the binding swings | Z plus and minus W/beta keeps both cascodes on Z 50 mV above Vdsat |
+| W range at the binding swings | at both peaks of W the follower and its source device keep 50 mV above Vdsat, and the follower sources no more than its quiescent current |
+| Rw | at most 5% of R2 |
+| excess delay | transconductor and buffer at most Leq/(6 R2), with the Leq of that corner and code |
+| cascode gate level | VCP at least 0.15 V above VSS and VCN at least 0.15 V below VDD |
 
-The binding swing of W is the port amplitude times R2/(w Leq), at the sine frequency for the middle code and at the wake frequency for every code, and Z swings W/beta. For the default target this is 92.5 mV at Z for the middle and top codes. The swings at the thd point (100 mV at the port) never enter a budget (DR13).
+The binding swing of W is the port amplitude times R2/(w Leq), at the sine frequency for the middle code and at the wake frequency for every code. The shunt device may leave saturation at the low peak, because the loop raises its gate until it sinks the current. The W and Z ranges at the thd point (100 mV at the sine frequency, middle code) are printed beside the budgets and never stop the tool.
 
 ## Default design
 
@@ -68,81 +93,85 @@ From `gyrator size targets/grounded_inductor.toml` on 2026-12-25, on the tables 
 
 | figure | value |
 |---|---|
-| R2 | 10.000 kOhm |
-| C2 | 1.500 pF |
-| Cz | 34.5 fF |
-| gm, middle code, tt | 89.23 uS |
+| R2 | 5.6 kOhm, the largest of the series at which a shape holds every budget with its factor |
+| C2 | 3.078 pF |
+| Cz | 33.9 fF (30.3 fF of cascode drains and the buffer's input) |
+| gm, middle code, tt | 105.4 uS |
 | tail current | 7.5 uA a slice |
-| tails and z- branches, top code | 60 uA |
-| REF | 0.245 V, set by the tail at sf_cold |
-| Z | 0.999 to 1.154 V over the corners |
-| output length | 4 um |
+| buffer current | 15.9 uA |
+| REF | 0.265 V, set by the tail at sf_cold |
+| Z | 0.933 to 1.067 V over the corners |
+| lengths | n mirror 1 um, n cascode 3 um, p mirror 1 um, p cascode 4 um |
 
-| device | W (um, both units) | L (um) | nf a unit |
-|---|---|---|---|
-| tail | 14.68 | 1 | 1 |
-| pair | 5.20 | 1 | 1 |
-| mirror | 6.52 | 4 | 1 |
-| ncascode | 9.66 | 4 | 1 |
-| pmirror | 45.30 | 4 | 3 |
-| pcascode | 148.60 | 4 | 10 |
+At 10 and 8.2 kOhm and at 6.8 kOhm no shape holds Rz C2 at 1.5 times its limit and the delay at 0.6 of its limit together. At 8.2 kOhm the shape with 1 um mirrors and a 4 um n cascode holds every budget itself (Rz C2 115 us, delay 1.31 ns against 1.76 ns) but not the factors.
 
 | budget | worst at | value | limit | margin |
 |---|---|---|---|---|
-| Rz C2 | sf_hot, code 3 | 205.5 us | 100 us | 105.5 us |
-| DC gain gm Rz | sf_hot, code 3 | 21080 | 10000 | 11080 |
-| drain-source margin | ff_cold, code 3 (ZN output) | 0.100 V | 0.05 V | 0.05 V |
-| Z range at the binding swings | fs_hot, code 1 | 0.127 V | 0.05 V | 0.077 V |
-| cascode gate level | sf_cold (VCP) | 0.197 V | 0.15 V | 0.046 V |
+| Rz C2 | sf_hot, code 3 | 191.3 us | 100 us | 91.27 us |
+| DC gain gm Rz | sf_hot, code 3 | 1.137e+04 | 5600 | 5767 |
+| drain-source margin (pmir_z) | ss_hot, code 3 | 0.1 V | 0.05 V | 0.05 V |
+| Z range at the binding swings | fs_hot, code 1 | 0.2141 V | 0.05 V | 0.1641 V |
+| W range at the binding swings | sf_hot, code 1 | 0.1361 V | 0.05 V | 0.08611 V |
+| Rw | sf_hot, code 0 | 50.96 ohm | 280 ohm | 229 ohm |
+| excess delay (Leq/(6 R2)) | fs_cold, code 3 | 1.457 ns | 2.51 ns | 1.052 ns |
+| cascode gate level (VCP above VSS) | sf_cold, code 3 | 0.1854 V | 0.15 V | 0.03539 V |
 
-With the same lengths and every current doubled, C2 is 3.001 pF and the least Rz C2 is 205.3 us, against 205.5 us at 1.500 pF (DR10).
+The middle and top codes at each corner follow, from the same run. gm moves with temperature at the middle code because the bias currents are held equal at every corner here. The constant-gm reference of a later issue sets it.
 
-The middle and top codes at each corner follow. gm moves from 79 uS at 85 C to 105 uS at -40 C at the middle code, because the bias currents are held equal at every corner here. The constant-gm reference (cell:gm_reference) is what will hold gm over temperature.
-
-| corner | code | gm (uS) | Rz (Mohm) | Rz C2 (us) | gm Rz | least margin (V) | device | Z range (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 89.2 | 643.8 | 988.1 | 57448 | 0.186 | pmir_z | 0.160 |
-| tt | 3 | 177.3 | 163.6 | 251.1 | 29010 | 0.100 | pmir_z | 0.179 |
-| tt_cold | 1 | 105.0 | 585.5 | 898.7 | 61501 | 0.137 | tail | 0.164 |
-| tt_cold | 3 | 209.0 | 169.7 | 260.4 | 35469 | 0.100 | out_z | 0.178 |
-| tt_hot | 1 | 79.6 | 618.5 | 949.3 | 49225 | 0.195 | pmir_z | 0.154 |
-| tt_hot | 3 | 157.9 | 138.5 | 212.6 | 21876 | 0.100 | pmir_z | 0.178 |
-| ss_cold | 1 | 104.1 | 584.8 | 897.6 | 60863 | 0.125 | tail | 0.147 |
-| ss_cold | 3 | 207.1 | 168.6 | 258.8 | 34930 | 0.100 | out_z | 0.161 |
-| ss_hot | 1 | 79.0 | 622.9 | 956.1 | 49190 | 0.195 | pmir_z | 0.137 |
-| ss_hot | 3 | 156.7 | 139.9 | 214.7 | 21922 | 0.100 | pmir_z | 0.160 |
-| ff_cold | 1 | 106.0 | 585.0 | 897.8 | 62014 | 0.149 | tail | 0.181 |
-| ff_cold | 3 | 211.0 | 170.2 | 261.2 | 35908 | 0.100 | out_z | 0.195 |
-| ff_hot | 1 | 80.2 | 611.7 | 938.9 | 49073 | 0.194 | pmir_z | 0.172 |
-| ff_hot | 3 | 159.2 | 136.6 | 209.7 | 21747 | 0.100 | pmir_z | 0.195 |
-| sf_cold | 1 | 104.7 | 588.9 | 903.9 | 61651 | 0.100 | tail | 0.192 |
-| sf_cold | 3 | 208.3 | 171.1 | 262.6 | 35646 | 0.100 | out_z | 0.206 |
-| sf_hot | 1 | 79.3 | 603.9 | 926.9 | 47918 | 0.195 | pmir_z | 0.182 |
-| sf_hot | 3 | 157.4 | 133.9 | 205.5 | 21083 | 0.100 | pmir_z | 0.205 |
-| fs_cold | 1 | 105.5 | 578.3 | 887.6 | 60999 | 0.174 | tail | 0.137 |
-| fs_cold | 3 | 209.9 | 166.8 | 256.0 | 35023 | 0.100 | out_z | 0.150 |
-| fs_hot | 1 | 79.8 | 624.9 | 959.1 | 49865 | 0.194 | pmir_z | 0.127 |
-| fs_hot | 3 | 158.3 | 141.3 | 216.9 | 22372 | 0.100 | pmir_z | 0.150 |
-
-With an lvt input pair the same target is refused: Z at REF (0.79 V) leaves the n cascode on Z 3 mV short of its room below at ss_hot, code 3, even with 8 um output devices (same run). That is a question for the buffer study, where the class AB buffer may hold Z elsewhere.
+| corner | code | gm (uS) | Rz (Mohm) | Rz C2 (us) | gm Rz | Rw (ohm) | beta | delay (ns) | least margin (V) | device | Z range (V) | W range (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 105.4 | 194.7 | 605.9 | 20522 | 37.5 | 0.832 | 2.49 | 0.149 | shunt | 0.263 | 0.216 |
+| tt | 3 | 208.6 | 64.6 | 201.1 | 13482 | 37.5 | 0.832 | 1.65 | 0.100 | pmir_z | 0.283 | 0.216 |
+| tt_cold | 1 | 124.9 | 173.1 | 538.6 | 21620 | 28.7 | 0.834 | 2.21 | 0.138 | tail | 0.284 | 0.278 |
+| tt_cold | 3 | 248.1 | 63.9 | 198.9 | 15859 | 28.7 | 0.834 | 1.46 | 0.100 | pmir_z | 0.298 | 0.278 |
+| tt_hot | 1 | 93.8 | 202.9 | 631.3 | 19040 | 47.6 | 0.831 | 2.73 | 0.135 | shunt | 0.244 | 0.167 |
+| tt_hot | 3 | 185.3 | 62.2 | 193.5 | 11523 | 47.6 | 0.831 | 1.80 | 0.100 | pmir_z | 0.267 | 0.167 |
+| ss_cold | 1 | 123.8 | 173.4 | 539.5 | 21460 | 27.8 | 0.834 | 2.25 | 0.126 | tail | 0.264 | 0.296 |
+| ss_cold | 3 | 246.0 | 63.7 | 198.3 | 15674 | 27.8 | 0.834 | 1.48 | 0.100 | pmir_z | 0.277 | 0.296 |
+| ss_hot | 1 | 93.2 | 203.4 | 632.9 | 18947 | 45.6 | 0.831 | 2.77 | 0.134 | shunt | 0.223 | 0.185 |
+| ss_hot | 3 | 184.0 | 62.1 | 193.3 | 11434 | 45.6 | 0.831 | 1.83 | 0.100 | pmir_z | 0.246 | 0.185 |
+| ff_cold | 1 | 126.1 | 172.7 | 537.3 | 21769 | 29.6 | 0.833 | 2.18 | 0.149 | tail | 0.305 | 0.260 |
+| ff_cold | 3 | 250.3 | 63.9 | 199.0 | 16007 | 29.6 | 0.833 | 1.44 | 0.100 | pmir_z | 0.319 | 0.260 |
+| ff_hot | 1 | 94.5 | 201.9 | 628.2 | 19090 | 50.0 | 0.830 | 2.69 | 0.136 | shunt | 0.265 | 0.150 |
+| ff_hot | 3 | 186.7 | 62.1 | 193.1 | 11587 | 50.0 | 0.830 | 1.77 | 0.100 | pmir_z | 0.289 | 0.150 |
+| sf_cold | 1 | 124.7 | 173.1 | 538.5 | 21572 | 29.7 | 0.834 | 2.22 | 0.100 | tail | 0.314 | 0.247 |
+| sf_cold | 3 | 247.5 | 64.0 | 199.0 | 15832 | 29.7 | 0.834 | 1.46 | 0.100 | pmir_z | 0.328 | 0.247 |
+| sf_hot | 1 | 93.6 | 201.1 | 625.9 | 18836 | 51.0 | 0.830 | 2.73 | 0.135 | shunt | 0.274 | 0.136 |
+| sf_hot | 3 | 184.9 | 61.5 | 191.3 | 11367 | 51.0 | 0.830 | 1.80 | 0.100 | pmir_z | 0.297 | 0.136 |
+| fs_cold | 1 | 125.4 | 172.7 | 537.5 | 21654 | 27.9 | 0.834 | 2.21 | 0.161 | out_z | 0.254 | 0.309 |
+| fs_cold | 3 | 249.1 | 63.6 | 198.0 | 15854 | 27.9 | 0.834 | 1.46 | 0.100 | pmir_z | 0.268 | 0.309 |
+| fs_hot | 1 | 94.0 | 203.5 | 633.1 | 19126 | 45.1 | 0.831 | 2.72 | 0.135 | shunt | 0.214 | 0.199 |
+| fs_hot | 3 | 185.7 | 62.5 | 194.4 | 11601 | 45.1 | 0.831 | 1.80 | 0.100 | pmir_z | 0.238 | 0.199 |
 
 ## Predictions against ngspice
 
-`gyrator compare` (make compare) writes a deck of the sized transconductor as the view writer draws it, both Z output stages as the sizing counts them, and ideal bias: the tail gates from a replica carrying the design's tail current with its drain held at the tail's drain level, VCN, VCP and REF at the design's levels, and each Z held at the design's Z level by a voltage source. It runs an operating point at tt and at sf_cold for the middle and top codes. gm comes from a 1 mV step of INP, Rz from a 10 mV step of Z, and Cz from an .ac at 1 MHz. Each figure is compared with the tool's prediction at the same point. The bounds are 10% for gm, 30% for Rz and gm Rz, 40% for Cz, and 30 mV or a tenth of the direct value, whichever is more, for a margin. Each bound catches a factor of 2 or a swapped sign.
+`gyrator compare` (make compare) writes a deck of the sized transconductor as the view writer draws it, both Z output stages, and ideal bias: the tail gates from a replica carrying the design's tail current with its drain held at the tail's drain level, VCN, VCP and REF at the design's levels, and each Z held at the design's level by a source. It reads gm, Rz, the cascodes' part of Cz, the delay of the z- current at 1 MHz and the drain-source margin of every device, and fails when one is off the tool's prediction by more than its bound (gm 10%, Rz and gm Rz 30%, Cz and the delay 40%, a margin 30 mV or a tenth).
 
 The figures below come from `gyrator compare` on 2026-12-25 on the default design above.
 
-| corner | code | gm tool / direct (uS) | Rz tool / direct (Mohm) | gm Rz error | Cz tool / direct (fF) | largest margin error |
-|---|---|---|---|---|---|---|
-| tt | 1 | 89.23 / 86.87 (+2.7%) | 643.8 / 623.2 (+3.3%) | +6.1% | 34.5 / 53.0 (-34.9%) | pair, +23.8 mV |
-| tt | 3 | 177.3 / 171.0 (+3.7%) | 163.7 / 161.2 (+1.5%) | +5.3% | 34.5 / 54.3 (-36.4%) | pair, +24.7 mV |
-| sf_cold | 1 | 104.7 / 99.2 (+5.5%) | 588.9 / 579.4 (+1.6%) | +7.3% | 34.5 / 53.1 (-35.0%) | pair, +24.5 mV |
-| sf_cold | 3 | 208.3 / 195.9 (+6.4%) | 171.1 / 173.1 (-1.1%) | +5.1% | 34.5 / 54.4 (-36.6%) | pair, +24.9 mV |
+| corner | code | figure | tool | direct | error | limit | result |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | gm | 105.4 uS | 103.8 uS | +1.5% | 10% | pass |
+| tt | 1 | rz | 194.7 Mohm | 204.7 Mohm | -4.9% | 30% | pass |
+| tt | 1 | gain | 2.052e+04  | 2.125e+04  | -3.4% | 30% | pass |
+| tt | 1 | cz | 30.31 fF | 47.92 fF | -36.7% | 40% | pass |
+| tt | 1 | delay | 2.476 ns | 3.273 ns | -24.3% | 40% | pass |
+| tt | 3 | gm | 208.6 uS | 204.5 uS | +2.0% | 10% | pass |
+| tt | 3 | rz | 64.62 Mohm | 71.5 Mohm | -9.6% | 30% | pass |
+| tt | 3 | gain | 1.348e+04  | 1.462e+04  | -7.8% | 30% | pass |
+| tt | 3 | cz | 30.75 fF | 48.87 fF | -37.1% | 40% | pass |
+| tt | 3 | delay | 1.635 ns | 2.261 ns | -27.7% | 40% | pass |
+| sf_cold | 1 | gm | 124.7 uS | 122.2 uS | +2.0% | 10% | pass |
+| sf_cold | 1 | rz | 173 Mohm | 187.2 Mohm | -7.6% | 30% | pass |
+| sf_cold | 1 | gain | 2.157e+04  | 2.287e+04  | -5.7% | 30% | pass |
+| sf_cold | 1 | cz | 31.03 fF | 47.94 fF | -35.3% | 40% | pass |
+| sf_cold | 1 | delay | 2.211 ns | 2.951 ns | -25.1% | 40% | pass |
+| sf_cold | 3 | gm | 247.5 uS | 241.6 uS | +2.4% | 10% | pass |
+| sf_cold | 3 | rz | 63.95 Mohm | 73.02 Mohm | -12.4% | 30% | pass |
+| sf_cold | 3 | gain | 1.583e+04  | 1.765e+04  | -10.3% | 30% | pass |
+| sf_cold | 3 | cz | 31.48 fF | 48.84 fF | -35.5% | 40% | pass |
+| sf_cold | 3 | delay | 1.454 ns | 2.034 ns | -28.5% | 40% | pass |
 
-The margins that bind (ZN output and lower p devices at the top code, 0.100 V from the tool) read 0.095 to 0.103 V in ngspice. Three differences are known.
-
-* The pair's margin reads about 25 mV high. The pair devices are 2.6 um wide and the tables' device 5 um, and at the same current the drawn pair needs about 14 mV less VSG at tt, so its source and VSD sit lower. The tables hold one finger width, and narrower fingers are not cross-checked. The same width effect is the larger part of gm reading 3 to 6% high.
-* Cz reads about 35% low. The drain capacitances of the two cascodes in the deck add up to the tool's 34.5 fF (16.2 fF a unit of the p cascode and 0.8 fF a unit of the n cascode, from an operating point of the same deck at tt, code 1), but the node takes about 53 fF in the .ac, and where the rest comes from was not traced. C2 is therefore about 19 fF high, which puts Leq about 1.2% above the target. This stands as miss:sizing_cz in signoff/pending.
-* Z is held by a source in the deck, at the level the placeholder buffer gives. The sized buffer will set it.
+Two differences are known. Cz reads about 36% low (miss:sizing_cz): the tool counts cdd and the drain junction of the two cascodes, and where the rest comes from is not traced. The delay reads 24 to 29% low (miss:sizing_delay): the node phases of the .ac put the missing part on the A side, past the Y node, and it is not traced further. Both bounds only catch a factor of 2.
 
 `tests/test_compare.py` runs the same comparison at tt on the tables that the tests build.

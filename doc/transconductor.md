@@ -28,26 +28,26 @@ The sizes come from `gyrator size targets/grounded_inductor.toml` (doc/sizing.md
 
 | device | model | W per unit (um) | L (um) | nf | units |
 |---|---|---|---|---|---|
-| Tk, tail of slice k | pfet_01v8 | 7.34 | 1 | 1 | 2 per slice |
-| Ak, Bk, input pair | pfet_01v8 | 2.6 | 1 | 1 | 2 per device |
-| NA, NB, diodes | nfet_01v8 | 3.26 | 4 | 1 | 2 per device |
-| ZP, ZN, YP, YN, outputs | nfet_01v8 | 3.26 | 4 | 1 | 2 per device |
+| Tk, tail of slice k | pfet_01v8 | 5 | 1 | 1 | 2 per slice |
+| Ak, Bk, input pair | pfet_01v8 | 5 | 1 | 1 | 2 per device |
+| NA, NB, diodes | nfet_01v8 | 5 | 1 | 1 | 2 per device |
+| ZP, ZN, YP, YN, outputs | nfet_01v8 | 5 | 1 | 1 | 2 per device |
 
-The pair runs at gm/ID = 12 and the tail at 13 at the middle code at tt. The mirror devices are 4 um long because the core's ZN and ZP outputs are the lower devices of the Z cascodes, and their output resistance sets Rz.
+Every unit is one 5 um finger, the width of the tables' device, so the pair runs at a gm/ID near 15.6 and the tail near 16 at the middle code at tt, above the 12 and 13 they were sized for (doc/sizing.md). The mirror devices are 1 um long because they sit in the signal path and set most of the excess delay, and the n cascode of the Z output stage, 3 um long, gives Rz its gain.
 
 ## Simulated figures
 
-The figures below come from `pytest tests/test_core_bench.py` (deck tests/cases/core_middle_code.cir filled in from the design, tt at 27 C, ngspice-45, run on 2026-12-25). VB1 = VB2 are taken from a diode-connected pfet of the tail's size carrying 7.5 uA, VB3 = VB4 are at VDD, the inputs are at REF (0.245 V), and every output is held at 0.9 V.
+The figures below come from the deck of `tests/test_core_bench.py` (tests/cases/core_middle_code.cir filled in from the design, tt at 27 C, ngspice-45, run on 2026-12-25). VB1 = VB2 are taken from a diode-connected pfet of the tail's size carrying 7.5 uA, VB3 = VB4 are at VDD, the inputs are at REF (0.265 V), and every output is held at 0.9 V.
 
 | figure | value | compared with |
 |---|---|---|
-| gm of one pair device at 3.75 uA, alone | 45.0 uS | |
-| gm of the core, d(I out of ZP - I out of YP)/d(V+ - V-), middle code | 89.1 uS | twice the single device, 90.0 uS, and the sizing's 2 x 12 x 3.75 uA = 90 uS (each within 15%) |
-| d(I out of ZP)/d(V+ - V-) | +44.5 uS | sign of Iz+ |
-| d(I out of ZN)/d(V+ - V-) | -44.5 uS | sign of Iz- |
-| current out of ZP | -7.67 uA | one tail current, 7.5 uA (within 15%) |
+| gm of one pair device at 3.75 uA, alone | 53.8 uS | |
+| gm of the core, d(I out of ZP - I out of YP)/d(V+ - V-), middle code | 117.0 uS | twice the single device, 107.6 uS, and the table's gm/ID of the drawn pair at 3.75 uA, 2 x 15.6 x 3.75 uA (each within 15%) |
+| d(I out of ZP)/d(V+ - V-) | +58.5 uS | sign of Iz+ |
+| d(I out of ZN)/d(V+ - V-) | -58.5 uS | sign of Iz- |
+| current out of ZP | -8.46 uA | one tail current, 7.5 uA (within 15%) |
 
-The replica diode sits at a VSD near its VSG, so it sets the tails about 2% above 7.5 uA here. The sizing's own comparison (doc/sizing.md) holds the replica's drain at the tail's level instead.
+The replica diode sits at a VSD near its VSG, so it sets the tails about 13% above 7.5 uA here. The sizing's own comparison (doc/sizing.md) holds the replica's drain at the tail's level instead.
 
 ## Layout
 
