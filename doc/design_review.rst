@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
 
 Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
 
@@ -43,7 +43,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - A pole that meets a flatness bound still delays the loop, and -tau/Leq turns the port active at the top code.
      - high
      - Excess-delay budget of Leq/(6 R2), with each code's Leq, held by the sizing to 0.6 of the limit (S6).
-     - test_budget_just_inside_and_past (excess delay case); ``gyrator compare`` and ``gyrator characterise`` against the .ac (2.09 to 2.64 ns against 2.57 to 3.58 ns at the top code, 2026-12-25). Open: req_kohm of the block's ac bench.
+     - test_budget_just_inside_and_past (excess delay case); ``gyrator compare`` and ``gyrator characterise`` against the .ac (2.08 to 2.64 ns against 2.57 to 3.58 ns at the top code, 2026-12-25). Open: req_kohm of the block's ac bench.
    * - DR7
      - Leq moves with temperature and the passive corners multiply.
      - high
@@ -144,6 +144,51 @@ Severity is high where the case makes a row of the specification fail or a check
      - medium
      - The sizing holds the estimate to 0.6 of the limit; the compare bound is 40%.
      - test_delay_within_a_tenth, a strict expected failure (miss:sizing_delay).
+   * - V1
+     - ``gyrator characterise`` with C2 halved in a copy of the design passed every check at tt (Leq 105.4 uH at code 1) and did not fail on a delay over its limit (3.42 ns against 3.14 ns at code 1). Leq is held only against a formula of the bench's own figures, and the delay limit is printed, not gated.
+     - high
+     - None yet: the fitted Leq must be held against the tool's Leq, and the delay against Leq/(6 R2), each failing the run.
+     - Open: miss:characterise_leq.
+   * - V2
+     - The Rw bound of 50% passes a tool Rw of exactly half the bench (error -0.500).
+     - medium
+     - None yet: a bound under 50%.
+     - Open: miss:characterise_rw_bound.
+   * - V3
+     - The bench reads beta with R2 loading W, so it reads beta R2/(R2 + Rw) (0.8225 against 0.8223 at sf_hot, code 0), and the Leq formula of the bench counts Rw twice (about +0.9%).
+     - low
+     - None yet: beta read with W unloaded, or the divider taken out.
+     - Open: miss:characterise_beta_loaded.
+   * - V4
+     - The docstring of the fbvdba named the wrong z+ ties (VBWP to VSS). With those ties and ZP and WP left open, ZP floats to 0.769 V and the W+ follower draws 57.7 uA at tt, code 1 (ngspice operating point). With the bench's ties the X node of the W+ buffer has no DC path and settles on leakage at 0.719 V.
+     - high
+     - The docstring now names the bench's ties (VCNP, ZP and WP to VSS, VCPP and VBWP to VDD). The X node needs a tie of its own in the cell or the top cell.
+     - Open: miss:fbvdba_x_floating, and the top cell's ties (spec:idd).
+   * - V5
+     - The supply current is not a budget. A target with port_mv = 50 sizes at R2 = 3.3 kohm with the buffer at 79.6 uA and 139.6 uA at the top code before the reference and mirrors, about 160 uA with them against 150 uA.
+     - high
+     - None yet: a supply budget at the top code with the reference and mirrors counted.
+     - Open: miss:sizing_supply.
+   * - V6
+     - At 5.6 kohm R2 is one 0.35 by 0.796 um segment of res_xhigh_po_0p35, with a mismatch sigma of about 8.8% against the 3% Leq budget.
+     - high
+     - None yet: R2 as an array of unit segments sized for the Leq mismatch budget (sizing:target).
+     - Open: sizing:target, spec:mc_leq_mid.
+   * - V7
+     - The thd-point ranges print -inf with no figure, and are taken at every code with the middle code's Leq, so the worst is reported at code 0.
+     - low
+     - None yet: the thd point at the middle code only, with the swing and the peak current against the buffer's quiescent current printed.
+     - Open: miss:thd_report.
+   * - V8
+     - The binding port current takes the target's nominal Leq at each code, not each corner's: at fs_cold, code 3 the bench Leq is 86.2 uH, the peak current 9.23 uA and W 51.7 mV, against 7.96 uA and 44.6 mV in the tool. The buffer then idles at 1.72 times the peak there. No budget changes verdict.
+     - low
+     - None yet: the swings from each corner's Leq.
+     - Open: miss:port_current_nominal.
+   * - V9
+     - The comment on DELAY_DESIGN gave 24 to 29%, and the bench reads 31.5% under at worst.
+     - low
+     - The comment now reads 24 to 32%.
+     - The comment in src/gyrator/sizing.py and miss:sizing_delay.
 
 Second review of the plan
 -------------------------

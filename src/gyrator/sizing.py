@@ -31,7 +31,7 @@ MARGIN_DESIGN_V = 0.1
 RZ_C2_LIMIT_S = 100e-6
 # the output lengths grow until Rz C2 holds this multiple of its limit at every corner and code
 RZ_C2_DESIGN = 1.5
-# the excess delay is held to this share of its limit, because the estimate reads 24 to 29% under .ac
+# the excess delay is held to this share of its limit, because the estimate reads 24 to 32% under .ac
 DELAY_DESIGN = 0.6
 # Rw at most this share of R2
 RW_SHARE = 0.05

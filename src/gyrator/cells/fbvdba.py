@@ -2,7 +2,7 @@
 
 Iz+ = +gm (V+ - V-) flows out of ZP and Iz- = -gm (V+ - V-) out of ZN, with V+ on INP.
 Each half has its own cascode gate levels and buffer bias, so that a grounded block can
-switch the z+ half off with ties alone (VCNP and VBWP to VSS, VCPP to VDD).
+switch the z+ half off with ties alone (VCNP, ZP and WP to VSS, VCPP and VBWP to VDD).
 """
 
 from __future__ import annotations
