@@ -1,5 +1,5 @@
 * res_xhigh_po_0p35 and cap_mim_m3_1 at tt, two sizes each
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 V1 a 0 1
 XR1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=1
 V2 b 0 1

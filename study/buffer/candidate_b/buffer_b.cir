@@ -1,5 +1,5 @@
 candidate B W- buffer, class AB unity-gain follower
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 
 * gmin stepping lands on a false operating point (w near -6 V) at some corners, so source stepping is used instead

@@ -10,7 +10,7 @@ for point in tt:27 tt:-40 tt:85 ss:-40 ss:85 ff:-40 ff:85 sf:-40 sf:85 fs:-40 fs
     dir=$out/${corner}_$temp
     mkdir -p "$dir"
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$dir/.spiceinit"
-    sed -e "s/^\.lib \(.*\) tt$/.lib \1 $corner/" -e "s/^\.temp .*/.temp $temp/" "$deck" > "$dir/buffer_b.cir"
+    sed -e "s|\$PDK_ROOT|$PDK_ROOT|" -e "s/^\.lib \(.*\) tt$/.lib \1 $corner/" -e "s/^\.temp .*/.temp $temp/" "$deck" > "$dir/buffer_b.cir"
     (cd "$dir" && OMP_NUM_THREADS=1 ngspice -b buffer_b.cir > log.txt 2>&1)
 done
 
