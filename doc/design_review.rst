@@ -130,12 +130,12 @@ Severity is high where the case makes a row of the specification fail or a check
      - The sizing places each cascode gate for 0.1 V above saturation at the top code and checks every margin.
      - A one-off ngspice-45 sweep of that cascode on 2026-12-25 (output resistance from a DC sweep of the drain); the margins of ``gyrator compare``.
    * - S6
-     - The design of the previous sizing (4 um mirrors and cascodes, pmirror 45 um wide) had an excess delay of 17.3 ns in an .ac of its transconductor at tt, code 1, against 3.3 ns. The Y node of the p mirror alone took about 19 ns. Req would have read about 74 kohm at the middle code and the port would have turned active at the top code.
+     - The design of the previous sizing (4 um mirrors and cascodes, pmirror 45 um wide) had an excess delay of 17.3 ns in an .ac of its transconductor at tt, code 1, against 3.3 ns. The Y node of the p mirror alone took about 19 ns (the comparison deck with INP driven, a one-off ngspice-45 run on 2026-12-25). Req would have read about 74 kohm at the middle code and the port would have turned active at the top code.
      - high
      - The sizing gained the delay estimate and budget, separate lengths for the mirrors and cascodes, and the search over R2.
      - The excess-delay budget of ``gyrator size``; ``gyrator compare`` (delay within 40%); ``gyrator characterise`` at every corner.
    * - S7
-     - The kit's models are binned by width. A pfet_01v8 finger of 7.57 um at L = 6 um has four times the gds per um of the tables' 5 um finger, and the 0.86 um mirror units drew 1.4 times the gds of the tables. The tool over-read Rz by up to 70%.
+     - The kit's models are binned by width. A pfet_01v8 finger of 7.57 um at L = 6 um has four times the gds per um of the tables' 5 um finger, and the 0.86 um mirror units drew 1.4 times the gds of the tables (one-off ngspice-45 operating points at tt on 2026-12-25). The tool over-read Rz by up to 70%.
      - high
      - Every unit is drawn in whole 5 um fingers, at least one.
      - test_widths_round_to_whole_table_fingers; ``gyrator compare`` (Rz within 12.4%, 2026-12-25).
@@ -147,18 +147,18 @@ Severity is high where the case makes a row of the specification fail or a check
    * - V1
      - ``gyrator characterise`` with C2 halved in a copy of the design passed every check at tt (Leq 105.4 uH at code 1) and did not fail on a delay over its limit (3.42 ns against 3.14 ns at code 1). Leq is held only against a formula of the bench's own figures, and the delay limit is printed, not gated.
      - high
-     - None yet: the fitted Leq must be held against the tool's Leq, and the delay against Leq/(6 R2), each failing the run.
-     - Open: miss:characterise_leq.
+     - The fitted Leq is now held against the tool's Leq (leq, 10%) as well as against the bench's own formula (leq_hand, 10%), and every delay against Leq/(6 R2) of its own fit; either fails the run.
+     - test_bounds_just_inside_and_past, test_delay_limit_just_inside_and_past and test_delay_nearest_its_limit_in_both_orders (tests/test_characterise.py); ``gyrator characterise`` in make check.
    * - V2
      - The Rw bound of 50% passes a tool Rw of exactly half the bench (error -0.500).
      - medium
-     - None yet: a bound under 50%.
-     - Open: miss:characterise_rw_bound.
+     - The Rw bound is 45%.
+     - test_swapped_sign_and_factor_of_two_fail (tests/test_characterise.py).
    * - V3
      - The bench reads beta with R2 loading W, so it reads beta R2/(R2 + Rw) (0.8225 against 0.8223 at sf_hot, code 0), and the Leq formula of the bench counts Rw twice (about +0.9%).
      - low
-     - None yet: beta read with W unloaded, or the divider taken out.
-     - Open: miss:characterise_beta_loaded.
+     - The bench's beta is divided by R2/(R2 + Rw) of its own Rw.
+     - test_read_corner_against_a_made_record (56 ohm beside 5.6 kohm reads 1% higher).
    * - V4
      - The docstring of the fbvdba named the wrong z+ ties (VBWP to VSS). With those ties and ZP and WP left open, ZP floats to 0.769 V and the W+ follower draws 57.7 uA at tt, code 1 (ngspice operating point). With the bench's ties the X node of the W+ buffer has no DC path and settles on leakage at 0.719 V.
      - high
@@ -167,8 +167,8 @@ Severity is high where the case makes a row of the specification fail or a check
    * - V5
      - The supply current is not a budget. A target with port_mv = 50 sizes at R2 = 3.3 kohm with the buffer at 79.6 uA and 139.6 uA at the top code before the reference and mirrors, about 160 uA with them against 150 uA.
      - high
-     - None yet: a supply budget at the top code with the reference and mirrors counted.
-     - Open: miss:sizing_supply.
+     - A supply budget at every code: tails, z- branches and buffer, with the reference and mirrors taken at the plan's 20 uA until they are sized.
+     - test_budget_just_inside_and_past (supply case) and test_worst_corner_and_code_in_both_orders.
    * - V6
      - At 5.6 kohm R2 is one 0.35 by 0.796 um segment of res_xhigh_po_0p35, with a mismatch sigma of about 8.8% against the 3% Leq budget.
      - high
@@ -177,8 +177,8 @@ Severity is high where the case makes a row of the specification fail or a check
    * - V7
      - The thd-point ranges print -inf with no figure, and are taken at every code with the middle code's Leq, so the worst is reported at code 0.
      - low
-     - None yet: the thd point at the middle code only, with the swing and the peak current against the buffer's quiescent current printed.
-     - Open: miss:thd_report.
+     - The thd point is taken at the middle code only, and the report gives the swing and, where the buffer cannot source it, the peak current against the quiescent current.
+     - test_thd_point_is_reported_at_the_middle_code.
    * - V8
      - The binding port current takes the target's nominal Leq at each code, not each corner's: at fs_cold, code 3 the bench Leq is 86.2 uH, the peak current 9.23 uA and W 51.7 mV, against 7.96 uA and 44.6 mV in the tool. The buffer then idles at 1.72 times the peak there. No budget changes verdict.
      - low

@@ -33,8 +33,6 @@ def test_passives_against_hand_calculation() -> None:
     assert parts.r2_l_um == pytest.approx(1 + (5600 - 7160) / 7380, abs=1e-3)
     side = parts.c2_side_um
     assert 2e-15 * side**2 + 0.2e-15 * side == pytest.approx(3e-12, rel=1e-3)
-    with pytest.raises(CharacteriseError, match="printed no c2"):
-        characterise.solve_passives({k: v for k, v in found.items() if k != "c2"}, 5600, 3e-12)
     with pytest.raises(CharacteriseError, match="does not grow with length"):
         characterise.solve_passives(dict(found, r2=found["r1"]), 5600, 3e-12)
 
@@ -44,10 +42,11 @@ def test_passives_against_hand_calculation() -> None:
     [
         ("gm", 100e-6, 109.9e-6, 110.1e-6),
         ("rz", 100e6, 70.1e6, 69.9e6),
-        ("rw", 40.0, 59.9, 60.1),
+        ("rw", 40.0, 57.9, 58.1),
         ("beta", 0.83, 0.83 * 1.0299, 0.83 * 1.0301),
         ("delay", 3e-9, 1.801e-9, 1.799e-9),
         ("leq", 200e-6, 219.9e-6, 220.1e-6),
+        ("leq_hand", 200e-6, 180.1e-6, 179.9e-6),
     ],
 )
 def test_bounds_just_inside_and_past(figure: str, bench: float, inside: float, outside: float) -> None:
@@ -58,6 +57,7 @@ def test_bounds_just_inside_and_past(figure: str, bench: float, inside: float, o
 def test_swapped_sign_and_factor_of_two_fail() -> None:
     assert not Check("tt", 1, "delay", 2e-9, -2e-9).passed
     assert not Check("tt", 1, "rw", 80.0, 40.0).passed
+    assert not Check("tt", 1, "rw", 20.0, 40.0).passed
     assert not Check("tt", 1, "gm", 50e-6, 100e-6).passed
 
 
@@ -75,13 +75,33 @@ def test_hand_leq(design: Design) -> None:
     assert characterise.hand_leq(row, design) == pytest.approx(expected)
 
 
-def write_corner(folder: Path, drop: str = "") -> str:
+def test_delay_limit_just_inside_and_past() -> None:
+    assert characterise.Limit("tt", 3, 2.999e-9, 3e-9).passed
+    assert not characterise.Limit("tt", 3, 3.001e-9, 3e-9).passed
+    assert not characterise.Limit("tt", 3, -1e-9, 3e-9).passed
+
+
+def test_delay_nearest_its_limit_in_both_orders() -> None:
+    near = characterise.Limit("tt_cold", 3, 2.1e-9, 2.6e-9)
+    far = characterise.Limit("tt", 1, 3.4e-9, 6.2e-9)
+    assert characterise.closest([near, far]) is near
+    assert characterise.closest([far, near]) is near
+    with pytest.raises(CharacteriseError, match="no delay"):
+        characterise.closest([])
+
+
+def test_passive_calibration_must_print_every_value() -> None:
+    with pytest.raises(CharacteriseError, match="passive calibration printed no c2"):
+        characterise.echoed("passive r1 1e-4\npassive r2 1e-4\npassive c1 1e-9\n", "passive", "passive calibration", ["r1", "r2", "c1", "c2"])
+
+
+def write_corner(folder: Path, drop: str = "", rw: float = 1e-3) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     lines = []
     for code in CODES:
         for name in characterise.FIGURES:
             if name != drop:
-                lines.append(f"c{code} {name} 1e-3")
+                lines.append(f"c{code} {name} {rw if name == 'rw' else 1e-3}")
         freq = np.logspace(4, np.log10(2e6), 30)
         y = 1 / 5600 + 1 / (2j * np.pi * freq * 200e-6)
         data = np.column_stack([freq, y.real, freq, y.imag])
@@ -93,8 +113,10 @@ def write_corner(folder: Path, drop: str = "") -> str:
 
 
 def test_read_corner_against_a_made_record(tmp_path: Path) -> None:
-    text = write_corner(tmp_path)
-    found = characterise.read_corner(tmp_path, text, "tt")
+    text = write_corner(tmp_path, rw=56.0)
+    found = characterise.read_corner(tmp_path, text, "tt", 5600)
+    # beta read with 56 ohm of Rw beside 5.6 kohm of R2 is 1% low
+    assert found.rows[1].beta == pytest.approx(1.01e-3)
     assert found.rows[1].leq == pytest.approx(200e-6, rel=1e-3)
     assert found.rows[1].req == pytest.approx(5600, rel=1e-3)
     assert found.thd["pair"] == pytest.approx(1.0, rel=0.02)
@@ -102,8 +124,8 @@ def test_read_corner_against_a_made_record(tmp_path: Path) -> None:
 
 def test_read_corner_missing_or_garbled_fails(tmp_path: Path) -> None:
     with pytest.raises(CharacteriseError, match="printed no rw"):
-        characterise.read_corner(tmp_path, write_corner(tmp_path, drop="rw"), "tt")
+        characterise.read_corner(tmp_path, write_corner(tmp_path, drop="rw"), "tt", 5600)
     text = write_corner(tmp_path)
     (tmp_path / "port_2.txt").write_text("1e4 garbled\n")
     with pytest.raises(Exception, match="port_2.txt"):
-        characterise.read_corner(tmp_path, text, "tt")
+        characterise.read_corner(tmp_path, text, "tt", 5600)

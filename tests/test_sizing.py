@@ -15,20 +15,20 @@ CASES = Path(__file__).parent / "cases"
 DEFAULT = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
 NAMES = (
     "Rz C2", "DC gain gm Rz", "drain-source margin", "Z range at the binding swings", "W range at the binding swings",
-    "Rw", "excess delay", "cascode gate level",
+    "Rw", "excess delay", "supply current", "cascode gate level",
 )
 R2_OHM = 1e4
 
 
 def figures_of(
     grid: Grid, rz_c2_us: float = 200, gain: float = 2e4, margin: float = 0.2, z_range: float = 0.2,
-    w_range: float = 0.2, rw: float = 100, delay_ns: float = 1.0, leq_uh: float = 200,
+    w_range: float = 0.2, rw: float = 100, delay_ns: float = 1.0, leq_uh: float = 200, current_ua: float = 100,
 ) -> Figures:
     count = len(grid.corners) * len(sizing.CODES)
     full = np.full(count, 1.0)
     margins = {role: margin * full for role in sizing.ROLES + sizing.BUFFER_ROLES}
     return Figures(
-        grid, 1e-4 * full, 1e8 * full, rz_c2_us * 1e-6 * full, gain * full, margins, z_range * full, (full, full), full,
+        grid, 1e-4 * full, 1e8 * full, rz_c2_us * 1e-6 * full, gain * full, margins, z_range * full, (full, full), current_ua * 1e-6 * full,
         rw * full, 0.85 * full, delay_ns * 1e-9 * full, leq_uh * 1e-6 * full, w_range * full, w_range * full, z_range * full,
     )
 
@@ -56,6 +56,8 @@ GRID = Grid(["tt", "sf_cold"])
         # 5% of 10 kohm, and 200 uH over 6 times 10 kohm
         ("Rw", {"rw": 499.9}, {"rw": 500.1}),
         ("excess delay", {"delay_ns": 3.333}, {"delay_ns": 3.334}),
+        # 150 uA less the 20 uA taken for the reference and mirrors
+        ("supply current", {"current_ua": 129.99}, {"current_ua": 130.01}),
     ],
 )
 def test_budget_just_inside_and_past(name: str, inside: dict[str, float], outside: dict[str, float]) -> None:
@@ -96,7 +98,10 @@ def test_worst_corner_and_code_in_both_orders(order: tuple[str, str]) -> None:
     found.rw[found.at("sf_cold", 0)] = 200
     found.tau[found.at("sf_cold", 3)] = 2.5e-9
     found.tau[found.at("tt", 3)] = 2.0e-9
+    found.current[found.at("sf_cold", 3)] = 120e-6
+    found.current[found.at("tt", 3)] = 110e-6
     budgets = judged(found, levels_of(grid))
+    assert (budgets["supply current"].corner, budgets["supply current"].code) == ("sf_cold", 3)
     assert (budgets["W range at the binding swings"].corner, budgets["W range at the binding swings"].code) == ("sf_cold", 1)
     assert (budgets["Rw"].corner, budgets["Rw"].code) == ("tt", 0)
     assert (budgets["excess delay"].corner, budgets["excess delay"].code) == ("sf_cold", 3)
@@ -245,6 +250,7 @@ def stale_views(build: Path) -> list[Path]:
         ("target_no_band.toml", [], "inductor.band_mhz: missing"),
         ("no_such_target.toml", [], "cannot read target"),
         ("../../targets/grounded_inductor.toml", ["--input", "nokit"], "unknown input device 'nokit'"),
+        ("../../targets/grounded_inductor.toml", ["--input", "pfet_01v8_lvt"], "no W buffer for an input pair of pfet_01v8_lvt yet"),
     ],
 )
 def test_refused_target_leaves_no_design_or_views(
@@ -286,3 +292,38 @@ def test_design_file_round_trips_to_the_sizing(sized_at_tt: sizing.Result) -> No
     odd = altered(design, transconductor=altered(design.transconductor, pair_device="nokit"))
     with pytest.raises(DesignError, match="unknown pair device 'nokit'"):
         sizing_of(odd)
+
+
+def result_with(rz_c2_us: float, delay_ns: float) -> sizing.Result:
+    """A result that carries only its budgets, which is all that designed() reads."""
+    made = [
+        Budget("Rz C2", "us", 100, rz_c2_us, "tt", 3),
+        Budget("excess delay", "ns", 2.0, delay_ns, "tt", 3, most=True),
+    ]
+    return sizing.Result(None, None, None, None, made, 0.0, sizing.SHAPES[0])  # type: ignore[arg-type]
+
+
+def test_design_factors_just_inside_and_past() -> None:
+    assert sizing.designed(result_with(150.01, 1.199))
+    assert not sizing.designed(result_with(149.99, 1.199))
+    assert not sizing.designed(result_with(150.01, 1.201))
+
+
+def test_follower_cannot_source_past_its_current(sized_at_tt: sizing.Result, tt_tables: Path) -> None:
+    s = sized_at_tt.sizing
+    tables = Tables(tt_tables, (corner("tt"),))
+    grid = Grid(["tt"])
+    swing = np.full(len(grid.page), 0.05)
+    below = sizing.buffer_range(s, tables, sized_at_tt.levels, grid, swing, np.full(len(grid.page), 0.99 * s.buffer_a))
+    past = sizing.buffer_range(s, tables, sized_at_tt.levels, grid, swing, np.full(len(grid.page), 1.01 * s.buffer_a))
+    assert np.all(np.isfinite(below)) and np.all(np.isneginf(past))
+
+
+def test_thd_point_is_reported_at_the_middle_code(sized_at_tt: sizing.Result) -> None:
+    from gyrator.sized import thd_point
+
+    text = thd_point(sized_at_tt, load(DEFAULT))
+    # 100 mV over w Leq at 1 MHz and 200 uH, times R2
+    swing = 0.1 / (2 * math.pi * 1e6 * 200e-6) * sized_at_tt.sizing.r2_ohm
+    assert f"W swings {swing:.3f} V peak" in text
+    assert "the buffer cannot source the peak current (79.6 uA" in text

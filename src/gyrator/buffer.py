@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from gyrator.lookup import Points, Table
+from gyrator.lookup import Points, Table, inside
 
 VDD = 1.8
 # the buffer's quiescent current over the peak port current of the binding benches
@@ -21,10 +21,6 @@ PEAK_SHARE = 2.0
 FOLLOWER_L_UM, FOLLOWER_GM_ID = 0.5, 18.0
 SHUNT_L_UM, SHUNT_GM_ID = 0.5, 16.0
 SOURCE_L_UM, SOURCE_GM_ID = 1.0, 10.0
-
-
-def inside(values: np.ndarray, axis: np.ndarray) -> np.ndarray:
-    return np.asarray(np.clip(values, axis[0], axis[-1]))
 
 
 def port_current(port_v: float, frequency_hz: float, leq_h: float) -> float:

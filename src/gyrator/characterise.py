@@ -26,8 +26,9 @@ from gyrator.design import Design
 from gyrator.kit import Kit
 from gyrator.measure import MeasureError, fit_admittance, thd_pct
 from gyrator.netlist import um, write_spice
-from gyrator.sized import levels_of, sizing_of
-from gyrator.sizing import CODES, MIDDLE_CODE, SLICES, Figures, Grid, Tables, figures, operate, w_swing
+from gyrator.sized import Tool, tool_point
+from gyrator.sizing import CODES, MIDDLE_CODE, SLICES, Figures, w_swing
+from gyrator import spice
 from gyrator.spice import SpiceError, read_wrdata, run
 from gyrator.target import Target
 
@@ -87,30 +88,15 @@ def passive_deck(kit: Kit) -> str:
     )
 
 
-def echoed(text: str, tag: str, where: str) -> dict[str, float]:
-    """Every "tag name value" line of a run; a line of another shape or a value that is no number fails."""
-    found: dict[str, float] = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] != [tag]:
-            continue
-        if len(words) != 3:
-            raise CharacteriseError(f"{where}: garbled line: {line.strip()}")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise CharacteriseError(f"{where}: not a number: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise CharacteriseError(f"{where}: not finite: {line.strip()}")
-        found[words[1]] = value
-    return found
+def echoed(text: str, tag: str, where: str, wanted: list[str] | None = None) -> dict[str, float]:
+    try:
+        return spice.echoed(text, tag, where, wanted)
+    except SpiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def solve_passives(found: dict[str, float], r2_ohm: float, c2_f: float) -> Passives:
     """R = a + b l from l of 1 and 2 um; C = p s^2 + q s from sides of 20 and 40 um (imag(i) of 1 V at 1 MHz)."""
-    missing = [name for name in ("r1", "r2", "c1", "c2") if name not in found]
-    if missing:
-        raise CharacteriseError(f"passive calibration printed no {', '.join(missing)}")
     r1, r2 = 1 / abs(found["r1"]), 1 / abs(found["r2"])
     per_um = r2 - r1
     if per_um <= 0:
@@ -129,7 +115,8 @@ def solve_passives(found: dict[str, float], r2_ohm: float, c2_f: float) -> Passi
 
 def passives(kit: Kit, design: Design, work: Path) -> Passives:
     result = run(kit, work / "passives", passive_deck(kit), "passives.cir")
-    return solve_passives(echoed(result.stdout, "passive", "passive calibration"), design.r2_ohm, design.c2_f)
+    found = echoed(result.stdout, "passive", "passive calibration", ["r1", "r2", "c1", "c2"])
+    return solve_passives(found, design.r2_ohm, design.c2_f)
 
 
 @dataclass(frozen=True)
@@ -286,13 +273,13 @@ class Corner:
     thd: dict[str, float]
 
 
-def read_corner(folder: Path, text: str, corner: str) -> Corner:
+def read_corner(folder: Path, text: str, corner: str, r2_ohm: float) -> Corner:
+    """Figures of every code and the THD parts of one corner's run. The open copy reads beta
+    with R2 on W, which divides it by 1 + Rw/R2; that divider is taken out here."""
     rows = []
     for code in CODES:
-        values = echoed(text, f"c{code}", f"{corner}, code {code}")
-        missing = [name for name in FIGURES if name not in values]
-        if missing:
-            raise CharacteriseError(f"{corner}, code {code}: the run printed no {', '.join(missing)}")
+        values = echoed(text, f"c{code}", f"{corner}, code {code}", list(FIGURES))
+        beta = values["beta"] * (r2_ohm + values["rw"]) / r2_ohm
         port = read_wrdata(folder / f"port_{code}.txt", 4)
         try:
             fit = fit_admittance(port[:, 0], port[:, 1] + 1j * port[:, 3])
@@ -300,7 +287,7 @@ def read_corner(folder: Path, text: str, corner: str) -> Corner:
             raise CharacteriseError(f"{corner}, code {code}: {error}") from None
         rows.append(
             Row(
-                corner, code, values["gm"], values["rz"], values["core_delay"], values["beta"], values["buffer_delay"],
+                corner, code, values["gm"], values["rz"], values["core_delay"], beta, values["buffer_delay"],
                 values["rw"], values["cz"], values["in"], values["z"], values["w"], values["idd"], fit.l_h, fit.rp_ohm,
             )
         )
@@ -316,16 +303,11 @@ def read_corner(folder: Path, text: str, corner: str) -> Corner:
     return Corner(rows, thd)
 
 
-def bench_levels(design: Design, target: Target, tables_folder: Path, corners: tuple[str, ...]) -> dict[str, Levels]:
-    tables = Tables(tables_folder, tuple(corner_named(name) for name in corners))
-    sizing = sizing_of(design)
-    levels = levels_of(design, list(corners))
-    grid = Grid(list(corners))
-    op = operate(tables, sizing, levels)
-    found = figures(op, sizing, target, levels, grid, tables)
+def bench_levels(tool: Tool, design: Design, target: Target) -> dict[str, Levels]:
+    found, op, levels = tool.figures, tool.op, tool.levels
     assert op.buffer is not None
     out = {}
-    for page, name in enumerate(corners):
+    for page, name in enumerate(found.grid.corners):
         entry = found.at(name, MIDDLE_CODE)
         out[name] = Levels(
             levels.ref, float(levels.z[page]), float(levels.vcn[page]), float(levels.vcp[page]),
@@ -335,36 +317,31 @@ def bench_levels(design: Design, target: Target, tables_folder: Path, corners: t
     return out
 
 
-def predictions(design: Design, target: Target, tables_folder: Path, corners: tuple[str, ...]) -> Figures:
-    tables = Tables(tables_folder, tuple(corner_named(name) for name in corners))
-    sizing = sizing_of(design)
-    levels = levels_of(design, list(corners))
-    grid = Grid(list(corners))
-    op = operate(tables, sizing, levels)
-    return figures(op, sizing, target, levels, grid, tables)
-
-
-def characterise(kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, corners: tuple[str, ...] | None = None) -> dict[str, Corner]:
+def characterise(kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, corners: tuple[str, ...] | None = None) -> tuple[dict[str, Corner], Figures]:
+    """Every corner's figures from the bench, and the tool's for the same corners."""
     names = corners or tuple(c.name for c in CORNERS)
     parts = passives(kit, design, work)
-    levels = bench_levels(design, target, tables_folder, names)
+    tool = tool_point(design, target, tables_folder, names)
+    levels = bench_levels(tool, design, target)
 
     def one(name: str) -> tuple[str, Corner]:
         folder = work / name
         try:
             result = run(kit, folder, deck(kit, design, name, levels[name], parts), "fbvdba.cir")
-            return name, read_corner(folder, result.stdout, name)
+            return name, read_corner(folder, result.stdout, name, design.r2_ohm)
         except SpiceError as error:
             raise CharacteriseError(str(error)) from None
 
     with ThreadPoolExecutor(WORKERS) as pool:
         found = dict(pool.map(one, names))
-    (work / "results.json").write_text(json.dumps({"passives": asdict(parts), "corners": {k: {"rows": [asdict(r) for r in v.rows], "thd": v.thd} for k, v in found.items()}}, indent=1) + "\n")
-    return found
+    corners_out = {k: {"rows": [asdict(r) for r in v.rows], "thd": v.thd} for k, v in found.items()}
+    (work / "results.json").write_text(json.dumps({"passives": asdict(parts), "corners": corners_out}, indent=1) + "\n")
+    return found, tool.figures
 
 
-# bounds of the tool against the bench: each catches a factor of 2 or a swapped sign
-BOUNDS = {"gm": 0.10, "rz": 0.30, "rw": 0.50, "beta": 0.03, "delay": 0.40, "leq": 0.10}
+# bounds of the tool against the bench: each catches a factor of 2 or a swapped sign; leq_hand
+# holds the fitted Leq against (R2 + Rw)(C2 + Cz)/(gm beta) of the bench's own open figures
+BOUNDS = {"gm": 0.10, "rz": 0.30, "rw": 0.45, "beta": 0.03, "delay": 0.40, "leq": 0.10, "leq_hand": 0.10}
 
 
 @dataclass(frozen=True)
@@ -400,8 +377,38 @@ def checks(found: dict[str, Corner], predicted: Figures, design: Design) -> list
             }
             bench = {"gm": row.gm, "rz": row.rz, "rw": row.rw, "beta": row.beta, "delay": row.core_delay + row.buffer_delay}
             out += [Check(name, row.code, key, float(tool[key]), float(bench[key])) for key in tool]
-            out.append(Check(name, row.code, "leq", hand_leq(row, design), row.leq))
+            out.append(Check(name, row.code, "leq", float(predicted.leq[entry]), row.leq))
+            out.append(Check(name, row.code, "leq_hand", hand_leq(row, design), row.leq))
     return out
+
+
+@dataclass(frozen=True)
+class Limit:
+    """The bench's excess delay against Leq/(6 R2) with its own fitted Leq."""
+
+    corner: str
+    code: int
+    delay: float
+    limit: float
+
+    @property
+    def passed(self) -> bool:
+        return 0 <= self.delay <= self.limit
+
+
+def limits(found: dict[str, Corner], design: Design) -> list[Limit]:
+    return [
+        Limit(name, r.code, r.core_delay + r.buffer_delay, r.leq / (6 * design.r2_ohm))
+        for name, corner in found.items()
+        for r in corner.rows
+    ]
+
+
+def closest(delays: list[Limit]) -> Limit:
+    """The delay nearest its limit, or furthest past it; the first of equals."""
+    if not delays:
+        raise CharacteriseError("no delay to hold against its limit")
+    return max(delays, key=lambda d: d.delay / d.limit)
 
 
 def worst(compared: list[Check], figure: str) -> Check:
@@ -412,7 +419,7 @@ def worst(compared: list[Check], figure: str) -> Check:
     return max(chosen, key=lambda c: abs(c.error))
 
 
-def report(found: dict[str, Corner], compared: list[Check], design: Design, made_by: str) -> str:
+def report(found: dict[str, Corner], compared: list[Check], delays: list[Limit], design: Design, made_by: str) -> str:
     lines = [
         f"fbvdba at every corner, made by {made_by}",
         "",
@@ -430,6 +437,11 @@ def report(found: dict[str, Corner], compared: list[Check], design: Design, made
     lines += ["", f"THD at 100 mV and 1 MHz, code {MIDDLE_CODE}", "", "| corner | pair (%) | buffer (%) | block (%) |", "|---|---|---|---|"]
     for name, corner in found.items():
         lines.append(f"| {name} | {corner.thd['pair']:.2f} | {corner.thd['buffer']:.2f} | {corner.thd['block']:.2f} |")
+    near = closest(delays)
+    lines += [
+        "",
+        f"Excess delay nearest its limit Leq/(6 R2): {near.delay * 1e9:.2f} ns against {near.limit * 1e9:.2f} ns at {near.corner}, code {near.code}",
+    ]
     lines += ["", "Tool against bench, worst at each figure", "", "| figure | corner | code | tool | bench | error | bound |", "|---|---|---|---|---|---|---|"]
     for figure in BOUNDS:
         last = worst(compared, figure)

@@ -8,6 +8,7 @@ import shutil
 import sys
 import time
 from pathlib import Path
+from typing import Any
 
 from gyrator import crosscheck, tables
 from gyrator.characterise import CharacteriseError
@@ -71,17 +72,17 @@ def command_characterise(args: argparse.Namespace) -> None:
     kit = load_kit(design.kit)
     work = Path(args.work)
     corners = tuple(c.name for c in chosen_corners(args.corners))
-    found = characterise.characterise(kit, design, target, Path(args.tables), work, corners)
-    predicted = characterise.predictions(design, target, Path(args.tables), corners)
+    found, predicted = characterise.characterise(kit, design, target, Path(args.tables), work, corners)
     compared = characterise.checks(found, predicted, design)
+    delays = characterise.limits(found, design)
     made_by = f"gyrator characterise {args.design} on {time.strftime('%Y-%m-%d')}"
-    text = characterise.report(found, compared, design, made_by)
+    text = characterise.report(found, compared, delays, design, made_by)
     (work / "report.md").write_text(text)
     print(text, end="")
-    failed = [c for c in compared if not c.passed]
-    if failed:
-        told = "; ".join(f"{c.figure} at {c.corner}, code {c.code}: {c.tool:.4g} against {c.bench:.4g}" for c in failed[:6])
-        raise characterise.CharacteriseError(f"{len(failed)} of {len(compared)} tool figures are off the bench: {told}")
+    told = [f"{c.figure} at {c.corner}, code {c.code}: {c.tool:.4g} against {c.bench:.4g}" for c in compared if not c.passed]
+    told += [f"delay at {d.corner}, code {d.code}: {d.delay:.3g} s against {d.limit:.3g} s" for d in delays if not d.passed]
+    if told:
+        raise characterise.CharacteriseError(f"{len(told)} figures are off the tool or past their limit: {'; '.join(told[:6])}")
 
 
 def command_compare(args: argparse.Namespace) -> None:
@@ -119,6 +120,16 @@ def chosen_corners(text: str) -> list[Corner]:
     if text == "all":
         return list(CORNERS)
     return [corner(name) for name in text.split(",")]
+
+
+def against_ngspice(commands: Any, name: str, help_text: str) -> argparse.ArgumentParser:
+    """A command that holds a sized design against ngspice, working in build/NAME."""
+    parser: argparse.ArgumentParser = commands.add_parser(name, help=help_text)
+    parser.add_argument("design", nargs="?", default="build/design/grounded_inductor.json")
+    parser.add_argument("--target", default="targets/grounded_inductor.toml")
+    parser.add_argument("--tables", default="build/gmid")
+    parser.add_argument("--work", default=f"build/{name}")
+    return parser
 
 
 def default_jobs() -> int:
@@ -217,17 +228,9 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("--build", default="build", help="build folder whose design and views a refused target deletes")
     size.add_argument("--out", help="design file; default: BUILD/design/NAME.json")
     size.set_defaults(run=command_size)
-    check = commands.add_parser("compare", help="compare the sizing's figures with a direct operating point at tt and sf_cold")
-    check.add_argument("design", nargs="?", default="build/design/grounded_inductor.json")
-    check.add_argument("--target", default="targets/grounded_inductor.toml")
-    check.add_argument("--tables", default="build/gmid")
-    check.add_argument("--work", default="build/compare")
+    check = against_ngspice(commands, "compare", "compare the sizing's figures with a direct operating point at tt and sf_cold")
     check.set_defaults(run=command_compare)
-    bench = commands.add_parser("characterise", help="simulate the fbvdba at every corner and code, and hold the tool against it")
-    bench.add_argument("design", nargs="?", default="build/design/grounded_inductor.json")
-    bench.add_argument("--target", default="targets/grounded_inductor.toml")
-    bench.add_argument("--tables", default="build/gmid")
-    bench.add_argument("--work", default="build/characterise")
+    bench = against_ngspice(commands, "characterise", "simulate the fbvdba at every corner and code, and hold the tool against it")
     bench.add_argument("--corners", default="all")
     bench.set_defaults(run=command_characterise)
     views = commands.add_parser("views", help="write the netlist, GDS and LEF of every cell from the design")

@@ -18,9 +18,9 @@ from gyrator.corners import corner as corner_named
 from gyrator.design import Design
 from gyrator.kit import Kit
 from gyrator.netlist import um, write_spice
-from gyrator.sized import levels_of, sizing_of
-from gyrator.sizing import MIDDLE_CODE, ROLES, SLICES, Grid, Tables, cascode_capacitance, core_delay, figures, operate
-from gyrator.spice import SpiceError, run
+from gyrator.sized import tool_point
+from gyrator.sizing import MIDDLE_CODE, ROLES, SLICES, cascode_capacitance, core_delay
+from gyrator.spice import SpiceError, echoed, run
 from gyrator.target import Target
 
 GENERATOR = "gyrator compare"
@@ -118,21 +118,11 @@ def deck(kit: Kit, design: Design, corner: str, code: int, tail_drain: float) ->
 
 
 def parse_direct(text: str) -> dict[str, float]:
-    found: dict[str, float] = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] == ["direct"]:
-            if len(words) != 3:
-                raise CompareError(f"direct operating point: garbled line: {line.strip()}")
-            try:
-                found[words[1]] = float(words[2])
-            except ValueError:
-                raise CompareError(f"direct operating point: not a number: {line.strip()}") from None
     wanted = ["gm", "rz", "cz", "delay", *(f"{role}_{p}" for role in PLACES for p in PARAMETERS)]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise CompareError(f"direct operating point printed no {', '.join(missing)}")
-    return found
+    try:
+        return echoed(text, "direct", "direct operating point", wanted)
+    except SpiceError as error:
+        raise CompareError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -173,13 +163,9 @@ def direct_figures(found: dict[str, float]) -> dict[str, float]:
 def compare(
     kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, names: tuple[str, ...] = CORNERS_COMPARED
 ) -> list[Compared]:
-    tables = Tables(tables_folder, tuple(corner_named(name) for name in names))
-    sizing = sizing_of(design)
-    levels = levels_of(design, tables.names())
-    grid = Grid(tables.names())
-    op = operate(tables, sizing, levels)
-    predicted = figures(op, sizing, target, levels, grid, tables)
-    delay = core_delay(op, sizing, grid)
+    point = tool_point(design, target, tables_folder, names)
+    sizing, op, predicted = point.sizing, point.op, point.figures
+    delay = core_delay(op, sizing, predicted.grid)
     # the deck has no buffer, so only the cascodes' part of Cz is compared
     cz = cascode_capacitance(op, sizing)
     compared: list[Compared] = []

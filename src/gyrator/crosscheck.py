@@ -10,7 +10,7 @@ from pathlib import Path
 from gyrator.corners import Corner
 from gyrator.kit import Kit
 from gyrator.lookup import Table
-from gyrator.spice import run
+from gyrator.spice import SpiceError, echoed, run
 from gyrator.tables import TableError
 
 
@@ -87,19 +87,11 @@ def direct_deck(kit: Kit, corner: Corner, vgs: dict[tuple[str, int], float]) -> 
 
 
 def parse_direct(text: str) -> dict[str, float]:
-    found: dict[str, float] = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "direct":
-            try:
-                found[words[1]] = float(words[2])
-            except ValueError:
-                raise TableError(f"direct operating point: not a number: {line.strip()}") from None
     wanted = [f"{tag_of(device, index)}_{q}" for device in TAGS for index in range(len(PROBES)) for q in QUANTITIES]
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise TableError(f"direct operating point printed no {', '.join(missing)}")
-    return found
+    try:
+        return echoed(text, "direct", "direct operating point", wanted)
+    except SpiceError as error:
+        raise TableError(str(error)) from None
 
 
 def check_corner(kit: Kit, corner: Corner, tables: Path, work: Path) -> list[Compared]:

@@ -81,6 +81,11 @@ class Points:
         return Point(**{name: float(getattr(self, name)[index]) for name in Point.__dataclass_fields__})
 
 
+def inside(values: np.ndarray, axis: np.ndarray) -> np.ndarray:
+    """A voltage for a lookup, held on the grid; margins are always taken from the true value."""
+    return np.asarray(np.clip(values, axis[0], axis[-1]))
+
+
 def figures(value: dict[str, np.ndarray], vgs: np.ndarray, width: float) -> dict[str, np.ndarray]:
     """The figures of Point from interpolated values, an entry for each point."""
     current = np.exp(value["log_id"])

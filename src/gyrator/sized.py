@@ -2,10 +2,16 @@
 
 from __future__ import annotations
 
+from dataclasses import dataclass
+from pathlib import Path
+
 import numpy as np
 
+from gyrator.corners import corner as corner_named
 from gyrator.design import Bias, BufferSizes, Design, DesignError, OutputStageSizes, Size, TransconductorSizes
-from gyrator.sizing import INPUTS, MIDDLE_CODE, SLICES, Device, Figures, Levels, Result, Sizing
+from gyrator.sizing import (
+    INPUTS, MIDDLE_CODE, SLICES, Device, Figures, Grid, Levels, Operating, Result, Sizing, Tables, figures, operate, port_current, w_swing,
+)
 from gyrator.target import Target
 
 
@@ -46,7 +52,7 @@ def report(result: Result, target: Target, scaled: Result | None = None) -> str:
     f = result.figures
     middle = f.at("tt", MIDDLE_CODE)
     short = "" if s.r2_ohm >= target.req_kohm * 1e3 else f", below the target's Req of {target.req_kohm:g} kOhm"
-    w_thd, z_thd = worst_entry(f, f.w_range_thd), worst_entry(f, f.z_range_thd)
+    thd = thd_point(result, target)
     lines = [
         f"sized {target.name} for Leq {target.leq_uh:g} uH and Req {target.req_kohm:g} kOhm, input pair {s.input}",
         f"  R2 {s.r2_ohm / 1e3:.3f} kOhm{short}, C2 {s.c2_f * 1e12:.4f} pF, gm {result.gm_middle_tt * 1e6:.2f} uS at the middle code at tt",
@@ -56,8 +62,7 @@ def report(result: Result, target: Target, scaled: Result | None = None) -> str:
         f"excess delay {f.tau[middle] * 1e9:.2f} ns with the transconductor (tt, code {MIDDLE_CODE})",
         f"  {result.placed.describe()}",
         f"  Z {result.levels.z.min():.3f} to {result.levels.z.max():.3f} V over the corners, Cz {s.cz_f * 1e15:.1f} fF",
-        f"  at the thd point (100 mV, code {MIDDLE_CODE}), not a budget: W range {f.w_range_thd[w_thd]:.3f} V at {label(f, w_thd)}, "
-        f"Z range {f.z_range_thd[z_thd]:.3f} V at {label(f, z_thd)}",
+        f"  at the thd point (100 mV, code {MIDDLE_CODE}), not a budget: {thd}",
         "",
         "  device     model                      W (um)    L (um)  nf",
     ]
@@ -83,13 +88,22 @@ def report(result: Result, target: Target, scaled: Result | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def worst_entry(f: Figures, values: np.ndarray) -> int:
-    return int(np.argmin(values))
-
-
-def label(f: Figures, entry: int) -> str:
-    corner, code = f.grid.label(entry)
-    return f"{corner}, code {code}"
+def thd_point(result: Result, target: Target) -> str:
+    """The W and Z ranges at the thd point, the middle code only, at their worst corners."""
+    f = result.figures
+    middle = np.flatnonzero(f.grid.codes == MIDDLE_CODE)
+    w_entry = int(middle[np.argmin(f.w_range_thd[middle])])
+    z_entry = int(middle[np.argmin(f.z_range_thd[middle])])
+    swing = w_swing(target, result.sizing.r2_ohm, MIDDLE_CODE, thd=True)
+    peak = port_current(target, MIDDLE_CODE, thd=True)
+    if np.isfinite(f.w_range_thd[w_entry]):
+        w_text = f"W range {f.w_range_thd[w_entry]:.3f} V at {f.grid.label(w_entry)[0]}"
+    else:
+        w_text = f"the buffer cannot source the peak current ({peak * 1e6:.1f} uA against {result.sizing.buffer_a * 1e6:.1f} uA)"
+    return (
+        f"W swings {swing:.3f} V peak about REF {result.ref:.3f} V, {w_text}; "
+        f"Z range {f.z_range_thd[z_entry]:.3f} V at {f.grid.label(z_entry)[0]}"
+    )
 
 
 def corner_table(result: Result) -> str:
@@ -142,3 +156,21 @@ def levels_of(design: Design, corners: list[str]) -> Levels:
         raise DesignError(f"design {design.name}: REF must be one value at every corner")
     values = {key: np.array([getattr(f, key) for f in found]) for key in ("z_v", "vcn_v", "vcp_v")}
     return Levels(found[0].ref_v, values["z_v"], values["vcn_v"], values["vcp_v"])
+
+
+@dataclass(frozen=True)
+class Tool:
+    """The tool's operating point and figures of a design at some corners, as a bench holds it against."""
+
+    sizing: Sizing
+    levels: Levels
+    op: Operating
+    figures: Figures
+
+
+def tool_point(design: Design, target: Target, tables_folder: Path, corners: tuple[str, ...]) -> Tool:
+    tables = Tables(tables_folder, tuple(corner_named(name) for name in corners))
+    sizing = sizing_of(design)
+    levels = levels_of(design, list(corners))
+    op = operate(tables, sizing, levels)
+    return Tool(sizing, levels, op, figures(op, sizing, target, levels, Grid(list(corners)), tables))

@@ -16,7 +16,7 @@ import numpy as np
 
 from gyrator import buffer as buffers
 from gyrator.corners import CORNERS, Corner
-from gyrator.lookup import Points, Table
+from gyrator.lookup import Points, Table, inside
 from gyrator.target import Target
 from gyrator.tables import TableError
 
@@ -37,6 +37,9 @@ DELAY_DESIGN = 0.6
 RW_SHARE = 0.05
 # share of the target's supply current spent by the tails and the z- branches at the top code
 SUPPLY_SHARE = 0.4
+# the gm reference and the code mirrors are not sized yet, so the supply budget takes them at
+# the plan's first estimate
+BIAS_CURRENT_A = 20e-6
 # R2 steps down the E12 series from the target's Req until every budget holds
 R2_STEPS = (1.0, 0.82, 0.68, 0.56, 0.47, 0.39, 0.33, 0.27, 0.22)
 TAIL_L_UM, TAIL_GM_ID = 1.0, 13.0
@@ -146,11 +149,6 @@ class Tables:
 
     def names(self) -> list[str]:
         return [c.name for c in self.corners]
-
-
-def inside(values: np.ndarray, axis: np.ndarray) -> np.ndarray:
-    """A voltage for a lookup, held on the grid; margins are always taken from the true value."""
-    return np.asarray(np.clip(values, axis[0], axis[-1]))
 
 
 def bias(table: Table, device: Device, current: np.ndarray, vds: np.ndarray, vsb: np.ndarray, page: np.ndarray) -> Points:
@@ -484,7 +482,7 @@ def gain_limit(target: Target, code: int, r2_ohm: float) -> float:
 
 
 def budgets(found: Figures, target: Target, levels: Levels, r2_ohm: float) -> list[Budget]:
-    rz_c2, gain, margin, z_range, rails, rw, delay, w_range = [], [], [], [], [], [], [], []
+    rz_c2, gain, margin, z_range, rails, rw, delay, w_range, supply = [], [], [], [], [], [], [], [], []
     for page, corner in enumerate(found.grid.corners):
         rails.append(Budget("cascode gate level", "V", BIAS_RAIL_V, float(levels.vcp[page]), corner, SLICES - 1, "VCP above VSS"))
         rails.append(Budget("cascode gate level", "V", BIAS_RAIL_V, VDD - float(levels.vcn[page]), corner, SLICES - 1, "VCN below VDD"))
@@ -499,7 +497,9 @@ def budgets(found: Figures, target: Target, levels: Levels, r2_ohm: float) -> li
         rw.append(Budget("Rw", "ohm", RW_SHARE * r2_ohm, float(found.rw[entry]), corner, code, most=True))
         limit = float(found.leq[entry]) / (6 * r2_ohm)
         delay.append(Budget("excess delay", "ns", limit * 1e9, float(found.tau[entry]) * 1e9, corner, code, "Leq/(6 R2)", most=True))
-    return [worst(rz_c2), worst(gain), worst(margin), worst(z_range), worst(w_range), worst(rw), worst(delay), worst(rails)]
+        total = (float(found.current[entry]) + BIAS_CURRENT_A) * 1e6
+        supply.append(Budget("supply current", "uA", target.current_ua, total, corner, code, "reference and mirrors at 20 uA", most=True))
+    return [worst(rz_c2), worst(gain), worst(margin), worst(z_range), worst(w_range), worst(rw), worst(delay), worst(supply), worst(rails)]
 
 
 def round_width(w_um: float) -> int:

@@ -52,6 +52,29 @@ def run(kit: Kit, folder: Path, deck: str, name: str = "deck.cir") -> Run:
     return Run(folder, done.stdout, version.group(0) if version else "ngspice")
 
 
+def echoed(text: str, tag: str, where: str, wanted: list[str] | None = None) -> dict[str, float]:
+    """Every "tag name value" line of a run's output. A line of the tag in another shape, a value
+    that is no finite number, or a wanted name that was not printed fails."""
+    found: dict[str, float] = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != [tag]:
+            continue
+        if len(words) != 3:
+            raise SpiceError(f"{where}: garbled line: {line.strip()}")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise SpiceError(f"{where}: not a number: {line.strip()}") from None
+        if not np.isfinite(value):
+            raise SpiceError(f"{where}: not finite: {line.strip()}")
+        found[words[1]] = value
+    missing = [name for name in wanted or [] if name not in found]
+    if missing:
+        raise SpiceError(f"{where} printed no {', '.join(missing)}")
+    return found
+
+
 def is_number(word: str) -> bool:
     try:
         float(word)

@@ -24,7 +24,7 @@ The transconductor is the core of doc/transconductor.md, and the whole cell is d
 | shunt | buffer, sinks at W | nfet_01v8 | 0.5 | 16 |
 | source | buffer, feeds node X | pfet_01v8 | 1 | 10 |
 
-Every unit is drawn in whole fingers of 5 um, the width of the tables' device, and at least one. The kit's models are binned by width, and at L = 6 um a 7.57 um finger of pfet_01v8 shows four times the gds per um of a 5 um finger (ngspice, tt). A device narrower than two fingers therefore runs at a higher gm/ID than aimed at, and the budgets are taken at the drawn size.
+Every unit is drawn in whole fingers of 5 um, the width of the tables' device, and at least one. The kit's models are binned by width, and at L = 6 um a 7.57 um finger of pfet_01v8 shows four times the gds per um of a 5 um finger (a one-off ngspice-45 operating point at tt on 2026-12-25). A device narrower than two fingers therefore runs at a higher gm/ID than aimed at, and the budgets are taken at the drawn size.
 
 The tail and the z- branches spend 40% of the target's supply current at the top code. The buffer idles at twice the largest peak port current of the binding benches (the wake drive at every code and the sine at the middle code), which is 8 uA at 10 mV, 2 MHz and the top code.
 
@@ -83,9 +83,10 @@ The excess delay of the transconductor is the mean of its two paths to z-: the B
 | W range at the binding swings | at both peaks of W the follower and its source device keep 50 mV above Vdsat, and the follower sources no more than its quiescent current |
 | Rw | at most 5% of R2 |
 | excess delay | transconductor and buffer at most Leq/(6 R2), with the Leq of that corner and code |
+| supply current | tails, z- branches and the buffer at each code, with the reference and mirrors taken at 20 uA until they are sized, at most the target's supply current |
 | cascode gate level | VCP at least 0.15 V above VSS and VCN at least 0.15 V below VDD |
 
-The binding swing of W is the port amplitude times R2/(w Leq), at the sine frequency for the middle code and at the wake frequency for every code. The shunt device may leave saturation at the low peak, because the loop raises its gate until it sinks the current. The W and Z ranges at the thd point (100 mV at the sine frequency, middle code) are printed beside the budgets and never stop the tool.
+The binding swing of W is the port amplitude times R2/(w Leq), at the sine frequency for the middle code and at the wake frequency for every code. The shunt device may leave saturation at the low peak, because the loop raises its gate until it sinks the current. The W and Z ranges at the thd point (100 mV at the sine frequency, middle code) are printed beside the budgets and never stop the tool. Where the peak port current there exceeds the buffer's quiescent current, the report says so with both currents.
 
 ## Default design
 
@@ -103,7 +104,7 @@ From `gyrator size targets/grounded_inductor.toml` on 2026-12-25, on the tables 
 | Z | 0.933 to 1.067 V over the corners |
 | lengths | n mirror 1 um, n cascode 3 um, p mirror 1 um, p cascode 4 um |
 
-At 10 and 8.2 kOhm and at 6.8 kOhm no shape holds Rz C2 at 1.5 times its limit and the delay at 0.6 of its limit together. At 8.2 kOhm the shape with 1 um mirrors and a 4 um n cascode holds every budget itself (Rz C2 115 us, delay 1.31 ns against 1.76 ns) but not the factors.
+At 10 and 8.2 kOhm and at 6.8 kOhm no shape holds Rz C2 at 1.5 times its limit and the delay at 0.6 of its limit together. At 8.2 kOhm the shape with 1 um mirrors and a 4 um n cascode holds every budget itself (Rz C2 115 us, delay 1.31 ns against 1.76 ns) but not the factors (``sizing.place`` with each shape at 8.2 kOhm, a one-off script on 2026-12-25).
 
 | budget | worst at | value | limit | margin |
 |---|---|---|---|---|
@@ -114,6 +115,7 @@ At 10 and 8.2 kOhm and at 6.8 kOhm no shape holds Rz C2 at 1.5 times its limit a
 | W range at the binding swings | sf_hot, code 1 | 0.1361 V | 0.05 V | 0.08611 V |
 | Rw | sf_hot, code 0 | 50.96 ohm | 280 ohm | 229 ohm |
 | excess delay (Leq/(6 R2)) | fs_cold, code 3 | 1.457 ns | 2.51 ns | 1.052 ns |
+| supply current (reference and mirrors at 20 uA) | tt, code 3 | 95.92 uA | 150 uA | 54.08 uA |
 | cascode gate level (VCP above VSS) | sf_cold, code 3 | 0.1854 V | 0.15 V | 0.03539 V |
 
 The middle and top codes at each corner follow, from the same run. gm moves with temperature at the middle code because the bias currents are held equal at every corner here. The constant-gm reference of a later issue sets it.

@@ -53,12 +53,12 @@ The replica diode sits at a VSD near its VSG, so it sets the tails about 13% abo
 
 The three matched groups are stacked, each in its own guard ring: the NMOS mirror in a p+ tap ring on VSS, the input pair and the tail sources each in an n+ tap ring on VDD. Each row is mirrored about its middle (A1 B1 A2 B2 ... A4 B4 B4 A4 ... B1 A1, and the same for the tails and the mirror), and a dummy tied to the row's rail sits at each end. Source and drain tracks run in metal 2 above each row and gate tracks below it, and metal-3 risers join a net's tracks across rows. Pins are metal 2 at the right-hand end of one track of each port.
 
-The run of `signoff run signoff/grounded_inductor.toml` on 2026-12-25 on the sized design gave the following for this cell.
+The run of `signoff run signoff/grounded_inductor.toml` inside `.ci/run` on a fresh clone of commit 75800d5 (2026-12-25) gave the following for this cell.
 
 | check | result |
 |---|---|
 | drc (KLayout and Magic) | pass |
 | lvs | pass, 36 devices and 12 ports |
-| pex | pass, 538.8 fF in all |
-| lef | pass, 69.43 um by 37.395 um, 12 pins |
-| area | 2596.3 um2 |
+| pex | pass, 326.0 fF of wiring |
+| lef | pass, 34.79 um by 39.195 um, 12 pins |
+| area | 1363.6 um2 |
