@@ -6,7 +6,7 @@ DESIGN := build/design/grounded_inductor.json
 TABLES := build/gmid/built
 SOURCES := $(wildcard src/gyrator/*.py src/gyrator/*/*.py)
 
-.PHONY: all env tables size views study paper crosscheck compare characterise plots bench-tables bench-lookup check test typecheck clean
+.PHONY: all env tables size views study paper crosscheck compare characterise characterise-bias guard-rings plots bench-tables bench-lookup check test typecheck clean
 
 all: $(DESIGN)
 	$(MAKE) --no-print-directory views
@@ -33,7 +33,7 @@ size: env $(TABLES)
 
 # views are written from the design as it stands, never re-sized: this is also the build of every planted fault
 views: env
-	$(BIN)/gyrator views $(DESIGN) --build build
+	PYTHONPATH=src $(BIN)/gyrator views $(DESIGN) --build build
 
 study: env
 	$(BIN)/gyrator study --out study/paper
@@ -50,6 +50,18 @@ compare: env $(DESIGN)
 # the fbvdba at every corner and code; the decks of candidate A in study/buffer are copies of these
 characterise: env $(DESIGN)
 	$(BIN)/gyrator characterise $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise
+
+# the reference, the mirrors and the transconductor core at every corner and code
+characterise-bias: env $(DESIGN)
+	$(BIN)/gyrator characterise-bias $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise-bias
+
+# the project's own guard-ring check on every drawn cell; a cell without its groups file fails
+LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+guard-rings:
+	@test -n "$(wildcard build/gds/*.gds)" || { echo "guard rings: no GDS in build/gds"; exit 1; }
+	@status=0; for gds in build/gds/*.gds; do \
+		klayout -b -r checks/guard_ring.py -rd gds=$$gds -rd groups=$${gds%.gds}.groups.json -rd lyp=$(LYP) || status=1; \
+	done; exit $$status
 
 plots: env $(TABLES)
 	$(BIN)/gyrator plots --tables build/gmid --corner tt --out doc/figures
@@ -68,7 +80,7 @@ typecheck: env
 	$(BIN)/mypy
 
 # pending is printed whatever the verdict
-check: all study crosscheck compare characterise paper test typecheck
+check: all study crosscheck compare characterise characterise-bias guard-rings paper test typecheck
 	signoff run signoff/grounded_inductor.toml -v; status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

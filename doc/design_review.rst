@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
 
 Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
 
@@ -189,6 +189,51 @@ Severity is high where the case makes a row of the specification fail or a check
      - low
      - The comment now reads 24 to 32%.
      - The comment in src/gyrator/sizing.py and miss:sizing_delay.
+   * - G1
+     - A fault patch applied to a copy of the project was never built into its views: make views ran the package installed in editable mode, which points at the original sources, so the patched layout writer was not used.
+     - high
+     - make views puts the copy's own src first on PYTHONPATH.
+     - Both faults of signoff/grounded_inductor.toml in signoff run (guard_ring_deleted, bias_rail_short).
+   * - G2
+     - The first off-current sum read 0.17 nA at ff_hot against 0.67 nA simulated, because it left out the junctions of Rb to the substrate (36 pA a segment at 1.8 V).
+     - medium
+     - The bias run measures one segment's junction current at every point, and the sum adds it for all segments.
+     - The off-current check of ``gyrator characterise-bias`` (40% bound), tests/test_characterise_bias.py.
+   * - G3
+     - The first gm of a slice read half the expected value, because it took the z- current through ZN alone and left out the A side, which reaches Z through YN and the p mirror.
+     - medium
+     - gm is read as the current through ZN less that through YN.
+     - The gm Rb/2 check of ``gyrator characterise-bias`` (15% bound).
+   * - G4
+     - With the buffer at 22.5 uA, the grounded copy of the fbvdba bench found an operating point with IN at 2e15 V at sf_hot, code 3, where R2's voltage-dependent body carries no current, and the characterisation stopped.
+     - medium
+     - A teraohm from IN to REF in the bench gives the operating point a DC path at IN. It shifts the port's conductance by less than 1e-8 of 1/R2.
+     - ``gyrator characterise`` at every corner (make check).
+   * - B1
+     - In a transient of the fbvdba characterisation deck at tt, with ideal bias, the z- stage rings at about 17 MHz from t = 0 (YN -0.07 to 1.45 V, Z 0.90 to 1.05 V). The stage alone keeps ringing after a 0.1 uA kick, and 1 pF from Y to VDD settles it. No check runs the stage in a transient.
+     - high
+     - None in this change: the Y node needs a dominant pole or a smaller p cascode, in the fbvdba.
+     - Open: miss:zstage_ringing.
+   * - B2
+     - VCP starts from VDD at wake and drives the gates of the p cascodes (about 1200 um2) from one reference current: it settled 2.3 to 3.0 us after EN at every corner, past the 2 us wake limit.
+     - high
+     - The VCP generator is four columns in parallel at the same density (7.5 uA), and the characterisation loads VCN and VCP with a z- stage and VBW with the buffer's source.
+     - ``gyrator characterise-bias``: VCP settles to 10 mV in 0.79 to 1.10 us, and a line that takes longer than the wake limit fails the command.
+   * - B3
+     - The start-up leg fired only on an EN edge: with VDD and EN ramping together over 10 us, SU stayed at 0.15 to 0.39 V and the reference started from leakage after 0.1 to 5 ms.
+     - medium
+     - KICK, a p device used as a capacitor from VDD to SU, lifts SU with the supply. A reference that stops while EN and VDD stay high is still not restarted.
+     - ``gyrator characterise-bias``: the copy with its supply ramped over 10 us is settled at the end of the ramp at every corner. Open for the drop-out: miss:startup_dropout.
+   * - B4
+     - ngspice keeps the body of res_xhigh_po flat over temperature, because it is a voltage-dependent resistor (147.29 kohm at -40, 27 and 85 C for 0.35 by 20 um), so the tool's Leq over temperature left out R2's -2.47e-3 per K.
+     - medium
+     - The tool reads tc1 and tc2 of the body from the kit's model card and applies them where ngspice reads R2 flat. Every bench still sees a flat R2.
+     - tests/test_bias.py (the card by hand, a garbled card, flat and moving R2). Open for the benches: miss:r2_tc_ngspice.
+   * - B5
+     - The sizing report given to the review was written before the cells' own supply current was read from the right source, and showed a negative current.
+     - low
+     - The report was regenerated; the supply of the two cells is read from their own source in the bias run.
+     - The bias run of ``gyrator size`` (make).
 
 Second review of the plan
 -------------------------

@@ -65,6 +65,26 @@ def test_budget_just_inside_and_past(name: str, inside: dict[str, float], outsid
     assert not judged(figures_of(GRID, **outside), levels_of(GRID))[name].passed
 
 
+def test_supply_with_the_bias_cells_own_current_just_inside_and_past() -> None:
+    # 150 uA less 14 uA of the reference and mirrors
+    def supply(current_ua: float) -> Budget:
+        found = figures_of(GRID, current_ua=current_ua)
+        return {b.name: b for b in sizing.budgets(found, load(DEFAULT), levels_of(GRID), R2_OHM, 14e-6)}["supply current"]
+
+    assert supply(135.99).passed and not supply(136.01).passed
+    assert supply(135.99).where == "with the reference and mirrors"
+
+
+def test_buffer_takes_whole_tails(monkeypatch: pytest.MonkeyPatch) -> None:
+    target = load(DEFAULT)
+    monkeypatch.setattr(sizing, "buffer_current", lambda target: 15e-6)
+    assert sizing.buffer_share(target, 7.5e-6) == 2
+    monkeypatch.setattr(sizing, "buffer_current", lambda target: 15.01e-6)
+    assert sizing.buffer_share(target, 7.5e-6) == 3
+    monkeypatch.setattr(sizing, "buffer_current", lambda target: 1e-9)
+    assert sizing.buffer_share(target, 7.5e-6) == 1
+
+
 def test_gate_levels_just_inside_and_past() -> None:
     found = figures_of(GRID)
     assert judged(found, levels_of(GRID, vcp=0.1501))["cascode gate level"].passed
@@ -276,7 +296,10 @@ def test_design_file_round_trips_to_the_sizing(sized_at_tt: sizing.Result) -> No
     from gyrator.design import DesignError
     from gyrator.sized import design_of, levels_of, sizing_of
 
-    design = design_of(sized_at_tt, load(DEFAULT), "case")
+    from gyrator.design import load as load_design
+
+    drawn = load_design(CASES / "design_default.json")
+    design = design_of(sized_at_tt, load(DEFAULT), "case", drawn.reference, drawn.mirrors)
     again = sizing_of(design)
     for role, device in sized_at_tt.sizing.devices.items():
         assert again.devices[role] == device

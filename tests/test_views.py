@@ -8,6 +8,7 @@ import gdstk
 import pytest
 
 from gyrator.cells import transconductor
+from gyrator.cells.drawn import CellView
 from gyrator.design import Design
 from gyrator.kit import Kit
 
@@ -45,12 +46,16 @@ def devices_in_gds(path: Path, kit: Kit) -> list[Device]:
     return found
 
 
+RESISTOR = re.compile(r"^X\S+ \S+ \S+ \S+ sky130_fd_pr__res_generic_nd w=(\S+) l=(\S+)$")
+
+
 def devices_in_spice(path: Path, kit: Kit) -> list[Device]:
+    """Every transistor line; resistor segments are left to resistors_in_spice."""
     kinds = {kit.device(kind): kind for kind in ("nfet", "pfet")}
     line = re.compile(r"^X\S+ \S+ \S+ \S+ \S+ (\S+) w=(\S+) l=(\S+) nf=(\d+)$")
     found: list[Device] = []
     for text in path.read_text().splitlines():
-        if not text.startswith("X"):
+        if not text.startswith("X") or RESISTOR.match(text):
             continue
         match = line.match(text)
         assert match, f"unparsed device line: {text}"
@@ -59,13 +64,55 @@ def devices_in_spice(path: Path, kit: Kit) -> list[Device]:
     return found
 
 
+def resistors_in_spice(path: Path) -> list[tuple[int, int]]:
+    return [(nm(float(m.group(1))), nm(float(m.group(2)))) for m in map(RESISTOR.match, path.read_text().splitlines()) if m]
+
+
+def resistors_in_gds(path: Path, kit: Kit) -> list[tuple[int, int]]:
+    """(W, L) of every diff.res body."""
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    found = []
+    for body in gdstk.boolean(polygons(cell, kit, "diff.res"), [], "or"):
+        (x0, y0), (x1, y1) = body.bounding_box()
+        found.append((nm(x1 - x0), nm(y1 - y0)))
+    return found
+
+
+def drawn_cells(kit: Kit, design: Design) -> dict[str, CellView]:
+    from gyrator.cells import bias_mirrors, gm_reference
+
+    return {
+        "transconductor": transconductor.build(kit, design.transconductor),
+        "gm_reference": gm_reference.build(kit, design),
+        "bias_mirrors": bias_mirrors.build(kit, design),
+    }
+
+
 def test_gds_and_netlist_agree_on_every_device(built: Path, kit: Kit, design: Design) -> None:
-    cell = transconductor.build(kit, design.transconductor)
-    dummies = [(kind, s.w_nm, s.l_nm, s.nf) for kind, s in cell.dummies]
-    drawn = devices_in_gds(built / "gds" / "transconductor.gds", kit)
-    listed = devices_in_spice(built / "spice" / "transconductor.spice", kit)
-    assert listed
-    assert Counter(drawn) == Counter(listed + dummies)
+    for name, cell in drawn_cells(kit, design).items():
+        dummies = [(kind, s.w_nm, s.l_nm, s.nf) for kind, s in cell.dummies]
+        drawn = devices_in_gds(built / "gds" / f"{name}.gds", kit)
+        listed = devices_in_spice(built / "spice" / f"{name}.spice", kit)
+        assert listed
+        assert Counter(drawn) == Counter(listed + dummies), name
+        assert Counter(resistors_in_gds(built / "gds" / f"{name}.gds", kit)) == Counter(resistors_in_spice(built / "spice" / f"{name}.spice")), name
+
+
+def test_rb_segments_and_their_dummies(built: Path, design: Design) -> None:
+    ref = design.reference
+    segments = resistors_in_spice(built / "spice" / "gm_reference.spice")
+    assert segments == [(ref.rb_w_nm, ref.rb_l_nm)] * (ref.rb_segments + 2)
+
+
+def test_groups_file_names_every_ring(built: Path, kit: Kit, design: Design) -> None:
+    import json
+
+    for name, cell in drawn_cells(kit, design).items():
+        found = json.loads((built / "gds" / f"{name}.groups.json").read_text())
+        assert found["cell"] == name
+        assert [g["name"] for g in found["groups"]] == [g.name for g in cell.groups]
+        kinds = {(g["devices"], g["ring"], g["net"]) for g in found["groups"]}
+        assert kinds <= {("nfet", "ptap", "VSS"), ("pfet", "ntap", "VDD"), ("res_nd", "ptap", "VSS")}
 
 
 def test_reader_sees_fingers_and_width(kit: Kit, tmp_path: Path) -> None:
@@ -80,9 +127,10 @@ def test_reader_sees_fingers_and_width(kit: Kit, tmp_path: Path) -> None:
 
 
 def test_every_pfet_is_at_least_quarter_micron(built: Path, kit: Kit) -> None:
-    drawn = devices_in_gds(built / "gds" / "transconductor.gds", kit)
-    assert [d for d in drawn if d[0] == "pfet"]
-    assert all(l >= 250 for kind, _, l, _ in drawn if kind == "pfet")
+    for path in (built / "gds").glob("*.gds"):
+        drawn = devices_in_gds(path, kit)
+        assert [d for d in drawn if d[0] == "pfet"]
+        assert all(l >= 250 for kind, _, l, _ in drawn if kind == "pfet"), path.name
 
 
 def test_no_multiplier_on_any_instance(built: Path) -> None:
@@ -92,9 +140,10 @@ def test_no_multiplier_on_any_instance(built: Path) -> None:
 
 
 def test_every_port_has_one_pin(built: Path, kit: Kit, design: Design) -> None:
-    cell = gdstk.read_gds(str(built / "gds" / "transconductor.gds")).top_level()[0]
-    labels = Counter(label.text for label in cell.labels)
-    assert labels == Counter(transconductor.ports(design.transconductor.slices))
+    for name, view in drawn_cells(kit, design).items():
+        cell = gdstk.read_gds(str(built / "gds" / f"{name}.gds")).top_level()[0]
+        labels = Counter(label.text for label in cell.labels)
+        assert labels == Counter(view.subckt.ports), name
 
 
 def test_views_name_their_generator(built: Path) -> None:

@@ -186,6 +186,9 @@ def deck(kit: Kit, design: Design, corner: str, level: Levels, parts: Passives) 
         f"XR2 w2 in2 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l={parts.r2_l_um:g}",
         f"XC2 z2 0 sky130_fd_pr__cap_mim_m3_1 w={parts.c2_side_um:g} l={parts.c2_side_um:g}",
         "Iport 0 in2 dc 0 ac 0 sin(0 {port_amp} 1meg)",
+        # a teraohm to REF gives the operating point a DC path at IN; without it the search can land
+        # where R2's voltage-dependent body carries no current with IN at 1e15 V (sf_hot, code 3)
+        "Rkeep in2 ref 1e12",
         f".nodeset v(in2)={level.ref:g} v(z2)={level.z:g} v(w2)={level.ref:g}",
         # the sources of the slices that are off float, and trapezoidal steps stall on them
         ".option method=gear",

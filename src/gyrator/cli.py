@@ -7,10 +7,13 @@ import os
 import shutil
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 from typing import Any
 
 from gyrator import crosscheck, tables
+from gyrator.bias import BiasError
+from gyrator.characterise_bias import CharacteriseBiasError
 from gyrator.characterise import CharacteriseError
 from gyrator.compare import CompareError
 from gyrator import design as designs
@@ -29,7 +32,8 @@ from gyrator.views import clear, write_views
 
 ERRORS = (
     CornerError, DesignError, KitError, LayoutError, MeasureError, NetlistError, PaperError, SizingError, SpiceError, TableError,
-    TargetError, ValueError, CompareError, CharacteriseError,
+    TargetError, ValueError, CompareError, CharacteriseError, BiasError,
+    CharacteriseBiasError,
 )
 
 
@@ -40,24 +44,40 @@ def clear_design(build: Path) -> None:
 
 
 def command_size(args: argparse.Namespace) -> None:
-    from gyrator import sized, sizing
+    from gyrator import bias, sized, sizing
     from gyrator import target as targets
 
     build = Path(args.build)
     try:
         target = targets.load(Path(args.target))
-        load_kit(target.kit)
+        kit = load_kit(target.kit)
         found = sizing.Tables(Path(args.tables), tuple(chosen_corners(args.corners)))
         result = sizing.size(found, target, args.input)
         scaled = sizing.same_lengths(found, result, target, 2.0)
+        reference, mirrors = bias.sizes(found, result.sizing)
+        work = build / "bias"
+        reference = bias.with_segment(kit, reference, work)
+        design = sized.design_of(result, target, f"gyrator size {args.target} --input {args.input}", reference, mirrors)
+        runs = bias.bias_run(kit, design, bias.tool_loads(found, result.sizing, result.levels), work)
+        design = replace(design, reference=replace(design.reference, rb_off_a=runs[bias.OFF_CORNER].rb_off_a))
+        off_aim = bias.reference_check(runs["tt"].iref_a, reference.current_a)
+        if off_aim:
+            raise bias.BiasError(off_aim)
+        checked = bias.biased(Path(args.tables), result.sizing, target, result.ref, runs)
+        currents = bias.off_current(kit, design, found)
+        extra = bias.report(design, runs, checked, currents)
+        failed = [b for b in [*checked.budgets, bias.shutdown_budget(currents)] if not b.passed]
+        if failed:
+            print(extra, end="")
+            told = "; ".join(f"{b.name} is {b.value:.4g} {b.unit} against {b.limit:.4g} {b.unit} at {b.corner}, code {b.code}" for b in failed)
+            raise sizing.SizingError(f"infeasible with its own bias: {told}")
     except ERRORS:
         clear_design(build)
         raise
-    design = sized.design_of(result, target, f"gyrator size {args.target} --input {args.input}")
     out = Path(args.out) if args.out else build / "design" / f"{target.name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(design.to_json())
-    text = sized.report(result, target, scaled)
+    text = sized.report(result, target, scaled) + "\n" + extra
     out.with_suffix(".txt").write_text(text + "\n" + sized.corner_table(result))
     print(text, end="")
     print(f"wrote {out} and {out.with_suffix('.txt')}")
@@ -83,6 +103,30 @@ def command_characterise(args: argparse.Namespace) -> None:
     told += [f"delay at {d.corner}, code {d.code}: {d.delay:.3g} s against {d.limit:.3g} s" for d in delays if not d.passed]
     if told:
         raise characterise.CharacteriseError(f"{len(told)} figures are off the tool or past their limit: {'; '.join(told[:6])}")
+
+
+def command_characterise_bias(args: argparse.Namespace) -> None:
+    from gyrator import characterise_bias as bench
+
+    design = designs.load(Path(args.design))
+    kit = load_kit(design.kit)
+    work = Path(args.work)
+    corners = tuple(c.name for c in chosen_corners(args.corners))
+    levels = bench.held_levels(design, Path(args.tables), Path(args.target))
+    found = bench.characterise(kit, design, levels, work, corners)
+    off = bench.tool_off(kit, design, Path(args.tables)) if bench.OFF_CORNER in corners else None
+    compared = bench.checks(found, off, design, levels)
+    from gyrator import target as targets
+
+    judged = bench.limits(found, targets.load(Path(args.target)).time_us * 1e-6)
+    made_by = f"gyrator characterise-bias {args.design} on {time.strftime('%Y-%m-%d')}"
+    text = bench.report(found, compared, judged, design, made_by)
+    (work / "report.md").write_text(text)
+    print(text, end="")
+    told = [f"{c.figure} at {c.corner}, code {c.code}: {c.simulated:.4g} against {c.expected:.4g}" for c in compared if not c.passed]
+    told += [f"{j.figure} at {j.corner}, code {j.code}: {j.value} against {j.limit:g}" for j in judged if not j.passed]
+    if told:
+        raise bench.CharacteriseBiasError(f"{len(told)} figures are off their law or past their limit: {'; '.join(told[:6])}")
 
 
 def command_compare(args: argparse.Namespace) -> None:
@@ -233,6 +277,9 @@ def main(argv: list[str] | None = None) -> int:
     bench = against_ngspice(commands, "characterise", "simulate the fbvdba at every corner and code, and hold the tool against it")
     bench.add_argument("--corners", default="all")
     bench.set_defaults(run=command_characterise)
+    bench = against_ngspice(commands, "characterise-bias", "simulate the gm reference and code mirrors at every corner and code")
+    bench.add_argument("--corners", default="all")
+    bench.set_defaults(run=command_characterise_bias)
     views = commands.add_parser("views", help="write the netlist, GDS and LEF of every cell from the design")
     views.add_argument("design", nargs="?", default="build/design/grounded_inductor.json")
     views.add_argument("--build", default="build")

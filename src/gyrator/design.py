@@ -49,6 +49,40 @@ class BufferSizes:
 
 
 @dataclass(frozen=True)
+class ReferenceSizes:
+    """The constant-gm reference: a diode of one pair finger against `ratio` of them with Rb in their
+    sources, over an n mirror, with Rb as equal segments of n+ diffusion. rb_off_a is the junction
+    current of every segment to the substrate with EN low at ff and 85 C, from the bias run."""
+
+    current_a: float
+    ratio: int
+    pfet: Size
+    nfet: Size
+    rb_ohm: float
+    rb_segments: int
+    rb_w_nm: int
+    rb_l_nm: int
+    rb_off_a: float
+    switch_n: Size
+    switch_p: Size
+
+
+@dataclass(frozen=True)
+class MirrorSizes:
+    """Copies of the reference: units of the reference's nfet into the tail line and the VCP
+    generator, units of its pfet into the VCN generator, and the self-cascode stacks. The VCP
+    generator is vcp_columns diodes and stacks side by side."""
+
+    tail_copies: int
+    vcp_copies: int
+    vcn_copies: int
+    vcn_stack: int
+    vcp_stack: int
+    vcp_columns: int
+    stack: Size
+
+
+@dataclass(frozen=True)
 class Bias:
     """Levels at one corner for benches with ideal sources: REF is the same at every corner."""
 
@@ -73,6 +107,8 @@ class Design:
     transconductor: TransconductorSizes
     output_stage: OutputStageSizes
     buffer: BufferSizes
+    reference: ReferenceSizes
+    mirrors: MirrorSizes
     bias: tuple[Bias, ...]
 
     def to_json(self) -> str:
@@ -134,6 +170,25 @@ def from_dict(data: Any, source: str) -> Design:
     buffer = BufferSizes(
         kind, _field(part, "current_a", float, where), *(_size(_field(part, key, dict, where), f"{where}.{key}") for key in ("follower", "shunt", "source"))
     )
+    part = _field(data, "reference", dict, source)
+    where = f"{source}: reference"
+    reference = ReferenceSizes(
+        current_a=_field(part, "current_a", float, where),
+        ratio=_field(part, "ratio", int, where),
+        pfet=_size(_field(part, "pfet", dict, where), f"{where}.pfet"),
+        nfet=_size(_field(part, "nfet", dict, where), f"{where}.nfet"),
+        rb_ohm=_field(part, "rb_ohm", float, where),
+        rb_segments=_field(part, "rb_segments", int, where),
+        rb_w_nm=_field(part, "rb_w_nm", int, where),
+        rb_l_nm=_field(part, "rb_l_nm", int, where),
+        rb_off_a=_field(part, "rb_off_a", float, where),
+        switch_n=_size(_field(part, "switch_n", dict, where), f"{where}.switch_n"),
+        switch_p=_size(_field(part, "switch_p", dict, where), f"{where}.switch_p"),
+    )
+    part = _field(data, "mirrors", dict, source)
+    where = f"{source}: mirrors"
+    counts = {key: _field(part, key, int, where) for key in ("tail_copies", "vcp_copies", "vcn_copies", "vcn_stack", "vcp_stack", "vcp_columns")}
+    mirrors = MirrorSizes(**counts, stack=_size(_field(part, "stack", dict, where), f"{where}.stack"))
     levels = tuple(_bias(entry, f"{source}: bias") for entry in _field(data, "bias", list, source))
     if not levels:
         raise DesignError(f"{source}: bias: no corner")
@@ -150,6 +205,8 @@ def from_dict(data: Any, source: str) -> Design:
         transconductor=sizes,
         output_stage=output,
         buffer=buffer,
+        reference=reference,
+        mirrors=mirrors,
         bias=levels,
     )
 

@@ -32,6 +32,22 @@ class Mos:
 
 
 @dataclass(frozen=True)
+class Res:
+    """A resistor segment of the kit. netgen takes the two ends in either order, but the body must be listed."""
+
+    name: str
+    model: str
+    top: str
+    bottom: str
+    body: str
+    w: int
+    l: int
+
+    def line(self) -> str:
+        return f"X{self.name} {self.top} {self.bottom} {self.body} {self.model} w={um(self.w)} l={um(self.l)}"
+
+
+@dataclass(frozen=True)
 class Instance:
     name: str
     cell: str
@@ -58,19 +74,21 @@ class Subckt:
     name: str
     ports: list[str]
     devices: list[Mos] = field(default_factory=list)
+    resistors: list[Res] = field(default_factory=list)
     instances: list[Instance] = field(default_factory=list)
     elements: list[Element] = field(default_factory=list)
     params: dict[str, str] = field(default_factory=dict)
 
     def check(self) -> None:
-        names = [self.name, *self.ports, *(d.name for d in self.devices), *(i.name for i in self.instances)]
+        names = [self.name, *self.ports, *(d.name for d in self.devices), *(r.name for r in self.resistors), *(i.name for i in self.instances)]
         names += [e.name for e in self.elements] + list(self.params)
         for name in names:
             if not NAME.match(name):
                 raise NetlistError(f"{self.name}: bad name {name!r}")
         if len(set(self.ports)) != len(self.ports):
             raise NetlistError(f"{self.name}: a port is listed twice")
-        instances = [d.name for d in self.devices] + [i.name for i in self.instances] + [e.name for e in self.elements]
+        instances = [d.name for d in self.devices] + [r.name for r in self.resistors] + [i.name for i in self.instances]
+        instances += [e.name for e in self.elements]
         for element in self.elements:
             expected = {"R": 2, "C": 2, "E": 4, "G": 4}.get(element.name[0].upper())
             if expected is None or len(element.nodes) != expected:
@@ -80,12 +98,16 @@ class Subckt:
         for device in self.devices:
             if device.w <= 0 or device.l <= 0 or device.nf < 1:
                 raise NetlistError(f"{self.name}: {device.name} has W {device.w}, L {device.l}, nf {device.nf}")
+        for resistor in self.resistors:
+            if resistor.w <= 0 or resistor.l <= 0:
+                raise NetlistError(f"{self.name}: {resistor.name} has W {resistor.w}, L {resistor.l}")
 
     def text(self) -> str:
         self.check()
         params = "".join(f" {key}={value}" for key, value in self.params.items())
         lines = [f".subckt {self.name} {' '.join(self.ports)}{params}"]
         lines += [d.line() for d in self.devices]
+        lines += [r.line() for r in self.resistors]
         lines += [i.line() for i in self.instances]
         lines += [e.line() for e in self.elements]
         lines.append(f".ends {self.name}")

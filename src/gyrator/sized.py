@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from gyrator.corners import corner as corner_named
-from gyrator.design import Bias, BufferSizes, Design, DesignError, OutputStageSizes, Size, TransconductorSizes
+from gyrator.design import (
+    Bias, BufferSizes, Design, DesignError, MirrorSizes, OutputStageSizes, ReferenceSizes, Size, TransconductorSizes,
+)
 from gyrator.sizing import (
     INPUTS, MIDDLE_CODE, SLICES, Device, Figures, Grid, Levels, Operating, Result, Sizing, Tables, figures, operate, port_current, w_swing,
 )
@@ -20,7 +22,7 @@ def unit(device: Device) -> Size:
     return Size(w_nm=round(device.w_um * 1000 / 2), l_nm=round(device.l_um * 1000), nf=device.nf)
 
 
-def design_of(result: Result, target: Target, generator: str) -> Design:
+def design_of(result: Result, target: Target, generator: str, reference: ReferenceSizes, mirrors: MirrorSizes) -> Design:
     d = result.sizing.devices
     levels = result.levels
     return Design(
@@ -36,6 +38,8 @@ def design_of(result: Result, target: Target, generator: str) -> Design:
         transconductor=TransconductorSizes(SLICES, unit(d["pair"]), unit(d["tail"]), unit(d["mirror"]), d["pair"].table),
         output_stage=OutputStageSizes(unit(d["ncascode"]), unit(d["pmirror"]), unit(d["pcascode"])),
         buffer=BufferSizes("follower", round(result.sizing.buffer_a, 12), unit(d["follower"]), unit(d["shunt"]), unit(d["source"])),
+        reference=reference,
+        mirrors=mirrors,
         bias=tuple(
             Bias(corner, round(levels.ref, 4), round(float(levels.z[i]), 4), round(float(levels.vcn[i]), 4), round(float(levels.vcp[i]), 4))
             for i, corner in enumerate(result.figures.grid.corners)

@@ -37,8 +37,8 @@ DELAY_DESIGN = 0.6
 RW_SHARE = 0.05
 # share of the target's supply current spent by the tails and the z- branches at the top code
 SUPPLY_SHARE = 0.4
-# the gm reference and the code mirrors are not sized yet, so the supply budget takes them at
-# the plan's first estimate
+# the search takes the reference and mirrors at the plan's first estimate; the bias run then
+# checks the supply with their own current at every corner
 BIAS_CURRENT_A = 20e-6
 # R2 steps down the E12 series from the target's Req until every budget holds
 R2_STEPS = (1.0, 0.82, 0.68, 0.56, 0.47, 0.39, 0.33, 0.27, 0.22)
@@ -481,7 +481,8 @@ def gain_limit(target: Target, code: int, r2_ohm: float) -> float:
     return RZ_C2_LIMIT_S * r2_ohm / code_leq(target, code)
 
 
-def budgets(found: Figures, target: Target, levels: Levels, r2_ohm: float) -> list[Budget]:
+def budgets(found: Figures, target: Target, levels: Levels, r2_ohm: float, bias_a: float = BIAS_CURRENT_A) -> list[Budget]:
+    """The worst of each budget over the corners and codes; bias_a is the supply current of the reference and mirrors."""
     rz_c2, gain, margin, z_range, rails, rw, delay, w_range, supply = [], [], [], [], [], [], [], [], []
     for page, corner in enumerate(found.grid.corners):
         rails.append(Budget("cascode gate level", "V", BIAS_RAIL_V, float(levels.vcp[page]), corner, SLICES - 1, "VCP above VSS"))
@@ -497,8 +498,9 @@ def budgets(found: Figures, target: Target, levels: Levels, r2_ohm: float) -> li
         rw.append(Budget("Rw", "ohm", RW_SHARE * r2_ohm, float(found.rw[entry]), corner, code, most=True))
         limit = float(found.leq[entry]) / (6 * r2_ohm)
         delay.append(Budget("excess delay", "ns", limit * 1e9, float(found.tau[entry]) * 1e9, corner, code, "Leq/(6 R2)", most=True))
-        total = (float(found.current[entry]) + BIAS_CURRENT_A) * 1e6
-        supply.append(Budget("supply current", "uA", target.current_ua, total, corner, code, "reference and mirrors at 20 uA", most=True))
+        total = (float(found.current[entry]) + bias_a) * 1e6
+        where = "reference and mirrors at 20 uA" if bias_a == BIAS_CURRENT_A else "with the reference and mirrors"
+        supply.append(Budget("supply current", "uA", target.current_ua, total, corner, code, where, most=True))
     return [worst(rz_c2), worst(gain), worst(margin), worst(z_range), worst(w_range), worst(rw), worst(delay), worst(supply), worst(rails)]
 
 
@@ -537,15 +539,24 @@ def size_devices(tables: Tables, input_name: str, tail_a: float, shape: Shape) -
     }
 
 
+def buffer_share(target: Target, tail_a: float) -> int:
+    """Tail currents in the buffer: its source device hangs on the tail line, so it takes a whole number of them."""
+    return max(1, math.ceil(buffer_current(target) / tail_a - 1e-9))
+
+
 def with_follower(tables: Tables, sizing: Sizing, ref: float) -> Sizing:
-    """The flipped voltage follower sized at tt with W at REF, its devices drawn like the others."""
+    """The flipped voltage follower sized at tt with W at REF, its devices drawn like the others.
+    The source device is that many tails side by side, because it shares their gate line."""
     tt = tables.names().index("tt")
     found = buffers.size_follower(tables.get("nfet"), tables.get("pfet"), sizing.buffer_a, ref, tt)
     devices = dict(sizing.devices)
-    for role, table in (("follower", "nfet"), ("shunt", "nfet"), ("source", "pfet")):
+    for role, table in (("follower", "nfet"), ("shunt", "nfet")):
         part = getattr(found, role)
         w_um, nf = drawn(part.w_um)
         devices[role] = Device(table, w_um, part.l_um, nf)
+    tail = devices["tail"]
+    share = round(sizing.buffer_a / sizing.tail_a)
+    devices["source"] = Device(tail.table, tail.w_um * share, tail.l_um, tail.nf * share)
     return replace(sizing, devices=devices)
 
 
@@ -719,7 +730,7 @@ def place(tables: Tables, sizing: Sizing, target: Target, shape: Shape) -> Resul
 def sizing_at(tables: Tables, target: Target, input_name: str, tail_a: float, shape: Shape, r2_ohm: float) -> Sizing:
     """Device sizes for a tail current, lengths and R2; the buffer and C2 are chosen later (place)."""
     devices = size_devices(tables, input_name, tail_a, shape)
-    return Sizing(input_name, tail_a, r2_ohm, 0.0, devices, buffer_a=buffer_current(target))
+    return Sizing(input_name, tail_a, r2_ohm, 0.0, devices, buffer_a=buffer_share(target, tail_a) * tail_a)
 
 
 def designed(result: Result) -> bool:

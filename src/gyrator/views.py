@@ -2,10 +2,12 @@
 
 from __future__ import annotations
 
+import json
 import shutil
 from pathlib import Path
 
-from gyrator.cells import fbvdba, transconductor
+from gyrator.cells import bias_mirrors, fbvdba, gm_reference, transconductor
+from gyrator.cells.drawn import CellView, device_kind
 from gyrator.design import Design
 from gyrator.kit import Kit
 from gyrator.layout.shapes import Layout
@@ -23,10 +25,18 @@ def at_origin(layout: Layout) -> Layout:
     return moved
 
 
-def directions(ports: list[str]) -> dict[str, str]:
-    outputs = {"ZP", "ZN", "YP", "YN", "WP", "WN"}
-    supplies = {"VDD", "VSS"}
-    return {p: "OUTPUT" if p in outputs else "INOUT" if p in supplies else "INPUT" for p in ports}
+OUTPUTS = {
+    transconductor.NAME: {"ZP", "ZN", "YP", "YN"},
+    gm_reference.NAME: {"PG", "NG"},
+    bias_mirrors.NAME: {"VBW", "VCN", "VCP", *bias_mirrors.SLICE_GATES},
+}
+# bias_mirrors holds Z at REF while EN is low
+INOUTS = {"VDD", "VSS", "Z"}
+
+
+def directions(cell: str, ports: list[str]) -> dict[str, str]:
+    outputs = OUTPUTS[cell]
+    return {p: "OUTPUT" if p in outputs else "INOUT" if p in INOUTS else "INPUT" for p in ports}
 
 
 def clear(build: Path) -> None:
@@ -41,30 +51,47 @@ def signed_off(subckts: list[Subckt]) -> None:
             raise ValueError(f"{subckt.name}: an ideal element is in a signed-off cell")
 
 
+def groups_of(cell: CellView, dx: int, dy: int) -> str:
+    """Each guard-ringed group with the box inside its ring, in um, for the guard-ring check."""
+    groups = []
+    for group in cell.groups:
+        if group.ring is None:
+            raise ValueError(f"{cell.subckt.name}: group {group.name} has no ring")
+        inner = group.ring.inner.moved(dx, dy)
+        box = [inner.x0 / 1000, inner.y0 / 1000, inner.x1 / 1000, inner.y1 / 1000]
+        groups.append({"name": group.name, "devices": device_kind(group.rows[0]), "ring": group.ring_kind, "net": group.ring_net, "box": box})
+    return json.dumps({"cell": cell.subckt.name, "units": "um", "groups": groups}, indent=1) + "\n"
+
+
+def write_cell(cell: CellView, build: Path) -> list[Path]:
+    """The netlist, GDS, LEF and groups file of one drawn cell, all from the same objects."""
+    signed_off([cell.subckt])
+    box = cell.layout.bbox()
+    layout = at_origin(cell.layout)
+    name = cell.subckt.name
+    paths = [build / "spice" / f"{name}.spice", build / "gds" / f"{name}.gds", build / "lef" / f"{name}.lef", build / "gds" / f"{name}.groups.json"]
+    for path in paths:
+        path.parent.mkdir(parents=True, exist_ok=True)
+    paths[0].write_text(write_spice([cell.subckt], GENERATOR))
+    layout.write_gds(str(paths[1]))
+    paths[2].write_text(write_lef(layout, directions(name, cell.subckt.ports), GENERATOR))
+    paths[3].write_text(groups_of(cell, -box.x0, -box.y0))
+    return paths
+
+
 def write_views(design: Design, kit: Kit, build: Path) -> list[Path]:
     if design.kit != kit.name:
         raise ValueError(f"design {design.name} is for kit {design.kit}, not {kit.name}")
     clear(build)
     if design.transconductor.pair_device != "pfet":
         raise ValueError(f"design {design.name}: the layout primitives draw no {design.transconductor.pair_device} pair yet")
-    cell = transconductor.build(kit, design.transconductor)
-    signed_off([cell.subckt])
-    layout = at_origin(cell.layout)
-    name = cell.subckt.name
-    paths = {
-        "spice": build / "spice" / f"{name}.spice",
-        "gds": build / "gds" / f"{name}.gds",
-        "lef": build / "lef" / f"{name}.lef",
-    }
-    for path in paths.values():
-        path.parent.mkdir(parents=True, exist_ok=True)
-    paths["spice"].write_text(write_spice([cell.subckt], GENERATOR))
-    layout.write_gds(str(paths["gds"]))
-    paths["lef"].write_text(write_lef(layout, directions(cell.subckt.ports), GENERATOR))
+    paths = write_cell(transconductor.build(kit, design.transconductor), build)
+    paths += write_cell(gm_reference.build(kit, design), build)
+    paths += write_cell(bias_mirrors.build(kit, design), build)
 
     # the fbvdba has a netlist only until its output stages and buffers are drawn
     netlist = fbvdba.build(kit, design)
     signed_off(netlist)
-    paths["fbvdba"] = build / "spice" / f"{fbvdba.NAME}.spice"
-    paths["fbvdba"].write_text(write_spice(netlist, GENERATOR))
-    return list(paths.values())
+    path = build / "spice" / f"{fbvdba.NAME}.spice"
+    path.write_text(write_spice(netlist, GENERATOR))
+    return [*paths, path]

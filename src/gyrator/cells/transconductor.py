@@ -4,17 +4,15 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from gyrator.design import Size, TransconductorSizes
+from gyrator.cells.drawn import CellView, devices_of
+from gyrator.design import TransconductorSizes
 from gyrator.kit import Kit
-from gyrator.layout.arrays import RING_CLEAR_Y_NM, Group, Row, Unit, draw_row, draw_tracks, ring_inner, tie_ring
-from gyrator.layout.primitives import guard_ring, tap_width, via
-from gyrator.layout.shapes import Layout, Rect
-from gyrator.netlist import Mos, Subckt
+from gyrator.layout.arrays import Group, Row, Unit
+from gyrator.layout.shapes import Layout
+from gyrator.layout.stack import Tracks, stack
+from gyrator.netlist import Subckt
 
 NAME = "transconductor"
-GROUP_GAP_NM = 2000
-M3_WIDTH_NM = 340
-M3_SPACE_NM = 300
 
 
 @dataclass(frozen=True)
@@ -25,13 +23,6 @@ class Role:
     drain: str
     gate: str
     source: str
-
-
-@dataclass
-class CellView:
-    subckt: Subckt
-    layout: Layout
-    dummies: list[tuple[str, Size]]
 
 
 def ports(slices: int) -> list[str]:
@@ -65,7 +56,6 @@ def mirrored(group: list[Role], rail: str) -> list[Unit]:
 def build(kit: Kit, sizes: TransconductorSizes) -> CellView:
     slices = sizes.slices
     groups = roles(slices)
-    nfet, pfet = kit.device("nfet"), kit.device("pfet")
     rows = {
         "mirror": Row("nfet", sizes.mirror.w_nm, sizes.mirror.l_nm, sizes.mirror.nf, mirrored(groups["mirror"], "VSS")),
         "pair": Row("pfet", sizes.pair.w_nm, sizes.pair.l_nm, sizes.pair.nf, mirrored(groups["pair"], "VDD")),
@@ -84,66 +74,8 @@ def build(kit: Kit, sizes: TransconductorSizes) -> CellView:
     ]
 
     layout = Layout(NAME, kit)
-    widest = max(row.width(kit) for row in rows.values())
-    ring = tap_width(kit)
-    y = 0
-    for group in plan:
-        row = group.rows[0]
-        part = Layout(group.name, kit)
-        draw_row(part, row, 0, 0, *tracks[group.name])
-        assert row.content is not None
-        dx = kit.snap((widest - row.width(kit)) / 2)
-        dy = y + ring - (row.content.y0 - RING_CLEAR_Y_NM)
-        dy -= dy % kit.grid_nm
-        layout.merge(part, dx, dy)
-        row.content = row.content.moved(dx, dy)
-        row.above = {net: v + dy for net, v in row.above.items()}
-        row.below = {net: v + dy for net, v in row.below.items()}
-        inner = ring_inner(row.content, 0, widest)
-        group.ring = guard_ring(layout, group.ring_kind, group.ring_net, inner)
-        y = group.ring.outer.y1 + GROUP_GAP_NM
-
-    outer = plan[0].ring
-    assert outer is not None
-    x0, x1 = outer.outer.x0, outer.outer.x1
-    all_rows = [row for group in plan for row in group.rows]
-    draw_tracks(layout, all_rows, x0, x1)
-    for group in plan:
-        tie_ring(layout, group)
-
-    # metal-3 risers join each net's tracks across rows
-    spans: dict[str, list[int]] = {}
-    for row in all_rows:
-        for net, ys in row.tracks().items():
-            spans.setdefault(net, []).extend(ys)
-    risers = sorted(net for net, ys in spans.items() if len(ys) > 1)
-    slot = x0 + ring + 2 * M3_WIDTH_NM
-    for net in risers:
-        ys = spans[net]
-        cx = slot + M3_WIDTH_NM // 2
-        layout.add("met3.drawing", Rect(slot, min(ys) - 400, slot + M3_WIDTH_NM, max(ys) + 400))
-        for cy in ys:
-            via(layout, cx, cy, "met3", (True, False))
-        slot += M3_WIDTH_NM + M3_SPACE_NM
-
-    # pins at the right-hand end of one track of each port
-    half = 150
-    for net in ports(slices):
-        cy = spans[net][0]
-        layout.pin(net, "met2", Rect(x1 - 1000, cy - half, x1, cy + half))
+    stack(layout, plan, {name: Tracks(*order) for name, order in tracks.items()}, ports(slices))
 
     subckt = Subckt(NAME, ports(slices))
-    models = {"nfet": nfet, "pfet": pfet}
-    bodies = {"nfet": "VSS", "pfet": "VDD"}
-    dummies: list[tuple[str, Size]] = []
-    for row in all_rows:
-        size = Size(row.w, row.l, row.nf)
-        for unit in row.units:
-            if unit.name is None:
-                dummies.append((row.kind, size))
-                continue
-            subckt.devices.append(
-                Mos(f"M{unit.name}", models[row.kind], unit.drain, unit.gate, unit.source, bodies[row.kind], row.w, row.l, row.nf)
-            )
-    return CellView(subckt, layout, dummies)
-
+    dummies = devices_of(kit, subckt, list(rows.values()))
+    return CellView(subckt, layout, dummies, plan)

@@ -3,10 +3,14 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from typing import TYPE_CHECKING
 
 from gyrator.kit import Kit
 from gyrator.layout.primitives import MosUnit, Ring, guard_ring, implant_around, mos_width, mosfet, pad_size, via
 from gyrator.layout.shapes import Layout, LayoutError, Rect
+
+if TYPE_CHECKING:
+    from gyrator.layout.resistor import ResRow
 
 TRACK_WIDTH_NM = 300
 TRACK_SPACE_NM = 160
@@ -110,7 +114,7 @@ class Group:
     name: str
     ring_kind: str
     ring_net: str
-    rows: list[Row]
+    rows: list[Row | ResRow]
     ring: Ring | None = None
 
 
@@ -118,7 +122,7 @@ def ring_inner(content: Rect, left: int, right: int) -> Rect:
     return Rect(left - RING_CLEAR_X_NM, content.y0 - RING_CLEAR_Y_NM, right + RING_CLEAR_X_NM, content.y1 + RING_CLEAR_Y_NM)
 
 
-def draw_tracks(layout: Layout, rows: list[Row], x0: int, x1: int) -> None:
+def draw_tracks(layout: Layout, rows: list[Row | ResRow], x0: int, x1: int) -> None:
     half = TRACK_WIDTH_NM // 2
     for row in rows:
         for y in [*row.above.values(), *row.below.values()]:

@@ -1,0 +1,393 @@
+"""The gm reference and the code mirrors at every corner, with their real loads, one ngspice run a corner.
+
+The core's tails load VB1 to VB4, a z- output stage loads VCN and VCP, and the W buffer's source
+device loads VBW, each with its other nodes held at the tool's levels. A second copy of
+gm_reference has EN tied to its own supply, which ramps up from zero.
+"""
+
+from __future__ import annotations
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from gyrator import bias
+from gyrator.cells import bias_mirrors, fbvdba, gm_reference, transconductor
+from gyrator.corners import CORNERS
+from gyrator.corners import corner as corner_named
+from gyrator.design import Design
+from gyrator.kit import Kit
+from gyrator.netlist import um, write_spice
+from gyrator.sizing import CODES, MIDDLE_CODE, SLICES, VDD, Tables
+from gyrator.spice import SpiceError, echoed, read_wrdata, run
+
+GENERATOR = "gyrator characterise-bias"
+WORKERS = 2
+LOW_HZ = 1e3
+EN_DELAY_S = 100e-9
+TRAN_STEP_S = 2e-9
+TRAN_STOP_S = 4e-6
+SETTLE_SHARE = 0.05
+LINE_BAND_V = 0.01
+LINES = ("vcp", "vcn", "vbw")
+RAMP_S = 10e-6
+RAMP_STEP_S = 20e-9
+RAMP_STOP_S = RAMP_S + 4e-6
+# gm of a slice against 2/Rb: square law with four fingers against one, and two pair fingers at the diode's density
+LAW_BOUND = 0.15
+# summed off current of the tables against the simulated supply current with EN low
+OFF_BOUND = 0.4
+# VCP's settling time against the p cascodes' gate charge over the generator's current
+SLEW_BOUND = 0.5
+OFF_CORNER = bias.OFF_CORNER
+FIGURES = ("iref", "rb", "gm", "tail", "off", *LINES)
+P1 = "@m.xref.xmp1.msky130_fd_pr__pfet_01v8"
+
+
+class CharacteriseBiasError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Held:
+    """The tool's levels at one corner that the deck holds: the core's n outputs at the Z-side foot
+    and Y, Z, and the W buffer's node X; and the gate capacitance of the z- stage's p cascodes on VCP."""
+
+    foot: float
+    y: float
+    z: float
+    x: float
+    vcp_load_f: float
+
+
+def code_sources(code: int) -> list[str]:
+    high, low = bias.code_bits(code)
+    return [f"alter vc1 dc = {high:g}", f"alter vc0 dc = {low:g}"]
+
+
+def deck(kit: Kit, design: Design, corner: str, held: Held) -> str:
+    found = corner_named(corner)
+    cells = [
+        gm_reference.build(kit, design).subckt, bias_mirrors.build(kit, design).subckt,
+        transconductor.build(kit, design.transconductor).subckt, fbvdba.z_stage(kit, design),
+    ]
+    ref = design.bias[0].ref_v
+    source = design.buffer.source
+    gates = " ".join(f"vb{k}" for k in range(1, SLICES + 1))
+    tails = [f"@m.xcore.xmt{k}{unit}.msky130_fd_pr__pfet_01v8[id]" for k in range(1, SLICES + 1) for unit in "AB"]
+    wide = [f"@m.xref.xmp2{unit}.msky130_fd_pr__pfet_01v8[id]" for unit in "ABCD"[: design.reference.ratio]]
+    lines = [
+        f"* gm_reference and bias_mirrors with the transconductor core at {corner}",
+        f".lib {kit.models} {found.process}",
+        f".temp {found.temp:g}",
+        write_spice(cells, GENERATOR),
+        "Vdd vdd 0 1.8",
+        "Vddc vddc 0 1.8",
+        f"Ven en 0 dc 1.8 pulse(0 1.8 {EN_DELAY_S:g} 1n 1n 1 2)",
+        "Vc1 c1 0 0",
+        "Vc0 c0 0 0",
+        f"Vref ref 0 {ref:g}",
+        f"Vz z 0 {held.z:g}",
+        "Xref en pg ng vdd 0 gm_reference",
+        f"Xbias en c1 c0 pg ng ref z {gates} vbw vcn vcp vdd 0 bias_mirrors",
+        f"Vinp inp 0 dc {ref:g} ac 0.5",
+        f"Vinn inn 0 dc {ref:g} ac 0.5 180",
+        f"Vzp zp 0 {held.foot:g}",
+        f"Vzn zn 0 {held.foot:g}",
+        f"Vyp yp 0 {held.y:g}",
+        f"Vyn yn 0 {held.y:g}",
+        f"Xcore inp inn {gates} zp zn yp yn vddc 0 transconductor",
+        "* loads of VCN, VCP and VBW",
+        f"Vzl zl 0 {held.z:g}",
+        f"Vnl nl 0 {held.foot:g}",
+        f"Vyl yl 0 {held.y:g}",
+        f"Xstage zl nl yl vcn vcp vddc 0 {fbvdba.STAGE}",
+        f"Vxl xl 0 {held.x:g}",
+        *(f"Xsource{k} xl vbw vddc vddc {kit.device('pfet')} w={um(source.w_nm)} l={um(source.l_nm)} nf={source.nf}" for k in range(2)),
+        "* the supply ramps with EN tied to it",
+        f"Vramp vramp 0 pwl(0 0 {RAMP_S:g} 1.8)",
+        "Xramp vramp pgr ngr vramp 0 gm_reference",
+        ".control",
+        "set num_threads=1",
+    ]
+    for code in CODES:
+        lines += code_sources(code)
+        lines += [
+            "op",
+            f"let iref = abs({P1}[id])",
+            f"let rb = (1.8 - v(xref.rs)) / abs({' + '.join(wide)})",
+            f"let tail = abs({' + '.join(tails)}) / {code + 1}",
+            *(f"let {line} = v({line})" for line in LINES),
+        ]
+        lines += [f'echo "code{code} {name} $&{name}"' for name in ("iref", "rb", "tail", *LINES)]
+        lines += [
+            f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
+            # the z- current is the B side through ZN less the A side through YN and the p mirror
+            "let gm = mag(i(vzn) - i(vyn))",
+            f'echo "code{code} gm $&gm"',
+            "alter ven dc = 0",
+            "op",
+            "let off = abs(i(vdd))",
+            f'echo "code{code} off $&off"',
+            "alter ven dc = 1.8",
+        ]
+    ramp = P1.replace("xref", "xramp")
+    lines += code_sources(MIDDLE_CODE)
+    lines += [
+        f"save {P1}[id] {' '.join(f'v({line})' for line in LINES)}",
+        f"tran {TRAN_STEP_S:g} {TRAN_STOP_S:g} 0 {TRAN_STEP_S:g}",
+        f"wrdata start.txt {P1}[id] {' '.join(f'v({line})' for line in LINES)}",
+        f"save {ramp}[id]",
+        f"tran {RAMP_STEP_S:g} {RAMP_STOP_S:g} 0 {RAMP_STEP_S:g}",
+        f"wrdata ramp.txt {ramp}[id]",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class Code:
+    iref_a: float
+    rb_ohm: float
+    gm: float
+    tail_a: float
+    off_a: float
+    lines: dict[str, float]
+
+    @property
+    def law(self) -> float:
+        """gm of one slice times Rb over 2, which the square law puts at 1."""
+        return self.gm * self.rb_ohm / 2
+
+
+@dataclass(frozen=True)
+class Corner:
+    """Each code's figures, and the times after EN rises (after the supply's ramp for ramp_s) from
+    which the reference current and each line stay settled; None where that never happens."""
+
+    codes: dict[int, Code]
+    start_s: float | None
+    lines_s: dict[str, float | None]
+    ramp_s: float | None
+
+
+def settle_time(time: np.ndarray, values: np.ndarray, final: float, band: float, origin: float) -> float | None:
+    """Time after origin from which values stay within band of final; None when they never do."""
+    if len(time) == 0 or len(time) != len(values):
+        raise CharacteriseBiasError("settling: no waveform")
+    if band <= 0:
+        raise CharacteriseBiasError(f"settling: a band of {band:g} about {final:g}")
+    outside = np.abs(values - final) > band
+    if outside[-1]:
+        return None
+    last = int(np.flatnonzero(outside)[-1]) + 1 if outside.any() else 0
+    return max(float(time[last]) - origin, 0.0)
+
+
+def read_corner(folder: Path, text: str, corner: str) -> Corner:
+    codes = {}
+    for code in CODES:
+        try:
+            values = echoed(text, f"code{code}", f"{corner}, code {code}", list(FIGURES))
+        except SpiceError as error:
+            raise CharacteriseBiasError(str(error)) from None
+        # the core's gm is that of code + 1 slices
+        levels = {line: values[line] for line in LINES}
+        codes[code] = Code(values["iref"], values["rb"], values["gm"] / (code + 1), values["tail"], values["off"], levels)
+    middle = codes[MIDDLE_CODE]
+    data = read_wrdata(folder / "start.txt", 2 * (1 + len(LINES)))
+    time = data[:, 0]
+    start = settle_time(time, np.abs(data[:, 1]), middle.iref_a, SETTLE_SHARE * middle.iref_a, EN_DELAY_S)
+    lines = {line: settle_time(time, data[:, 3 + 2 * k], middle.lines[line], LINE_BAND_V, EN_DELAY_S) for k, line in enumerate(LINES)}
+    ramp = read_wrdata(folder / "ramp.txt", 2)
+    ramped = settle_time(ramp[:, 0], np.abs(ramp[:, 1]), middle.iref_a, SETTLE_SHARE * middle.iref_a, RAMP_S)
+    return Corner(codes, start, lines, ramped)
+
+
+def held_levels(design: Design, tables_folder: Path, target_path: Path) -> dict[str, Held]:
+    """The levels that the deck holds at each corner, from the tool at the middle code."""
+    from gyrator import target as targets
+    from gyrator.sized import tool_point
+
+    tool = tool_point(design, targets.load(target_path), tables_folder, tuple(c.name for c in CORNERS))
+    assert tool.op.buffer is not None
+    found = {}
+    for page, corner in enumerate(tool.figures.grid.corners):
+        entry = page * len(CODES) + MIDDLE_CODE
+        nodes = tool.op.nodes
+        cascode = tool.sizing.devices["pcascode"].w_um
+        load = sum(float(tool.op.points[role].cgg_per_um[entry]) * cascode for role in ("pcas_z", "pcas_y"))
+        found[corner] = Held(
+            round(float(nodes["foot_z"][entry]), 4), round(float(nodes["y"][entry]), 4), round(float(tool.levels.z[page]), 4),
+            round(float(tool.op.buffer.x[entry]), 4), load,
+        )
+    return found
+
+
+def characterise(kit: Kit, design: Design, levels: dict[str, Held], work: Path, corners: tuple[str, ...]) -> dict[str, Corner]:
+    def one(name: str) -> tuple[str, Corner]:
+        folder = work / name
+        result = run(kit, folder, deck(kit, design, name, levels[name]), f"bias_{name}.cir")
+        return name, read_corner(folder, result.stdout, name)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return dict(pool.map(one, corners))
+
+
+@dataclass(frozen=True)
+class Check:
+    """One simulated figure against its hand law or the tool's sum."""
+
+    figure: str
+    corner: str
+    code: int
+    simulated: float
+    expected: float
+    bound: float
+
+    @property
+    def error(self) -> float:
+        return self.simulated / self.expected - 1
+
+    @property
+    def passed(self) -> bool:
+        return abs(self.error) <= self.bound
+
+
+def slew_time(load_f: float, vcp: float, copies: int, iref_a: float) -> float:
+    """Time for the VCP generator's n copies, each half the reference current, to pull the gates of
+    the p cascodes from VDD down to VCP."""
+    return load_f * (VDD - vcp) / (copies * iref_a / 2)
+
+
+def checks(found: dict[str, Corner], tool_off: dict[int, list[bias.Leak]] | None, design: Design | None = None,
+           levels: dict[str, Held] | None = None) -> list[Check]:
+    made = []
+    for corner, result in found.items():
+        for code, values in result.codes.items():
+            made.append(Check("gm Rb/2", corner, code, values.law, 1.0, LAW_BOUND))
+        if design is not None and levels is not None:
+            middle = result.codes[MIDDLE_CODE]
+            expected = slew_time(levels[corner].vcp_load_f, middle.lines["vcp"], design.mirrors.vcp_copies, middle.iref_a)
+            settled = result.lines_s["vcp"]
+            made.append(Check("VCP settling", corner, MIDDLE_CODE, math.inf if settled is None else settled, expected, SLEW_BOUND))
+    if OFF_CORNER in found:
+        if tool_off is None:
+            raise CharacteriseBiasError(f"no summed off current from the tool for {OFF_CORNER}")
+        for code, leaks in tool_off.items():
+            total = sum(leak.current_a for leak in leaks)
+            made.append(Check("off current", OFF_CORNER, code, found[OFF_CORNER].codes[code].off_a, total, OFF_BOUND))
+    return made
+
+
+@dataclass(frozen=True)
+class Limit:
+    figure: str
+    corner: str
+    code: int
+    value: float | None
+    limit: float
+
+    @property
+    def passed(self) -> bool:
+        return self.value is not None and self.value <= self.limit
+
+
+def limits(found: dict[str, Corner], wake_s: float) -> list[Limit]:
+    """The reference must start within the run at every corner, from an EN edge and from a rising
+    supply, each line must settle within the wake-up time, and the cells leave the shutdown budget."""
+    made = []
+    for corner, result in found.items():
+        made.append(Limit("start-up", corner, MIDDLE_CODE, result.start_s, TRAN_STOP_S - EN_DELAY_S))
+        made.append(Limit("start-up on a supply ramp", corner, MIDDLE_CODE, result.ramp_s, RAMP_STOP_S - RAMP_S))
+        for line, settled in result.lines_s.items():
+            made.append(Limit(f"{line.upper()} settled", corner, MIDDLE_CODE, settled, wake_s))
+        for code, values in result.codes.items():
+            made.append(Limit("off current", corner, code, values.off_a, bias.SHUTDOWN_A))
+    return made
+
+
+def slowest(found: dict[str, Corner]) -> tuple[str, float | None]:
+    """The corner of the slowest start-up, one that never settles first; the first of equals."""
+    if not found:
+        raise CharacteriseBiasError("no corner to judge")
+    chosen = next(iter(found))
+    for corner, result in found.items():
+        best = found[chosen].start_s
+        if result.start_s is None and best is not None:
+            chosen = corner
+        elif result.start_s is not None and best is not None and result.start_s > best:
+            chosen = corner
+    return chosen, found[chosen].start_s
+
+
+def largest_off(found: dict[str, Corner]) -> tuple[str, int, float]:
+    best = ("", -1, -math.inf)
+    for corner, result in found.items():
+        for code, values in result.codes.items():
+            if values.off_a > best[2]:
+                best = (corner, code, values.off_a)
+    if best[1] < 0:
+        raise CharacteriseBiasError("no off current to judge")
+    return best
+
+
+def report(found: dict[str, Corner], compared: list[Check], judged: list[Limit], design: Design, made_by: str) -> str:
+    lines = [
+        f"Made by {made_by}.",
+        "",
+        "| corner | Iref (uA) | Rb (kohm) | tail (uA) | gm a slice, codes 0 to 3 (uS) | gm Rb/2 | start-up (ns) | off, codes 0 to 3 (nA) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    settled = [
+        "",
+        f"Settling after EN rises at code {MIDDLE_CODE}: each line to {1000 * LINE_BAND_V:g} mV of its level, and the reference current "
+        f"to {100 * SETTLE_SHARE:g}% after a {RAMP_S * 1e6:g} us supply ramp with EN tied to the supply.",
+        "",
+        "| corner | " + " | ".join(f"{line.upper()} (V) | {line.upper()} settled (ns)" for line in LINES) + " | start-up on the ramp (ns) |",
+        "|---|" + "---|---|" * len(LINES) + "---|",
+    ]
+
+    def ns(value: float | None) -> str:
+        return "never" if value is None else f"{value * 1e9:.0f}"
+
+    for corner, result in found.items():
+        middle = result.codes[MIDDLE_CODE]
+        gms = " / ".join(f"{c.gm * 1e6:.2f}" for c in result.codes.values())
+        offs = " / ".join(f"{c.off_a * 1e9:.3f}" for c in result.codes.values())
+        started = "never" if result.start_s is None else f"{result.start_s * 1e9:.0f}"
+        lines.append(
+            f"| {corner} | {middle.iref_a * 1e6:.3f} | {middle.rb_ohm / 1e3:.2f} | {middle.tail_a * 1e6:.3f} | {gms} | {middle.law:.3f} | {started} | {offs} |"
+        )
+        levels = " | ".join(f"{middle.lines[line]:.3f} | {ns(result.lines_s[line])}" for line in LINES)
+        settled.append(f"| {corner} | {levels} | {ns(result.ramp_s)} |")
+    lines += settled
+    late, start = slowest(found)
+    where, code, off = largest_off(found)
+    lines += [
+        "",
+        f"Slowest start-up: {'never' if start is None else f'{start * 1e9:.0f} ns'} at {late}. "
+        f"Largest supply current with EN low: {off * 1e9:.3f} nA at {where}, code {code}.",
+        "",
+        "| check | corner | code | simulated | expected | error | bound |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for check in compared:
+        verdict = "" if check.passed else " FAILS"
+        lines.append(
+            f"| {check.figure} | {check.corner} | {check.code} | {check.simulated:.4g} | {check.expected:.4g} | {100 * check.error:+.1f}%{verdict} | {100 * check.bound:.0f}% |"
+        )
+    failed = [limit for limit in judged if not limit.passed]
+    lines += ["", f"{len(judged) - len(failed)} of {len(judged)} limits hold (start-up within each run, every line settled within the wake-up time, off current within {bias.SHUTDOWN_A * 1e9:.0f} nA)."]
+    lines += [f"- {limit.figure} at {limit.corner}, code {limit.code}: {limit.value} against {limit.limit}" for limit in failed]
+    return "\n".join(lines) + "\n"
+
+
+def tool_off(kit: Kit, design: Design, tables_folder: Path) -> dict[int, list[bias.Leak]]:
+    return bias.off_current(kit, design, Tables(tables_folder, (corner_named(OFF_CORNER),)), OFF_CORNER)

@@ -35,11 +35,11 @@ The sizes come from `gyrator size targets/grounded_inductor.toml` on 2026-12-25 
 | n cascode on Z | zstage | nfet_01v8 | 5 | 3 | 1 |
 | p mirror | zstage | pfet_01v8 | 5 | 1 | 1 |
 | p cascode | zstage | pfet_01v8 | 75 | 4 | 15 |
-| follower | wbuffer | nfet_01v8 | 5 | 0.5 | 1 |
+| follower | wbuffer | nfet_01v8 | 10 | 0.5 | 2 |
 | shunt device | wbuffer | nfet_01v8 | 5 | 0.5 | 1 |
-| source device | wbuffer | pfet_01v8 | 5 | 1 | 1 |
+| source device | wbuffer | pfet_01v8 | 15 | 1 | 3 |
 
-The tail carries 7.5 uA a slice and the buffer 15.9 uA, twice the peak port current of the binding benches (8 uA at 10 mV, 2 MHz and the top code). R2 is 5.6 kohm and C2 3.078 pF. REF is 0.265 V, set by the tail at sf_cold.
+The tail carries 7.5 uA a slice. The buffer needs 15.9 uA, twice the peak port current of the binding benches (8 uA at 10 mV, 2 MHz and the top code), and carries 22.5 uA, because its source device hangs on the tail line and is drawn as three tails. R2 is 5.6 kohm and C2 3.081 pF. REF is 0.265 V, set by the tail at sf_cold.
 
 ## Choice of input stage and buffer
 
@@ -50,11 +50,11 @@ The W- buffer carries the whole port current, and W swings R2/(w Leq) times the 
 | input pair | pfet_01v8, well on VDD | pfet_01v8_lvt, well on each slice's source |
 | REF | 0.265 V (tail's limit at sf_cold) | 0.750 V (tail's limit 0.755 V at sf_cold, pair's 0.665 V at fs_hot) |
 | W- buffer | flipped voltage follower, class A | two-stage class AB, rail-to-rail lvt input, Monticelli output |
-| buffer quiescent current | 15.9 uA | 13.2 to 15.8 uA |
-| Rw | 26.8 to 52.5 ohm | 70 to 357 ohm at 10 kohm, 69 to 351 ohm at 5 kohm |
+| buffer quiescent current | 22.5 uA (three tails) | 13.2 to 15.8 uA |
+| Rw | 19.9 to 36.7 ohm | 70 to 357 ohm at 10 kohm, 69 to 351 ohm at 5 kohm |
 | beta | 0.830 to 0.834 | 0.964 to 0.993 |
-| buffer delay at 1 MHz | 0.09 ns (tt) | 3.4 to 4.8 ns |
-| buffer THD | 31% at the 0.45 V peak of the thd point | 0.41 to 0.88% at 0.4 V peak, 0.53 to 1.00% at 0.5 V |
+| buffer delay at 1 MHz | 0.06 ns (tt) | 3.4 to 4.8 ns |
+| buffer THD | 28% at the 0.45 V peak of the thd point | 0.41 to 0.88% at 0.4 V peak, 0.53 to 1.00% at 0.5 V |
 | how sized | `gyrator size`, buffer included | core placed by the tool; buffer by hand |
 
 The figures of A come from `gyrator characterise` on 2026-12-25 (below). The figures of B come from study/buffer/candidate_b/sweep.sh on 2026-12-25 (ngspice-45, REF 0.70 V, R2 of 10 and 5 kohm in res_xhigh_po_0p35, 30 fF at W), and its REF from the tool's REF window for an lvt pair with the same lengths (``sizing.ref_limits``, a one-off script on 2026-12-25).
@@ -67,83 +67,83 @@ Candidate B was not sized by the tool with its buffer, and was not built in the 
 
 `gyrator characterise` (make characterise) simulates the cell at every corner, one ngspice run a corner and two at a time. Each deck holds the cell twice. The open copy holds ZN at the design's Z level with a source and drives R2 into a source at REF, and gives gm (DC step of INP), Rz (DC step of Z), the delay of the transconductor (phase of the z- current at 1 MHz), beta and the buffer's delay (W over Z at 10 kHz and 1 MHz), and Rw (current into W at 10 kHz, R2 taken out). Beta is read with R2 on W, and its divider R2/(R2 + Rw) is taken out. The grounded copy has R2 in res_xhigh_po_0p35 (0.796 um) and C2 in cap_mim_m3_1 (39.08 um square), fed by a current source with no DC part. It gives the DC levels, the supply current and the port admittance, to which Y = 1/Rp + 1/(Rs + jwL) is fitted from 10 kHz to 2 MHz. The tail gates and the buffer's source gate come from replica devices with ideal currents, in the bench only. The supply current is that of the fbvdba alone with its z+ half off.
 
-The table below is from `gyrator characterise build/design/grounded_inductor.json` on 2026-12-25 (ngspice-45). The delay is that of transconductor and buffer together, and the limit is Leq/(6 R2) with the fitted Leq.
+The table below is from `gyrator characterise build/design/grounded_inductor.json` on 2026-12-25 (ngspice-45), on the design with the buffer at three tails. The grounded copy holds IN to REF through a teraohm, which gives its operating point a DC path at IN (design review G4). The delay is that of transconductor and buffer together, and the limit is Leq/(6 R2) with the fitted Leq.
 
 | corner | code | gm (uS) | Rz (Mohm) | Rz C2 (us) | gm Rz | Rw (ohm) | beta | delay (ns) | limit (ns) | Leq (uH) | Req (kohm) | IN (V) | Z (V) | W (V) | IDD (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 52.3 | 420.3 | 1318 | 21998 | 37.6 | 0.832 | 5.35 | 12.21 | 410.3 | 6.15 | 0.269 | 0.999 | 0.269 | 30.8 |
-| tt | 1 | 103.8 | 204.7 | 642 | 21246 | 37.6 | 0.832 | 3.42 | 6.16 | 207.0 | 6.29 | 0.269 | 0.999 | 0.269 | 45.6 |
-| tt | 2 | 154.6 | 118.1 | 370 | 18248 | 37.6 | 0.832 | 2.74 | 4.14 | 139.0 | 6.42 | 0.268 | 0.999 | 0.268 | 60.3 |
-| tt | 3 | 204.5 | 71.5 | 224 | 14618 | 37.6 | 0.832 | 2.38 | 3.13 | 105.1 | 6.54 | 0.268 | 0.999 | 0.268 | 75.0 |
-| tt_cold | 0 | 62.2 | 364.3 | 1142 | 22671 | 28.8 | 0.834 | 4.76 | 10.22 | 343.5 | 6.17 | 0.268 | 1.040 | 0.268 | 30.7 |
-| tt_cold | 1 | 123.8 | 185.1 | 580 | 22921 | 28.8 | 0.834 | 3.05 | 5.14 | 172.7 | 6.31 | 0.268 | 1.039 | 0.268 | 45.3 |
-| tt_cold | 2 | 184.8 | 111.9 | 351 | 20677 | 28.8 | 0.834 | 2.43 | 3.44 | 115.7 | 6.45 | 0.268 | 1.039 | 0.268 | 60.0 |
-| tt_cold | 3 | 245.0 | 71.6 | 224 | 17528 | 28.8 | 0.834 | 2.11 | 2.60 | 87.3 | 6.59 | 0.268 | 1.039 | 0.268 | 74.6 |
-| tt_hot | 0 | 46.5 | 446.4 | 1400 | 20771 | 47.8 | 0.830 | 5.90 | 13.76 | 462.3 | 6.14 | 0.270 | 0.970 | 0.270 | 30.9 |
-| tt_hot | 1 | 92.1 | 210.9 | 661 | 19416 | 47.8 | 0.830 | 3.75 | 6.95 | 233.7 | 6.26 | 0.269 | 0.969 | 0.269 | 45.7 |
-| tt_hot | 2 | 136.9 | 117.4 | 368 | 16079 | 47.8 | 0.830 | 2.99 | 4.68 | 157.2 | 6.38 | 0.269 | 0.969 | 0.269 | 60.5 |
-| tt_hot | 3 | 180.9 | 68.2 | 214 | 12332 | 47.8 | 0.830 | 2.60 | 3.54 | 119.1 | 6.50 | 0.269 | 0.969 | 0.269 | 75.2 |
-| ss_cold | 0 | 61.5 | 370.2 | 1162 | 22778 | 26.8 | 0.834 | 4.81 | 10.35 | 347.6 | 6.16 | 0.268 | 1.057 | 0.268 | 30.6 |
-| ss_cold | 1 | 122.5 | 188.0 | 590 | 23028 | 26.8 | 0.834 | 3.08 | 5.20 | 174.6 | 6.31 | 0.268 | 1.057 | 0.268 | 45.2 |
-| ss_cold | 2 | 182.9 | 113.5 | 356 | 20757 | 26.8 | 0.834 | 2.46 | 3.48 | 117.0 | 6.45 | 0.268 | 1.057 | 0.268 | 59.7 |
-| ss_cold | 3 | 242.4 | 72.5 | 228 | 17575 | 26.8 | 0.834 | 2.14 | 2.63 | 88.3 | 6.58 | 0.268 | 1.057 | 0.268 | 74.3 |
-| ss_hot | 0 | 46.1 | 453.6 | 1424 | 20911 | 44.3 | 0.831 | 5.95 | 13.88 | 466.5 | 6.13 | 0.270 | 0.988 | 0.270 | 30.8 |
-| ss_hot | 1 | 91.3 | 214.3 | 673 | 19561 | 44.3 | 0.831 | 3.79 | 7.01 | 235.7 | 6.26 | 0.269 | 0.987 | 0.269 | 45.6 |
-| ss_hot | 2 | 135.7 | 119.3 | 375 | 16191 | 44.3 | 0.831 | 3.03 | 4.72 | 158.5 | 6.38 | 0.269 | 0.987 | 0.269 | 60.3 |
-| ss_hot | 3 | 179.3 | 69.2 | 217 | 12406 | 44.3 | 0.831 | 2.64 | 3.57 | 120.1 | 6.50 | 0.269 | 0.987 | 0.269 | 75.0 |
-| ff_cold | 0 | 62.9 | 357.5 | 1120 | 22499 | 31.5 | 0.833 | 4.71 | 10.11 | 339.7 | 6.17 | 0.269 | 1.022 | 0.269 | 30.8 |
-| ff_cold | 1 | 125.2 | 181.8 | 569 | 22749 | 31.5 | 0.833 | 3.01 | 5.08 | 170.9 | 6.32 | 0.268 | 1.021 | 0.268 | 45.5 |
-| ff_cold | 2 | 186.8 | 110.0 | 345 | 20537 | 31.5 | 0.833 | 2.40 | 3.41 | 114.5 | 6.45 | 0.268 | 1.021 | 0.268 | 60.2 |
-| ff_cold | 3 | 247.5 | 70.4 | 221 | 17428 | 31.5 | 0.833 | 2.08 | 2.57 | 86.4 | 6.59 | 0.268 | 1.021 | 0.268 | 74.9 |
-| ff_hot | 0 | 47.0 | 437.5 | 1371 | 20552 | 52.5 | 0.830 | 5.84 | 13.64 | 458.3 | 6.14 | 0.270 | 0.952 | 0.270 | 31.0 |
-| ff_hot | 1 | 92.9 | 206.7 | 648 | 19206 | 52.5 | 0.830 | 3.71 | 6.90 | 231.8 | 6.27 | 0.269 | 0.951 | 0.269 | 45.9 |
-| ff_hot | 2 | 138.2 | 115.2 | 361 | 15917 | 52.5 | 0.830 | 2.96 | 4.64 | 155.9 | 6.39 | 0.269 | 0.951 | 0.269 | 60.7 |
-| ff_hot | 3 | 182.4 | 67.0 | 210 | 12224 | 52.5 | 0.830 | 2.57 | 3.52 | 118.1 | 6.50 | 0.269 | 0.951 | 0.269 | 75.5 |
-| sf_cold | 0 | 61.4 | 367.1 | 1151 | 22544 | 30.2 | 0.834 | 4.81 | 10.36 | 348.2 | 6.17 | 0.268 | 1.008 | 0.268 | 30.3 |
-| sf_cold | 1 | 122.2 | 187.2 | 587 | 22870 | 30.2 | 0.834 | 3.08 | 5.21 | 175.1 | 6.31 | 0.268 | 1.007 | 0.268 | 44.8 |
-| sf_cold | 2 | 182.3 | 113.6 | 356 | 20714 | 30.2 | 0.834 | 2.46 | 3.49 | 117.3 | 6.45 | 0.267 | 1.007 | 0.267 | 59.3 |
-| sf_cold | 3 | 241.6 | 73.0 | 229 | 17646 | 30.2 | 0.834 | 2.13 | 2.64 | 88.6 | 6.58 | 0.267 | 1.007 | 0.267 | 73.7 |
-| sf_hot | 0 | 46.1 | 446.8 | 1401 | 20591 | 51.7 | 0.830 | 5.94 | 13.91 | 467.3 | 6.14 | 0.269 | 0.938 | 0.269 | 30.7 |
-| sf_hot | 1 | 91.2 | 211.3 | 663 | 19271 | 51.7 | 0.830 | 3.78 | 7.03 | 236.2 | 6.27 | 0.269 | 0.938 | 0.269 | 45.3 |
-| sf_hot | 2 | 135.6 | 118.0 | 370 | 16001 | 51.7 | 0.830 | 3.01 | 4.73 | 158.9 | 6.39 | 0.269 | 0.937 | 0.269 | 60.0 |
-| sf_hot | 3 | 179.1 | 68.8 | 216 | 12322 | 51.7 | 0.830 | 2.62 | 3.58 | 120.4 | 6.50 | 0.269 | 0.937 | 0.269 | 74.5 |
-| fs_cold | 0 | 63.0 | 360.7 | 1131 | 22737 | 27.7 | 0.834 | 4.70 | 10.09 | 339.2 | 6.17 | 0.269 | 1.072 | 0.269 | 31.0 |
-| fs_cold | 1 | 125.4 | 182.5 | 572 | 22889 | 27.7 | 0.834 | 3.01 | 5.07 | 170.5 | 6.31 | 0.268 | 1.071 | 0.268 | 45.9 |
-| fs_cold | 2 | 187.3 | 109.7 | 344 | 20545 | 27.7 | 0.834 | 2.41 | 3.40 | 114.2 | 6.45 | 0.268 | 1.071 | 0.268 | 60.7 |
-| fs_cold | 3 | 248.2 | 69.7 | 219 | 17313 | 27.7 | 0.834 | 2.09 | 2.57 | 86.2 | 6.59 | 0.268 | 1.071 | 0.268 | 75.5 |
-| fs_hot | 0 | 47.0 | 443.5 | 1391 | 20832 | 44.8 | 0.831 | 5.85 | 13.62 | 457.6 | 6.13 | 0.270 | 1.002 | 0.270 | 31.2 |
-| fs_hot | 1 | 93.0 | 209.1 | 656 | 19439 | 44.8 | 0.831 | 3.72 | 6.88 | 231.3 | 6.26 | 0.270 | 1.001 | 0.270 | 46.2 |
-| fs_hot | 2 | 138.3 | 116.1 | 364 | 16046 | 44.8 | 0.831 | 2.97 | 4.63 | 155.6 | 6.38 | 0.269 | 1.001 | 0.269 | 61.1 |
-| fs_hot | 3 | 182.6 | 67.1 | 211 | 12250 | 44.8 | 0.831 | 2.58 | 3.51 | 117.9 | 6.50 | 0.269 | 1.001 | 0.269 | 75.9 |
+| tt | 0 | 52.3 | 419.8 | 1321 | 21969 | 27.1 | 0.832 | 5.32 | 12.24 | 411.1 | 6.14 | 0.269 | 0.980 | 0.269 | 37.4 |
+| tt | 1 | 103.8 | 204.4 | 643 | 21212 | 27.1 | 0.832 | 3.40 | 6.17 | 207.4 | 6.27 | 0.269 | 0.980 | 0.269 | 52.2 |
+| tt | 2 | 154.6 | 117.9 | 371 | 18217 | 27.1 | 0.832 | 2.71 | 4.14 | 139.3 | 6.40 | 0.268 | 0.979 | 0.268 | 66.9 |
+| tt | 3 | 204.5 | 71.4 | 225 | 14595 | 27.1 | 0.832 | 2.36 | 3.13 | 105.3 | 6.52 | 0.268 | 0.979 | 0.268 | 81.6 |
+| tt_cold | 0 | 62.2 | 364.1 | 1146 | 22657 | 21.3 | 0.834 | 4.74 | 10.25 | 344.4 | 6.16 | 0.268 | 1.023 | 0.268 | 37.3 |
+| tt_cold | 1 | 123.8 | 185.0 | 583 | 22911 | 21.3 | 0.834 | 3.03 | 5.15 | 173.1 | 6.30 | 0.268 | 1.022 | 0.268 | 51.9 |
+| tt_cold | 2 | 184.8 | 111.9 | 352 | 20675 | 21.3 | 0.834 | 2.41 | 3.45 | 116.0 | 6.43 | 0.268 | 1.022 | 0.268 | 66.6 |
+| tt_cold | 3 | 245.0 | 71.6 | 225 | 17533 | 21.3 | 0.834 | 2.09 | 2.61 | 87.6 | 6.57 | 0.268 | 1.022 | 0.268 | 81.2 |
+| tt_hot | 0 | 46.5 | 444.9 | 1401 | 20702 | 33.5 | 0.831 | 5.86 | 13.77 | 462.7 | 6.12 | 0.270 | 0.948 | 0.270 | 37.5 |
+| tt_hot | 1 | 92.1 | 209.9 | 661 | 19325 | 33.5 | 0.831 | 3.72 | 6.96 | 233.9 | 6.24 | 0.269 | 0.948 | 0.269 | 52.3 |
+| tt_hot | 2 | 136.9 | 116.8 | 368 | 15990 | 33.5 | 0.831 | 2.96 | 4.68 | 157.3 | 6.36 | 0.269 | 0.947 | 0.269 | 67.1 |
+| tt_hot | 3 | 180.9 | 67.8 | 213 | 12256 | 33.5 | 0.831 | 2.57 | 3.55 | 119.2 | 6.47 | 0.269 | 0.947 | 0.269 | 81.8 |
+| ss_cold | 0 | 61.5 | 370.4 | 1167 | 22786 | 19.9 | 0.834 | 4.79 | 10.37 | 348.6 | 6.15 | 0.268 | 1.040 | 0.268 | 37.2 |
+| ss_cold | 1 | 122.5 | 188.2 | 593 | 23046 | 19.9 | 0.834 | 3.06 | 5.21 | 175.1 | 6.30 | 0.268 | 1.040 | 0.268 | 51.8 |
+| ss_cold | 2 | 182.9 | 113.7 | 358 | 20786 | 19.9 | 0.834 | 2.44 | 3.49 | 117.3 | 6.43 | 0.268 | 1.039 | 0.268 | 66.3 |
+| ss_cold | 3 | 242.4 | 72.7 | 229 | 17611 | 19.9 | 0.834 | 2.12 | 2.63 | 88.5 | 6.57 | 0.268 | 1.039 | 0.268 | 80.9 |
+| ss_hot | 0 | 46.1 | 453.3 | 1428 | 20896 | 31.2 | 0.831 | 5.92 | 13.90 | 467.0 | 6.12 | 0.270 | 0.966 | 0.270 | 37.4 |
+| ss_hot | 1 | 91.3 | 213.9 | 674 | 19523 | 31.2 | 0.831 | 3.76 | 7.02 | 236.0 | 6.24 | 0.269 | 0.965 | 0.269 | 52.2 |
+| ss_hot | 2 | 135.7 | 119.0 | 375 | 16150 | 31.2 | 0.831 | 3.00 | 4.72 | 158.7 | 6.36 | 0.269 | 0.965 | 0.269 | 66.9 |
+| ss_hot | 3 | 179.3 | 69.0 | 217 | 12368 | 31.2 | 0.831 | 2.60 | 3.58 | 120.2 | 6.47 | 0.269 | 0.965 | 0.269 | 81.6 |
+| ff_cold | 0 | 62.9 | 357.1 | 1123 | 22472 | 23.2 | 0.833 | 4.69 | 10.14 | 340.6 | 6.16 | 0.269 | 1.006 | 0.269 | 37.4 |
+| ff_cold | 1 | 125.2 | 181.6 | 571 | 22726 | 23.2 | 0.833 | 2.99 | 5.10 | 171.3 | 6.30 | 0.268 | 1.005 | 0.268 | 52.1 |
+| ff_cold | 2 | 186.8 | 109.9 | 346 | 20522 | 23.2 | 0.833 | 2.38 | 3.42 | 114.8 | 6.44 | 0.268 | 1.005 | 0.268 | 66.8 |
+| ff_cold | 3 | 247.5 | 70.4 | 221 | 17422 | 23.2 | 0.833 | 2.06 | 2.58 | 86.7 | 6.57 | 0.268 | 1.005 | 0.268 | 81.5 |
+| ff_hot | 0 | 47.0 | 435.1 | 1369 | 20437 | 36.7 | 0.830 | 5.81 | 13.65 | 458.6 | 6.12 | 0.270 | 0.931 | 0.270 | 37.6 |
+| ff_hot | 1 | 92.9 | 205.2 | 646 | 19069 | 36.7 | 0.830 | 3.68 | 6.90 | 231.9 | 6.25 | 0.269 | 0.930 | 0.269 | 52.5 |
+| ff_hot | 2 | 138.2 | 114.3 | 360 | 15789 | 36.7 | 0.830 | 2.92 | 4.64 | 156.0 | 6.36 | 0.269 | 0.930 | 0.269 | 67.3 |
+| ff_hot | 3 | 182.4 | 66.4 | 209 | 12117 | 36.7 | 0.830 | 2.54 | 3.52 | 118.2 | 6.47 | 0.269 | 0.930 | 0.269 | 82.0 |
+| sf_cold | 0 | 61.4 | 366.5 | 1154 | 22507 | 21.9 | 0.834 | 4.79 | 10.39 | 349.1 | 6.16 | 0.268 | 0.992 | 0.268 | 37.0 |
+| sf_cold | 1 | 122.2 | 186.9 | 588 | 22834 | 21.9 | 0.834 | 3.06 | 5.22 | 175.5 | 6.30 | 0.268 | 0.992 | 0.268 | 51.5 |
+| sf_cold | 2 | 182.3 | 113.5 | 357 | 20685 | 21.9 | 0.834 | 2.44 | 3.50 | 117.6 | 6.43 | 0.267 | 0.992 | 0.267 | 65.9 |
+| sf_cold | 3 | 241.6 | 72.9 | 230 | 17626 | 21.9 | 0.834 | 2.11 | 2.64 | 88.8 | 6.56 | 0.267 | 0.992 | 0.267 | 80.3 |
+| sf_hot | 0 | 46.1 | 443.6 | 1397 | 20447 | 35.2 | 0.830 | 5.91 | 13.91 | 467.5 | 6.12 | 0.269 | 0.918 | 0.269 | 37.3 |
+| sf_hot | 1 | 91.2 | 209.5 | 660 | 19103 | 35.2 | 0.830 | 3.75 | 7.03 | 236.3 | 6.24 | 0.269 | 0.917 | 0.269 | 52.0 |
+| sf_hot | 2 | 135.6 | 116.8 | 368 | 15843 | 35.2 | 0.830 | 2.98 | 4.73 | 159.0 | 6.36 | 0.269 | 0.917 | 0.269 | 66.6 |
+| sf_hot | 3 | 179.1 | 68.1 | 214 | 12188 | 35.2 | 0.830 | 2.59 | 3.58 | 120.4 | 6.47 | 0.269 | 0.917 | 0.269 | 81.2 |
+| fs_cold | 0 | 63.0 | 361.1 | 1136 | 22757 | 20.9 | 0.834 | 4.68 | 10.12 | 340.1 | 6.16 | 0.269 | 1.054 | 0.269 | 37.5 |
+| fs_cold | 1 | 125.4 | 182.7 | 575 | 22923 | 20.9 | 0.834 | 2.99 | 5.09 | 170.9 | 6.30 | 0.268 | 1.053 | 0.268 | 52.4 |
+| fs_cold | 2 | 187.3 | 110.0 | 346 | 20591 | 20.9 | 0.834 | 2.39 | 3.41 | 114.5 | 6.44 | 0.268 | 1.053 | 0.268 | 67.2 |
+| fs_cold | 3 | 248.2 | 70.0 | 220 | 17366 | 20.9 | 0.834 | 2.07 | 2.57 | 86.4 | 6.57 | 0.268 | 1.053 | 0.268 | 82.0 |
+| fs_hot | 0 | 47.0 | 443.9 | 1397 | 20850 | 32.2 | 0.831 | 5.82 | 13.63 | 458.1 | 6.12 | 0.270 | 0.979 | 0.270 | 37.7 |
+| fs_hot | 1 | 93.0 | 209.1 | 658 | 19436 | 32.2 | 0.831 | 3.69 | 6.89 | 231.5 | 6.24 | 0.270 | 0.978 | 0.270 | 52.7 |
+| fs_hot | 2 | 138.3 | 116.0 | 365 | 16035 | 32.2 | 0.831 | 2.94 | 4.63 | 155.7 | 6.36 | 0.269 | 0.978 | 0.269 | 67.6 |
+| fs_hot | 3 | 182.6 | 67.0 | 211 | 12238 | 32.2 | 0.831 | 2.55 | 3.51 | 118.0 | 6.47 | 0.269 | 0.978 | 0.269 | 82.5 |
 
 THD at 100 mV and 1 MHz at the middle code, from the same run. The pair's part is the z- current with 100 mV peak on INP and Z held, the buffer's part is W with Z driven by the thd point's W swing over beta, and the block's part is IN in the grounded copy driven to 100 mV peak.
 
 | corner | pair (%) | buffer (%) | block (%) |
 |---|---|---|---|
-| tt | 16.98 | 31.34 | 29.63 |
-| tt_cold | 10.23 | 31.37 | 27.76 |
-| tt_hot | 44.65 | 31.30 | 30.54 |
-| ss_cold | 10.78 | 31.41 | 28.05 |
-| ss_hot | 33.51 | 31.36 | 31.36 |
-| ff_cold | 8.29 | 31.32 | 27.41 |
-| ff_hot | 58.98 | 31.24 | 29.96 |
-| sf_cold | 13.19 | 31.48 | 72.85 |
-| sf_hot | 44.70 | 31.37 | 29.48 |
-| fs_cold | 11.10 | 31.26 | 28.19 |
-| fs_hot | 59.92 | 31.22 | 31.79 |
+| tt | 14.39 | 28.16 | 32.27 |
+| tt_cold | 11.09 | 28.20 | 28.57 |
+| tt_hot | 42.31 | 28.15 | 33.93 |
+| ss_cold | 12.12 | 28.25 | 29.07 |
+| ss_hot | 33.32 | 28.22 | 34.58 |
+| ff_cold | 6.42 | 28.13 | 28.01 |
+| ff_hot | 57.65 | 28.07 | 33.28 |
+| sf_cold | 9.25 | 28.19 | 27.78 |
+| sf_hot | 47.88 | 28.13 | 32.64 |
+| fs_cold | 10.94 | 28.20 | 29.79 |
+| fs_hot | 58.30 | 28.18 | 35.26 |
 
 Each figure is held against the tool's prediction for the same corner and code, and the command fails when one is past its bound. The bounds catch a factor of 2 or a swapped sign. The fitted Leq is held both against the tool's Leq (leq) and against (R2 + Rw)(C2 + Cz)/(gm beta) from the bench's own open figures (leq_hand), and the command also fails on any delay past Leq/(6 R2) of its own fit. From the same run:
 
-Excess delay nearest its limit Leq/(6 R2): 2.09 ns against 2.57 ns at fs_cold, code 3.
+Excess delay nearest its limit Leq/(6 R2): 2.07 ns against 2.57 ns at fs_cold, code 3.
 
 | figure | corner | code | tool | bench | error | bound |
 |---|---|---|---|---|---|---|
 | gm | sf_hot | 3 | 0.0001849 | 0.0001791 | +3.3% | 10% |
-| rz | sf_cold | 3 | 6.395e+07 | 7.303e+07 | -12.4% | 30% |
-| rw | ff_cold | 0 | 29.65 | 31.49 | -5.8% | 45% |
-| beta | ss_cold | 0 | 0.8342 | 0.8338 | +0.1% | 3% |
-| delay | sf_cold | 3 | 1.461e-09 | 2.135e-09 | -31.5% | 40% |
-| leq | sf_hot | 3 | 0.0001146 | 0.0001204 | -4.8% | 10% |
-| leq_hand | tt | 3 | 0.0001039 | 0.0001051 | -1.1% | 10% |
+| rz | sf_cold | 3 | 6.385e+07 | 7.294e+07 | -12.5% | 30% |
+| rw | ff_cold | 0 | 21.84 | 23.25 | -6.1% | 45% |
+| beta | ss_cold | 0 | 0.834 | 0.8336 | +0.1% | 3% |
+| delay | sf_cold | 3 | 1.46e-09 | 2.114e-09 | -30.9% | 40% |
+| leq | sf_hot | 3 | 0.0001144 | 0.0001204 | -5.0% | 10% |
+| leq_hand | tt | 3 | 0.0001041 | 0.0001053 | -1.1% | 10% |
 
-The tool's delay reads up to 31.5% under the bench (miss:sizing_delay), so the sizing holds its estimate to 0.6 of the limit. The measured delay stays at 0.81 of its limit or less.
+The tool's delay reads up to 30.9% under the bench (miss:sizing_delay), so the sizing holds its estimate to 0.6 of the limit. The measured delay stays at 0.81 of its limit or less.

@@ -6,7 +6,7 @@
     gyrator compare                                   # the transconductor against ngspice (make compare)
     gyrator characterise                              # the fbvdba at every corner (make characterise, doc/fbvdba.md)
 
-The R2 array, the gm reference and the code mirrors are not sized yet (sizing:target in signoff/pending). An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
+The gm reference and the code mirrors are sized after the fbvdba and then run in ngspice at every corner, and the fbvdba's budgets are checked again with their currents and levels (doc/gm_reference.md). The R2 array is not sized yet (sizing:target in signoff/pending). An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
 
 ## Circuit
 
@@ -22,11 +22,11 @@ The transconductor is the core of doc/transconductor.md, and the whole cell is d
 | pcascode | p cascodes of the mirror | pfet_01v8 | p cascode length | 16 |
 | follower | buffer, gate Z and source W | nfet_01v8 | 0.5 | 18 |
 | shunt | buffer, sinks at W | nfet_01v8 | 0.5 | 16 |
-| source | buffer, feeds node X | pfet_01v8 | 1 | 10 |
+| source | buffer, feeds node X, on the tail line | pfet_01v8 | the tail's | the tail's |
 
 Every unit is drawn in whole fingers of 5 um, the width of the tables' device, and at least one. The kit's models are binned by width, and at L = 6 um a 7.57 um finger of pfet_01v8 shows four times the gds per um of a 5 um finger (a one-off ngspice-45 operating point at tt on 2026-12-25). A device narrower than two fingers therefore runs at a higher gm/ID than aimed at, and the budgets are taken at the drawn size.
 
-The tail and the z- branches spend 40% of the target's supply current at the top code. The buffer idles at twice the largest peak port current of the binding benches (the wake drive at every code and the sine at the middle code), which is 8 uA at 10 mV, 2 MHz and the top code.
+The tail and the z- branches spend 40% of the target's supply current at the top code. The buffer idles at twice the largest peak port current of the binding benches (the wake drive at every code and the sine at the middle code), which is 8 uA at 10 mV, 2 MHz and the top code. Its source device hangs on the tail line, so it is drawn as a whole number of tails and its current is rounded up to that many tail currents.
 
 ## Search
 
@@ -95,55 +95,55 @@ From `gyrator size targets/grounded_inductor.toml` on 2026-12-25, on the tables 
 | figure | value |
 |---|---|
 | R2 | 5.6 kOhm, the largest of the series at which a shape holds every budget with its factor |
-| C2 | 3.078 pF |
-| Cz | 33.9 fF (30.3 fF of cascode drains and the buffer's input) |
+| C2 | 3.081 pF |
+| Cz | 36.5 fF (cascode drains and the buffer's input) |
 | gm, middle code, tt | 105.4 uS |
 | tail current | 7.5 uA a slice |
-| buffer current | 15.9 uA |
+| buffer current | 22.5 uA, three tails (15.9 uA asked) |
 | REF | 0.265 V, set by the tail at sf_cold |
-| Z | 0.933 to 1.067 V over the corners |
+| Z | 0.912 to 1.050 V over the corners |
 | lengths | n mirror 1 um, n cascode 3 um, p mirror 1 um, p cascode 4 um |
 
-At 10 and 8.2 kOhm and at 6.8 kOhm no shape holds Rz C2 at 1.5 times its limit and the delay at 0.6 of its limit together. At 8.2 kOhm the shape with 1 um mirrors and a 4 um n cascode holds every budget itself (Rz C2 115 us, delay 1.31 ns against 1.76 ns) but not the factors (``sizing.place`` with each shape at 8.2 kOhm, a one-off script on 2026-12-25).
+At 10 and 8.2 kOhm and at 6.8 kOhm no shape holds Rz C2 at 1.5 times its limit and the delay at 0.6 of its limit together. At 8.2 kOhm the shape with 1 um mirrors and a 4 um n cascode holds every budget itself (Rz C2 115 us, delay 1.31 ns against 1.76 ns) but not the factors (``sizing.place`` with each shape at 8.2 kOhm, a one-off script on 2026-12-25, before the buffer current was rounded to whole tails).
 
 | budget | worst at | value | limit | margin |
 |---|---|---|---|---|
-| Rz C2 | sf_hot, code 3 | 191.3 us | 100 us | 91.27 us |
-| DC gain gm Rz | sf_hot, code 3 | 1.137e+04 | 5600 | 5767 |
+| Rz C2 | sf_hot, code 3 | 189.3 us | 100 us | 89.33 us |
+| DC gain gm Rz | sf_hot, code 3 | 1.123e+04 | 5600 | 5629 |
 | drain-source margin (pmir_z) | ss_hot, code 3 | 0.1 V | 0.05 V | 0.05 V |
-| Z range at the binding swings | fs_hot, code 1 | 0.2141 V | 0.05 V | 0.1641 V |
-| W range at the binding swings | sf_hot, code 1 | 0.1361 V | 0.05 V | 0.08611 V |
-| Rw | sf_hot, code 0 | 50.96 ohm | 280 ohm | 229 ohm |
-| excess delay (Leq/(6 R2)) | fs_cold, code 3 | 1.457 ns | 2.51 ns | 1.052 ns |
-| supply current (reference and mirrors at 20 uA) | tt, code 3 | 95.92 uA | 150 uA | 54.08 uA |
-| cascode gate level (VCP above VSS) | sf_cold, code 3 | 0.1854 V | 0.15 V | 0.03539 V |
+| Z range at the binding swings | fs_hot, code 1 | 0.2358 V | 0.05 V | 0.1858 V |
+| W range at the binding swings | sf_hot, code 1 | 0.1812 V | 0.05 V | 0.1312 V |
+| Rw | sf_hot, code 0 | 35.12 ohm | 280 ohm | 244.9 ohm |
+| excess delay (Leq/(6 R2)) | fs_cold, code 3 | 1.455 ns | 2.512 ns | 1.056 ns |
+| supply current (reference and mirrors at 20 uA) | tt, code 3 | 102.5 uA | 150 uA | 47.5 uA |
+| cascode gate level (VCP above VSS) | sf_cold, code 3 | 0.1854 V | 0.15 V | 0.0354 V |
 
-The middle and top codes at each corner follow, from the same run. gm moves with temperature at the middle code because the bias currents are held equal at every corner here. The constant-gm reference of a later issue sets it.
+The middle and top codes at each corner follow, from the same run. gm moves with temperature at the middle code because the bias currents are held equal at every corner here. With the constant-gm reference it follows 1/Rb instead (doc/gm_reference.md).
 
 | corner | code | gm (uS) | Rz (Mohm) | Rz C2 (us) | gm Rz | Rw (ohm) | beta | delay (ns) | least margin (V) | device | Z range (V) | W range (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 105.4 | 194.7 | 605.9 | 20522 | 37.5 | 0.832 | 2.49 | 0.149 | shunt | 0.263 | 0.216 |
-| tt | 3 | 208.6 | 64.6 | 201.1 | 13482 | 37.5 | 0.832 | 1.65 | 0.100 | pmir_z | 0.283 | 0.216 |
-| tt_cold | 1 | 124.9 | 173.1 | 538.6 | 21620 | 28.7 | 0.834 | 2.21 | 0.138 | tail | 0.284 | 0.278 |
-| tt_cold | 3 | 248.1 | 63.9 | 198.9 | 15859 | 28.7 | 0.834 | 1.46 | 0.100 | pmir_z | 0.298 | 0.278 |
-| tt_hot | 1 | 93.8 | 202.9 | 631.3 | 19040 | 47.6 | 0.831 | 2.73 | 0.135 | shunt | 0.244 | 0.167 |
-| tt_hot | 3 | 185.3 | 62.2 | 193.5 | 11523 | 47.6 | 0.831 | 1.80 | 0.100 | pmir_z | 0.267 | 0.167 |
-| ss_cold | 1 | 123.8 | 173.4 | 539.5 | 21460 | 27.8 | 0.834 | 2.25 | 0.126 | tail | 0.264 | 0.296 |
-| ss_cold | 3 | 246.0 | 63.7 | 198.3 | 15674 | 27.8 | 0.834 | 1.48 | 0.100 | pmir_z | 0.277 | 0.296 |
-| ss_hot | 1 | 93.2 | 203.4 | 632.9 | 18947 | 45.6 | 0.831 | 2.77 | 0.134 | shunt | 0.223 | 0.185 |
-| ss_hot | 3 | 184.0 | 62.1 | 193.3 | 11434 | 45.6 | 0.831 | 1.83 | 0.100 | pmir_z | 0.246 | 0.185 |
-| ff_cold | 1 | 126.1 | 172.7 | 537.3 | 21769 | 29.6 | 0.833 | 2.18 | 0.149 | tail | 0.305 | 0.260 |
-| ff_cold | 3 | 250.3 | 63.9 | 199.0 | 16007 | 29.6 | 0.833 | 1.44 | 0.100 | pmir_z | 0.319 | 0.260 |
-| ff_hot | 1 | 94.5 | 201.9 | 628.2 | 19090 | 50.0 | 0.830 | 2.69 | 0.136 | shunt | 0.265 | 0.150 |
-| ff_hot | 3 | 186.7 | 62.1 | 193.1 | 11587 | 50.0 | 0.830 | 1.77 | 0.100 | pmir_z | 0.289 | 0.150 |
-| sf_cold | 1 | 124.7 | 173.1 | 538.5 | 21572 | 29.7 | 0.834 | 2.22 | 0.100 | tail | 0.314 | 0.247 |
-| sf_cold | 3 | 247.5 | 64.0 | 199.0 | 15832 | 29.7 | 0.834 | 1.46 | 0.100 | pmir_z | 0.328 | 0.247 |
-| sf_hot | 1 | 93.6 | 201.1 | 625.9 | 18836 | 51.0 | 0.830 | 2.73 | 0.135 | shunt | 0.274 | 0.136 |
-| sf_hot | 3 | 184.9 | 61.5 | 191.3 | 11367 | 51.0 | 0.830 | 1.80 | 0.100 | pmir_z | 0.297 | 0.136 |
-| fs_cold | 1 | 125.4 | 172.7 | 537.5 | 21654 | 27.9 | 0.834 | 2.21 | 0.161 | out_z | 0.254 | 0.309 |
-| fs_cold | 3 | 249.1 | 63.6 | 198.0 | 15854 | 27.9 | 0.834 | 1.46 | 0.100 | pmir_z | 0.268 | 0.309 |
-| fs_hot | 1 | 94.0 | 203.5 | 633.1 | 19126 | 45.1 | 0.831 | 2.72 | 0.135 | shunt | 0.214 | 0.199 |
-| fs_hot | 3 | 185.7 | 62.5 | 194.4 | 11601 | 45.1 | 0.831 | 1.80 | 0.100 | pmir_z | 0.238 | 0.199 |
+| tt | 1 | 105.4 | 194.3 | 605.8 | 20477 | 27.0 | 0.832 | 2.48 | 0.139 | shunt | 0.283 | 0.256 |
+| tt | 3 | 208.6 | 64.5 | 201.0 | 13447 | 27.0 | 0.832 | 1.64 | 0.100 | pmir_z | 0.302 | 0.256 |
+| tt_cold | 1 | 124.9 | 173.0 | 539.3 | 21608 | 21.2 | 0.834 | 2.21 | 0.138 | tail | 0.301 | 0.312 |
+| tt_cold | 3 | 248.1 | 63.9 | 199.3 | 15862 | 21.2 | 0.834 | 1.46 | 0.100 | pmir_z | 0.315 | 0.312 |
+| tt_hot | 1 | 93.8 | 201.8 | 629.1 | 18936 | 33.3 | 0.831 | 2.72 | 0.124 | shunt | 0.266 | 0.212 |
+| tt_hot | 3 | 185.3 | 61.7 | 192.4 | 11436 | 33.3 | 0.831 | 1.80 | 0.100 | pmir_z | 0.289 | 0.212 |
+| ss_cold | 1 | 123.8 | 173.4 | 540.7 | 21467 | 20.6 | 0.834 | 2.24 | 0.126 | tail | 0.280 | 0.330 |
+| ss_cold | 3 | 246.0 | 63.8 | 198.9 | 15694 | 20.6 | 0.834 | 1.48 | 0.100 | pmir_z | 0.294 | 0.330 |
+| ss_hot | 1 | 93.2 | 202.8 | 632.3 | 18892 | 32.1 | 0.831 | 2.76 | 0.123 | shunt | 0.245 | 0.231 |
+| ss_hot | 3 | 184.0 | 61.8 | 192.8 | 11379 | 32.1 | 0.831 | 1.83 | 0.100 | pmir_z | 0.268 | 0.231 |
+| ff_cold | 1 | 126.1 | 172.4 | 537.7 | 21739 | 21.8 | 0.833 | 2.18 | 0.149 | tail | 0.321 | 0.294 |
+| ff_cold | 3 | 250.3 | 63.9 | 199.2 | 15993 | 21.8 | 0.833 | 1.43 | 0.100 | pmir_z | 0.335 | 0.294 |
+| ff_hot | 1 | 94.6 | 200.3 | 624.6 | 18943 | 34.7 | 0.830 | 2.68 | 0.125 | shunt | 0.287 | 0.194 |
+| ff_hot | 3 | 186.7 | 61.4 | 191.6 | 11470 | 34.7 | 0.830 | 1.77 | 0.100 | pmir_z | 0.310 | 0.194 |
+| sf_cold | 1 | 124.7 | 172.7 | 538.5 | 21532 | 21.8 | 0.834 | 2.22 | 0.100 | tail | 0.331 | 0.281 |
+| sf_cold | 3 | 247.5 | 63.9 | 199.1 | 15806 | 21.8 | 0.834 | 1.46 | 0.100 | pmir_z | 0.344 | 0.281 |
+| sf_hot | 1 | 93.6 | 199.2 | 621.2 | 18659 | 35.1 | 0.830 | 2.73 | 0.124 | shunt | 0.295 | 0.181 |
+| sf_hot | 3 | 184.9 | 60.7 | 189.3 | 11229 | 35.1 | 0.830 | 1.80 | 0.100 | pmir_z | 0.319 | 0.181 |
+| fs_cold | 1 | 125.4 | 172.9 | 539.1 | 21677 | 20.7 | 0.834 | 2.21 | 0.157 | shunt | 0.271 | 0.343 |
+| fs_cold | 3 | 249.1 | 63.8 | 198.8 | 15888 | 20.7 | 0.834 | 1.46 | 0.100 | pmir_z | 0.285 | 0.343 |
+| fs_hot | 1 | 94.0 | 203.3 | 633.7 | 19105 | 31.9 | 0.831 | 2.72 | 0.124 | shunt | 0.236 | 0.243 |
+| fs_hot | 3 | 185.7 | 62.3 | 194.2 | 11568 | 31.9 | 0.831 | 1.79 | 0.100 | pmir_z | 0.259 | 0.243 |
 
 ## Predictions against ngspice
 
