@@ -52,10 +52,15 @@ class Row:
         return len(self.units) * mos_width(kit, self.l, self.nf) + (len(self.units) - 1) * kit.rule("difftap.3")
 
     def tracks(self) -> dict[str, list[int]]:
-        found: dict[str, list[int]] = {}
-        for net, y in [*self.above.items(), *self.below.items()]:
-            found.setdefault(net, []).append(y)
-        return found
+        return tracks_of(self.above, self.below)
+
+
+def tracks_of(above: dict[str, int], below: dict[str, int]) -> dict[str, list[int]]:
+    """Every track of a row, net by net, above and below together."""
+    found: dict[str, list[int]] = {}
+    for net, y in [*above.items(), *below.items()]:
+        found.setdefault(net, []).append(y)
+    return found
 
 
 def track_pitch() -> int:

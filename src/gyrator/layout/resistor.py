@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from gyrator.kit import Kit
-from gyrator.layout.arrays import TRACK_CLEAR_NM, TRACK_SPACE_NM, TRACK_WIDTH_NM
+from gyrator.layout.arrays import TRACK_CLEAR_NM, TRACK_SPACE_NM, TRACK_WIDTH_NM, tracks_of
 from gyrator.layout.primitives import contact_row, implant_around, pad_size, via
 from gyrator.layout.shapes import Layout, LayoutError, Rect, centred
 from gyrator.netlist import Res
@@ -137,10 +137,7 @@ class ResRow:
         return (len(self.units) - 1) * resistor_pitch(kit, self.w) + self.w
 
     def tracks(self) -> dict[str, list[int]]:
-        found: dict[str, list[int]] = {}
-        for net, y in [*self.above.items(), *self.below.items()]:
-            found.setdefault(net, []).append(y)
-        return found
+        return tracks_of(self.above, self.below)
 
     def devices(self, body: str) -> list[Res]:
         """Every segment of the row, dummies too: netgen keeps a shorted resistor, so the netlist must list it."""

@@ -86,7 +86,7 @@ Each matched group is one row in its own guard ring, and the groups are stacked:
 
 The groups and their rings are written beside each GDS (build/gds/CELL.groups.json), and `make guard-rings` runs the project's own check (checks/guard_ring.py, KLayout Python) on every drawn cell. It finds the transistors and diffusion resistors of each group in its box, and requires a closed tap ring around them of the right kind (p+ tap outside the n-well for NMOS and Rb, n+ tap in the n-well for PMOS) on the right net. It fails on a device outside every group, on a missing or unreadable file, and on a group it cannot find.
 
-`signoff run signoff/grounded_inductor.toml --only drc,lvs,pex,lef` on the build of this design (2026-12-25):
+The run of `signoff run signoff/grounded_inductor.toml` inside `.ci/run` on a fresh clone of commit 746ef2c (2026-12-25) gave the following for the two cells, and both planted faults of this part were caught there (guard_ring_deleted by the guard-ring check, bias_rail_short by lvs of bias_mirrors).
 
 | check | gm_reference | bias_mirrors |
 |---|---|---|
