@@ -117,3 +117,15 @@ def test_vcp_settling_against_its_slew_by_hand(design: Design) -> None:
     assert vcp(1.49 * expected).passed and vcp(0.51 * expected).passed
     assert not vcp(1.51 * expected).passed and not vcp(0.49 * expected).passed
     assert not vcp(None).passed
+
+
+def test_gm_against_the_tool_either_side_of_its_bound() -> None:
+    found = {"tt": corner(1e-7, gm=54.6e-6)}
+
+    def against(tool: float) -> bench.Check:
+        return next(c for c in bench.checks(found, None, tool_gm={"tt": tool}) if c.figure == "gm against the tool")
+
+    assert against(54.6e-6 / 1.099).passed and against(54.6e-6 / 0.901).passed
+    assert not against(54.6e-6 / 1.101).passed and not against(54.6e-6 / 0.899).passed
+    with pytest.raises(bench.CharacteriseBiasError, match="no gm from the tool at tt"):
+        bench.checks(found, None, tool_gm={"ff_hot": 54.6e-6})

@@ -384,6 +384,14 @@ def at_point(tables_folder: Path, sizing: Sizing, ref: float, found: Run, page: 
     return scaled, Levels(ref, z, np.array([found.vcn]), np.array([found.vcp])), tables
 
 
+def slice_gm(tables_folder: Path, sizing: Sizing, target: Target, ref: float, corner: str, tail_a: float, vcn: float, vcp: float) -> float:
+    """The tool's gm of one slice at the middle code, for a tail current and cascode levels met in a bench."""
+    found = Run(corner, 0.0, tail_a, sizing.buffer_a, 0.0, vcn, vcp, 0.0, 1.0, 1.0, 0.0)
+    scaled, levels, tables = at_point(tables_folder, sizing, ref, found, corner)
+    figured = figures(operate(tables, scaled, levels), scaled, target, levels, Grid([corner]), tables)
+    return float(figured.gm[MIDDLE_CODE]) / (MIDDLE_CODE + 1)
+
+
 def biased(tables_folder: Path, sizing: Sizing, target: Target, ref: float, runs: dict[str, Run]) -> Biased:
     chosen: dict[str, list[Budget]] = {}
     leq: dict[str, float] = {}

@@ -42,6 +42,8 @@ LAW_BOUND = 0.15
 OFF_BOUND = 0.4
 # VCP's settling time against the p cascodes' gate charge over the generator's current
 SLEW_BOUND = 0.5
+# gm of a slice against the tool's, at the tail current and cascode levels the bench reads
+TOOL_GM_BOUND = 0.1
 OFF_CORNER = bias.OFF_CORNER
 FIGURES = ("iref", "rb", "gm", "tail", "off", *LINES)
 P1 = "@m.xref.xmp1.msky130_fd_pr__pfet_01v8"
@@ -267,11 +269,15 @@ def slew_time(load_f: float, vcp: float, copies: int, iref_a: float) -> float:
 
 
 def checks(found: dict[str, Corner], tool_off: dict[int, list[bias.Leak]] | None, design: Design | None = None,
-           levels: dict[str, Held] | None = None) -> list[Check]:
+           levels: dict[str, Held] | None = None, tool_gm: dict[str, float] | None = None) -> list[Check]:
     made = []
     for corner, result in found.items():
         for code, values in result.codes.items():
             made.append(Check("gm Rb/2", corner, code, values.law, 1.0, LAW_BOUND))
+        if tool_gm is not None:
+            if corner not in tool_gm:
+                raise CharacteriseBiasError(f"no gm from the tool at {corner}")
+            made.append(Check("gm against the tool", corner, MIDDLE_CODE, result.codes[MIDDLE_CODE].gm, tool_gm[corner], TOOL_GM_BOUND))
         if design is not None and levels is not None:
             middle = result.codes[MIDDLE_CODE]
             expected = slew_time(levels[corner].vcp_load_f, middle.lines["vcp"], design.mirrors.vcp_copies, middle.iref_a)
@@ -387,6 +393,21 @@ def report(found: dict[str, Corner], compared: list[Check], judged: list[Limit],
     lines += ["", f"{len(judged) - len(failed)} of {len(judged)} limits hold (start-up within each run, every line settled within the wake-up time, off current within {bias.SHUTDOWN_A * 1e9:.0f} nA)."]
     lines += [f"- {limit.figure} at {limit.corner}, code {limit.code}: {limit.value} against {limit.limit}" for limit in failed]
     return "\n".join(lines) + "\n"
+
+
+def tool_gm(design: Design, found: dict[str, Corner], tables_folder: Path, target_path: Path) -> dict[str, float]:
+    """The tool's gm of a slice at each corner, at the tail current and the VCN and VCP that the bench read."""
+    from gyrator import target as targets
+    from gyrator.sized import sizing_of
+
+    target = targets.load(target_path)
+    sizing = sizing_of(design)
+    ref = design.bias[0].ref_v
+    made = {}
+    for corner, result in found.items():
+        middle = result.codes[MIDDLE_CODE]
+        made[corner] = bias.slice_gm(tables_folder, sizing, target, ref, corner, middle.tail_a, middle.lines["vcn"], middle.lines["vcp"])
+    return made
 
 
 def tool_off(kit: Kit, design: Design, tables_folder: Path) -> dict[int, list[bias.Leak]]:

@@ -115,7 +115,7 @@ def command_characterise_bias(args: argparse.Namespace) -> None:
     levels = bench.held_levels(design, Path(args.tables), Path(args.target))
     found = bench.characterise(kit, design, levels, work, corners)
     off = bench.tool_off(kit, design, Path(args.tables)) if bench.OFF_CORNER in corners else None
-    compared = bench.checks(found, off, design, levels)
+    compared = bench.checks(found, off, design, levels, bench.tool_gm(design, found, Path(args.tables), Path(args.target)))
     from gyrator import target as targets
 
     judged = bench.limits(found, targets.load(Path(args.target)).time_us * 1e-6)

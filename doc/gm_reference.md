@@ -130,12 +130,13 @@ The run of `signoff run signoff/grounded_inductor.toml` inside `.ci/run` on a fr
 
 The reference starts at every corner, the slowest in 234 ns at ss_cold, and the copy on the ramping supply has settled by the end of its ramp at every corner. VCP is the slowest line, settled 0.79 to 1.10 us after EN, within the 2 us of the wake-up row. The largest supply current with EN low is 0.877 nA (sf_hot, code 3), against the block's 200 nA. gm of a slice follows 1/Rb over temperature: Rb rises by 20% from -40 to 85 C at tt, gm falls by 10%, and gm Rb/2 stays between 0.91 and 1.01 at every corner and code.
 
-Three checks hold the figures against a hand calculation or the tool, and the command fails when one is past its bound, when the reference does not start in either run, or when a line takes longer than the wake-up time:
+Four checks hold the figures against a hand calculation or the tool, and the command fails when one is past its bound, when the reference does not start in either run, or when a line takes longer than the wake-up time:
 
 | figure | against | bound | worst in the run above |
 |---|---|---|---|
 | gm of a slice times Rb over 2 | the square law, 1 | 15% | -9.4% at ss_cold, code 0 |
 | supply current with EN low at ff_hot | the tool's summed off current | 40% | +12.6% at code 3 |
+| gm of a slice at the middle code | the tool's gm at the tail current, VCN and VCP read in the same bench, which is how the sizing computes Leq with the cells' own bias | 10% | -1.3% at the hot corners (`gyrator characterise-bias` on 2026-12-25, after commit fd3c181) |
 | VCP settling after EN | the p cascodes' gate charge from VDD to VCP over the generator's current, C (VDD - VCP) / I, with C from the tables | 50% | -17.5% at ff_cold |
 
 The law reads low at -40 C, where the pair and P1 sit nearer weak inversion than the square law assumes.
