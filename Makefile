@@ -47,7 +47,7 @@ crosscheck: env $(TABLES)
 compare: env $(DESIGN)
 	$(BIN)/gyrator compare $(DESIGN) --target $(TARGET) --tables build/gmid
 
-# the fbvdba at every corner and code, its loops, kicks and DC paths; the decks of candidate A in study/buffer are copies of the first
+# the fbvdba at every corner and code, its loops, kicks and DC paths
 characterise: env $(DESIGN)
 	$(BIN)/gyrator characterise $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise
 

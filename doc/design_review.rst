@@ -57,8 +57,8 @@ Severity is high where the case makes a row of the specification fail or a check
    * - DR9
      - A fault in the sizing step is sized away or stops the build.
      - high
-     - Faults are patches on view writers built by make views; a refused target deletes the design and the views.
-     - test_refused_target_leaves_no_design_or_views (tests/test_sizing.py) and test_bad_design_fails_with_its_reason (tests/test_inputs.py). Open: the fault entries.
+     - Faults are patches on view writers built by make views; a refused target deletes its own design, its report and the views written from its design (views.json names the design), and views of unknown origin.
+     - test_refused_target_removes_only_its_own_outputs and test_views_of_another_design_stay_and_views_of_unknown_origin_go (tests/test_sizing.py), test_bad_design_fails_with_its_reason (tests/test_inputs.py). Open: the fault entries.
    * - DR10
      - A larger C2 does not ease Rz C2.
      - medium
@@ -88,7 +88,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - Candidate B could not be sized by the tool.
      - medium
      - Tables of nfet_01v8_lvt and pfet_01v8_lvt with the same cross-check; ``gyrator size --input pfet_01v8_lvt``.
-     - ``gyrator crosscheck`` (doc/gmid.md) and the lvt cases of tests/test_tables.py. The tool places REF for the lvt core (0.750 V). Open: study:buffer, B's class AB buffer is sized by hand and not in the tool.
+     - ``gyrator crosscheck`` (doc/gmid.md) and the lvt cases of tests/test_tables.py. The tool places REF for the lvt core (0.750 V). B's class AB buffer is sized by hand and not in the tool; the study is closed on the delay budget (DR22).
    * - DR16
      - A small W+ follower stops the floating simulator from reusing fbvdba.
      - medium
@@ -188,7 +188,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - The comment on DELAY_DESIGN gave 24 to 29%, and the bench reads 31.5% under at worst.
      - low
      - The comment now reads 24 to 32%.
-     - The comment in src/gyrator/sizing.py and miss:sizing_delay.
+     - The comment in src/gyrator/sizing/search.py and miss:sizing_delay.
    * - G1
      - A fault patch applied to a copy of the project was never built into its views: make views ran the package installed in editable mode, which points at the original sources, so the patched layout writer was not used.
      - high
@@ -263,7 +263,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - Candidate B's class AB buffer could not reach the thd row at 10 kohm and 200 uH, nor at 8 kohm and 250 uH.
      - medium
      - Candidate B is closed; the study chose A on the delay budget, and the thd row stays a listed miss with its figure.
-     - doc/fbvdba.md (Choice of input stage and buffer); study:buffer and miss:review_follower_swing in signoff/pending.
+     - doc/fbvdba.md (Choice of input stage and buffer), where the study is closed on the delay budget; miss:review_follower_swing in signoff/pending.
    * - L1
      - The kicked run used Gear's method at steps up to 1 ns. An ideal tank at 700 MHz growing by 1.5% a period, kicked the same way, read 0 mV and passed.
      - high

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from gyrator import tables
 from gyrator.corners import corner
 from gyrator.design import Design, load
+from gyrator.gmid import tables
 from gyrator.kit import Kit, load_kit
 from gyrator.views import write_views
 

@@ -5,13 +5,13 @@ from pathlib import Path
 
 import pytest
 
-from gyrator import bias
 from gyrator.cells import bias_mirrors, gm_reference
-from gyrator.design import Design
+from gyrator.design import VDD, Design
+from gyrator.gmid.lookup import Tables
 from gyrator.kit import Kit
 from gyrator.netlist import Subckt
-from gyrator.sized import sizing_of
-from gyrator.sizing import VDD, Tables
+from gyrator.sizing import bias
+from gyrator.sizing.sized import sizing_of
 
 HIGH, LOW = VDD, 0.0
 
@@ -19,7 +19,7 @@ HIGH, LOW = VDD, 0.0
 def test_reference_current_puts_a_finger_at_the_pairs_density(design: Design) -> None:
     # a pair device of two 5 um units carries half of a 7.5 uA tail: 3.75 uA over two fingers
     sizing = sizing_of(design)
-    assert sizing.devices["pair"].w_um == 10 and sizing.tail_a == pytest.approx(7.5e-6)
+    assert sizing.devices["pair"].total_w_um == 10 and sizing.tail_a == pytest.approx(7.5e-6)
     assert bias.reference_current(sizing) == pytest.approx(1.875e-6)
 
 

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gyrator import bias
-from gyrator import characterise_bias as bench
+from gyrator.characterise import bias as bench
 from gyrator.design import Design
+from gyrator.sizing import bias
 
 EN = bench.EN_DELAY_S
 
@@ -15,9 +15,9 @@ EN = bench.EN_DELAY_S
 LEVELS = {"vcp": 0.29, "vcn": 1.03, "vbw": 0.66}
 
 
-def corner(start: float | None, off: float = 1e-9, gm: float = 54.6e-6, rb: float = 36.63e3, line: float | None = 1e-6) -> bench.Corner:
+def corner(start: float | None, off: float = 1e-9, gm: float = 54.6e-6, rb: float = 36.63e3, line: float | None = 1e-6) -> bench.BiasRun:
     code = bench.Code(1.9e-6, rb, gm, 7.5e-6, off, LEVELS)
-    return bench.Corner({c: code for c in range(4)}, start, {name: line for name in LEVELS}, start)
+    return bench.BiasRun({c: code for c in range(4)}, start, {name: line for name in LEVELS}, start)
 
 
 def test_settle_time_by_hand() -> None:

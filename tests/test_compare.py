@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from gyrator import compare
-from gyrator.compare import CompareError, Compared
+from gyrator.characterise import compare
+from gyrator.characterise.compare import Compared, CompareError
 from gyrator.design import Design
 from gyrator.kit import Kit
-from gyrator.target import load
+from gyrator.sizing.target import load
 
 TARGET = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
 

@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 from gyrator.design import Design
+from gyrator.gmid.lookup import Table
 from gyrator.kit import Kit
 from gyrator.netlist import um
-from gyrator.lookup import Table
 from gyrator.spice import run
 
 CASES = Path(__file__).parent / "cases"

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from gyrator import dcpath
-from gyrator.dcpath import DcPathError, Floating, Point
+from gyrator.characterise import dcpath
+from gyrator.characterise.dcpath import DcPathError, Floating, Point
 from gyrator.kit import Kit
 from gyrator.netlist import Element, Instance, Mos, Res, Subckt, write_spice
 from gyrator.spice import run

@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gyrator import characterise, dcpath, loop_bench, loops
+from gyrator.characterise import dcpath, decks, loop_bench, loops
+from gyrator.characterise.loop_bench import Code, Estimated, LoopBenchError, LoopRun
+from gyrator.characterise.loops import KICK_LIMIT_V, PM_LIMIT_DEG, Kick, Margin
 from gyrator.design import load
 from gyrator.kit import Kit
-from gyrator.loop_bench import Code, Corner, Estimated, LoopBenchError
-from gyrator.loops import KICK_LIMIT_V, PM_LIMIT_DEG, Kick, Margin
 from gyrator.netlist import Mos
 from gyrator.spice import run
 
@@ -28,7 +28,7 @@ def code(number: int, diode: float = 60.0, port: float = 60.0, ringing_v: float 
 
 def test_committed_oscillating_design_fails_both_checks(kit: Kit, tmp_path: Path) -> None:
     design = load(CASES / "design_oscillating.json")
-    parts = characterise.passives(kit, design, tmp_path)
+    parts = decks.passives(kit, design, tmp_path)
     found = loop_bench.characterise(kit, design, parts, tmp_path, ("tt",), (1,))
     probed = found["tt"].codes[0]
     assert not probed.margins["diode"].passed
@@ -49,19 +49,19 @@ def test_kick_just_past_the_bound_fails_the_code() -> None:
 
 
 def test_port_loop_not_judged_while_an_inner_loop_fails() -> None:
-    found = {"tt": Corner([code(0, buffer=30.0, port=10.0)], [], [])}
+    found = {"tt": LoopRun([code(0, buffer=30.0, port=10.0)], [], [])}
     told = loop_bench.failures(found)
     assert any(line.startswith("buffer loop") for line in told)
     assert any("not judged" in line for line in told)
     assert not any(line.startswith("port loop at tt, code 0: 10") for line in told)
     # once the inner loops pass, the port loop's own margin fails it
-    told = loop_bench.failures({"tt": Corner([code(0, port=10.0)], [], [])})
+    told = loop_bench.failures({"tt": LoopRun([code(0, port=10.0)], [], [])})
     assert told == ["port loop at tt, code 0: 10.0 deg"]
 
 
 @pytest.mark.parametrize("first, second", [(50.0, 40.0), (40.0, 50.0)])
 def test_worst_margin_in_both_orders(first: float, second: float) -> None:
-    found = {"tt": Corner([code(0, diode=first), code(1, diode=second)], [], [])}
+    found = {"tt": LoopRun([code(0, diode=first), code(1, diode=second)], [], [])}
     _, number, least = loop_bench.worst(found, "diode")
     assert least.pm_deg == 40.0
     assert number == (1 if second < first else 0)
@@ -69,7 +69,7 @@ def test_worst_margin_in_both_orders(first: float, second: float) -> None:
 
 @pytest.mark.parametrize("first, second", [(1e-3, 3e-3), (3e-3, 1e-3)])
 def test_largest_kick_in_both_orders(first: float, second: float) -> None:
-    found = {"tt": Corner([code(0, ringing_v=first)], [], []), "ss_hot": Corner([code(0, ringing_v=second)], [], [])}
+    found = {"tt": LoopRun([code(0, ringing_v=first)], [], []), "ss_hot": LoopRun([code(0, ringing_v=second)], [], [])}
     corner, _, kick = loop_bench.largest_kick(found)
     assert kick.ringing_v == 3e-3
     assert corner == ("ss_hot" if second > first else "tt")
@@ -178,9 +178,9 @@ def test_kicked_run_catches_a_slowly_growing_ring(kit: Kit, tmp_path: Path, damp
 
 def test_an_unlisted_floating_net_fails_and_a_listed_one_does_not() -> None:
     listed = dcpath.Floating("x1_bufferp_x", 0.72)
-    found = {"tt": Corner([code(0)], [listed], [listed])}
+    found = {"tt": LoopRun([code(0)], [listed], [listed])}
     assert loop_bench.failures(found) == []
-    found = {"tt": Corner([code(0)], [listed, dcpath.Floating("x1_buffern_x", 0.7)], [listed])}
+    found = {"tt": LoopRun([code(0)], [listed, dcpath.Floating("x1_buffern_x", 0.7)], [listed])}
     assert loop_bench.failures(found) == ["x1_buffern_x at tt has no DC path at code 0 with EN high"]
 
 
@@ -191,6 +191,6 @@ def test_reference_gain_against_the_tool(tool: float, probe: float, passed: bool
 
 def test_tool_without_its_probe_point_fails() -> None:
     with pytest.raises(LoopBenchError, match="which was not run"):
-        loop_bench.reference_against_tool({"ss_hot": Corner([code(1)], [], [])}, 0.5)
+        loop_bench.reference_against_tool({"ss_hot": LoopRun([code(1)], [], [])}, 0.5)
     with pytest.raises(LoopBenchError, match="no probe at tt, code 1"):
-        loop_bench.reference_against_tool({"tt": Corner([code(0)], [], [])}, 0.5)
+        loop_bench.reference_against_tool({"tt": LoopRun([code(0)], [], [])}, 0.5)

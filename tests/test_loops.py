@@ -7,9 +7,9 @@ import numpy as np
 import numpy.typing as npt
 import pytest
 
-from gyrator import loops
+from gyrator.characterise import loops
+from gyrator.characterise.loops import KICK_LIMIT_V, PM_LIMIT_DEG, Kick, Loop, LoopError, Margin, margins, read_kick, read_loop, ringing
 from gyrator.kit import Kit
-from gyrator.loops import KICK_LIMIT_V, PM_LIMIT_DEG, Kick, Loop, LoopError, Margin, margins, read_kick, read_loop, ringing
 from gyrator.spice import run
 
 # 20 points a decade, as in the benches

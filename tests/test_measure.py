@@ -10,17 +10,7 @@ import pytest
 
 from gyrator.kit import Kit
 from gyrator.measure import (
-    MeasureError,
-    Wake,
-    fit_admittance,
-    largest,
-    least,
-    leq_band,
-    leq_pointwise,
-    thd_pct,
-    transient_admittance,
-    transient_leq,
-    wake_time,
+    MeasureError, Wake, fit_admittance, largest, least, leq_band, leq_pointwise, thd_pct, transient_admittance, transient_leq, wake_time,
 )
 from gyrator.spice import read_wrdata, run
 

@@ -6,11 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gyrator import equations, paper
-from gyrator.ideal import GENERATOR, fbvdba
 from gyrator.kit import Kit
 from gyrator.netlist import Element, NetlistError, write_spice
-from gyrator.paper import PaperError
+from gyrator.paper import equations
+from gyrator.paper import runs as paper
+from gyrator.paper.ideal import GENERATOR, fbvdba
+from gyrator.paper.runs import PaperError
 from gyrator.spice import SpiceError, read_wrdata
 
 ROOT = Path(__file__).parent.parent

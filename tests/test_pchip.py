@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
 
-from gyrator.pchip import Frame, edge_slope, fold, hermite, inner_slope, slopes
+from gyrator.gmid.pchip import Frame, edge_slope, fold, hermite, inner_slope, slopes
 
 
 def test_fold_in_one_dimension_equals_scipy() -> None:

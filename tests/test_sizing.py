@@ -1,15 +1,21 @@
 from __future__ import annotations
 
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from gyrator import cli, sizing
+from gyrator import cli
 from gyrator.corners import corner
-from gyrator.sizing import Budget, Figures, Grid, Levels, SizingError, Tables
-from gyrator.target import load
+from gyrator.design import Design, Size
+from gyrator.gmid.lookup import Tables
+from gyrator.kit import Kit
+from gyrator.sizing import search as sizing
+from gyrator.sizing.search import Budget, Figures, Grid, Levels, SizingError
+from gyrator.sizing.target import load
+from gyrator.views import write_views
 
 CASES = Path(__file__).parent / "cases"
 DEFAULT = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
@@ -188,11 +194,11 @@ def test_empty_ref_window_goes_midway_and_says_so() -> None:
 
 
 def test_widths_round_to_whole_table_fingers() -> None:
-    assert sizing.drawn(14.68) == (pytest.approx(10.0), 1)
-    assert sizing.drawn(15.02) == (pytest.approx(20.0), 2)
-    width, fingers = sizing.drawn(148.6)
-    assert fingers == 15 and width == pytest.approx(150.0)
-    assert sizing.drawn(0.1) == (pytest.approx(10.0), 1)
+    assert sizing.drawn(14.68, 1.0) == Size(5000, 1000, 1)
+    assert sizing.drawn(15.02, 1.0) == Size(10000, 1000, 2)
+    assert sizing.drawn(148.6, 0.5) == Size(75000, 500, 15)
+    assert sizing.drawn(0.1, 1.0) == Size(5000, 1000, 1)
+    assert sizing.Device("pfet", Size(75000, 1000, 15)).total_w_um == pytest.approx(150.0)
 
 
 def test_settle_refuses_a_node_that_does_not_settle() -> None:
@@ -236,8 +242,13 @@ def test_follower_figures_against_hand_calculation(sized_at_tt: sizing.Result, t
 
 
 def test_ref_comes_down_to_leave_z_room(tt_tables: Path) -> None:
-    """With three times the port amplitude, the tail's limit would lift Z out of the output stage's range."""
-    result = sizing.size(Tables(tt_tables, (corner("tt"),)), load(CASES / "target_large_port.toml"), "pfet_01v8")
+    """With three times the port amplitude, the tail's limit would lift Z out of the output stage's range.
+    The search at tt stops at R2 4.7 kohm with a 4 um n cascode (a run of sizing.size, 2026-12-25), so
+    that point alone is placed here."""
+    tables, target = Tables(tt_tables, (corner("tt"),)), load(CASES / "target_large_port.toml")
+    shape = sizing.Shape(1.0, 4.0, 1.0, 1.0)
+    result = sizing.place(tables, sizing.sizing_at(tables, target, "pfet_01v8", sizing.tail_current(target), shape, 4700), target, shape)
+    assert sizing.designed(result)
     placed = result.placed
     assert placed.lowered and placed.ref < placed.high
     assert result.levels.ref == placed.ref
@@ -254,36 +265,73 @@ def test_rz_c2_does_not_follow_c2(tt_tables: Path, sized_at_tt: sizing.Result) -
     assert second < 1.1 * first
 
 
-def stale_views(build: Path) -> list[Path]:
-    paths = [build / folder / f"stale.{folder}" for folder in ("design", "spice", "gds", "lef")]
-    for path in paths:
+OTHER = "inductor_400uh"
+VIEWS = ["spice/fbvdba.spice", "gds/transconductor.gds", "lef/transconductor.lef"]
+
+
+def stocked(build: Path, own: str, stamp: str | None) -> tuple[list[Path], list[Path], list[Path]]:
+    """A build folder holding the target's own design, another target's design, a notes file and views
+    stamped with `stamp` (none: no stamp; "": a garbled one)."""
+    kept = [build / "design" / f"{OTHER}.json", build / "design" / f"{OTHER}.txt", build / "notes.txt", build / "spice" / "notes.txt"]
+    own_files = [build / "design" / f"{own}.json", build / "design" / f"{own}.txt"]
+    views = [build / v for v in VIEWS]
+    for path in kept + own_files + views:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("stale\n")
-    return paths
+    if stamp is not None:
+        text = json.dumps({"design": stamp, "files": VIEWS}) if stamp else '{"design": '
+        (build / "views.json").write_text(text)
+    return kept, own_files, views
+
+
+def refuse(case: str, extra: list[str], tables: Path, build: Path, monkeypatch: pytest.MonkeyPatch) -> int:
+    # two R2 steps and two shapes run the same search and its refusal in a tenth of the time
+    monkeypatch.setattr(sizing, "R2_STEPS", sizing.R2_STEPS[:2])
+    monkeypatch.setattr(sizing, "SHAPES", sizing.SHAPES[:2])
+    return cli.main(["size", str(CASES / case), "--tables", str(tables), "--corners", "tt", "--build", str(build), *extra])
 
 
 @pytest.mark.parametrize(
-    "case, extra, message",
+    "case, extra, message, own",
     [
-        ("target_infeasible.toml", [], "infeasible target: no R2 from 50 down to 11 kOhm and no shape holds every budget"),
-        ("target_nokit.toml", [], "unknown kit 'nokit'"),
-        ("target_garbled.toml", [], "not TOML"),
-        ("target_no_band.toml", [], "inductor.band_mhz: missing"),
-        ("no_such_target.toml", [], "cannot read target"),
-        ("../../targets/grounded_inductor.toml", ["--input", "nokit"], "unknown input device 'nokit'"),
-        ("../../targets/grounded_inductor.toml", ["--input", "pfet_01v8_lvt"], "no W buffer for an input pair of pfet_01v8_lvt yet"),
+        ("target_infeasible.toml", [], "infeasible target: no R2 from 50 down to 41 kOhm and no shape holds every budget", "grounded_inductor"),
+        ("target_nokit.toml", [], "unknown kit 'nokit'", "grounded_inductor"),
+        ("target_garbled.toml", [], "not TOML", "target_garbled"),
+        ("target_no_band.toml", [], "inductor.band_mhz: missing", "grounded_inductor"),
+        ("target_fast_wake.toml", [], "wake.time_us: 0.001 us is outside 0.1 to 100 us", "inductor_100uh"),
+        ("no_such_target.toml", [], "cannot read target", "no_such_target"),
+        ("../../targets/grounded_inductor.toml", ["--input", "nokit"], "unknown input device 'nokit'", "grounded_inductor"),
+        ("../../targets/grounded_inductor.toml", ["--input", "pfet_01v8_lvt"], "no W buffer for an input pair of pfet_01v8_lvt yet", "grounded_inductor"),
     ],
 )
-def test_refused_target_leaves_no_design_or_views(
-    case: str, extra: list[str], message: str, tt_tables: Path, tmp_path: Path, capsys: pytest.CaptureFixture[str]
+def test_refused_target_removes_only_its_own_outputs(
+    case: str, extra: list[str], message: str, own: str, tt_tables: Path, tmp_path: Path, capsys: pytest.CaptureFixture[str],
+    monkeypatch: pytest.MonkeyPatch,
 ) -> None:
-    paths = stale_views(tmp_path)
-    code = cli.main(["size", str(CASES / case), "--tables", str(tt_tables), "--corners", "tt", "--build", str(tmp_path), *extra])
-    assert code == 2
-    import re
+    kept, own_files, views = stocked(tmp_path, own, own)
+    assert refuse(case, extra, tt_tables, tmp_path, monkeypatch) == 2
+    assert message in capsys.readouterr().err
+    assert not any(path.exists() for path in own_files + views), "a refused target left its own design or a view of it"
+    assert not (tmp_path / "views.json").exists()
+    assert all(path.exists() for path in kept), "a refused target removed a file it did not write"
 
-    assert re.search(message, capsys.readouterr().err)
-    assert not any(path.exists() for path in paths), "a refused target left an old view behind"
+
+@pytest.mark.parametrize("stamp, views_stay", [(OTHER, True), (None, False), ("", False)])
+def test_views_of_another_design_stay_and_views_of_unknown_origin_go(
+    stamp: str | None, views_stay: bool, tt_tables: Path, tmp_path: Path, monkeypatch: pytest.MonkeyPatch
+) -> None:
+    kept, own_files, views = stocked(tmp_path, "inductor_100uh", stamp)
+    assert refuse("target_fast_wake.toml", [], tt_tables, tmp_path, monkeypatch) == 2
+    assert not any(path.exists() for path in own_files)
+    assert all(path.exists() for path in kept[:3])
+    assert all(path.exists() == views_stay for path in views)
+
+
+def test_views_are_stamped_with_their_design(design: Design, kit: Kit, tmp_path: Path) -> None:
+    written = write_views(design, kit, tmp_path)
+    stamp = json.loads((tmp_path / "views.json").read_text())
+    assert stamp["design"] == design.name
+    assert sorted(tmp_path / f for f in stamp["files"]) == sorted(written)
 
 
 def test_missing_tables_fail(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
@@ -295,7 +343,7 @@ def test_design_file_round_trips_to_the_sizing(sized_at_tt: sizing.Result) -> No
     from dataclasses import replace as altered
 
     from gyrator.design import DesignError
-    from gyrator.sized import design_of, levels_of, sizing_of
+    from gyrator.sizing.sized import design_of, levels_of, sizing_of
 
     from gyrator.design import load as load_design
 
@@ -344,7 +392,7 @@ def test_follower_cannot_source_past_its_current(sized_at_tt: sizing.Result, tt_
 
 
 def test_thd_point_is_reported_at_the_middle_code(sized_at_tt: sizing.Result) -> None:
-    from gyrator.sized import thd_point
+    from gyrator.sizing.sized import thd_point
 
     text = thd_point(sized_at_tt, load(DEFAULT))
     # 100 mV over w Leq at 1 MHz and 200 uH, times R2

@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from gyrator import stability
-from gyrator.stability import Estimate
+from gyrator.sizing import stability
+from gyrator.sizing.stability import Estimate
 
 
 def two_poles(gain: float, first: float, second: float, delay: float = 0.0) -> Estimate:

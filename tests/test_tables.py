@@ -6,15 +6,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gyrator import cli, crosscheck, tables
+from gyrator import cli
 from gyrator.corners import CORNERS, CornerError, corner
-from gyrator.crosscheck import Compared
+from gyrator.gmid import crosscheck, lookup_bench, tables
+from gyrator.gmid.crosscheck import Compared
+from gyrator.gmid.lookup import Point, Table, strongest_crossing
+from gyrator.gmid.tables import TableError
 from gyrator.kit import Kit
-from gyrator import lookup_bench
-from gyrator.lookup import Point, Table, strongest_crossing
-from gyrator.spice import SpiceError, run
-from gyrator.spice import read_wrdata
-from gyrator.tables import TableError
+from gyrator.spice import SpiceError, read_wrdata, run
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gyrator.target import FIELDS, Field, TargetError, from_dict, load
+from gyrator.sizing.target import FIELDS, Field, TargetError, from_dict, load
 
 CASES = Path(__file__).parent / "cases"
 DEFAULT = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"

@@ -4,69 +4,118 @@ from __future__ import annotations
 
 import argparse
 import os
-import shutil
 import sys
 import time
 from dataclasses import replace
 from pathlib import Path
 from typing import Any
 
-from gyrator import crosscheck, tables
-from gyrator.bias import BiasError
-from gyrator.characterise_bias import CharacteriseBiasError
-from gyrator.characterise import CharacteriseError
-from gyrator.compare import CompareError
-from gyrator.loop_bench import LoopBenchError
-from gyrator.loops import LoopError
 from gyrator import design as designs
+from gyrator.characterise.bias import CharacteriseBiasError
+from gyrator.characterise.compare import CompareError
+from gyrator.characterise.decks import DeckError
+from gyrator.characterise.fbvdba import CharacteriseError
+from gyrator.characterise.loop_bench import LoopBenchError
+from gyrator.characterise.loops import LoopError
 from gyrator.corners import CORNERS, Corner, CornerError, corner
 from gyrator.design import DesignError
+from gyrator.gmid import crosscheck, tables
+from gyrator.gmid.lookup import Tables
+from gyrator.gmid.tables import TableError
 from gyrator.kit import KitError, load_kit
 from gyrator.layout.shapes import LayoutError
 from gyrator.measure import MeasureError
 from gyrator.netlist import NetlistError
-from gyrator.paper import PaperError
-from gyrator.sizing import SizingError
+from gyrator.paper.runs import PaperError
+from gyrator.sizing.bias import BiasError
+from gyrator.sizing.search import SizingError
+from gyrator.sizing.target import TargetError
 from gyrator.spice import SpiceError
-from gyrator.target import TargetError
-from gyrator.tables import TableError
-from gyrator.views import clear, write_views
+from gyrator.views import clear, clear_views_of, write_views
 
 ERRORS = (
     CornerError, DesignError, KitError, LayoutError, MeasureError, NetlistError, PaperError, SizingError, SpiceError, TableError,
     TargetError, ValueError, CompareError, CharacteriseError, BiasError,
-    CharacteriseBiasError, LoopBenchError, LoopError,
+    CharacteriseBiasError, DeckError, LoopBenchError, LoopError,
 )
 
 
-def clear_design(build: Path) -> None:
-    """A refused target leaves no design and no views, so that no later step reads an old one."""
-    shutil.rmtree(build / "design", ignore_errors=True)
-    clear(build)
+def design_path(args: argparse.Namespace, name: str) -> Path:
+    return Path(args.out) if args.out else Path(args.build) / "design" / f"{name}.json"
+
+
+def refused(args: argparse.Namespace, name: str) -> None:
+    """What the target would have written goes: its design, its report and the views written from its design."""
+    out = design_path(args, name)
+    out.unlink(missing_ok=True)
+    out.with_suffix(".txt").unlink(missing_ok=True)
+    clear_views_of(Path(args.build), name)
+
+
+class Clock:
+    """Each stage of a command and its time, told on stderr as it goes."""
+
+    def __init__(self, command: str) -> None:
+        self.command = command
+        self.start = time.monotonic()
+        self.times: list[tuple[str, float]] = []
+        self.stage = ""
+        self.stage_start = self.start
+
+    def begin(self, stage: str) -> None:
+        self.end()
+        self.stage, self.stage_start = stage, time.monotonic()
+        self.tell("begins")
+
+    def tell(self, text: str) -> None:
+        print(f"{self.command} [{time.monotonic() - self.start:6.1f} s] {self.stage}: {text}", file=sys.stderr, flush=True)
+
+    def end(self) -> None:
+        if self.stage:
+            self.times.append((self.stage, time.monotonic() - self.stage_start))
+            self.tell(f"took {self.times[-1][1]:.1f} s")
+            self.stage = ""
+
+    def table(self) -> str:
+        lines = ["| stage | time (s) |", "|---|---|", *(f"| {stage} | {took:.1f} |" for stage, took in self.times)]
+        return "\n".join(lines + [f"| total | {sum(t for _, t in self.times):.1f} |"]) + "\n"
 
 
 def command_size(args: argparse.Namespace) -> None:
-    from gyrator import bias, sized, sizing
-    from gyrator import target as targets
+    from gyrator.sizing import bias
+    from gyrator.sizing import search as sizing
+    from gyrator.sizing import sized
+    from gyrator.sizing import target as targets
 
     build = Path(args.build)
+    clock = Clock("gyrator size")
     try:
+        clock.begin("tables")
         target = targets.load(Path(args.target))
         kit = load_kit(target.kit)
-        found = sizing.Tables(Path(args.tables), tuple(chosen_corners(args.corners)))
-        result = sizing.size(found, target, args.input)
+        found = Tables(Path(args.tables), tuple(chosen_corners(args.corners)))
+        for device in ("nfet", "pfet"):
+            found.get(device)
+        clock.begin("sizing search")
+        result = sizing.size(found, target, args.input, clock.tell)
+        clock.begin("the same lengths at twice the current")
         scaled = sizing.same_lengths(found, result, target, 2.0)
+        clock.begin("reference, mirrors and Rb")
         reference, mirrors = bias.sizes(found, result.sizing)
         work = build / "bias"
         reference = bias.with_segment(kit, reference, work)
         design = sized.design_of(result, target, f"gyrator size {args.target} --input {args.input}", reference, mirrors)
-        runs = bias.bias_run(kit, design, bias.tool_loads(found, result.sizing, result.levels), work)
+        clock.begin("bias run at each corner")
+        runs = bias.bias_run(kit, design, bias.tool_loads(found, result.sizing, result.levels), work, clock.tell)
         design = replace(design, reference=replace(design.reference, rb_off_a=runs[bias.OFF_CORNER].rb_off_a))
         off_aim = bias.reference_check(runs["tt"].iref_a, reference.current_a)
         if off_aim:
             raise bias.BiasError(off_aim)
-        checked = bias.biased(Path(args.tables), result.sizing, target, result.ref, runs, design.reference.rb_ohm)
+        clock.begin("budgets with the bias cells' own currents")
+        checked = bias.biased(Path(args.tables), result.sizing, target, result.ref, runs, design.reference.rb_ohm, clock.tell)
+        clock.begin("off current")
         currents = bias.off_current(kit, design, found)
+        clock.end()
         extra = bias.report(design, runs, checked, currents)
         failed = [b for b in [*checked.budgets, bias.shutdown_budget(currents)] if not b.passed]
         if failed:
@@ -74,27 +123,29 @@ def command_size(args: argparse.Namespace) -> None:
             told = "; ".join(f"{b.name} is {b.value:.4g} {b.unit} against {b.limit:.4g} {b.unit} at {b.corner}, code {b.code}" for b in failed)
             raise sizing.SizingError(f"infeasible with its own bias: {told}")
     except ERRORS:
-        clear_design(build)
+        clock.end()
+        refused(args, targets.name_of(Path(args.target)))
         raise
-    out = Path(args.out) if args.out else build / "design" / f"{target.name}.json"
+    out = design_path(args, target.name)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(design.to_json())
     text = sized.report(result, target, scaled) + "\n" + extra
-    out.with_suffix(".txt").write_text(text + "\n" + sized.corner_table(result))
+    out.with_suffix(".txt").write_text(text + "\n" + sized.corner_table(result) + "\nstage times\n\n" + clock.table())
     print(text, end="")
     print(f"wrote {out} and {out.with_suffix('.txt')}")
 
 
 def command_characterise(args: argparse.Namespace) -> None:
-    from gyrator import characterise, loop_bench
-    from gyrator import target as targets
+    from gyrator.characterise import fbvdba as characterise
+    from gyrator.characterise import decks, loop_bench
+    from gyrator.sizing import target as targets
 
     design = designs.load(Path(args.design))
     target = targets.load(Path(args.target))
     kit = load_kit(design.kit)
     work = Path(args.work)
     corners = tuple(c.name for c in chosen_corners(args.corners))
-    parts = characterise.passives(kit, design, work)
+    parts = decks.passives(kit, design, work)
     found, predicted = characterise.characterise(kit, design, target, Path(args.tables), work, parts, corners)
     compared = characterise.checks(found, predicted, design)
     delays = characterise.limits(found, design)
@@ -116,7 +167,7 @@ def command_characterise(args: argparse.Namespace) -> None:
 
 
 def command_characterise_bias(args: argparse.Namespace) -> None:
-    from gyrator import characterise_bias as bench
+    from gyrator.characterise import bias as bench
 
     design = designs.load(Path(args.design))
     kit = load_kit(design.kit)
@@ -126,7 +177,7 @@ def command_characterise_bias(args: argparse.Namespace) -> None:
     found = bench.characterise(kit, design, levels, work, corners)
     off = bench.tool_off(kit, design, Path(args.tables)) if bench.OFF_CORNER in corners else None
     compared = bench.checks(found, off, design, levels, bench.tool_gm(design, found, Path(args.tables), Path(args.target)))
-    from gyrator import target as targets
+    from gyrator.sizing import target as targets
 
     judged = bench.limits(found, targets.load(Path(args.target)).time_us * 1e-6)
     made_by = f"gyrator characterise-bias {args.design} on {time.strftime('%Y-%m-%d')}"
@@ -146,8 +197,8 @@ def command_characterise_bias(args: argparse.Namespace) -> None:
 
 
 def command_compare(args: argparse.Namespace) -> None:
-    from gyrator import compare
-    from gyrator import target as targets
+    from gyrator.characterise import compare
+    from gyrator.sizing import target as targets
 
     design = designs.load(Path(args.design))
     target = targets.load(Path(args.target))
@@ -225,7 +276,7 @@ def command_bench_tables(args: argparse.Namespace) -> None:
 
 
 def command_bench_lookup(args: argparse.Namespace) -> None:
-    from gyrator import lookup_bench
+    from gyrator.gmid import lookup_bench
 
     kit = load_kit(args.kit)
     timed = lookup_bench.bench(kit, corner(args.corner), Path(args.tables), Path(args.work))
@@ -247,14 +298,14 @@ def command_crosscheck(args: argparse.Namespace) -> None:
 
 
 def command_plots(args: argparse.Namespace) -> None:
-    from gyrator import plots
+    from gyrator.gmid import plots
 
     for path in plots.write(Path(args.tables) / f"{args.corner}.npz", Path(args.out)):
         print(f"wrote {path}")
 
 
 def command_study(args: argparse.Namespace) -> None:
-    from gyrator import ideal
+    from gyrator.paper import ideal
     from gyrator.netlist import write_spice
 
     path = Path(args.out) / f"{ideal.NAME}.spice"
@@ -264,7 +315,7 @@ def command_study(args: argparse.Namespace) -> None:
 
 
 def command_paper(args: argparse.Namespace) -> None:
-    from gyrator import paper
+    from gyrator.paper import runs as paper
 
     kit = load_kit(args.kit)
     work = Path(args.work)
@@ -288,7 +339,7 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("--input", default="pfet_01v8", help="input pair device: pfet_01v8 or pfet_01v8_lvt")
     size.add_argument("--tables", default="build/gmid")
     size.add_argument("--corners", default="all", help="comma-separated corner names, or all; tt must be among them")
-    size.add_argument("--build", default="build", help="build folder whose design and views a refused target deletes")
+    size.add_argument("--build", default="build", help="build folder; a refused target deletes its own design, report and views there")
     size.add_argument("--out", help="design file; default: BUILD/design/NAME.json")
     size.set_defaults(run=command_size)
     check = against_ngspice(commands, "compare", "compare the sizing's figures with a direct operating point at tt and sf_cold")

@@ -8,13 +8,23 @@ from pathlib import Path
 from typing import Any
 
 
+VDD = 1.8
+SLICES = 4
+CODES = tuple(range(SLICES))
+MIDDLE_CODE = 1
+# every unit is drawn in whole fingers of the tables' width: the kit's models are binned by
+# width, and between bins gds moves by up to four times and VGS by tens of mV
+FINGER_NM = 5000
+UNITS = 2
+
+
 class DesignError(Exception):
     pass
 
 
 @dataclass(frozen=True)
 class Size:
-    """One unit of a matched device (each device is drawn as two units): total width over nf fingers."""
+    """One unit of a matched device (each device is drawn as UNITS units): its width over all nf fingers."""
 
     w_nm: int
     l_nm: int

@@ -16,6 +16,8 @@ from gyrator.netlist import Subckt, write_spice
 
 GENERATOR = "gyrator views (make views) from build/design"
 VIEW_FOLDERS = ("spice", "gds", "lef")
+# the design the views were written from, and the files written
+STAMP = "views.json"
 
 
 def at_origin(layout: Layout) -> Layout:
@@ -42,6 +44,34 @@ def directions(cell: str, ports: list[str]) -> dict[str, str]:
 def clear(build: Path) -> None:
     for folder in VIEW_FOLDERS:
         shutil.rmtree(build / folder, ignore_errors=True)
+    (build / STAMP).unlink(missing_ok=True)
+
+
+def written_from(build: Path) -> tuple[str, list[Path]] | None:
+    """The design named by the stamp and the files it lists; None when the stamp is missing or garbled."""
+    try:
+        stamp = json.loads((build / STAMP).read_text())
+        name, files = stamp["design"], stamp["files"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+    if not isinstance(name, str) or not isinstance(files, list) or not all(isinstance(f, str) and not f.startswith(("/", "..")) for f in files):
+        return None
+    return name, [build / f for f in files]
+
+
+def clear_views_of(build: Path, design: str) -> None:
+    """The views written from the named design; views of unknown origin go too, those of another design stay."""
+    found = written_from(build)
+    if found is None:
+        if any((build / folder).exists() for folder in VIEW_FOLDERS) or (build / STAMP).exists():
+            clear(build)
+        return
+    name, files = found
+    if name != design:
+        return
+    for path in files:
+        path.unlink(missing_ok=True)
+    (build / STAMP).unlink(missing_ok=True)
 
 
 def signed_off(subckts: list[Subckt]) -> None:
@@ -94,4 +124,7 @@ def write_views(design: Design, kit: Kit, build: Path) -> list[Path]:
     signed_off(netlist)
     path = build / "spice" / f"{fbvdba.NAME}.spice"
     path.write_text(write_spice(netlist, GENERATOR))
-    return [*paths, path]
+    written = [*paths, path]
+    stamp = {"design": design.name, "files": [str(p.relative_to(build)) for p in written]}
+    (build / STAMP).write_text(json.dumps(stamp, indent=1) + "\n")
+    return written

@@ -11,13 +11,12 @@ every line is pulled to the rail that turns its devices off, and Z is held at RE
 from __future__ import annotations
 
 from gyrator.cells.drawn import CellView, devices_of
-from gyrator.design import Design, Size
+from gyrator.design import FINGER_NM, SLICES, Design, Size
 from gyrator.kit import Kit
 from gyrator.layout.arrays import Group, Row, Unit
 from gyrator.layout.shapes import Layout
 from gyrator.layout.stack import Tracks, stack
 from gyrator.netlist import Subckt
-from gyrator.sizing import FINGER_NM, SLICES
 
 NAME = "bias_mirrors"
 SLICE_GATES = [f"VB{k}" for k in range(1, SLICES + 1)]

@@ -3,18 +3,14 @@
 from __future__ import annotations
 
 from dataclasses import dataclass, field
-from typing import TYPE_CHECKING
 
 from gyrator.kit import Kit
-from gyrator.layout.primitives import MosUnit, Ring, guard_ring, implant_around, mos_width, mosfet, pad_size, via
+from gyrator.layout.primitives import (
+    TRACK_CLEAR_NM, TRACK_WIDTH_NM, MosUnit, Ring, guard_ring, implant_around, mos_width, mosfet, pad_size, track_pitch, tracks_of, via,
+)
+from gyrator.layout.resistor import ResRow
 from gyrator.layout.shapes import Layout, LayoutError, Rect
 
-if TYPE_CHECKING:
-    from gyrator.layout.resistor import ResRow
-
-TRACK_WIDTH_NM = 300
-TRACK_SPACE_NM = 160
-TRACK_CLEAR_NM = 400
 RING_CLEAR_X_NM = 500
 RING_CLEAR_Y_NM = 300
 
@@ -53,18 +49,6 @@ class Row:
 
     def tracks(self) -> dict[str, list[int]]:
         return tracks_of(self.above, self.below)
-
-
-def tracks_of(above: dict[str, int], below: dict[str, int]) -> dict[str, list[int]]:
-    """Every track of a row, net by net, above and below together."""
-    found: dict[str, list[int]] = {}
-    for net, y in [*above.items(), *below.items()]:
-        found.setdefault(net, []).append(y)
-    return found
-
-
-def track_pitch() -> int:
-    return TRACK_WIDTH_NM + TRACK_SPACE_NM
 
 
 def draw_row(layout: Layout, row: Row, x: int, y: int, above: list[str], below: list[str]) -> None:

@@ -34,6 +34,10 @@ CUTS = {
 METAL_WIDTH = {"li1": "li.1", "met1": "m1.1", "met2": "m2.1", "met3": "m3.1", "met4": "m4.1"}
 METAL_SPACE = {"li1": "li.3", "met1": "m1.2", "met2": "m2.2", "met3": "m3.2", "met4": "m4.2"}
 METAL_AREA = {"li1": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m4.4"}
+# metal-2 tracks above and below a row
+TRACK_WIDTH_NM = 300
+TRACK_SPACE_NM = 160
+TRACK_CLEAR_NM = 400
 
 
 def rule(kit: Kit, name: str) -> int:
@@ -326,3 +330,15 @@ def tap(layout: Layout, kind: str, rect: Rect) -> Rect:
             layout.add("mcon.drawing", centred(rect.cx, cy, mcon, mcon))
     layout.add("li1.drawing", rect)
     return layout.add("met1.drawing", rect)
+
+
+def tracks_of(above: dict[str, int], below: dict[str, int]) -> dict[str, list[int]]:
+    """Every track of a row, net by net, above and below together."""
+    found: dict[str, list[int]] = {}
+    for net, y in [*above.items(), *below.items()]:
+        found.setdefault(net, []).append(y)
+    return found
+
+
+def track_pitch() -> int:
+    return TRACK_WIDTH_NM + TRACK_SPACE_NM

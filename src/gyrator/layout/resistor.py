@@ -5,8 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from gyrator.kit import Kit
-from gyrator.layout.arrays import TRACK_CLEAR_NM, TRACK_SPACE_NM, TRACK_WIDTH_NM, tracks_of
-from gyrator.layout.primitives import contact_row, implant_around, pad_size, via
+from gyrator.layout.primitives import TRACK_CLEAR_NM, TRACK_WIDTH_NM, contact_row, implant_around, pad_size, track_pitch, tracks_of, via
 from gyrator.layout.shapes import Layout, LayoutError, Rect, centred
 from gyrator.netlist import Res
 
@@ -165,7 +164,7 @@ def draw_resistor_row(layout: Layout, row: ResRow, x: int, y: int, above: list[s
     diffs = row.placed[0].diff.union(row.placed[-1].diff)
     implant_around(layout, "nfet", diffs)
 
-    pitch = TRACK_WIDTH_NM + TRACK_SPACE_NM
+    pitch = track_pitch()
     first_above = kit.snap(diffs.y1 + TRACK_CLEAR_NM)
     first_below = kit.snap(diffs.y0 - TRACK_CLEAR_NM)
     first_below -= first_below % kit.grid_nm

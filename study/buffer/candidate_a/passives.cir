@@ -1,4 +1,5 @@
 * res_xhigh_po_0p35 and cap_mim_m3_1 at tt, two sizes each
+* study record of candidate A: the passive calibration that gyrator characterise wrote for the first design
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 V1 a 0 1
 XR1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=1

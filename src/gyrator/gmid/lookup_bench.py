@@ -9,10 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from gyrator.corners import Corner
+from gyrator.gmid.lookup import Point, Points, Table
+from gyrator.gmid.tables import DEVICES, TableError
 from gyrator.kit import Kit
-from gyrator.lookup import Point, Points, Table
 from gyrator.spice import run
-from gyrator.tables import DEVICES, TableError
 
 SEED = 8
 POINTS = 10

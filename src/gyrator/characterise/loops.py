@@ -11,9 +11,9 @@ import numpy as np
 import numpy.typing as npt
 
 from gyrator import bench
+from gyrator.sizing.stability import PM_LIMIT_DEG
 from gyrator.spice import SpiceError, read_wrdata
 
-PM_LIMIT_DEG = 45.0
 # 2 mV is twice the 1 mV that reltol = 1e-3 allows on a node near 1 V, so the solver's own
 # error cannot fail a settled node, and it is 2% of the 100 mV port swing of the THD run
 KICK_LIMIT_V = 2e-3

@@ -19,19 +19,18 @@ from pathlib import Path
 
 import numpy as np
 
+from gyrator import bench, spice
 from gyrator.cells import fbvdba
+from gyrator.characterise.decks import CLOSING, Passives, opening
 from gyrator.corners import CORNERS
-from gyrator.corners import corner as corner_named
-from gyrator.design import Design
+from gyrator.design import CODES, MIDDLE_CODE, SLICES, Design
 from gyrator.kit import Kit
-from gyrator.loop_bench import Passives
 from gyrator.measure import MeasureError, fit_admittance, thd_pct
 from gyrator.netlist import write_spice
-from gyrator.sized import Tool, tool_point
-from gyrator.sizing import CODES, MIDDLE_CODE, SLICES, Figures, w_swing
-from gyrator import bench, spice
+from gyrator.sizing.search import Figures, w_swing
+from gyrator.sizing.sized import Tool, tool_point
+from gyrator.sizing.target import Target
 from gyrator.spice import SpiceError, read_wrdata, run
-from gyrator.target import Target
 
 GENERATOR = "gyrator characterise"
 WORKERS = 2
@@ -46,39 +45,6 @@ class CharacteriseError(Exception):
     pass
 
 
-def passive_deck(kit: Kit) -> str:
-    """Two lengths of resistor and two sides of capacitor at tt, for a straight-line fit of each."""
-    return "\n".join(
-        [
-            "* res_xhigh_po_0p35 and cap_mim_m3_1 at tt, two sizes each",
-            f".lib {kit.models} tt",
-            "V1 a 0 1",
-            "XR1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=1",
-            "V2 b 0 1",
-            "XR2 b 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=2",
-            "V3 c 0 dc 0 ac 1",
-            "XC1 c 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
-            "V4 d 0 dc 0 ac 1",
-            "XC2 d 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40",
-            ".control",
-            "op",
-            "let r1 = i(v1)",
-            "let r2 = i(v2)",
-            'echo "passive r1 $&r1"',
-            'echo "passive r2 $&r2"',
-            "ac lin 1 1e6 1e6",
-            "let c1 = imag(i(v3))",
-            "let c2 = imag(i(v4))",
-            'echo "passive c1 $&c1"',
-            'echo "passive c2 $&c2"',
-            "quit",
-            ".endc",
-            ".end",
-            "",
-        ]
-    )
-
-
 def echoed(text: str, tag: str, where: str, wanted: list[str] | None = None) -> dict[str, float]:
     try:
         return spice.echoed(text, tag, where, wanted)
@@ -86,32 +52,8 @@ def echoed(text: str, tag: str, where: str, wanted: list[str] | None = None) -> 
         raise CharacteriseError(str(error)) from None
 
 
-def solve_passives(found: dict[str, float], r2_ohm: float, c2_f: float) -> Passives:
-    """R = a + b l from l of 1 and 2 um; C = p s^2 + q s from sides of 20 and 40 um (imag(i) of 1 V at 1 MHz)."""
-    r1, r2 = 1 / abs(found["r1"]), 1 / abs(found["r2"])
-    per_um = r2 - r1
-    if per_um <= 0:
-        raise CharacteriseError(f"passive calibration: resistance does not grow with length ({r1:g} and {r2:g} ohm)")
-    length = 1 + (r2_ohm - r1) / per_um
-    omega = 2 * math.pi * 1e6
-    c1, c2 = abs(found["c1"]) / omega, abs(found["c2"]) / omega
-    # c1 = 400 p + 20 q, c2 = 1600 p + 40 q
-    area = (c2 - 2 * c1) / 800
-    edge = (c1 - 400 * area) / 20
-    if area <= 0 or length <= 0:
-        raise CharacteriseError(f"passive calibration: no size for R2 {r2_ohm:g} ohm or C2 {c2_f:g} F")
-    side = (-edge + math.sqrt(edge**2 + 4 * area * c2_f)) / (2 * area)
-    return Passives(round(length, 3), round(side, 2))
-
-
-def passives(kit: Kit, design: Design, work: Path) -> Passives:
-    result = run(kit, work / "passives", passive_deck(kit), "passives.cir")
-    found = echoed(result.stdout, "passive", "passive calibration", ["r1", "r2", "c1", "c2"])
-    return solve_passives(found, design.r2_ohm, design.c2_f)
-
-
 @dataclass(frozen=True)
-class Levels:
+class BenchLevels:
     """What the bench needs from the tool at one corner."""
 
     ref: float
@@ -136,14 +78,11 @@ def say(code: int, name: str, expression: str) -> list[str]:
     return [f"let {name} = {expression}", f'echo "c{code} {name} $&{name}"']
 
 
-def deck(kit: Kit, design: Design, corner: str, level: Levels, parts: Passives) -> str:
-    found = corner_named(corner)
+def deck(kit: Kit, design: Design, corner: str, level: BenchLevels, parts: Passives) -> str:
     tail, source = design.transconductor.tail, design.buffer.source
     gates = [f"g{k}" for k in range(1, SLICES + 1)]
     lines = [
-        f"* the fbvdba at {corner}, open and in the grounded block",
-        f".lib {kit.models} {found.process}",
-        f".temp {found.temp:g}",
+        *opening(kit, "the fbvdba, open and in the grounded block", corner),
         write_spice(fbvdba.build(kit, design), GENERATOR),
         ".param " + " ".join(f"on{k}=1" for k in range(1, SLICES + 1)) + " pair_amp=0 z_amp=0 port_amp=0",
         "Vdd vdd 0 1.8",
@@ -225,7 +164,7 @@ def deck(kit: Kit, design: Design, corner: str, level: Levels, parts: Passives) 
     ):
         lines += [*middle, f"alterparam {amplitude}", "reset", f"tran 2n {stop:g} 0 2n", f"wrdata thd_{name}.txt {probe}"]
         lines.append(f"alterparam {amplitude.split('=')[0]}=0")
-    lines += ["quit", ".endc", ".end", ""]
+    lines += CLOSING
     return "\n".join(lines)
 
 
@@ -249,12 +188,12 @@ class Row:
 
 
 @dataclass(frozen=True)
-class Corner:
+class CornerRun:
     rows: list[Row]
     thd: dict[str, float]
 
 
-def read_corner(folder: Path, text: str, corner: str, r2_ohm: float) -> Corner:
+def read_corner(folder: Path, text: str, corner: str, r2_ohm: float) -> CornerRun:
     """Figures of every code and the THD parts of one corner's run. The open copy reads beta
     with R2 on W, which divides it by 1 + Rw/R2; that divider is taken out here."""
     rows = []
@@ -281,16 +220,16 @@ def read_corner(folder: Path, text: str, corner: str, r2_ohm: float) -> Corner:
             thd[name] = thd_pct(data[:, 0], data[:, 1], THD_HZ, THD_PERIODS)
         except MeasureError as error:
             raise CharacteriseError(f"{corner}: thd of the {name}: {error}") from None
-    return Corner(rows, thd)
+    return CornerRun(rows, thd)
 
 
-def bench_levels(tool: Tool, design: Design, target: Target) -> dict[str, Levels]:
+def bench_levels(tool: Tool, design: Design, target: Target) -> dict[str, BenchLevels]:
     found, op, levels = tool.figures, tool.op, tool.levels
     assert op.buffer is not None
     out = {}
     for page, name in enumerate(found.grid.corners):
         entry = found.at(name, MIDDLE_CODE)
-        out[name] = Levels(
+        out[name] = BenchLevels(
             levels.ref, float(levels.z[page]), float(levels.vcn[page]), float(levels.vcp[page]),
             float(op.nodes["source"][entry]), float(op.buffer.x[entry]), float(found.beta[entry]),
             w_swing(target, design.r2_ohm, MIDDLE_CODE, thd=True), port_amplitude(design, float(found.leq[entry])),
@@ -300,13 +239,13 @@ def bench_levels(tool: Tool, design: Design, target: Target) -> dict[str, Levels
 
 def characterise(
     kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, parts: Passives, corners: tuple[str, ...] | None = None
-) -> tuple[dict[str, Corner], Figures]:
+) -> tuple[dict[str, CornerRun], Figures]:
     """Every corner's figures from the bench, and the tool's for the same corners."""
     names = corners or tuple(c.name for c in CORNERS)
     tool = tool_point(design, target, tables_folder, names)
     levels = bench_levels(tool, design, target)
 
-    def one(name: str) -> tuple[str, Corner]:
+    def one(name: str) -> tuple[str, CornerRun]:
         folder = work / name
         try:
             result = run(kit, folder, deck(kit, design, name, levels[name], parts), "fbvdba.cir")
@@ -348,7 +287,7 @@ def hand_leq(row: Row, design: Design) -> float:
     return (design.r2_ohm + row.rw) * (design.c2_f + row.cz) / (row.gm * row.beta)
 
 
-def checks(found: dict[str, Corner], predicted: Figures, design: Design) -> list[Check]:
+def checks(found: dict[str, CornerRun], predicted: Figures, design: Design) -> list[Check]:
     out = []
     for name, corner in found.items():
         for row in corner.rows:
@@ -378,7 +317,7 @@ class Limit:
         return 0 <= self.delay <= self.limit
 
 
-def limits(found: dict[str, Corner], design: Design) -> list[Limit]:
+def limits(found: dict[str, CornerRun], design: Design) -> list[Limit]:
     return [
         Limit(name, r.code, r.core_delay + r.buffer_delay, r.leq / (6 * design.r2_ohm))
         for name, corner in found.items()
@@ -397,7 +336,7 @@ def worst(compared: list[Check], figure: str) -> Check:
     return bench.greatest(chosen, lambda c: abs(c.error), CharacteriseError(f"no check of {figure}"))
 
 
-def report(found: dict[str, Corner], compared: list[Check], delays: list[Limit], design: Design, made_by: str) -> str:
+def report(found: dict[str, CornerRun], compared: list[Check], delays: list[Limit], design: Design, made_by: str) -> str:
     lines = [
         f"fbvdba at every corner, made by {made_by}",
         "",

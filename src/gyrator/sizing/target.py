@@ -91,6 +91,15 @@ def from_dict(data: dict[str, Any], source: str) -> Target:
     return Target(name=text(data, "name", source), kit=text(data, "kit", source), **values)
 
 
+def name_of(path: Path) -> str:
+    """The name a target's outputs take, as far as the file can be read: its name, or the file's stem."""
+    try:
+        name = tomllib.loads(path.read_text()).get("name")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError):
+        return path.stem
+    return name if isinstance(name, str) and name and Path(name).name == name else path.stem
+
+
 def load(path: Path) -> Target:
     try:
         raw = path.read_text()

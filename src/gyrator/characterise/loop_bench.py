@@ -5,15 +5,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from gyrator import bench, bias, dcpath, loops, sized
+from gyrator import bench
 from gyrator.cells import bias_mirrors, fbvdba, gm_reference
+from gyrator.characterise import dcpath, loops
+from gyrator.characterise.decks import CLOSING, Passives, opening
 from gyrator.corners import corner as corner_named
-from gyrator.design import Design
+from gyrator.design import CODES, MIDDLE_CODE, SLICES, Design
+from gyrator.gmid.lookup import Tables
 from gyrator.kit import Kit
 from gyrator.netlist import Cap, Element, Mos, Part, Res, flatten
-from gyrator.sizing import CODES, MIDDLE_CODE, SLICES, Figures, Tables
+from gyrator.sizing import bias, sized
+from gyrator.sizing.search import Figures
+from gyrator.sizing.stability import PORT_C_F, WIRING_W_F
 from gyrator.spice import SpiceError, run
-from gyrator.stability import PORT_C_F, WIRING_W_F
 
 WORKERS = 2
 POINTS = "dec 20 10 1e10"
@@ -40,14 +44,6 @@ DRIVEN = ("vdd", "ref", "en", "c1", "c0")
 
 class LoopBenchError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Passives:
-    """R2 and C2 as drawn from the kit: the resistor's length at its 0.35 um width and the capacitor's side."""
-
-    r2_l_um: float
-    c2_side_um: float
 
 
 def regated(parts: list[Part], prefix: str, net: str, to: str) -> list[Part]:
@@ -122,7 +118,6 @@ def clamp(node: str) -> str:
 
 
 def netlist(kit: Kit, design: Design, corner: str, parts: Passives, title: str, open_copy: bool, method: str) -> tuple[list[str], dcpath.Flat]:
-    found = corner_named(corner)
     flat_parts = block(kit, design, parts, open_copy)
     probes = {name: ends for name, ends in PROBES.items() if open_copy or name in IN_BLOCK}
     flat = dcpath.flatten(kit, [], flat_parts)
@@ -130,9 +125,7 @@ def netlist(kit: Kit, design: Design, corner: str, parts: Passives, title: str, 
     flat = replace(flat, links=flat.links + tuple(dcpath.Link(f"v{name}", ends) for name, ends in probes.items()))
     level = design.at(corner)
     lines = [
-        f"* {title} at {corner}",
-        f".lib {kit.models} {found.process}",
-        f".temp {found.temp:g}",
+        *opening(kit, title, corner),
         *(p.line() for p in flat_parts),
         "Vdd vdd 0 1.8",
         "Ven en 0 1.8",
@@ -159,7 +152,7 @@ def deck(kit: Kit, design: Design, corner: str, parts: Passives, codes: tuple[in
         lines += [*code_lines(code), "op"]
         for name, (y, x) in PROBES.items():
             lines += loops.probe_lines(name, y, x, POINTS, f"c{code}")
-    lines += ["quit", ".endc", ".end", ""]
+    lines += CLOSING
     return "\n".join(lines)
 
 
@@ -177,7 +170,7 @@ def kick_deck(kit: Kit, design: Design, corner: str, parts: Passives, codes: tup
     for code in codes:
         lines += code_lines(code)
         lines += loops.kick_lines("block", [node for _, node in WATCHED], KICK_STEP_S, KICK_STOP_S, KICK_LARGEST_S, f"c{code}")
-    lines += ["quit", ".endc", ".end", ""]
+    lines += CLOSING
     return "\n".join(lines)
 
 
@@ -185,7 +178,7 @@ def paths_deck(kit: Kit, design: Design, corner: str, parts: Passives) -> tuple[
     lines, flat = netlist(kit, design, corner, parts, "DC paths of the grounded block", False, "gear")
     lines += [".control", *code_lines(0), "op", f'echo "{HIGH_MARK}"', *dcpath.probes(flat)]
     lines += ["alter ven dc = 0", "op", f'echo "{LOW_MARK}"', *dcpath.probes(flat)]
-    lines += ["quit", ".endc", ".end", ""]
+    lines += CLOSING
     return "\n".join(lines), flat
 
 
@@ -208,14 +201,14 @@ class Code:
 
 
 @dataclass(frozen=True)
-class Corner:
+class LoopRun:
     codes: list[Code]
     # nets with no DC path at code 0 with EN high, and with EN low
     floating_on: list[dcpath.Floating]
     floating_off: list[dcpath.Floating]
 
 
-def read_corner(folder: Path, text: str, corner: str, flat: dcpath.Flat, codes: tuple[int, ...] = CODES) -> Corner:
+def read_corner(folder: Path, text: str, corner: str, flat: dcpath.Flat, codes: tuple[int, ...] = CODES) -> LoopRun:
     """The loops and kicks of every code from the run's files, and the DC paths from the text of the paths run."""
     found = []
     for code in codes:
@@ -227,7 +220,7 @@ def read_corner(folder: Path, text: str, corner: str, flat: dcpath.Flat, codes: 
             raise LoopBenchError(f"{corner}, code {code}: {error}") from None
         named = {node: label for label, node in WATCHED}
         found.append(Code(corner, code, margins, [replace(k, node=named[k.node]) for k in kicks]))
-    return Corner(found, paths(text, flat, corner, HIGH_MARK, LOW_MARK), paths(text, flat, corner, LOW_MARK, None))
+    return LoopRun(found, paths(text, flat, corner, HIGH_MARK, LOW_MARK), paths(text, flat, corner, LOW_MARK, None))
 
 
 def paths(text: str, flat: dcpath.Flat, corner: str, mark: str, end: str | None) -> list[dcpath.Floating]:
@@ -244,8 +237,8 @@ def paths(text: str, flat: dcpath.Flat, corner: str, mark: str, end: str | None)
         raise LoopBenchError(f"{corner}: {error}") from None
 
 
-def characterise(kit: Kit, design: Design, parts: Passives, work: Path, corners: tuple[str, ...], codes: tuple[int, ...] = CODES) -> dict[str, Corner]:
-    def one(name: str) -> tuple[str, Corner]:
+def characterise(kit: Kit, design: Design, parts: Passives, work: Path, corners: tuple[str, ...], codes: tuple[int, ...] = CODES) -> dict[str, LoopRun]:
+    def one(name: str) -> tuple[str, LoopRun]:
         folder = work / name
         for code in codes:
             (folder / f"c{code}").mkdir(parents=True, exist_ok=True)
@@ -263,18 +256,18 @@ def characterise(kit: Kit, design: Design, parts: Passives, work: Path, corners:
         return dict(pool.map(one, corners))
 
 
-def worst(found: dict[str, Corner], name: str) -> tuple[str, int, loops.Margin]:
+def worst(found: dict[str, LoopRun], name: str) -> tuple[str, int, loops.Margin]:
     """The least margin of one loop over the corners and codes; the first of equals."""
     chosen = [(c, code.code, code.margins[name]) for c, corner in found.items() for code in corner.codes]
     return bench.greatest(chosen, lambda entry: -entry[2].pm_deg, LoopBenchError(f"no margin of the {name} loop"))
 
 
-def largest_kick(found: dict[str, Corner]) -> tuple[str, int, loops.Kick]:
+def largest_kick(found: dict[str, LoopRun]) -> tuple[str, int, loops.Kick]:
     chosen = [(c, code.code, kick) for c, corner in found.items() for code in corner.codes for kick in code.kicks]
     return bench.greatest(chosen, lambda entry: entry[2].ringing_v, LoopBenchError("no kicked run"))
 
 
-def report(found: dict[str, Corner], made_by: str) -> str:
+def report(found: dict[str, LoopRun], made_by: str) -> str:
     lines = [
         f"Loops of the grounded block, biased by its own reference and mirrors, made by {made_by}",
         "",
@@ -306,7 +299,7 @@ def report(found: dict[str, Corner], made_by: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def failures(found: dict[str, Corner]) -> list[str]:
+def failures(found: dict[str, LoopRun]) -> list[str]:
     told = []
     for name, corner in found.items():
         for code in corner.codes:
@@ -355,7 +348,7 @@ class Estimated:
         )
 
 
-def probed(found: dict[str, Corner]) -> Code:
+def probed(found: dict[str, LoopRun]) -> Code:
     """The probe at the point where the tool is held against it."""
     if ESTIMATE_CORNER not in found:
         raise LoopBenchError(f"the tool is held against the probe at {ESTIMATE_CORNER}, which was not run")
@@ -365,7 +358,7 @@ def probed(found: dict[str, Corner]) -> Code:
     return code
 
 
-def against_tool(found: dict[str, Corner], predicted: Figures) -> list[Estimated]:
+def against_tool(found: dict[str, LoopRun], predicted: Figures) -> list[Estimated]:
     code = probed(found)
     if ESTIMATE_CORNER not in predicted.grid.corners:
         raise LoopBenchError(f"the tool has no estimate at {ESTIMATE_CORNER}")
@@ -419,6 +412,6 @@ def tool_reference_gain(design: Design, tables_folder: Path) -> float:
     return bias.reference_loop(tables, sized.sizing_of(design), design.reference.rb_ohm, design.reference.current_a, 0)
 
 
-def reference_against_tool(found: dict[str, Corner], tool_gain: float) -> ReferenceGain:
+def reference_against_tool(found: dict[str, LoopRun], tool_gain: float) -> ReferenceGain:
     """The probe reads a positive loop as T < 0 at DC; the tool gives its magnitude."""
     return ReferenceGain(tool_gain, probed(found).margins["reference"].gain)

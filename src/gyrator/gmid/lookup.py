@@ -11,8 +11,9 @@ from typing import Any
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from gyrator.pchip import Frame, fold, hermite, slopes
-from gyrator.tables import TableError
+from gyrator.corners import CORNERS, Corner
+from gyrator.gmid.pchip import Frame, fold, hermite, slopes
+from gyrator.gmid.tables import TableError
 
 DEVICES = ("nfet", "pfet", "nfet_lvt", "pfet_lvt")
 FINE_STEP_V = 0.001
@@ -469,3 +470,26 @@ class Table:
             side = np.where(under, 1, -1)
         vgs = np.where(np.abs(f_low) < np.abs(f_high), low, high)
         return self._points(where, vgs)
+
+
+class Tables:
+    """The tables of the chosen corners, each device stacked with one page a corner."""
+
+    def __init__(self, folder: Path, corners: tuple[Corner, ...] = CORNERS) -> None:
+        self.folder = folder
+        self.corners = corners
+        self.cache: dict[str, Table] = {}
+
+    def get(self, device: str) -> Table:
+        if device not in self.cache:
+            pages = []
+            for corner in self.corners:
+                path = self.folder / f"{corner.name}.npz"
+                if not path.is_file():
+                    raise TableError(f"no table for corner {corner.name} in {self.folder} (run gyrator tables)")
+                pages.append(Table(path, device))
+            self.cache[device] = Table.stack(pages)
+        return self.cache[device]
+
+    def names(self) -> list[str]:
+        return [c.name for c in self.corners]

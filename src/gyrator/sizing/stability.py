@@ -6,8 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from gyrator.loops import PM_LIMIT_DEG
-
+PM_LIMIT_DEG = 45.0
 PM_DESIGN_DEG = 60.0
 # the probe of the diode loop lags the two poles by a delay near 0.4 of the cascode node's time
 # constant, whatever the capacitor at Y (doc/sizing.md); it is carried as that delay

@@ -9,10 +9,10 @@ from pathlib import Path
 
 from gyrator import bench
 from gyrator.corners import Corner
+from gyrator.gmid.lookup import Table
+from gyrator.gmid.tables import TableError
 from gyrator.kit import Kit
-from gyrator.lookup import Table
 from gyrator.spice import SpiceError, echoed, run
-from gyrator.tables import TableError
 
 
 @dataclass(frozen=True)

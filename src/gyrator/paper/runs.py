@@ -9,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from gyrator import equations, measure
-from gyrator.ideal import NAME
+from gyrator import measure
 from gyrator.kit import Kit
+from gyrator.paper import equations
+from gyrator.paper.ideal import NAME
 from gyrator.spice import read_wrdata, run
 
 STUDY = Path(__file__).resolve().parents[2] / "study" / "paper"

@@ -14,18 +14,16 @@ from pathlib import Path
 
 import numpy as np
 
-from gyrator import buffer as buffers
-from gyrator import bench, stability
-from gyrator.loops import PM_LIMIT_DEG
+from gyrator import bench
 from gyrator.corners import CORNERS, Corner
-from gyrator.lookup import Points, Table, inside
-from gyrator.target import Target
-from gyrator.tables import TableError
+from gyrator.design import CODES, FINGER_NM, MIDDLE_CODE, SLICES, UNITS, VDD, Size
+from gyrator.gmid.lookup import Points, Table, Tables, inside
+from gyrator.gmid.tables import TableError
+from gyrator.sizing import stability
+from gyrator.sizing import buffer as buffers
+from gyrator.sizing.stability import PM_LIMIT_DEG
+from gyrator.sizing.target import Target
 
-VDD = 1.8
-SLICES = 4
-CODES = tuple(range(SLICES))
-MIDDLE_CODE = 1
 # every transistor keeps this much drain-source voltage above 2/(gm/ID)
 MARGIN_LIMIT_V = 0.05
 # REF and the cascode gate levels are placed for this much at their worst corner
@@ -51,10 +49,7 @@ NMIRROR_GM_ID, NCASCODE_GM_ID = 10.0, 12.0
 PMIRROR_GM_ID, PCASCODE_GM_ID = 12.0, 16.0
 # a cascode gate level stays this far inside the supply, so that a device of the bias generator can hold it
 BIAS_RAIL_V = 0.15
-# every unit is drawn in whole fingers of the tables' width: the kit's models are binned by
-# width, and between bins gds moves by up to four times and VGS by tens of mV
 WIDTH_STEP_NM = 10
-FINGER_NM = 5000
 ITERATIONS = 30
 SETTLED_V = 1e-6
 REF_STEPS = 4
@@ -104,12 +99,17 @@ class SizingError(Exception):
 
 @dataclass(frozen=True)
 class Device:
-    """One matched device of the design: the total width of its two units, its length and fingers."""
-
     table: str
-    w_um: float
-    l_um: float
-    nf: int
+    unit: Size
+
+    @property
+    def total_w_um(self) -> float:
+        """Width of all units together, which the tables' figures per um take."""
+        return UNITS * self.unit.w_nm / 1000
+
+    @property
+    def l_um(self) -> float:
+        return self.unit.l_nm / 1000
 
 
 @dataclass(frozen=True)
@@ -129,36 +129,13 @@ class Sizing:
         if not all(role in d for role in ("follower", "shunt", "source")):
             raise SizingError("the design has no flipped voltage follower")
         def part(role: str) -> buffers.Part:
-            return buffers.Part(d[role].w_um, d[role].l_um)
+            return buffers.Part(d[role].total_w_um, d[role].l_um)
 
         return buffers.Follower(part("follower"), part("shunt"), part("source"), self.buffer_a)
 
 
-class Tables:
-    """The tables of the chosen corners, each device stacked with one page a corner."""
-
-    def __init__(self, folder: Path, corners: tuple[Corner, ...] = CORNERS) -> None:
-        self.folder = folder
-        self.corners = corners
-        self.cache: dict[str, Table] = {}
-
-    def get(self, device: str) -> Table:
-        if device not in self.cache:
-            pages = []
-            for corner in self.corners:
-                path = self.folder / f"{corner.name}.npz"
-                if not path.is_file():
-                    raise TableError(f"no table for corner {corner.name} in {self.folder} (run gyrator tables)")
-                pages.append(Table(path, device))
-            self.cache[device] = Table.stack(pages)
-        return self.cache[device]
-
-    def names(self) -> list[str]:
-        return [c.name for c in self.corners]
-
-
 def bias(table: Table, device: Device, current: np.ndarray, vds: np.ndarray, vsb: np.ndarray, page: np.ndarray) -> Points:
-    return table.by_current(device.l_um, current / device.w_um, inside(vds, table.vds), inside(vsb, table.vsb), page)
+    return table.by_current(device.l_um, current / device.total_w_um, inside(vds, table.vds), inside(vsb, table.vsb), page)
 
 
 def settle(update: Callable[[np.ndarray], np.ndarray], start: np.ndarray, what: str) -> np.ndarray:
@@ -221,7 +198,7 @@ class Operating:
         return np.asarray(self.vds[role] - 2 / self.points[role].gm_id)
 
     def gds(self, role: str, device: Device) -> np.ndarray:
-        return np.asarray(self.points[role].gds_per_um * device.w_um)
+        return np.asarray(self.points[role].gds_per_um * device.total_w_um)
 
 
 # the devices of the z- half; the z+ half is the same by symmetry
@@ -287,7 +264,7 @@ def operate(tables: Tables, sizing: Sizing, levels: Levels) -> Operating:
     # mirror gains from the drain voltages that differ between input and output devices
     def copied(role: str, vgs: np.ndarray, vds: np.ndarray) -> np.ndarray:
         found = table[role].at_vgs(d[role].l_um, vgs, inside(vds, table[role].vds), zeros, page)
-        return np.asarray(found.id_per_um * d[role].w_um)
+        return np.asarray(found.id_per_um * d[role].total_w_um)
 
     diode_current = copied("mirror", xa, xa)
     op.gains["z"] = copied("mirror", xa, foot) / diode_current
@@ -377,20 +354,20 @@ def core_delay(op: Operating, sizing: Sizing, grid: Grid) -> np.ndarray:
     branch = grid.slices * sizing.tail_a / 2
 
     def gate(role: str, device: str) -> np.ndarray:
-        return np.asarray(p[role].cgg_per_um * d[device].w_um)
+        return np.asarray(p[role].cgg_per_um * d[device].total_w_um)
 
     def drain(role: str, device: str) -> np.ndarray:
-        return np.asarray(p[role].drain_per_um * d[device].w_um)
+        return np.asarray(p[role].drain_per_um * d[device].total_w_um)
 
     def gm(role: str) -> np.ndarray:
         return np.asarray(p[role].gm_id * branch)
 
-    x = (3 * gate("diode", "mirror") + drain("diode", "mirror") + SLICES * p["pair"].drain_per_um * d["pair"].w_um) / gm("diode")
+    x = (3 * gate("diode", "mirror") + drain("diode", "mirror") + SLICES * p["pair"].drain_per_um * d["pair"].total_w_um) / gm("diode")
     y = (2 * gate("pmir_y", "pmirror") + drain("pcas_y", "pcascode") + drain("out_y", "mirror") + sizing.cy_f) / gm("pmir_y")
 
     def cascode(role: str, below: str, below_device: str, device: str) -> np.ndarray:
         # the cascode's own source junction is taken as large as its drain junction
-        c = drain(below, below_device) + (p[role].cgs_per_um + p[role].capbd_per_um) * d[device].w_um
+        c = drain(below, below_device) + (p[role].cgs_per_um + p[role].capbd_per_um) * d[device].total_w_um
         return np.asarray(c / (gm(role) * (1 + p[role].gmbs_gm)))
 
     foot = cascode("ncas_z", "out_z", "mirror", "ncascode")
@@ -459,7 +436,7 @@ def loops(
     branch = grid.slices * sizing.tail_a / 2
 
     def width(device: str) -> float:
-        return d[device].w_um
+        return d[device].total_w_um
 
     def gm_of(role: str, current: np.ndarray) -> np.ndarray:
         return np.asarray(p[role].gm_id * current)
@@ -560,23 +537,22 @@ def budgets(found: Figures, target: Target, levels: Levels, r2_ohm: float, bias_
     return chosen + [worst(found) for found in phase.values()]
 
 
-def round_width(w_um: float) -> int:
-    """Unit width in nm, half the device's total, on the width step."""
-    unit = w_um * 1000 / 2
+def round_width(total_w_um: float) -> int:
+    """Unit width in nm on the width step."""
+    unit = total_w_um * 1000 / UNITS
     return max(WIDTH_STEP_NM, WIDTH_STEP_NM * round(unit / WIDTH_STEP_NM))
 
 
-def drawn(w_um: float) -> tuple[float, int]:
-    """Total width as drawn (two units of whole table fingers, at least one each) and the finger count.
-    A device narrower than two fingers runs at a higher gm/ID than it was sized for."""
-    nf = max(1, round(round_width(w_um) / FINGER_NM))
-    return 2 * FINGER_NM * nf / 1000, nf
+def drawn(total_w_um: float, l_um: float) -> Size:
+    """The unit of a device of that total width, in whole table fingers and at least one.
+    A device narrower than a finger a unit runs at a higher gm/ID than it was sized for."""
+    nf = max(1, round(round_width(total_w_um) / FINGER_NM))
+    return Size(FINGER_NM * nf, round(l_um * 1000), nf)
 
 
 def width_for(table: Table, l_um: float, gm_id: float, current: float, vds: float, vsb: float, page: int) -> Device:
     point = table.lookup(l_um, gm_id, vds, vsb, page)
-    w_um, nf = drawn(current / float(point.id_per_um[0]))
-    return Device(table.device, w_um, l_um, nf)
+    return Device(table.device, drawn(current / float(point.id_per_um[0]), l_um))
 
 
 def size_devices(tables: Tables, input_name: str, tail_a: float, shape: Shape) -> dict[str, Device]:
@@ -608,11 +584,10 @@ def with_follower(tables: Tables, sizing: Sizing, ref: float) -> Sizing:
     devices = dict(sizing.devices)
     for role, table in (("follower", "nfet"), ("shunt", "nfet")):
         part = getattr(found, role)
-        w_um, nf = drawn(part.w_um)
-        devices[role] = Device(table, w_um, part.l_um, nf)
+        devices[role] = Device(table, drawn(part.total_w_um, part.l_um))
     tail = devices["tail"]
     share = round(sizing.buffer_a / sizing.tail_a)
-    devices["source"] = Device(tail.table, tail.w_um * share, tail.l_um, tail.nf * share)
+    devices["source"] = Device(tail.table, replace(tail.unit, w_nm=tail.unit.w_nm * share, nf=tail.unit.nf * share))
     return replace(sizing, devices=devices)
 
 
@@ -721,7 +696,7 @@ def z_levels(tables: Tables, sizing: Sizing, ref: float) -> np.ndarray:
 def cascode_capacitance(op: Operating, sizing: Sizing) -> np.ndarray:
     """Drain capacitance of the two cascodes on Z (cdd and the junction), each corner and code."""
     d = sizing.devices
-    return np.asarray(op.points["ncas_z"].drain_per_um * d["ncascode"].w_um + op.points["pcas_z"].drain_per_um * d["pcascode"].w_um)
+    return np.asarray(op.points["ncas_z"].drain_per_um * d["ncascode"].total_w_um + op.points["pcas_z"].drain_per_um * d["pcascode"].total_w_um)
 
 
 def z_capacitance(op: Operating, sizing: Sizing, grid: Grid) -> float:
@@ -822,18 +797,28 @@ def designed(result: Result) -> bool:
     )
 
 
-def size(tables: Tables, target: Target, input_name: str) -> Result:
+def tail_current(target: Target) -> float:
+    return SUPPLY_SHARE * target.current_ua * 1e-6 / (2 * SLICES)
+
+
+def quiet(_: str) -> None:
+    pass
+
+
+def size(tables: Tables, target: Target, input_name: str, tell: Callable[[str], None] = quiet) -> Result:
     """The largest R2 of the series, and at it the first shape, that holds every budget with its design factor."""
     if input_name not in INPUTS:
         raise SizingError(f"unknown input device {input_name!r}; input devices: {', '.join(INPUTS)}")
     if "tt" not in tables.names():
         raise SizingError("the devices are sized at tt, which is not among the corners")
-    tail_a = SUPPLY_SHARE * target.current_ua * 1e-6 / (2 * SLICES)
+    tail_a = tail_current(target)
     best: Result | None = None
     for step in R2_STEPS:
         r2 = round(target.req_kohm * 1e3 * step, 0)
         for shape in SHAPES:
             result = place(tables, sizing_at(tables, target, input_name, tail_a, shape, r2), target, shape)
+            held = sum(b.passed for b in result.budgets)
+            tell(f"R2 {r2 / 1e3:g} kOhm, {shape.describe()}: {held} of {len(result.budgets)} budgets hold")
             if designed(result):
                 return result
             if best is None or sum(b.passed for b in result.budgets) > sum(b.passed for b in best.budgets):

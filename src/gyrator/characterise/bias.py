@@ -14,14 +14,15 @@ from pathlib import Path
 
 import numpy as np
 
-from gyrator import bias
 from gyrator.cells import bias_mirrors, fbvdba, gm_reference, transconductor
+from gyrator.characterise.decks import CLOSING, opening
 from gyrator.corners import CORNERS
 from gyrator.corners import corner as corner_named
-from gyrator.design import Design
+from gyrator.design import CODES, MIDDLE_CODE, SLICES, VDD, Design
+from gyrator.gmid.lookup import Tables
 from gyrator.kit import Kit
 from gyrator.netlist import um, write_spice
-from gyrator.sizing import CODES, MIDDLE_CODE, SLICES, VDD, Tables
+from gyrator.sizing import bias
 from gyrator.spice import SpiceError, echoed, read_wrdata, run
 
 GENERATOR = "gyrator characterise-bias"
@@ -71,7 +72,6 @@ def code_sources(code: int) -> list[str]:
 
 
 def deck(kit: Kit, design: Design, corner: str, held: Held) -> str:
-    found = corner_named(corner)
     cells = [
         gm_reference.build(kit, design).subckt, bias_mirrors.build(kit, design).subckt,
         transconductor.build(kit, design.transconductor).subckt, fbvdba.z_stage(kit, design),
@@ -82,9 +82,7 @@ def deck(kit: Kit, design: Design, corner: str, held: Held) -> str:
     tails = [f"@m.xcore.xmt{k}{unit}.msky130_fd_pr__pfet_01v8[id]" for k in range(1, SLICES + 1) for unit in "AB"]
     wide = [f"@m.xref.xmp2{unit}.msky130_fd_pr__pfet_01v8[id]" for unit in "ABCD"[: design.reference.ratio]]
     lines = [
-        f"* gm_reference and bias_mirrors with the transconductor core at {corner}",
-        f".lib {kit.models} {found.process}",
-        f".temp {found.temp:g}",
+        *opening(kit, "gm_reference and bias_mirrors with the transconductor core", corner),
         write_spice(cells, GENERATOR),
         "Vdd vdd 0 1.8",
         "Vddc vddc 0 1.8",
@@ -145,10 +143,7 @@ def deck(kit: Kit, design: Design, corner: str, held: Held) -> str:
         f"save {ramp}[id]",
         f"tran {RAMP_STEP_S:g} {RAMP_STOP_S:g} 0 {RAMP_STEP_S:g}",
         f"wrdata ramp.txt {ramp}[id]",
-        "quit",
-        ".endc",
-        ".end",
-        "",
+        *CLOSING,
     ]
     return "\n".join(lines)
 
@@ -169,7 +164,7 @@ class Code:
 
 
 @dataclass(frozen=True)
-class Corner:
+class BiasRun:
     """Each code's figures, and the times after EN rises (after the supply's ramp for ramp_s) from
     which the reference current and each line stay settled; None where that never happens."""
 
@@ -192,7 +187,7 @@ def settle_time(time: np.ndarray, values: np.ndarray, final: float, band: float,
     return max(float(time[last]) - origin, 0.0)
 
 
-def read_corner(folder: Path, text: str, corner: str) -> Corner:
+def read_corner(folder: Path, text: str, corner: str) -> BiasRun:
     codes = {}
     for code in CODES:
         try:
@@ -209,13 +204,13 @@ def read_corner(folder: Path, text: str, corner: str) -> Corner:
     lines = {line: settle_time(time, data[:, 3 + 2 * k], middle.lines[line], LINE_BAND_V, EN_DELAY_S) for k, line in enumerate(LINES)}
     ramp = read_wrdata(folder / "ramp.txt", 2)
     ramped = settle_time(ramp[:, 0], np.abs(ramp[:, 1]), middle.iref_a, SETTLE_SHARE * middle.iref_a, RAMP_S)
-    return Corner(codes, start, lines, ramped)
+    return BiasRun(codes, start, lines, ramped)
 
 
 def held_levels(design: Design, tables_folder: Path, target_path: Path) -> dict[str, Held]:
     """The levels that the deck holds at each corner, from the tool at the middle code."""
-    from gyrator import target as targets
-    from gyrator.sized import tool_point
+    from gyrator.sizing import target as targets
+    from gyrator.sizing.sized import tool_point
 
     tool = tool_point(design, targets.load(target_path), tables_folder, tuple(c.name for c in CORNERS))
     assert tool.op.buffer is not None
@@ -223,7 +218,7 @@ def held_levels(design: Design, tables_folder: Path, target_path: Path) -> dict[
     for page, corner in enumerate(tool.figures.grid.corners):
         entry = page * len(CODES) + MIDDLE_CODE
         nodes = tool.op.nodes
-        cascode = tool.sizing.devices["pcascode"].w_um
+        cascode = tool.sizing.devices["pcascode"].total_w_um
         load = sum(float(tool.op.points[role].cgg_per_um[entry]) * cascode for role in ("pcas_z", "pcas_y"))
         found[corner] = Held(
             round(float(nodes["foot_z"][entry]), 4), round(float(nodes["y"][entry]), 4), round(float(tool.levels.z[page]), 4),
@@ -232,8 +227,8 @@ def held_levels(design: Design, tables_folder: Path, target_path: Path) -> dict[
     return found
 
 
-def characterise(kit: Kit, design: Design, levels: dict[str, Held], work: Path, corners: tuple[str, ...]) -> dict[str, Corner]:
-    def one(name: str) -> tuple[str, Corner]:
+def characterise(kit: Kit, design: Design, levels: dict[str, Held], work: Path, corners: tuple[str, ...]) -> dict[str, BiasRun]:
+    def one(name: str) -> tuple[str, BiasRun]:
         folder = work / name
         result = run(kit, folder, deck(kit, design, name, levels[name]), f"bias_{name}.cir")
         return name, read_corner(folder, result.stdout, name)
@@ -272,7 +267,7 @@ def slew_time(load_f: float, vcp: float, copies: int, iref_a: float) -> float:
     return load_f * (VDD - vcp) / (copies * iref_a / 2)
 
 
-def checks(found: dict[str, Corner], tool_off: dict[int, list[bias.Leak]] | None, design: Design | None = None,
+def checks(found: dict[str, BiasRun], tool_off: dict[int, list[bias.Leak]] | None, design: Design | None = None,
            levels: dict[str, Held] | None = None, tool_gm: dict[str, float] | None = None) -> list[Check]:
     made = []
     for corner, result in found.items():
@@ -309,7 +304,7 @@ class Limit:
         return self.value is not None and self.value <= self.limit
 
 
-def limits(found: dict[str, Corner], wake_s: float) -> list[Limit]:
+def limits(found: dict[str, BiasRun], wake_s: float) -> list[Limit]:
     """The reference must start within the run at every corner, from an EN edge and from a rising
     supply, each line must settle within the wake-up time, and the cells leave the shutdown budget."""
     made = []
@@ -323,7 +318,7 @@ def limits(found: dict[str, Corner], wake_s: float) -> list[Limit]:
     return made
 
 
-def slowest(found: dict[str, Corner]) -> tuple[str, float | None]:
+def slowest(found: dict[str, BiasRun]) -> tuple[str, float | None]:
     """The corner of the slowest start-up, one that never settles first; the first of equals."""
     if not found:
         raise CharacteriseBiasError("no corner to judge")
@@ -337,7 +332,7 @@ def slowest(found: dict[str, Corner]) -> tuple[str, float | None]:
     return chosen, found[chosen].start_s
 
 
-def largest_off(found: dict[str, Corner]) -> tuple[str, int, float]:
+def largest_off(found: dict[str, BiasRun]) -> tuple[str, int, float]:
     best = ("", -1, -math.inf)
     for corner, result in found.items():
         for code, values in result.codes.items():
@@ -348,7 +343,7 @@ def largest_off(found: dict[str, Corner]) -> tuple[str, int, float]:
     return best
 
 
-def report(found: dict[str, Corner], compared: list[Check], judged: list[Limit], design: Design, made_by: str) -> str:
+def report(found: dict[str, BiasRun], compared: list[Check], judged: list[Limit], design: Design, made_by: str) -> str:
     lines = [
         f"Made by {made_by}.",
         "",
@@ -399,10 +394,10 @@ def report(found: dict[str, Corner], compared: list[Check], judged: list[Limit],
     return "\n".join(lines) + "\n"
 
 
-def tool_gm(design: Design, found: dict[str, Corner], tables_folder: Path, target_path: Path) -> dict[str, float]:
+def tool_gm(design: Design, found: dict[str, BiasRun], tables_folder: Path, target_path: Path) -> dict[str, float]:
     """The tool's gm of a slice at each corner, at the tail current and the VCN and VCP that the bench read."""
-    from gyrator import target as targets
-    from gyrator.sized import sizing_of
+    from gyrator.sizing import target as targets
+    from gyrator.sizing.sized import sizing_of
 
     target = targets.load(target_path)
     sizing = sizing_of(design)

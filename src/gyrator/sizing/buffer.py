@@ -11,9 +11,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from gyrator.lookup import Points, Table, inside
+from gyrator.design import VDD
+from gyrator.gmid.lookup import Points, Table, inside
 
-VDD = 1.8
 # the buffer's quiescent current over the peak port current of the binding benches
 PEAK_SHARE = 2.0
 # flipped voltage follower: a weakly inverted follower leaves the shunt device's gate, and so
@@ -42,7 +42,7 @@ class FollowerPoint:
 
 @dataclass(frozen=True)
 class Part:
-    w_um: float
+    total_w_um: float
     l_um: float
 
 
@@ -59,13 +59,13 @@ class Follower:
     def point(self, nfet: Table, pfet: Table, w: np.ndarray, shunt_a: np.ndarray, page: np.ndarray) -> FollowerPoint:
         """Operating point with W at w and shunt_a in the shunt device (clipped at 1 nA when the load takes it all)."""
         zeros = np.zeros(len(page))
-        per_um = np.maximum(shunt_a, 1e-9) / self.shunt.w_um
+        per_um = np.maximum(shunt_a, 1e-9) / self.shunt.total_w_um
         shunt = nfet.by_current(self.shunt.l_um, per_um, inside(w, nfet.vds), zeros, page)
         x = shunt.vgs
         follower = nfet.by_current(
-            self.follower.l_um, np.full(len(page), self.current_a / self.follower.w_um), inside(x - w, nfet.vds), inside(w, nfet.vsb), page
+            self.follower.l_um, np.full(len(page), self.current_a / self.follower.total_w_um), inside(x - w, nfet.vds), inside(w, nfet.vsb), page
         )
-        source = pfet.by_current(self.source.l_um, np.full(len(page), self.current_a / self.source.w_um), inside(VDD - x, pfet.vds), zeros, page)
+        source = pfet.by_current(self.source.l_um, np.full(len(page), self.current_a / self.source.total_w_um), inside(VDD - x, pfet.vds), zeros, page)
         margins = {
             "shunt": np.asarray(w - 2 / shunt.gm_id),
             "follower": np.asarray(x - w - 2 / follower.gm_id),
@@ -86,13 +86,13 @@ class Follower:
         gmbs1 = gm1 * f.gmbs_gm
         gds1 = gm1 / f.gm_gds
         gds3 = so.gm_id * current / so.gm_gds
-        gm2 = sh.gm_id * sh.id_per_um * self.shunt.w_um
+        gm2 = sh.gm_id * sh.id_per_um * self.shunt.total_w_um
         rx = 1 / (gds1 + gds3)
         rw = 1 / ((gm1 + gmbs1) * (1 + gm2 * rx))
         beta = gm1 / (gm1 + gmbs1 + gds1)
-        cw = sh.drain_per_um * self.shunt.w_um + f.capbd_per_um * self.follower.w_um
+        cw = sh.drain_per_um * self.shunt.total_w_um + f.capbd_per_um * self.follower.total_w_um
         tau = cw / (gm1 + gmbs1)
-        cz = (f.cgd_per_um + f.cgs_per_um * (1 - beta)) * self.follower.w_um
+        cz = (f.cgd_per_um + f.cgs_per_um * (1 - beta)) * self.follower.total_w_um
         return np.asarray(rw), np.asarray(beta), np.asarray(tau), np.asarray(cz)
 
 

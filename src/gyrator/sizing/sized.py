@@ -9,17 +9,11 @@ import numpy as np
 
 from gyrator.corners import corner as corner_named
 from gyrator.design import (
-    Bias, BufferSizes, Design, DesignError, MirrorSizes, OutputStageSizes, ReferenceSizes, Size, TransconductorSizes,
+    MIDDLE_CODE, SLICES, UNITS, Bias, BufferSizes, Design, DesignError, MirrorSizes, OutputStageSizes, ReferenceSizes, Size, TransconductorSizes,
 )
-from gyrator.sizing import (
-    INPUTS, MIDDLE_CODE, SLICES, Device, Figures, Grid, Levels, Operating, Result, Sizing, Tables, figures, operate, port_current, w_swing,
-)
-from gyrator.target import Target
-
-
-def unit(device: Device) -> Size:
-    """One of the two units of a device, as the layout draws it."""
-    return Size(w_nm=round(device.w_um * 1000 / 2), l_nm=round(device.l_um * 1000), nf=device.nf)
+from gyrator.gmid.lookup import Tables
+from gyrator.sizing.search import INPUTS, Device, Figures, Grid, Levels, Operating, Result, Sizing, figures, operate, port_current, w_swing
+from gyrator.sizing.target import Target
 
 
 def design_of(result: Result, target: Target, generator: str, reference: ReferenceSizes, mirrors: MirrorSizes) -> Design:
@@ -35,10 +29,10 @@ def design_of(result: Result, target: Target, generator: str, reference: Referen
         c2_f=round(result.sizing.c2_f, 17),
         cz_f=round(result.sizing.cz_f, 18),
         tail_a=round(result.sizing.tail_a, 12),
-        transconductor=TransconductorSizes(SLICES, unit(d["pair"]), unit(d["tail"]), unit(d["mirror"]), d["pair"].table),
-        output_stage=OutputStageSizes(unit(d["ncascode"]), unit(d["pmirror"]), unit(d["pcascode"]), round(result.sizing.cy_f, 18)),
+        transconductor=TransconductorSizes(SLICES, d["pair"].unit, d["tail"].unit, d["mirror"].unit, d["pair"].table),
+        output_stage=OutputStageSizes(d["ncascode"].unit, d["pmirror"].unit, d["pcascode"].unit, round(result.sizing.cy_f, 18)),
         buffer=BufferSizes(
-            "follower", round(result.sizing.buffer_a, 12), unit(d["follower"]), unit(d["shunt"]), unit(d["source"]), round(result.sizing.cx_f, 18)
+            "follower", round(result.sizing.buffer_a, 12), d["follower"].unit, d["shunt"].unit, d["source"].unit, round(result.sizing.cx_f, 18)
         ),
         reference=reference,
         mirrors=mirrors,
@@ -70,10 +64,11 @@ def report(result: Result, target: Target, scaled: Result | None = None) -> str:
         f"  Z {result.levels.z.min():.3f} to {result.levels.z.max():.3f} V over the corners, Cz {s.cz_f * 1e15:.1f} fF",
         f"  at the thd point (100 mV, code {MIDDLE_CODE}), not a budget: {thd}",
         "",
-        "  device     model                      W (um)    L (um)  nf",
+        "  device     model                    unit W (um)  units  total W (um)  L (um)  nf a unit",
     ]
     for role, device in s.devices.items():
-        lines.append(f"  {role:<10} {device.table:<24} {device.w_um:8.2f} {device.l_um:9.2f} {device.nf:3d}")
+        u = device.unit
+        lines.append(f"  {role:<10} {device.table:<24} {u.w_nm / 1000:11.2f} {UNITS:6d} {device.total_w_um:13.2f} {device.l_um:7.2f} {u.nf:11d}")
     lines += ["", "  budget                                       worst at            value        limit       margin"]
     for b in result.budgets:
         where = f"{b.corner}, code {b.code}"
@@ -131,26 +126,21 @@ def corner_table(result: Result) -> str:
 
 
 
-def device_of(size: Size, table: str) -> Device:
-    """The whole device of two units, as the sizing counts it."""
-    return Device(table, 2 * size.w_nm / 1000, size.l_nm / 1000, size.nf)
-
-
 def sizing_of(design: Design) -> Sizing:
     core, stage = design.transconductor, design.output_stage
     inputs = {table: name for name, (table, _, _) in INPUTS.items()}
     if core.pair_device not in inputs:
         raise DesignError(f"design {design.name}: unknown pair device {core.pair_device!r}")
     devices = {
-        "tail": device_of(core.tail, "pfet"),
-        "pair": device_of(core.pair, core.pair_device),
-        "mirror": device_of(core.mirror, "nfet"),
-        "ncascode": device_of(stage.ncascode, "nfet"),
-        "pmirror": device_of(stage.pmirror, "pfet"),
-        "pcascode": device_of(stage.pcascode, "pfet"),
-        "follower": device_of(design.buffer.follower, "nfet"),
-        "shunt": device_of(design.buffer.shunt, "nfet"),
-        "source": device_of(design.buffer.source, "pfet"),
+        "tail": Device("pfet", core.tail),
+        "pair": Device(core.pair_device, core.pair),
+        "mirror": Device("nfet", core.mirror),
+        "ncascode": Device("nfet", stage.ncascode),
+        "pmirror": Device("pfet", stage.pmirror),
+        "pcascode": Device("pfet", stage.pcascode),
+        "follower": Device("nfet", design.buffer.follower),
+        "shunt": Device("nfet", design.buffer.shunt),
+        "source": Device("pfet", design.buffer.source),
     }
     return Sizing(
         inputs[core.pair_device], design.tail_a, design.r2_ohm, design.c2_f, devices, design.cz_f, design.buffer.current_a, stage.cy_f, design.buffer.cx_f

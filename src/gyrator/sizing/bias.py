@@ -6,8 +6,9 @@ pair's own current density; ngspice then gives Rb's segment length from the kit'
 
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
 import re
+from collections.abc import Callable
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -16,16 +17,15 @@ import numpy as np
 from gyrator.cells import bias_mirrors, gm_reference
 from gyrator.corners import CORNERS
 from gyrator.corners import corner as corner_named
-from gyrator.design import Design, MirrorSizes, ReferenceSizes, Size
+from gyrator.design import CODES, FINGER_NM, MIDDLE_CODE, SLICES, VDD, Design, MirrorSizes, ReferenceSizes, Size
+from gyrator.gmid.lookup import Points, Tables
 from gyrator.kit import Kit
-from gyrator.lookup import Points
 from gyrator.netlist import Mos, Subckt, um, write_spice
-from gyrator.sizing import (
-    CODES, FINGER_NM, MIDDLE_CODE, SLICES, VDD, Budget, Figures, Grid, Levels, Sizing, SizingError, Tables, budgets, bias,
-    figures, operate, settle, worst, z_levels,
+from gyrator.sizing.search import (
+    Budget, Figures, Grid, Levels, Sizing, SizingError, bias, budgets, figures, operate, quiet, settle, worst, z_levels,
 )
+from gyrator.sizing.target import Target
 from gyrator.spice import SpiceError, echoed, run
-from gyrator.target import Target
 
 RATIO = 4
 NFET = Size(FINGER_NM, 2000, 1)
@@ -58,7 +58,7 @@ class BiasError(Exception):
 def reference_current(sizing: Sizing) -> float:
     """One pair finger at the pair's current density: each pair device carries half a tail."""
     pair = sizing.devices["pair"]
-    fingers = pair.w_um * 1000 / FINGER_NM
+    fingers = pair.total_w_um * 1000 / FINGER_NM
     return sizing.tail_a / 2 / fingers
 
 
@@ -114,7 +114,7 @@ def sizes(tables: Tables, sizing: Sizing) -> tuple[ReferenceSizes, MirrorSizes]:
     """The reference with Rb at tt (its segment length is set later from the model), and the mirror counts."""
     pair, tail = sizing.devices["pair"], sizing.devices["tail"]
     pfet = Size(FINGER_NM, round(pair.l_um * 1000), 1)
-    tail_fingers = tail.w_um * 1000 / FINGER_NM
+    tail_fingers = tail.total_w_um * 1000 / FINGER_NM
     if round(tail.l_um * 1000) != pfet.l_nm:
         raise SizingError("the tail line's diode is a pair finger, so the tail must have the pair's length")
     current = reference_current(sizing)
@@ -327,7 +327,7 @@ def read_run(text: str, point: Point) -> dict[str, float]:
         raise BiasError(str(error)) from None
 
 
-def bias_run(kit: Kit, design: Design, loads: dict[str, Loads], work: Path) -> dict[str, Run]:
+def bias_run(kit: Kit, design: Design, loads: dict[str, Loads], work: Path, tell: Callable[[str], None] = quiet) -> dict[str, Run]:
     """One ngspice run a model library, every temperature of it in turn, two runs at a time."""
     by_lib: dict[str, list[Point]] = {}
     for point in points():
@@ -337,7 +337,9 @@ def bias_run(kit: Kit, design: Design, loads: dict[str, Loads], work: Path) -> d
         chosen = by_lib[lib]
         text = deck(kit, design, lib, [(p, loads[p.page]) for p in chosen])
         result = run(kit, work / lib, text, f"bias_{lib}.cir")
-        return {p.name: read_run(result.stdout, p) for p in chosen}
+        found = {p.name: read_run(result.stdout, p) for p in chosen}
+        tell(f"{lib}: {', '.join(found)}")
+        return found
 
     with ThreadPoolExecutor(WORKERS) as pool:
         found = {name: values for part in pool.map(one, by_lib) for name, values in part.items()}
@@ -414,11 +416,14 @@ def slice_gm(tables_folder: Path, sizing: Sizing, target: Target, ref: float, co
     return float(figured.gm[MIDDLE_CODE]) / (MIDDLE_CODE + 1)
 
 
-def biased(tables_folder: Path, sizing: Sizing, target: Target, ref: float, runs: dict[str, Run], rb_ohm: float) -> Biased:
+def biased(
+    tables_folder: Path, sizing: Sizing, target: Target, ref: float, runs: dict[str, Run], rb_ohm: float, tell: Callable[[str], None] = quiet
+) -> Biased:
     chosen: dict[str, list[Budget]] = {}
     leq: dict[str, float] = {}
     gm: dict[str, float] = {}
     for point in points():
+        tell(point.name)
         found = runs[point.name]
         scaled, levels, tables = at_point(tables_folder, sizing, ref, found, point.page)
         scaled = replace(scaled, r2_ohm=sizing.r2_ohm * found.r2_ratio, c2_f=sizing.c2_f * found.c2_ratio)

@@ -15,14 +15,14 @@ from pathlib import Path
 from gyrator import bench
 from gyrator.cells import transconductor
 from gyrator.cells.fbvdba import z_stage
-from gyrator.corners import corner as corner_named
-from gyrator.design import Design
+from gyrator.characterise.decks import CLOSING, opening
+from gyrator.design import MIDDLE_CODE, SLICES, Design
 from gyrator.kit import Kit
 from gyrator.netlist import write_spice
-from gyrator.sized import tool_point
-from gyrator.sizing import MIDDLE_CODE, ROLES, SLICES, cascode_capacitance, core_delay
+from gyrator.sizing.search import ROLES, cascode_capacitance, core_delay
+from gyrator.sizing.sized import tool_point
+from gyrator.sizing.target import Target
 from gyrator.spice import SpiceError, echoed, run
-from gyrator.target import Target
 
 GENERATOR = "gyrator compare"
 CZ_HZ = 1e6
@@ -58,14 +58,11 @@ class CompareError(Exception):
 
 def deck(kit: Kit, design: Design, corner: str, code: int, tail_drain: float) -> str:
     level = design.at(corner)
-    found = corner_named(corner)
     tail = design.transconductor.tail
     core = transconductor.build(kit, design.transconductor).subckt
     gates = " ".join("vb" if k <= code else "vdd" for k in range(SLICES))
     lines = [
-        f"* the sized transconductor and its Z output stages at {corner}, code {code}",
-        f".lib {kit.models} {found.process}",
-        f".temp {found.temp:g}",
+        *opening(kit, f"the sized transconductor and its Z output stages for code {code}", corner),
         write_spice([core, z_stage(kit, design)], GENERATOR),
         "Vdd vdd 0 1.8",
         f"Vref inn 0 {level.ref_v:g}",
@@ -98,10 +95,7 @@ def deck(kit: Kit, design: Design, corner: str, code: int, tail_drain: float) ->
         f"ac lin 1 {CZ_HZ:g} {CZ_HZ:g}",
         f"let delay = -cph(-i(vzm)) / (2 * pi * {CZ_HZ:g})",
         'echo "direct delay $&delay"',
-        "quit",
-        ".endc",
-        ".end",
-        "",
+        *CLOSING,
     ]
     return "\n".join(lines)
 

@@ -59,11 +59,11 @@ The W- buffer carries the whole port current, and W swings R2/(w Leq) times the 
 | buffer THD | 28% at the 0.45 V peak of the thd point | 0.41 to 0.88% at 0.4 V peak, 0.53 to 1.00% at 0.5 V |
 | how sized | `gyrator size`, buffer included | core placed by the tool; buffer by hand |
 
-The study was run on the first design, with R2 = 5.6 kohm and 4 um p cascodes. The figures of A come from `gyrator characterise` on 2026-12-25 on that design, whose open copy later proved to oscillate (design review DR17), so its pair THD below is not repeated in the run of the present design. The figures of B come from study/buffer/candidate_b/sweep.sh on 2026-12-25 (ngspice-45, REF 0.70 V, R2 of 10 and 5 kohm in res_xhigh_po_0p35, 30 fF at W), and its REF from the tool's REF window for an lvt pair with the same lengths (``sizing.ref_limits``, a one-off script on 2026-12-25).
+The study was run on the first design, with R2 = 5.6 kohm and 4 um p cascodes. The figures of A come from `gyrator characterise` on 2026-12-25 on that design, whose open copy later proved to oscillate (design review DR17), so its pair THD below is not repeated in the run of the present design. The figures of B come from study/buffer/candidate_b/sweep.sh on 2026-12-25 (ngspice-45, REF 0.70 V, R2 of 10 and 5 kohm in res_xhigh_po_0p35, 30 fF at W), and its REF from the tool's REF window for an lvt pair with the same lengths (``sizing.search.ref_limits``, a one-off script on 2026-12-25).
 
 Candidate A is built. The excess delay of transconductor and buffer together must stay under Leq/(6 R2). With R2 = 5.6 kohm that is 2.57 to 3.58 ns at the top code, and A's transconductor alone takes 2.1 to 2.6 ns there. B's buffer alone takes 3.4 to 4.8 ns, so B cannot hold the delay budget at any corner, and at R2 = 10 kohm the limit halves again. B also spends Rw of up to 351 ohm against 280 ohm (5% of 5.6 kohm) at fs_hot. B would swing W across the thd point, but the rule of the plan keeps B only if it holds every budget of the binding rows with the same margin as A, and it does not. The thd row therefore stays out of reach. With A, W would have to swing 0.45 V peak about 0.265 V, and the input pair itself distorts at 100 mV differential because it runs near weak inversion (2.5 to 4.6% over the corners in the present design). Both are listed in signoff/pending (miss:review_follower_swing and miss:pair_thd).
 
-Candidate B was not sized by the tool with its buffer, and was not built in the grounded block; study:buffer stays in signoff/pending narrowed to that. Its deck is study/buffer/candidate_b/buffer_b.cir, with ideal bias currents inside its subcircuit, and the deck of A at tt is study/buffer/candidate_a/fbvdba_tt.cir (a copy of the deck that `gyrator characterise` writes).
+The study is closed on the delay budget (design review DR22): candidate B was sized by hand and simulated alone at the 11 corners, and it is not sized by the tool nor built in the grounded block, because its buffer's delay alone is past the limit at every corner. Its deck is study/buffer/candidate_b/buffer_b.cir, with ideal bias currents inside its subcircuit. The deck of A at tt, study/buffer/candidate_a/fbvdba_tt.cir, is the record of the run the figures of A come from: the deck that `gyrator characterise` wrote for the first design, with no teraohm at IN and an open copy that oscillates. The present deck is written by make characterise into build/characterise/tt/fbvdba.cir.
 
 ## Characterisation
 

@@ -43,7 +43,7 @@ bias_mirrors:
 
 The sizes come from `gyrator size targets/grounded_inductor.toml` (make) on 2026-12-25. Names are those of the netlists in spice/.
 
-| device | cell | model | W (um) | L (um) | count |
+| device | cell | model | W of one device (um) | L (um) | count |
 |---|---|---|---|---|---|
 | P1 | gm_reference | pfet_01v8 | 5 | 1 | 1 |
 | P2 | gm_reference | pfet_01v8 | 5 | 1 | 4 |

@@ -21,9 +21,9 @@ The deck of a run loads sky130.lib.spice once. Both devices hang on the same gat
 
 ## Lookup
 
-`gyrator.lookup.Table(path, device)` reads one device at one corner. `lookup(L, gm/ID, VDS, VSB)` returns VGS, current density ID/W, gm/gds, gmbs/gm, the transit frequency gm/(2 pi cgg), vth, and cgg, cgs, cgd, cdd and capbd per um of width. `by_current(L, ID/W, VDS, VSB)` returns the same for a device of known size and current, and `at_vgs` for a known VGS. Each takes arrays and answers every point in one call. `Table.stack` puts the tables of several corners on one page axis, and a page index picks the corner of each point, so the sizing step asks for all 11 corners at once.
+`gyrator.gmid.lookup.Table(path, device)` reads one device at one corner. `lookup(L, gm/ID, VDS, VSB)` returns VGS, current density ID/W, gm/gds, gmbs/gm, the transit frequency gm/(2 pi cgg), vth, and cgg, cgs, cgd, cdd and capbd per um of width. `by_current(L, ID/W, VDS, VSB)` returns the same for a device of known size and current, and `at_vgs` for a known VGS. Each takes arrays and answers every point in one call. `Table.stack` puts the tables of several corners on one page axis, and a page index picks the corner of each point, so the sizing step asks for all 11 corners at once.
 
-The table is interpolated by piecewise cubic Hermite (PCHIP) interpolation on log L, VSB, VDS and VGS, with the current as its logarithm. The interpolation is scipy's RegularGridInterpolator with method "pchip", which interpolates along VGS first and then folds VDS, VSB and L in turn. PCHIP is local, so each point gathers a window of four nodes on each axis and folds it (gyrator.pchip), and the slopes along VGS, and along VDS on the VGS nodes, are computed once when a table is read. For a gm/ID, VGS is found first on the 25 mV grid and then on 1 mV steps, where the last crossing (the highest VGS) is taken. gm/ID of pfet_01v8 has a second hump in weak inversion (near gm/ID = 17 and ID/W = 10 nA/um at tt, figure below), so a gm/ID between about 14 and 17 can be met at more than one VGS, and the highest VGS needs the smallest device. For a current density, VGS is found by false position with the Illinois step inside the last interval where the current rises through it. A value of L, VDS, VSB, gm/ID or current density outside the table is an error, and nothing is extrapolated.
+The table is interpolated by piecewise cubic Hermite (PCHIP) interpolation on log L, VSB, VDS and VGS, with the current as its logarithm. The interpolation is scipy's RegularGridInterpolator with method "pchip", which interpolates along VGS first and then folds VDS, VSB and L in turn. PCHIP is local, so each point gathers a window of four nodes on each axis and folds it (gyrator.gmid.pchip), and the slopes along VGS, and along VDS on the VGS nodes, are computed once when a table is read. For a gm/ID, VGS is found first on the 25 mV grid and then on 1 mV steps, where the last crossing (the highest VGS) is taken. gm/ID of pfet_01v8 has a second hump in weak inversion (near gm/ID = 17 and ID/W = 10 nA/um at tt, figure below), so a gm/ID between about 14 and 17 can be met at more than one VGS, and the highest VGS needs the smallest device. For a current density, VGS is found by false position with the Illinois step inside the last interval where the current rises through it. A value of L, VDS, VSB, gm/ID or current density outside the table is an error, and nothing is extrapolated.
 
 `Table.at`, the first lookup, answers one point a call through scipy's RegularGridInterpolator itself. It is kept as the reference for the vectorised lookup, which agrees with it to 1e-9 relative in tests/test_tables.py and to the last digits in the benchmark below.
 

@@ -15,7 +15,7 @@ The subcircuit parameter gm sets the transconductance.
 
 ## Equations
 
-`gyrator.equations` holds the grounded parallel simulator (Req = R2, Leq = R2 C2/gm), the floating series simulator (Req = 1/gm, Leq = R1 C1/gm), both with the non-ideal gains alpha and beta of section IV, the parasitic models of section V (Rw+, Rw-, Rz-) for both simulators, the block's own budget Leq = (R2 + Rw)(C2 + Cz)/(gm beta), and the pole frequency and Q of the low-pass filter of section VII.
+`gyrator.paper.equations` holds the grounded parallel simulator (Req = R2, Leq = R2 C2/gm), the floating series simulator (Req = 1/gm, Leq = R1 C1/gm), both with the non-ideal gains alpha and beta of section IV, the parasitic models of section V (Rw+, Rw-, Rz-) for both simulators, the block's own budget Leq = (R2 + Rw)(C2 + Cz)/(gm beta), and the pole frequency and Q of the low-pass filter of section VII.
 
 ## Floating simulator
 

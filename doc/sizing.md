@@ -121,7 +121,7 @@ From `gyrator size targets/grounded_inductor.toml` on 2026-12-25, on the tables 
 | Z | 0.912 to 1.050 V over the corners |
 | lengths | n mirror 1 um, n cascode 2 um, p mirror 1 um, p cascode 1 um |
 
-At 10 and 8.2 kOhm no shape holds every budget: the port loop with 1 pF at IN, the delay or Rz C2 fails. At 6.8 and 5.6 kOhm some shapes hold every budget, but none holds Rz C2 at 1.5 times its limit and the delay at 0.6 of its limit together (at 5.6 kOhm the first shape reads 1.29 and 0.63 times its limit). These come from ``sizing.place`` with each shape at each R2, a one-off script on 2026-12-25. R2 came down from 5.6 kOhm in the first design, whose long p cascodes gave the Rz that a larger R2 needs.
+At 10 and 8.2 kOhm no shape holds every budget: the port loop with 1 pF at IN, the delay or Rz C2 fails. At 6.8 and 5.6 kOhm some shapes hold every budget, but none holds Rz C2 at 1.5 times its limit and the delay at 0.6 of its limit together (at 5.6 kOhm the first shape reads 1.29 and 0.63 times its limit). These come from ``sizing.search.place`` with each shape at each R2, a one-off script on 2026-12-25. R2 came down from 5.6 kOhm in the first design, whose long p cascodes gave the Rz that a larger R2 needs.
 
 | budget | worst at | value | limit | margin |
 |---|---|---|---|---|
