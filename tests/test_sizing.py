@@ -15,7 +15,7 @@ from gyrator.kit import Kit
 from gyrator.sizing import search as sizing
 from gyrator.sizing.search import Budget, Figures, Grid, Levels, SizingError
 from gyrator.sizing.target import load
-from gyrator.views import write_views
+from gyrator.views import clear_views_of, write_views, written_from
 
 CASES = Path(__file__).parent / "cases"
 DEFAULT = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
@@ -314,6 +314,18 @@ def test_refused_target_removes_only_its_own_outputs(
     assert not any(path.exists() for path in own_files + views), "a refused target left its own design or a view of it"
     assert not (tmp_path / "views.json").exists()
     assert all(path.exists() for path in kept), "a refused target removed a file it did not write"
+
+
+def test_a_stamp_naming_a_file_outside_the_view_folders_is_garbled(tmp_path: Path) -> None:
+    outside = tmp_path / "notes.txt"
+    outside.write_text("stale\n")
+    for files in (["spice/../notes.txt"], ["../notes.txt"], ["notes.txt"], ["/tmp/notes.txt"], [1]):
+        (tmp_path / "views.json").write_text(json.dumps({"design": "grounded_inductor", "files": files}))
+        assert written_from(tmp_path) is None
+        clear_views_of(tmp_path, "grounded_inductor")
+        assert outside.exists()
+    (tmp_path / "views.json").write_text(json.dumps({"design": "grounded_inductor", "files": VIEWS}))
+    assert written_from(tmp_path) == ("grounded_inductor", [tmp_path / v for v in VIEWS])
 
 
 @pytest.mark.parametrize("stamp, views_stay", [(OTHER, True), (None, False), ("", False)])

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import json
 import shutil
-from pathlib import Path
+from pathlib import Path, PurePosixPath
 
 from gyrator.cells import bias_mirrors, fbvdba, gm_reference, transconductor
 from gyrator.cells.drawn import CellView, device_kind
@@ -54,9 +54,14 @@ def written_from(build: Path) -> tuple[str, list[Path]] | None:
         name, files = stamp["design"], stamp["files"]
     except (OSError, ValueError, KeyError, TypeError):
         return None
-    if not isinstance(name, str) or not isinstance(files, list) or not all(isinstance(f, str) and not f.startswith(("/", "..")) for f in files):
+    if not isinstance(name, str) or not isinstance(files, list) or not all(isinstance(f, str) and in_view_folder(f) for f in files):
         return None
     return name, [build / f for f in files]
+
+
+def in_view_folder(name: str) -> bool:
+    parts = PurePosixPath(name).parts
+    return len(parts) == 2 and parts[0] in VIEW_FOLDERS and parts[1] not in (".", "..")
 
 
 def clear_views_of(build: Path, design: str) -> None:

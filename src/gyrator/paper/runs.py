@@ -15,7 +15,7 @@ from gyrator.paper import equations
 from gyrator.paper.ideal import NAME
 from gyrator.spice import read_wrdata, run
 
-STUDY = Path(__file__).resolve().parents[2] / "study" / "paper"
+STUDY = Path(__file__).resolve().parents[3] / "study" / "paper"
 R1, C1, CLP = 1e3, 0.1e-9, 50e-12
 R2, C2 = 1e3, 0.1e-9
 GM = 0.5e-3

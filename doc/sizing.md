@@ -1,10 +1,10 @@
 # Sizing
 
-`gyrator size TARGET` sizes the transconductor, its two Z output stages and the W buffer from the gm/ID tables (doc/gmid.md), chooses R2 and C2, places REF, and checks every budget these parts bear at all 11 corners and all four codes. It writes build/design/NAME.json, which the view writers and benches read, and a report beside it (NAME.txt) with each budget's worst corner and code and the figures of every corner and code. A target that no R2 and no shape can meet stops the tool with the closest attempt's failing budgets named, and build/design, build/spice, build/gds and build/lef are removed.
+`gyrator size TARGET` sizes the transconductor, its two Z output stages and the W buffer from the gm/ID tables (doc/gmid.md), chooses R2 and C2, places REF, and checks every budget these parts bear at all 11 corners and all four codes. It writes build/design/NAME.json, which the view writers and benches read, and a report beside it (NAME.txt) with each budget's worst corner and code and the figures of every corner and code. A target that no R2 and no shape can meet stops the tool with the closest attempt's failing budgets named. A refused target (a malformed field, a value out of range, or no design) removes what it would have written and nothing else: its own NAME.json and NAME.txt, and the views in build/spice, build/gds and build/lef when build/views.json names its design or is missing. Views written from another design, other targets' designs and any other file stay.
 
-    gyrator size targets/grounded_inductor.toml      # size the default target
-    gyrator compare                                   # the transconductor against ngspice (make compare)
-    gyrator characterise                              # the fbvdba at every corner (make characterise, doc/fbvdba.md)
+    .venv/bin/gyrator size targets/grounded_inductor.toml   # size the default target
+    .venv/bin/gyrator compare                              # the transconductor against ngspice (make compare)
+    .venv/bin/gyrator characterise                         # the fbvdba at every corner (make characterise, doc/fbvdba.md)
 
 The gm reference and the code mirrors are sized after the fbvdba and then run in ngspice at every corner, and the fbvdba's budgets are checked again with their currents and levels (doc/gm_reference.md). The R2 array is not sized yet (sizing:target in signoff/pending). An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
 
@@ -47,6 +47,19 @@ R2 starts at the target's Req and steps down the E12 series (10, 8.2, 6.8, 5.6, 
 | 2 | 6 | 2 | 2 |
 
 The mirrors sit in the signal path, so their lengths set the delay. The p cascode is kept short, because the capacitance at its source node is the second pole of the Z stage's diode loop (design review DR17). The 4 to 8 um p cascodes of the first design left that loop with -60 degrees at tt.
+
+`gyrator size` tells each stage on stderr as it runs, and each attempt of the search with the number of budgets it holds. The report ends with the time of each stage. For the default target on two cores (`taskset -c 0,1 .venv/bin/gyrator size targets/grounded_inductor.toml`, 2026-12-25, at commit 4935d12), the search tried 45 points, at about 3.5 s each:
+
+| stage | time (s) |
+|---|---|
+| tables (loading the 11 corners) | 9.0 |
+| sizing search | 158.2 |
+| the same lengths at twice the current | 3.6 |
+| reference, mirrors and Rb | 6.0 |
+| bias run at each corner | 29.1 |
+| budgets with the bias cells' own currents | 37.2 |
+| off current | 0.5 |
+| total | 243.6 |
 
 ## Stability
 
