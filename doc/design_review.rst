@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
 
 Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
 
@@ -309,6 +309,51 @@ Severity is high where the case makes a row of the specification fail or a check
      - medium
      - A node set at IN, W and Z, and bench clamps of 1 S from each end of R2 to REF that conduct only past 1 V from REF.
      - The loop run of ``gyrator characterise`` at every corner and code.
+   * - P1
+     - A stamp in build/views.json that names ``spice/../../x`` made a refused target delete a file outside the build folder.
+     - high
+     - A stamp may name only a file in a view folder with that folder's ending; any other stamp counts as garbled.
+     - test_a_stamp_naming_a_file_outside_the_view_folders_is_garbled (tests/test_sizing.py).
+   * - P2
+     - A target named ``variants/fast`` wrote its design into a subfolder, and its refusal removed the default target's design (the file's stem) and left its own.
+     - high
+     - A target's name must be a plain file name; a target whose name cannot be read owns no design file, so its refusal removes none.
+     - test_name_must_be_a_plain_file_name (tests/test_target.py) and the target_path_name case of test_refused_target_removes_only_its_own_outputs.
+   * - P3
+     - A stamp that listed a folder stopped the refusal with IsADirectoryError, and the target's own error and exit status were lost.
+     - medium
+     - Such a stamp is garbled (P1); a removal that fails is told on stderr and the target's error is raised as before.
+     - test_a_stamp_naming_a_file_outside_the_view_folders_is_garbled.
+   * - P4
+     - With no stamp, a refused target deleted every file of the view folders, notes among them.
+     - medium
+     - Views of unknown origin are the files the view writer writes (.spice, .gds, .groups.json, .lef) and nothing else; write_views clears the same set.
+     - test_views_of_another_design_stay_and_views_of_unknown_origin_go, which keeps a notes file in spice/ and gds/.
+   * - P5
+     - The layer test missed relative imports and let sizing and characterise import paper.
+     - medium
+     - Relative imports are resolved against their package; paper stands apart from the chain gmid, sizing, characterise, and only cli imports it.
+     - test_a_planted_import_is_found (tests/test_layers.py), with a relative case and the paper cases.
+   * - P6
+     - The stage times of ``gyrator size`` were not in doc/sizing.md.
+     - low
+     - The table of a named run on two cores is in doc/sizing.md (Search).
+     - ``gyrator size`` on 2026-12-25 at commit 4935d12.
+   * - P7
+     - The shared deck opening moved the corner in the title line of the compare, fbvdba and passive decks.
+     - low
+     - The opening takes the whole title, so every title line reads as before; the passive deck gains ``.temp 27``, the default of ngspice.
+     - The decks written by ``make characterise`` and ``make compare``.
+   * - P8
+     - Two tests imported PM_LIMIT_DEG from the loops module, which only imports it from the sizing.
+     - low
+     - They import it from gyrator.sizing.stability.
+     - tests/test_loops.py and tests/test_loop_bench.py.
+   * - P9
+     - A progress line of the search said that every budget held for a shape that the search then passed over for a design factor.
+     - low
+     - Each line ends with kept, short of a design factor, or refused.
+     - The search's lines in the log of ``make``.
 
 Second review of the plan
 -------------------------

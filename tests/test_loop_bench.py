@@ -8,10 +8,11 @@ import pytest
 
 from gyrator.characterise import dcpath, decks, loop_bench, loops
 from gyrator.characterise.loop_bench import Code, Estimated, LoopBenchError, LoopRun
-from gyrator.characterise.loops import KICK_LIMIT_V, PM_LIMIT_DEG, Kick, Margin
+from gyrator.characterise.loops import KICK_LIMIT_V, Kick, Margin
 from gyrator.design import load
 from gyrator.kit import Kit
 from gyrator.netlist import Mos
+from gyrator.sizing.stability import PM_LIMIT_DEG
 from gyrator.spice import run
 
 CASES = Path(__file__).parent / "cases"

@@ -8,8 +8,9 @@ import numpy.typing as npt
 import pytest
 
 from gyrator.characterise import loops
-from gyrator.characterise.loops import KICK_LIMIT_V, PM_LIMIT_DEG, Kick, Loop, LoopError, Margin, margins, read_kick, read_loop, ringing
+from gyrator.characterise.loops import KICK_LIMIT_V, Kick, Loop, LoopError, Margin, margins, read_kick, read_loop, ringing
 from gyrator.kit import Kit
+from gyrator.sizing.stability import PM_LIMIT_DEG
 from gyrator.spice import run
 
 # 20 points a decade, as in the benches

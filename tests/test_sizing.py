@@ -269,11 +269,14 @@ OTHER = "inductor_400uh"
 VIEWS = ["spice/fbvdba.spice", "gds/transconductor.gds", "lef/transconductor.lef"]
 
 
-def stocked(build: Path, own: str, stamp: str | None) -> tuple[list[Path], list[Path], list[Path]]:
-    """A build folder holding the target's own design, another target's design, a notes file and views
-    stamped with `stamp` (none: no stamp; "": a garbled one)."""
-    kept = [build / "design" / f"{OTHER}.json", build / "design" / f"{OTHER}.txt", build / "notes.txt", build / "spice" / "notes.txt"]
-    own_files = [build / "design" / f"{own}.json", build / "design" / f"{own}.txt"]
+def stocked(build: Path, own: str | None, stamp: str | None) -> tuple[list[Path], list[Path], list[Path]]:
+    """A build folder holding the target's own design (none for a target without a readable name), the
+    default target's and another target's designs, notes files and views stamped with `stamp` (none: no
+    stamp; "": a garbled one)."""
+    others = [name for name in (OTHER, "grounded_inductor") if name != own]
+    kept = [build / "design" / f"{name}.{ending}" for name in others for ending in ("json", "txt")]
+    kept += [build / "notes.txt", build / "spice" / "notes.txt", build / "gds" / "notes"]
+    own_files = [build / "design" / f"{own}.json", build / "design" / f"{own}.txt"] if own else []
     views = [build / v for v in VIEWS]
     for path in kept + own_files + views:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -296,34 +299,38 @@ def refuse(case: str, extra: list[str], tables: Path, build: Path, monkeypatch: 
     [
         ("target_infeasible.toml", [], "infeasible target: no R2 from 50 down to 41 kOhm and no shape holds every budget", "grounded_inductor"),
         ("target_nokit.toml", [], "unknown kit 'nokit'", "grounded_inductor"),
-        ("target_garbled.toml", [], "not TOML", "target_garbled"),
+        ("target_garbled.toml", [], "not TOML", None),
         ("target_no_band.toml", [], "inductor.band_mhz: missing", "grounded_inductor"),
         ("target_fast_wake.toml", [], "wake.time_us: 0.001 us is outside 0.1 to 100 us", "inductor_100uh"),
-        ("no_such_target.toml", [], "cannot read target", "no_such_target"),
+        ("no_such_target.toml", [], "cannot read target", None),
+        ("target_path_name.toml", [], "name: 'variants/fast' is not a plain file name", None),
         ("../../targets/grounded_inductor.toml", ["--input", "nokit"], "unknown input device 'nokit'", "grounded_inductor"),
         ("../../targets/grounded_inductor.toml", ["--input", "pfet_01v8_lvt"], "no W buffer for an input pair of pfet_01v8_lvt yet", "grounded_inductor"),
     ],
 )
 def test_refused_target_removes_only_its_own_outputs(
-    case: str, extra: list[str], message: str, own: str, tt_tables: Path, tmp_path: Path, capsys: pytest.CaptureFixture[str],
+    case: str, extra: list[str], message: str, own: str | None, tt_tables: Path, tmp_path: Path, capsys: pytest.CaptureFixture[str],
     monkeypatch: pytest.MonkeyPatch,
 ) -> None:
-    kept, own_files, views = stocked(tmp_path, own, own)
+    kept, own_files, views = stocked(tmp_path, own, own or OTHER)
     assert refuse(case, extra, tt_tables, tmp_path, monkeypatch) == 2
     assert message in capsys.readouterr().err
-    assert not any(path.exists() for path in own_files + views), "a refused target left its own design or a view of it"
-    assert not (tmp_path / "views.json").exists()
+    assert not any(path.exists() for path in own_files), "a refused target left its own design"
+    assert all(path.exists() != bool(own) for path in views), "a refused target left a view of its design, or removed another's"
+    assert (tmp_path / "views.json").exists() != bool(own)
     assert all(path.exists() for path in kept), "a refused target removed a file it did not write"
 
 
 def test_a_stamp_naming_a_file_outside_the_view_folders_is_garbled(tmp_path: Path) -> None:
-    outside = tmp_path / "notes.txt"
-    outside.write_text("stale\n")
-    for files in (["spice/../notes.txt"], ["../notes.txt"], ["notes.txt"], ["/tmp/notes.txt"], [1]):
+    (tmp_path / "spice").mkdir()
+    notes = [tmp_path / "notes.txt", tmp_path / "spice" / "notes.txt"]
+    for path in notes:
+        path.write_text("stale\n")
+    for files in (["spice/../notes.txt"], ["spice/../../notes.txt"], ["../notes.txt"], ["notes.txt"], ["/tmp/notes.txt"], ["spice"], ["spice/notes.txt"], [1]):
         (tmp_path / "views.json").write_text(json.dumps({"design": "grounded_inductor", "files": files}))
         assert written_from(tmp_path) is None
         clear_views_of(tmp_path, "grounded_inductor")
-        assert outside.exists()
+        assert all(path.exists() for path in notes)
     (tmp_path / "views.json").write_text(json.dumps({"design": "grounded_inductor", "files": VIEWS}))
     assert written_from(tmp_path) == ("grounded_inductor", [tmp_path / v for v in VIEWS])
 
@@ -335,7 +342,7 @@ def test_views_of_another_design_stay_and_views_of_unknown_origin_go(
     kept, own_files, views = stocked(tmp_path, "inductor_100uh", stamp)
     assert refuse("target_fast_wake.toml", [], tt_tables, tmp_path, monkeypatch) == 2
     assert not any(path.exists() for path in own_files)
-    assert all(path.exists() for path in kept[:3])
+    assert all(path.exists() for path in kept)
     assert all(path.exists() == views_stay for path in views)
 
 

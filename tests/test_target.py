@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gyrator.sizing.target import FIELDS, Field, TargetError, from_dict, load
+from gyrator.sizing.target import FIELDS, Field, TargetError, from_dict, load, name_of
 
 CASES = Path(__file__).parent / "cases"
 DEFAULT = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
@@ -56,3 +56,19 @@ def test_unknown_field_and_missing_section_fail() -> None:
     data["supply"]["current_ua"] = True
     with pytest.raises(TargetError, match="supply.current_ua: expected a number"):
         from_dict(data, "case")
+
+
+@pytest.mark.parametrize("name, plain", [("inductor_100uh", True), ("l-100.v2", True), ("variants/fast", False), ("../fast", False), (".fast", False), ("a b", False)])
+def test_name_must_be_a_plain_file_name(name: str, plain: bool, tmp_path: Path) -> None:
+    data = tomllib.loads(DEFAULT.read_text())
+    data["name"] = name
+    if plain:
+        assert from_dict(data, "case").name == name
+    else:
+        with pytest.raises(TargetError, match="is not a plain file name"):
+            from_dict(data, "case")
+    path = tmp_path / "target.toml"
+    path.write_text(f'name = "{name}"\n')
+    assert name_of(path) == (name if plain else None)
+    path.write_text("name = \n")
+    assert name_of(path) is None

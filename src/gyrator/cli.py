@@ -44,11 +44,13 @@ def design_path(args: argparse.Namespace, name: str) -> Path:
     return Path(args.out) if args.out else Path(args.build) / "design" / f"{name}.json"
 
 
-def refused(args: argparse.Namespace, name: str) -> None:
-    """What the target would have written goes: its design, its report and the views written from its design."""
-    out = design_path(args, name)
-    out.unlink(missing_ok=True)
-    out.with_suffix(".txt").unlink(missing_ok=True)
+def refused(args: argparse.Namespace, name: str | None) -> None:
+    """What the target would have written goes: its design, its report and the views written from its design.
+    A target whose name cannot be read owns no design file in the build folder."""
+    if args.out or name:
+        out = design_path(args, name or "")
+        out.unlink(missing_ok=True)
+        out.with_suffix(".txt").unlink(missing_ok=True)
     clear_views_of(Path(args.build), name)
 
 
@@ -124,7 +126,10 @@ def command_size(args: argparse.Namespace) -> None:
             raise sizing.SizingError(f"infeasible with its own bias: {told}")
     except ERRORS:
         clock.end()
-        refused(args, targets.name_of(Path(args.target)))
+        try:
+            refused(args, targets.name_of(Path(args.target)))
+        except OSError as error:
+            print(f"gyrator size: the refused target's outputs could not all be removed: {error}", file=sys.stderr)
         raise
     out = design_path(args, target.name)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -339,7 +344,9 @@ def main(argv: list[str] | None = None) -> int:
     size.add_argument("--input", default="pfet_01v8", help="input pair device: pfet_01v8 or pfet_01v8_lvt")
     size.add_argument("--tables", default="build/gmid")
     size.add_argument("--corners", default="all", help="comma-separated corner names, or all; tt must be among them")
-    size.add_argument("--build", default="build", help="build folder; a refused target deletes its own design, report and views there")
+    size.add_argument(
+        "--build", default="build", help="build folder; a refused target deletes its own design and report (here or at --out) and the views of its design"
+    )
     size.add_argument("--out", help="design file; default: BUILD/design/NAME.json")
     size.set_defaults(run=command_size)
     check = against_ngspice(commands, "compare", "compare the sizing's figures with a direct operating point at tt and sf_cold")

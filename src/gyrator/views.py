@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import json
-import shutil
 from pathlib import Path, PurePosixPath
 
 from gyrator.cells import bias_mirrors, fbvdba, gm_reference, transconductor
@@ -15,7 +14,7 @@ from gyrator.lef import write_lef
 from gyrator.netlist import Subckt, write_spice
 
 GENERATOR = "gyrator views (make views) from build/design"
-VIEW_FOLDERS = ("spice", "gds", "lef")
+VIEW_ENDINGS = {"spice": (".spice",), "gds": (".gds", ".groups.json"), "lef": (".lef",)}
 # the design the views were written from, and the files written
 STAMP = "views.json"
 
@@ -41,9 +40,17 @@ def directions(cell: str, ports: list[str]) -> dict[str, str]:
     return {p: "OUTPUT" if p in outputs else "INOUT" if p in INOUTS else "INPUT" for p in ports}
 
 
+def view_files(build: Path) -> list[Path]:
+    """Every file in the view folders that the view writer could have written."""
+    return [
+        path for folder, endings in VIEW_ENDINGS.items() if (build / folder).is_dir()
+        for path in sorted((build / folder).iterdir()) if path.is_file() and path.name.endswith(endings)
+    ]
+
+
 def clear(build: Path) -> None:
-    for folder in VIEW_FOLDERS:
-        shutil.rmtree(build / folder, ignore_errors=True)
+    for path in view_files(build):
+        path.unlink()
     (build / STAMP).unlink(missing_ok=True)
 
 
@@ -61,21 +68,21 @@ def written_from(build: Path) -> tuple[str, list[Path]] | None:
 
 def in_view_folder(name: str) -> bool:
     parts = PurePosixPath(name).parts
-    return len(parts) == 2 and parts[0] in VIEW_FOLDERS and parts[1] not in (".", "..")
+    return len(parts) == 2 and parts[0] in VIEW_ENDINGS and parts[1].endswith(VIEW_ENDINGS[parts[0]])
 
 
-def clear_views_of(build: Path, design: str) -> None:
+def clear_views_of(build: Path, design: str | None) -> None:
     """The views written from the named design; views of unknown origin go too, those of another design stay."""
     found = written_from(build)
     if found is None:
-        if any((build / folder).exists() for folder in VIEW_FOLDERS) or (build / STAMP).exists():
-            clear(build)
+        clear(build)
         return
     name, files = found
     if name != design:
         return
     for path in files:
-        path.unlink(missing_ok=True)
+        if path.is_file():
+            path.unlink()
     (build / STAMP).unlink(missing_ok=True)
 
 

@@ -82,7 +82,7 @@ def deck(kit: Kit, design: Design, corner: str, held: Held) -> str:
     tails = [f"@m.xcore.xmt{k}{unit}.msky130_fd_pr__pfet_01v8[id]" for k in range(1, SLICES + 1) for unit in "AB"]
     wide = [f"@m.xref.xmp2{unit}.msky130_fd_pr__pfet_01v8[id]" for unit in "ABCD"[: design.reference.ratio]]
     lines = [
-        *opening(kit, "gm_reference and bias_mirrors with the transconductor core", corner),
+        *opening(kit, f"gm_reference and bias_mirrors with the transconductor core at {corner}", corner),
         write_spice(cells, GENERATOR),
         "Vdd vdd 0 1.8",
         "Vddc vddc 0 1.8",

@@ -62,7 +62,7 @@ def deck(kit: Kit, design: Design, corner: str, code: int, tail_drain: float) ->
     core = transconductor.build(kit, design.transconductor).subckt
     gates = " ".join("vb" if k <= code else "vdd" for k in range(SLICES))
     lines = [
-        *opening(kit, f"the sized transconductor and its Z output stages for code {code}", corner),
+        *opening(kit, f"the sized transconductor and its Z output stages at {corner}, code {code}", corner),
         write_spice([core, z_stage(kit, design)], GENERATOR),
         "Vdd vdd 0 1.8",
         f"Vref inn 0 {level.ref_v:g}",

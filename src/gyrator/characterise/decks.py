@@ -26,14 +26,14 @@ class Passives:
 
 def opening(kit: Kit, title: str, corner: str) -> list[str]:
     found = corner_named(corner)
-    return [f"* {title} at {corner}", f".lib {kit.models} {found.process}", f".temp {found.temp:g}"]
+    return [f"* {title}", f".lib {kit.models} {found.process}", f".temp {found.temp:g}"]
 
 
 def passive_deck(kit: Kit) -> str:
     """Two lengths of resistor and two sides of capacitor at tt, for a straight-line fit of each."""
     return "\n".join(
         [
-            *opening(kit, "res_xhigh_po_0p35 and cap_mim_m3_1, two sizes each", "tt"),
+            *opening(kit, "res_xhigh_po_0p35 and cap_mim_m3_1 at tt, two sizes each", "tt"),
             "V1 a 0 1",
             "XR1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=1",
             "V2 b 0 1",

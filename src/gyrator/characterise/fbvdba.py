@@ -82,7 +82,7 @@ def deck(kit: Kit, design: Design, corner: str, level: BenchLevels, parts: Passi
     tail, source = design.transconductor.tail, design.buffer.source
     gates = [f"g{k}" for k in range(1, SLICES + 1)]
     lines = [
-        *opening(kit, "the fbvdba, open and in the grounded block", corner),
+        *opening(kit, f"the fbvdba at {corner}, open and in the grounded block", corner),
         write_spice(fbvdba.build(kit, design), GENERATOR),
         ".param " + " ".join(f"on{k}=1" for k in range(1, SLICES + 1)) + " pair_amp=0 z_amp=0 port_amp=0",
         "Vdd vdd 0 1.8",

@@ -125,7 +125,7 @@ def netlist(kit: Kit, design: Design, corner: str, parts: Passives, title: str, 
     flat = replace(flat, links=flat.links + tuple(dcpath.Link(f"v{name}", ends) for name, ends in probes.items()))
     level = design.at(corner)
     lines = [
-        *opening(kit, title, corner),
+        *opening(kit, f"{title} at {corner}", corner),
         *(p.line() for p in flat_parts),
         "Vdd vdd 0 1.8",
         "Ven en 0 1.8",

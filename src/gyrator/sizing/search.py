@@ -818,7 +818,8 @@ def size(tables: Tables, target: Target, input_name: str, tell: Callable[[str], 
         for shape in SHAPES:
             result = place(tables, sizing_at(tables, target, input_name, tail_a, shape, r2), target, shape)
             held = sum(b.passed for b in result.budgets)
-            tell(f"R2 {r2 / 1e3:g} kOhm, {shape.describe()}: {held} of {len(result.budgets)} budgets hold")
+            verdict = "kept" if designed(result) else "short of a design factor" if held == len(result.budgets) else "refused"
+            tell(f"R2 {r2 / 1e3:g} kOhm, {shape.describe()}: {held} of {len(result.budgets)} budgets hold, {verdict}")
             if designed(result):
                 return result
             if best is None or sum(b.passed for b in result.budgets) > sum(b.passed for b in best.budgets):

@@ -2,10 +2,15 @@
 
 from __future__ import annotations
 
+import re
 import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 from typing import Any
+
+
+# a target's name names its design file
+NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_.-]*")
 
 
 class TargetError(Exception):
@@ -88,16 +93,19 @@ def from_dict(data: dict[str, Any], source: str) -> Target:
                 if inner not in keys:
                     raise TargetError(f"{source}: {key}.{inner}: unknown field")
     values = {f.key: number(data, f, source) for f in FIELDS}
-    return Target(name=text(data, "name", source), kit=text(data, "kit", source), **values)
+    name = text(data, "name", source)
+    if not NAME.fullmatch(name):
+        raise TargetError(f"{source}: name: {name!r} is not a plain file name (letters, digits, '_', '-' and '.')")
+    return Target(name=name, kit=text(data, "kit", source), **values)
 
 
-def name_of(path: Path) -> str:
-    """The name a target's outputs take, as far as the file can be read: its name, or the file's stem."""
+def name_of(path: Path) -> str | None:
+    """The name a target's outputs take, where the file can be read that far."""
     try:
         name = tomllib.loads(path.read_text()).get("name")
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError):
-        return path.stem
-    return name if isinstance(name, str) and name and Path(name).name == name else path.stem
+        return None
+    return name if isinstance(name, str) and NAME.fullmatch(name) else None
 
 
 def load(path: Path) -> Target:

@@ -1,6 +1,6 @@
 # Sizing
 
-`gyrator size TARGET` sizes the transconductor, its two Z output stages and the W buffer from the gm/ID tables (doc/gmid.md), chooses R2 and C2, places REF, and checks every budget these parts bear at all 11 corners and all four codes. It writes build/design/NAME.json, which the view writers and benches read, and a report beside it (NAME.txt) with each budget's worst corner and code and the figures of every corner and code. A target that no R2 and no shape can meet stops the tool with the closest attempt's failing budgets named. A refused target (a malformed field, a value out of range, or no design) removes what it would have written and nothing else: its own NAME.json and NAME.txt, and the views in build/spice, build/gds and build/lef when build/views.json names its design or is missing. Views written from another design, other targets' designs and any other file stay.
+`gyrator size TARGET` sizes the transconductor, its two Z output stages and the W buffer from the gm/ID tables (doc/gmid.md), chooses R2 and C2, places REF, and checks every budget these parts bear at all 11 corners and all four codes. It writes build/design/NAME.json, which the view writers and benches read, and a report beside it (NAME.txt) with each budget's worst corner and code and the figures of every corner and code. A target that no R2 and no shape can meet stops the tool with the closest attempt's failing budgets named. A refused target (a malformed field, a value out of range, or no design) removes what it would have written and nothing else: its own NAME.json and NAME.txt (or the --out file and its report), and the views in build/spice, build/gds and build/lef when build/views.json names its design. Views whose stamp is missing or garbled are removed as well, because no later step could tell whose they are. A target whose name cannot be read owns no design file. Views written from another design, other targets' designs and any other file stay, and a name must be a plain file name.
 
     .venv/bin/gyrator size targets/grounded_inductor.toml   # size the default target
     .venv/bin/gyrator compare                              # the transconductor against ngspice (make compare)
