@@ -6,7 +6,7 @@ DESIGN := build/design/grounded_inductor.json
 TABLES := build/gmid/built
 SOURCES := $(wildcard src/gyrator/*.py src/gyrator/*/*.py)
 
-.PHONY: all env tables size views study paper crosscheck compare characterise characterise-bias guard-rings plots bench-tables bench-lookup check test typecheck clean
+.PHONY: all env tables size views study paper crosscheck compare characterise characterise-bias guard-rings plots block-plots bench-tables bench-lookup check test typecheck clean
 
 all: $(DESIGN)
 	$(MAKE) --no-print-directory views
@@ -65,6 +65,10 @@ guard-rings:
 
 plots: env $(TABLES)
 	$(BIN)/gyrator plots --tables build/gmid --corner tt --out doc/figures
+
+# the port impedance and Leq(f) of the block at tt, from the last signoff run's ac bench
+block-plots: env
+	$(BIN)/gyrator plot-block build/signoff/grounded_inductor/spec/ac/tt --out doc/figures --named "$(NAMED)"
 
 # tt built twice, as the tables are and with a model load for every (L, VSB) step
 bench-tables: env

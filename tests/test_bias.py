@@ -13,6 +13,8 @@ from gyrator.netlist import Subckt
 from gyrator.sizing import bias
 from gyrator.sizing.sized import sizing_of
 
+DEFAULT = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
+
 HIGH, LOW = VDD, 0.0
 
 
@@ -189,3 +191,28 @@ def test_flat_r2_takes_the_card_and_a_moving_one_is_kept(kit: Kit) -> None:
     moving = {name: dict(found) for name, found in flat.items()}
     moving["tt_cold"]["r2"] = 1.2
     assert bias.with_r2_card(moving, card)["tt_cold"].r2_ratio == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("corner, value, holds", [("ss_cold", 249.9, True), ("ss_cold", 250.1, False), ("ff_hot", 150.1, True), ("ff_hot", 149.9, False)])
+def test_leq_window_just_inside_and_past(corner: str, value: float, holds: bool) -> None:
+    from gyrator.corners import CORNERS
+    from gyrator.sizing.search import worst
+    from gyrator.sizing.target import load
+
+    leq = {c.name: 200.0 for c in CORNERS} | {corner: value}
+    found = worst(bias.leq_budgets(leq, load(DEFAULT)))
+    assert found.passed == holds
+    assert holds or found.corner == corner
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_leq_window_names_the_worse_corner_in_either_order(order: int) -> None:
+    from gyrator.corners import CORNERS
+    from gyrator.sizing.search import worst
+    from gyrator.sizing.target import load
+
+    low, high = (("tt_cold", 251.0), ("fs_hot", 148.0))[::order]
+    leq = {c.name: 200.0 for c in CORNERS} | dict([low, high])
+    assert worst(bias.leq_budgets(leq, load(DEFAULT))).corner == "fs_hot"
+    with pytest.raises(bias.BiasError, match="no Leq at the middle code at sf_cold"):
+        bias.leq_budgets({k: v for k, v in leq.items() if k != "sf_cold"}, load(DEFAULT))

@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gyrator.characterise import decks
 from gyrator.characterise import fbvdba as characterise
-from gyrator.characterise.decks import DeckError
 from gyrator.characterise.fbvdba import CharacteriseError, Check
 from gyrator.design import CODES, Design
+from gyrator.sizing import passives
+from gyrator.sizing.passives import PassiveError
 
 
 def test_echoed_lines_missing_or_garbled_fail() -> None:
@@ -30,12 +30,12 @@ def test_passives_against_hand_calculation() -> None:
         "r1": -1 / 7160, "r2": -1 / 14540,
         "c1": omega * (400 * 2e-15 + 20 * 0.2e-15), "c2": omega * (1600 * 2e-15 + 40 * 0.2e-15),
     }
-    parts = decks.solve_passives(found, 5600, 3e-12)
+    parts = passives.solve_passives(found, 5600, 3e-12)
     assert parts.r2_l_um == pytest.approx(1 + (5600 - 7160) / 7380, abs=1e-3)
     side = parts.c2_side_um
     assert 2e-15 * side**2 + 0.2e-15 * side == pytest.approx(3e-12, rel=1e-3)
-    with pytest.raises(DeckError, match="does not grow with length"):
-        decks.solve_passives(dict(found, r2=found["r1"]), 5600, 3e-12)
+    with pytest.raises(PassiveError, match="does not grow with length"):
+        passives.solve_passives(dict(found, r2=found["r1"]), 5600, 3e-12)
 
 
 @pytest.mark.parametrize(

@@ -12,13 +12,13 @@ from typing import Any
 
 from gyrator import design as designs
 from gyrator.characterise.bias import CharacteriseBiasError
+from gyrator.characterise.block import BlockError
 from gyrator.characterise.compare import CompareError
-from gyrator.characterise.decks import DeckError
 from gyrator.characterise.fbvdba import CharacteriseError
 from gyrator.characterise.loop_bench import LoopBenchError
 from gyrator.characterise.loops import LoopError
 from gyrator.corners import CORNERS, Corner, CornerError, corner
-from gyrator.design import DesignError
+from gyrator.design import MIDDLE_CODE, DesignError
 from gyrator.gmid import crosscheck, tables
 from gyrator.gmid.lookup import Tables
 from gyrator.gmid.tables import TableError
@@ -27,7 +27,9 @@ from gyrator.layout.shapes import LayoutError
 from gyrator.measure import MeasureError
 from gyrator.netlist import NetlistError
 from gyrator.paper.runs import PaperError
+from gyrator.post import POSTS, PostError, printed
 from gyrator.sizing.bias import BiasError
+from gyrator.sizing.passives import PassiveError
 from gyrator.sizing.search import SizingError
 from gyrator.sizing.target import TargetError
 from gyrator.spice import SpiceError
@@ -36,7 +38,7 @@ from gyrator.views import clear, clear_views_of, write_views
 ERRORS = (
     CornerError, DesignError, KitError, LayoutError, MeasureError, NetlistError, PaperError, SizingError, SpiceError, TableError,
     TargetError, ValueError, CompareError, CharacteriseError, BiasError,
-    CharacteriseBiasError, DeckError, LoopBenchError, LoopError,
+    CharacteriseBiasError, LoopBenchError, LoopError, PassiveError, PostError, BlockError,
 )
 
 
@@ -84,7 +86,7 @@ class Clock:
 
 
 def command_size(args: argparse.Namespace) -> None:
-    from gyrator.sizing import bias
+    from gyrator.sizing import bias, passives
     from gyrator.sizing import search as sizing
     from gyrator.sizing import sized
     from gyrator.sizing import target as targets
@@ -102,11 +104,12 @@ def command_size(args: argparse.Namespace) -> None:
         result = sizing.size(found, target, args.input, clock.tell)
         clock.begin("the same lengths at twice the current")
         scaled = sizing.same_lengths(found, result, target, 2.0)
-        clock.begin("reference, mirrors and Rb")
+        clock.begin("reference, mirrors, Rb and the passives")
         reference, mirrors = bias.sizes(found, result.sizing)
         work = build / "bias"
         reference = bias.with_segment(kit, reference, work)
-        design = sized.design_of(result, target, f"gyrator size {args.target} --input {args.input}", reference, mirrors)
+        drawn = passives.sizes(passives.calibrate(kit, work), kit, result.sizing.r2_ohm, result.sizing.c2_f)
+        design = sized.design_of(result, target, f"gyrator size {args.target} --input {args.input}", reference, mirrors, drawn)
         clock.begin("bias run at each corner")
         runs = bias.bias_run(kit, design, bias.tool_loads(found, result.sizing, result.levels), work, clock.tell)
         design = replace(design, reference=replace(design.reference, rb_off_a=runs[bias.OFF_CORNER].rb_off_a))
@@ -142,7 +145,8 @@ def command_size(args: argparse.Namespace) -> None:
 
 def command_characterise(args: argparse.Namespace) -> None:
     from gyrator.characterise import fbvdba as characterise
-    from gyrator.characterise import decks, loop_bench
+    from gyrator.characterise import block, loop_bench
+    from gyrator.sizing import passives
     from gyrator.sizing import target as targets
 
     design = designs.load(Path(args.design))
@@ -150,7 +154,7 @@ def command_characterise(args: argparse.Namespace) -> None:
     kit = load_kit(design.kit)
     work = Path(args.work)
     corners = tuple(c.name for c in chosen_corners(args.corners))
-    parts = decks.passives(kit, design, work)
+    parts = passives.passives(kit, design, work)
     found, predicted = characterise.characterise(kit, design, target, Path(args.tables), work, parts, corners)
     compared = characterise.checks(found, predicted, design)
     delays = characterise.limits(found, design)
@@ -161,12 +165,18 @@ def command_characterise(args: argparse.Namespace) -> None:
     reference = loop_bench.reference_against_tool(stable, loop_bench.tool_reference_gain(design, Path(args.tables)))
     text += "\n" + loop_bench.report(stable, made_by) + "\n" + loop_bench.estimate_table(estimated)
     text += f"\nThe reference's loop gain at DC, tool against probe: {reference.tool:.3g} against {reference.probe:.3g} (bound {100 * loop_bench.REFERENCE_BOUND:g}%)\n"
+    blockwise = []
+    if "tt" in found:
+        middle = next(row for row in found["tt"].rows if row.code == MIDDLE_CODE)
+        blockwise = block.compare(kit, design, characterise.hand_leq(middle, design), Path(args.tables), work / "block")
+        text += "\n" + block.table(blockwise)
     (work / "report.md").write_text(text)
     print(text, end="")
     told = [f"{c.figure} at {c.corner}, code {c.code}: {c.tool:.4g} against {c.bench:.4g}" for c in compared if not c.passed]
     told += [f"delay at {d.corner}, code {d.code}: {d.delay:.3g} s against {d.limit:.3g} s" for d in delays if not d.passed]
     told += loop_bench.failures(stable) + [e.told() for e in estimated if not e.passed]
     told += [] if reference.passed else [reference.told()]
+    told += [f"block {c.figure} at {c.corner}: {c.bench:.4g} against {c.expected:.4g}" for c in blockwise if not c.passed]
     if told:
         raise characterise.CharacteriseError(f"{len(told)} figures are off the tool or past their limit: {'; '.join(told[:6])}")
 
@@ -233,6 +243,13 @@ def command_views(args: argparse.Namespace) -> None:
         raise
     for path in written:
         print(f"wrote {path}")
+
+
+def command_post(args: argparse.Namespace) -> None:
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        raise PostError(f"no run folder: {str(folder) or 'give one or set SIGNOFF_DIR'}")
+    print(printed(POSTS[args.bench](folder)), end="")
 
 
 def chosen_corners(text: str) -> list[Corner]:
@@ -302,6 +319,13 @@ def command_crosscheck(args: argparse.Namespace) -> None:
         raise TableError(f"{len(failed)} cross-check points exceed their limits")
 
 
+def command_plot_block(args: argparse.Namespace) -> None:
+    from gyrator.characterise import plots
+
+    for path in plots.write(Path(args.folder), Path(args.out), args.named or args.folder):
+        print(f"wrote {path}")
+
+
 def command_plots(args: argparse.Namespace) -> None:
     from gyrator.gmid import plots
 
@@ -362,6 +386,10 @@ def main(argv: list[str] | None = None) -> int:
     views.add_argument("--build", default="build")
     views.add_argument("--kit", help="kit to draw in; default: the design's")
     views.set_defaults(run=command_views)
+    after = commands.add_parser("post", help="figures of a signoff bench run from the files it wrote (post command of benches/ac.sp and dc.sp)")
+    after.add_argument("bench", choices=["ac", "dc"])
+    after.add_argument("folder", nargs="?", help="the run's folder; default: SIGNOFF_DIR")
+    after.set_defaults(run=command_post)
     table = commands.add_parser("tables", help="build the gm/ID tables, one ngspice run a corner")
     table.add_argument("--corners", default="all", help="comma-separated corner names, or all")
     table.add_argument("--jobs", type=int, default=default_jobs())
@@ -387,6 +415,11 @@ def main(argv: list[str] | None = None) -> int:
     cross.add_argument("--kit", default="sky130")
     cross.add_argument("--full", action="store_true", help="every value, not only the errors")
     cross.set_defaults(run=command_crosscheck)
+    block_plot = commands.add_parser("plot-block", help="plot the port impedance and Leq(f) of each code from a run of benches/ac.sp")
+    block_plot.add_argument("folder", nargs="?", default="build/signoff/grounded_inductor/spec/ac/tt")
+    block_plot.add_argument("--out", default="doc/figures")
+    block_plot.add_argument("--named", help="the run named on the plots; default: the folder")
+    block_plot.set_defaults(run=command_plot_block)
     plot = commands.add_parser("plots", help="plot the tables of one corner")
     plot.add_argument("--corner", default="tt")
     plot.add_argument("--tables", default="build/gmid")

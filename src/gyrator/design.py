@@ -98,6 +98,16 @@ class MirrorSizes:
 
 
 @dataclass(frozen=True)
+class PassiveSizes:
+    """R2 as r2_segments equal res_xhigh_po_0p35 segments in parallel from W to IN, and C2 as one square cap_mim_m3_1."""
+
+    r2_segments: int
+    r2_w_nm: int
+    r2_l_nm: int
+    c2_side_nm: int
+
+
+@dataclass(frozen=True)
 class Bias:
     """Levels at one corner for benches with ideal sources: REF is the same at every corner."""
 
@@ -124,6 +134,7 @@ class Design:
     buffer: BufferSizes
     reference: ReferenceSizes
     mirrors: MirrorSizes
+    passives: PassiveSizes
     bias: tuple[Bias, ...]
 
     def to_json(self) -> str:
@@ -213,6 +224,8 @@ def from_dict(data: Any, source: str) -> Design:
     where = f"{source}: mirrors"
     counts = {key: _field(part, key, int, where) for key in ("tail_copies", "vcp_copies", "vcn_copies", "vcn_stack", "vcp_stack", "vcp_columns")}
     mirrors = MirrorSizes(**counts, stack=_size(_field(part, "stack", dict, where), f"{where}.stack"))
+    part = _field(data, "passives", dict, source)
+    passives = PassiveSizes(*(_field(part, key, int, f"{source}: passives") for key in ("r2_segments", "r2_w_nm", "r2_l_nm", "c2_side_nm")))
     levels = tuple(_bias(entry, f"{source}: bias") for entry in _field(data, "bias", list, source))
     if not levels:
         raise DesignError(f"{source}: bias: no corner")
@@ -231,6 +244,7 @@ def from_dict(data: Any, source: str) -> Design:
         buffer=buffer,
         reference=reference,
         mirrors=mirrors,
+        passives=passives,
         bias=levels,
     )
 

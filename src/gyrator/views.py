@@ -5,7 +5,7 @@ from __future__ import annotations
 import json
 from pathlib import Path, PurePosixPath
 
-from gyrator.cells import bias_mirrors, fbvdba, gm_reference, transconductor
+from gyrator.cells import bias_mirrors, fbvdba, gm_reference, grounded_inductor, transconductor
 from gyrator.cells.drawn import CellView, device_kind
 from gyrator.design import Design
 from gyrator.kit import Kit
@@ -14,7 +14,7 @@ from gyrator.lef import write_lef
 from gyrator.netlist import Subckt, write_spice
 
 GENERATOR = "gyrator views (make views) from build/design"
-VIEW_ENDINGS = {"spice": (".spice",), "gds": (".gds", ".groups.json"), "lef": (".lef",)}
+VIEW_ENDINGS = {"spice": (".spice",), "gds": (".gds", ".groups.json"), "lef": (".lef",), "benches": (".sp",)}
 # the design the views were written from, and the files written
 STAMP = "views.json"
 
@@ -121,6 +121,14 @@ def write_cell(cell: CellView, build: Path) -> list[Path]:
     return paths
 
 
+def write_levels(design: Design, build: Path) -> Path:
+    """The levels the benches drive the block with."""
+    path = build / "benches" / "levels.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* written by {GENERATOR}\n.param ref_v={design.bias[0].ref_v:g}\n")
+    return path
+
+
 def write_views(design: Design, kit: Kit, build: Path) -> list[Path]:
     if design.kit != kit.name:
         raise ValueError(f"design {design.name} is for kit {design.kit}, not {kit.name}")
@@ -131,12 +139,17 @@ def write_views(design: Design, kit: Kit, build: Path) -> list[Path]:
     paths += write_cell(gm_reference.build(kit, design), build)
     paths += write_cell(bias_mirrors.build(kit, design), build)
 
-    # the fbvdba has a netlist only until its output stages and buffers are drawn
+    # the fbvdba and the block have netlists only until they are drawn; the block's holds the fbvdba's
+    # subcircuits, and takes the drawn cells from their own files
     netlist = fbvdba.build(kit, design)
-    signed_off(netlist)
-    path = build / "spice" / f"{fbvdba.NAME}.spice"
-    path.write_text(write_spice(netlist, GENERATOR))
-    written = [*paths, path]
+    block = [*netlist[1:], grounded_inductor.build(kit, design)]
+    written = list(paths)
+    for name, subckts in ((fbvdba.NAME, netlist), (grounded_inductor.NAME, block)):
+        signed_off(subckts)
+        path = build / "spice" / f"{name}.spice"
+        path.write_text(write_spice(subckts, GENERATOR))
+        written.append(path)
+    written.append(write_levels(design, build))
     stamp = {"design": design.name, "files": [str(p.relative_to(build)) for p in written]}
     (build / STAMP).write_text(json.dumps(stamp, indent=1) + "\n")
     return written

@@ -21,12 +21,13 @@ import numpy as np
 
 from gyrator import bench, spice
 from gyrator.cells import fbvdba
-from gyrator.characterise.decks import CLOSING, Passives, opening
+from gyrator.characterise.decks import CLOSING, opening
 from gyrator.corners import CORNERS
 from gyrator.design import CODES, MIDDLE_CODE, SLICES, Design
 from gyrator.kit import Kit
 from gyrator.measure import MeasureError, fit_admittance, thd_pct
 from gyrator.netlist import write_spice
+from gyrator.sizing.passives import Passives
 from gyrator.sizing.search import Figures, w_swing
 from gyrator.sizing.sized import Tool, tool_point
 from gyrator.sizing.target import Target

@@ -8,13 +8,14 @@ from pathlib import Path
 from gyrator import bench
 from gyrator.cells import bias_mirrors, fbvdba, gm_reference
 from gyrator.characterise import dcpath, loops
-from gyrator.characterise.decks import CLOSING, Passives, opening
+from gyrator.characterise.decks import CLOSING, opening
 from gyrator.corners import corner as corner_named
 from gyrator.design import CODES, MIDDLE_CODE, SLICES, Design
 from gyrator.gmid.lookup import Tables
 from gyrator.kit import Kit
 from gyrator.netlist import Cap, Element, Mos, Part, Res, flatten
 from gyrator.sizing import bias, sized
+from gyrator.sizing.passives import Passives
 from gyrator.sizing.search import Figures
 from gyrator.sizing.stability import PORT_C_F, WIRING_W_F
 from gyrator.spice import SpiceError, run

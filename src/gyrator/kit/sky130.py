@@ -22,6 +22,7 @@ DEVICES = {
     "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "r2": "sky130_fd_pr__res_xhigh_po_0p35",
 }
 
 def parse_mim(text: str, source: str) -> dict[str, int]:

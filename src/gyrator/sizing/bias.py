@@ -6,6 +6,7 @@ pair's own current density; ngspice then gives Rb's segment length from the kit'
 
 from __future__ import annotations
 
+import math
 import re
 from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
@@ -416,6 +417,23 @@ def slice_gm(tables_folder: Path, sizing: Sizing, target: Target, ref: float, co
     return float(figured.gm[MIDDLE_CODE]) / (MIDDLE_CODE + 1)
 
 
+# the target's window of Leq at the middle code: the leq_mid row is 150 to 250 uH about 200 uH
+LEQ_WINDOW = 0.25
+
+
+def leq_budgets(leq_uh: dict[str, float], target: Target) -> list[Budget]:
+    """Leq at the middle code within the target's window at each transistor corner, with nominal passives."""
+    low, high = target.leq_uh * (1 - LEQ_WINDOW), target.leq_uh * (1 + LEQ_WINDOW)
+    found = []
+    for corner in CORNERS:
+        value = leq_uh.get(corner.name, math.nan)
+        if not math.isfinite(value):
+            raise BiasError(f"no Leq at the middle code at {corner.name}")
+        found.append(Budget("Leq at the middle code", "uH", low, value, corner.name, MIDDLE_CODE, "nominal passives, least"))
+        found.append(Budget("Leq at the middle code", "uH", high, value, corner.name, MIDDLE_CODE, "nominal passives, greatest", most=True))
+    return found
+
+
 def biased(
     tables_folder: Path, sizing: Sizing, target: Target, ref: float, runs: dict[str, Run], rb_ohm: float, tell: Callable[[str], None] = quiet
 ) -> Biased:
@@ -440,6 +458,7 @@ def biased(
             chosen.setdefault(budget.name, []).append(budget)
         gain = reference_loop(tables, sizing, rb_ohm, found.iref_a, 0)
         chosen.setdefault("reference loop gain", []).append(Budget("reference loop gain", "", 1.0, gain, point.name, 0, "positive, none crosses 1", most=True))
+    chosen["Leq at the middle code"] = leq_budgets({name: value * 1e6 for name, value in leq.items()}, target)
     return Biased([worst(found) for found in chosen.values()], leq, gm)
 
 

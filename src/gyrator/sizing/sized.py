@@ -9,14 +9,16 @@ import numpy as np
 
 from gyrator.corners import corner as corner_named
 from gyrator.design import (
-    MIDDLE_CODE, SLICES, UNITS, Bias, BufferSizes, Design, DesignError, MirrorSizes, OutputStageSizes, ReferenceSizes, Size, TransconductorSizes,
+    MIDDLE_CODE, SLICES, UNITS, Bias, BufferSizes, Design, DesignError, MirrorSizes, OutputStageSizes, PassiveSizes, ReferenceSizes, Size, TransconductorSizes,
 )
 from gyrator.gmid.lookup import Tables
 from gyrator.sizing.search import INPUTS, Device, Figures, Grid, Levels, Operating, Result, Sizing, figures, operate, port_current, w_swing
 from gyrator.sizing.target import Target
 
 
-def design_of(result: Result, target: Target, generator: str, reference: ReferenceSizes, mirrors: MirrorSizes) -> Design:
+def design_of(
+    result: Result, target: Target, generator: str, reference: ReferenceSizes, mirrors: MirrorSizes, passives: PassiveSizes
+) -> Design:
     d = result.sizing.devices
     levels = result.levels
     return Design(
@@ -36,6 +38,7 @@ def design_of(result: Result, target: Target, generator: str, reference: Referen
         ),
         reference=reference,
         mirrors=mirrors,
+        passives=passives,
         bias=tuple(
             Bias(corner, round(levels.ref, 4), round(float(levels.z[i]), 4), round(float(levels.vcn[i]), 4), round(float(levels.vcp[i]), 4))
             for i, corner in enumerate(result.figures.grid.corners)
