@@ -21,6 +21,7 @@ INCLUDE = "$ROOT/build/benches/levels.sp"
 # the bench against the hand law or the tool's sum: Leq from the fbvdba's own figures, the supply
 # current from the bias run's branches, the off current from the tables' leakage of the bias cells
 BOUNDS = {"leq_mid": 0.10, "idd": 0.10, "ioff": 0.50}
+UNITS = {"leq_mid": (1e6, "uH"), "idd": (1e6, "uA"), "ioff": (1e9, "nA")}
 
 
 class BlockError(Exception):
@@ -88,8 +89,11 @@ def tool_off(kit: Kit, design: Design, tables_folder: Path) -> float:
 def table(compared: list[Compared]) -> str:
     lines = ["The block's benches against the hand law and the tool:", "", "| figure | corner | bench | expected | error | bound |", "|---|---|---|---|---|---|"]
     for c in compared:
+        scale, unit = UNITS[c.figure]
         verdict = "" if c.passed else " FAILS"
-        lines.append(f"| {c.figure} | {c.corner} | {c.bench:.4g} | {c.expected:.4g} | {100 * c.error:+.1f}%{verdict} | {100 * BOUNDS[c.figure]:g}% |")
+        lines.append(
+            f"| {c.figure} | {c.corner} | {c.bench * scale:.4g} {unit} | {c.expected * scale:.4g} {unit} | {100 * c.error:+.1f}%{verdict} | {100 * BOUNDS[c.figure]:g}% |"
+        )
     return "\n".join(lines) + "\n"
 
 

@@ -6,7 +6,7 @@
     .venv/bin/gyrator compare                              # the transconductor against ngspice (make compare)
     .venv/bin/gyrator characterise                         # the fbvdba at every corner (make characterise, doc/fbvdba.md)
 
-The gm reference and the code mirrors are sized after the fbvdba and then run in ngspice at every corner, and the fbvdba's budgets are checked again with their currents and levels (doc/gm_reference.md). The R2 array is not sized yet (sizing:target in signoff/pending). An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
+The gm reference and the code mirrors are sized after the fbvdba and then run in ngspice at every corner, and the fbvdba's budgets are checked again with their currents and levels (doc/gm_reference.md). R2 is drawn as four res_xhigh_po_0p35 segments in parallel and C2 as one square cap_mim_m3_1, their sizes taken from a calibration run of two sizes of each at tt. The segment count is not sized for mismatch yet (sizing:target in signoff/pending). The block that these parts make up is described in doc/grounded_inductor.md. An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
 
 ## Circuit
 
@@ -114,6 +114,7 @@ The excess delay of the transconductor is the mean of its two paths to z-: the B
 | phase margin of the diode, buffer and port loops | at least 45 degrees (Stability) |
 | compensation capacitor | CY and CX at most 1 pF each |
 | reference loop gain | under 1 at every point of the bias run |
+| Leq at the middle code | within 25% of the target's Leq at each of the 11 corners, with nominal passives and the bias run's own currents; the passive corners are reported beside it |
 
 The binding swing of W is the port amplitude times R2/(w Leq), at the sine frequency for the middle code and at the wake frequency for every code. The shunt device may leave saturation at the low peak, because the loop raises its gate until it sinks the current. The W and Z ranges at the thd point (100 mV at the sine frequency, middle code) are printed beside the budgets and never stop the tool. Where the peak port current there exceeds the buffer's quiescent current, the report says so with both currents.
 
