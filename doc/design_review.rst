@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). K1 to K9 are those of the review of the block at schematic level, its benches and the c2_halved fault (one reviewer who had no part in it, 2026-12-25, working cases with signoff sim and ngspice). A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
 
 Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
 
@@ -354,6 +354,51 @@ Severity is high where the case makes a row of the specification fail or a check
      - low
      - Each line ends with kept, short of a design factor, or refused.
      - The search's lines in the log of ``make``.
+   * - K1
+     - The off-current check of the block passed a bench at half the tool's summed leakage, because its bound was 50%.
+     - medium
+     - The bound is 40%, so a factor of 2 either way fails; the bench reads 24% above the tool, whose sum leaves the fbvdba out.
+     - test_bench_against_the_tool_just_inside_and_past (tests/test_block.py).
+   * - K2
+     - ``gyrator post ac`` printed a band of 1.41 MHz from a sweep cut at 1.5 MHz, where the run read 7.58 MHz.
+     - medium
+     - A sweep that ends short of 20 MHz voids the run.
+     - test_a_sweep_short_of_its_end_voids_the_run (tests/test_post.py).
+   * - K3
+     - The test of the Leq window in both orders ran the same input twice.
+     - low
+     - The worse corner comes first in one case and last in the other.
+     - test_leq_window_names_the_worse_corner_in_either_order (tests/test_bias.py).
+   * - K4
+     - The block's deck writer took a bench's first element for its title when the bench had no title line.
+     - low
+     - A bench without a title line is refused.
+     - test_a_bench_without_its_levels_is_refused (tests/test_block.py).
+   * - K5
+     - ``gyrator post`` with no folder and no SIGNOFF_DIR read the current folder.
+     - low
+     - It fails and says to give a folder or set SIGNOFF_DIR.
+     - test_post_without_a_folder_fails (tests/test_post.py).
+   * - K6
+     - The fit's misfit limit had no case just inside and just past.
+     - low
+     - A port with a shunt capacitance is fitted with the limit just above and just below its own misfit.
+     - test_fit_misfit_just_inside_and_past (tests/test_measure.py); the ten-point limit is test_fit_needs_ten_points_in_the_band.
+   * - K7
+     - The stretch:req row did not name its worst corner.
+     - low
+     - It names 5.166 kohm at ss_hot.
+     - signoff/pending.
+   * - K8
+     - The README gave no stage times of a named run.
+     - low
+     - It gives those of the CI run of this change.
+     - README.md (Commands).
+   * - K9
+     - The sizing:target row gave the mismatch mean as 205 uH where the run's 40 values give 204.0 uH.
+     - low
+     - Corrected from spec/values.csv of the run.
+     - signoff/pending.
 
 Second review of the plan
 -------------------------

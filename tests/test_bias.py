@@ -211,8 +211,9 @@ def test_leq_window_names_the_worse_corner_in_either_order(order: int) -> None:
     from gyrator.sizing.search import worst
     from gyrator.sizing.target import load
 
-    low, high = (("tt_cold", 251.0), ("fs_hot", 148.0))[::order]
-    leq = {c.name: 200.0 for c in CORNERS} | dict([low, high])
-    assert worst(bias.leq_budgets(leq, load(DEFAULT))).corner == "fs_hot"
+    # one corner 2 uH past a limit and the other 1 uH, the worse one first in the corners or last
+    values = {"tt_cold": 251.0, "fs_hot": 148.0} if order == 1 else {"tt_cold": 252.0, "fs_hot": 149.0}
+    leq = {c.name: 200.0 for c in CORNERS} | values
+    assert worst(bias.leq_budgets(leq, load(DEFAULT))).corner == ("fs_hot" if order == 1 else "tt_cold")
     with pytest.raises(bias.BiasError, match="no Leq at the middle code at sf_cold"):
         bias.leq_budgets({k: v for k, v in leq.items() if k != "sf_cold"}, load(DEFAULT))

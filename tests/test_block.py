@@ -25,6 +25,9 @@ def test_a_bench_without_its_levels_is_refused(kit: Kit, design: Design, tmp_pat
     monkeypatch.setattr(block, "BENCHES", tmp_path)
     with pytest.raises(BlockError, match="no include"):
         block.deck(kit, design, "ac", "tt", tmp_path / "levels.sp")
+    (tmp_path / "ac.sp").write_text("Iin 0 in dc 0 ac 1\n.include $ROOT/build/benches/levels.sp\n.end\n")
+    with pytest.raises(BlockError, match="no title line"):
+        block.deck(kit, design, "ac", "tt", tmp_path / "levels.sp")
     with pytest.raises(BlockError, match="cannot read"):
         block.deck(kit, design, "dc", "tt", tmp_path / "levels.sp")
 
@@ -38,3 +41,11 @@ def test_block_netlist_holds_the_cells_and_the_drawn_passives(kit: Kit, design: 
     (c2,) = top.capacitors
     assert (c2.top, c2.bottom) == ("Z", "VSS") and kit.mim_f(c2.w, c2.l) == pytest.approx(design.c2_f, rel=0.02)
     assert not top.elements
+
+
+def test_bench_runs_in_a_folder_named_from_the_project(kit: Kit, design: Design, tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.chdir(tmp_path)
+    found = block.bench_figures(kit, design, "dc", "tt", Path("build") / "characterise")
+    # the tool's branches at tt and the top code come to about 102 uA (doc/grounded_inductor.md)
+    assert 90 < found["idd_ua"] < 115
+    assert found["in_v"] == pytest.approx(design.at("tt").ref_v, abs=0.01)

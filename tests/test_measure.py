@@ -376,3 +376,22 @@ def test_fit_refuses_a_port_that_is_not_a_lossy_inductor() -> None:
         fit_admittance(freq, tank)
     slight = 1 / 10e3 + 1 / (2 + s * 200e-6) + s * 1e-14
     assert fit_admittance(freq, slight).l_h == pytest.approx(200e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("share", [0.999, 1.001])
+def test_fit_misfit_just_inside_and_past(share: float, monkeypatch: pytest.MonkeyPatch) -> None:
+    from gyrator import measure
+
+    # a shunt C at the port bends Leq(f), so the parallel RL fits with a known misfit
+    freq = decade(41)
+    omega = 2 * np.pi * freq
+    y = port(freq) + 1j * omega * 2e-12
+    fit = fit_admittance(freq, y)
+    residual = (measure.model(np.log([fit.rp_ohm, fit.rs_ohm, fit.l_h]), omega) - y) / np.abs(y)
+    misfit = float(np.sqrt(np.mean(np.concatenate([residual.real, residual.imag]) ** 2)))
+    monkeypatch.setattr(measure, "FIT_MAX_MISFIT", misfit / share)
+    if share < 1:
+        assert fit_admittance(freq, y).l_h == pytest.approx(fit.l_h)
+    else:
+        with pytest.raises(MeasureError, match="rms misfit"):
+            fit_admittance(freq, y)

@@ -9,7 +9,8 @@ import pytest
 from gyrator import cli
 from gyrator.post import PostError, ac_figures, dc_figures
 
-FREQ = 1e4 * 10 ** (np.arange(0, 64) / 20)
+# as ngspice sweeps dec 20 from 10 kHz to 20 MHz, the end point added
+FREQ = np.append(1e4 * 10 ** (np.arange(0, 66) / 20), 20e6)
 LEQ = (400e-6, 200e-6, 133e-6, 100e-6)
 
 
@@ -107,3 +108,20 @@ def test_post_command_prints_name_value_lines_or_fails(tmp_path: Path, capsys: p
     assert cli.main(["post", "ac", str(tmp_path)]) == 2
     assert "ac, code 0" in capsys.readouterr().err
     assert cli.main(["post", "dc", str(tmp_path / "none")]) == 2
+
+
+def test_a_sweep_short_of_its_end_voids_the_run(tmp_path: Path) -> None:
+    ac_run(tmp_path, (20e6,) * 4)
+    path = tmp_path / "ac_c0.txt"
+    kept = [line for line in path.read_text().splitlines() if float(line.split()[0]) <= 1.5e6]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(PostError, match="code 0: the sweep ends at"):
+        ac_figures(tmp_path)
+
+
+def test_post_without_a_folder_fails(monkeypatch: pytest.MonkeyPatch, tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    dc_run(tmp_path, (1e-5,) * 4, (1e-10,) * 4)
+    assert cli.main(["post", "dc"]) == 2
+    assert "give one or set SIGNOFF_DIR" in capsys.readouterr().err

@@ -246,9 +246,12 @@ def command_views(args: argparse.Namespace) -> None:
 
 
 def command_post(args: argparse.Namespace) -> None:
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        raise PostError(f"no run folder: {str(folder) or 'give one or set SIGNOFF_DIR'}")
+    named = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not named:
+        raise PostError("no run folder: give one or set SIGNOFF_DIR")
+    folder = Path(named)
+    if not folder.is_dir():
+        raise PostError(f"no run folder: {folder}")
     print(printed(POSTS[args.bench](folder)), end="")
 
 

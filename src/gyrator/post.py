@@ -8,6 +8,8 @@ from gyrator.spice import SpiceError, read_wrdata
 
 # each file holds frequency, Re and Im of v(in, ref) for 1 A into IN
 AC_FILE = "ac_c{code}.txt"
+# the ac bench sweeps to here; a band that reaches the end of a shorter sweep would be a made-up figure
+SWEEP_HIGH_HZ = 20e6
 # each holds the operating point's scale column, then the supply current and the levels of IN, Z and W
 DC_FILES = {"on": "dc_on_c{code}.txt", "off": "dc_off_c{code}.txt"}
 DC_COLUMNS = 5
@@ -22,6 +24,8 @@ def ac_figures(folder: Path) -> dict[str, float]:
     for code in CODES:
         try:
             data = read_wrdata(folder / AC_FILE.format(code=code), 3)
+            if data[-1, 0] < SWEEP_HIGH_HZ * (1 - 1e-6):
+                raise MeasureError(f"the sweep ends at {data[-1, 0]:g} Hz, short of {SWEEP_HIGH_HZ:g} Hz")
             voltage = data[:, 1] + 1j * data[:, 2]
             if any(voltage == 0):
                 raise MeasureError("the port voltage is zero")

@@ -20,7 +20,7 @@ BENCHES = Path(__file__).resolve().parents[3] / "benches"
 INCLUDE = "$ROOT/build/benches/levels.sp"
 # the bench against the hand law or the tool's sum: Leq from the fbvdba's own figures, the supply
 # current from the bias run's branches, the off current from the tables' leakage of the bias cells
-BOUNDS = {"leq_mid": 0.10, "idd": 0.10, "ioff": 0.50}
+BOUNDS = {"leq_mid": 0.10, "idd": 0.10, "ioff": 0.40}
 UNITS = {"leq_mid": (1e6, "uH"), "idd": (1e6, "uA"), "ioff": (1e9, "nA")}
 
 
@@ -35,8 +35,10 @@ def deck(kit: Kit, design: Design, bench: str, corner: str, levels: Path) -> str
         lines = path.read_text().splitlines()
     except OSError as error:
         raise BlockError(f"cannot read {path}: {error.strerror}") from None
-    if not lines or INCLUDE not in "\n".join(lines):
-        raise BlockError(f"{path}: no title line or no include of {INCLUDE}")
+    if not lines or not lines[0].startswith("*"):
+        raise BlockError(f"{path}: no title line")
+    if INCLUDE not in "\n".join(lines):
+        raise BlockError(f"{path}: no include of {INCLUDE}")
     cells = [
         transconductor.build(kit, design.transconductor).subckt, gm_reference.build(kit, design).subckt,
         bias_mirrors.build(kit, design).subckt, *fbvdba.build(kit, design)[1:], grounded_inductor.build(kit, design),
@@ -49,7 +51,8 @@ def deck(kit: Kit, design: Design, bench: str, corner: str, levels: Path) -> str
 def bench_figures(kit: Kit, design: Design, bench: str, corner: str, work: Path) -> dict[str, float]:
     folder = work / f"{bench}_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
-    levels = write_levels(design, folder)
+    # ngspice runs in the folder, so the include takes the absolute path
+    levels = write_levels(design, folder).resolve()
     run(kit, folder, deck(kit, design, bench, corner, levels), f"{bench}.sp")
     return POSTS[bench](folder)
 
