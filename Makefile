@@ -83,9 +83,15 @@ test: env
 typecheck: env
 	$(BIN)/mypy
 
-# pending is printed whatever the verdict
-check: all study crosscheck compare characterise characterise-bias guard-rings paper test typecheck
-	signoff run signoff/grounded_inductor.toml -v; status=$$?; \
+# each stage is timed for the budget of the plan; pending is printed whatever the verdict
+STAGES := study crosscheck compare characterise characterise-bias guard-rings paper test typecheck
+check: all
+	@for stage in $(STAGES); do \
+		start=$$(date +%s); $(MAKE) --no-print-directory $$stage || exit 1; \
+		echo "=== make $$stage took $$(( $$(date +%s) - start )) s"; \
+	done
+	@start=$$(date +%s); signoff run signoff/grounded_inductor.toml -v; status=$$?; \
+	echo "=== signoff run took $$(( $$(date +%s) - start )) s"; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -367,7 +367,7 @@ def test_design_file_round_trips_to_the_sizing(sized_at_tt: sizing.Result) -> No
     from gyrator.design import load as load_design
 
     drawn = load_design(CASES / "design_default.json")
-    design = design_of(sized_at_tt, load(DEFAULT), "case", drawn.reference, drawn.mirrors)
+    design = design_of(sized_at_tt, load(DEFAULT), "case", drawn.reference, drawn.mirrors, drawn.passives)
     again = sizing_of(design)
     for role, device in sized_at_tt.sizing.devices.items():
         assert again.devices[role] == device

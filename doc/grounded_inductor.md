@@ -56,6 +56,19 @@ The table is from `signoff run signoff/grounded_inductor.toml` on 2026-12-25 on 
 
 Under mismatch (mc_leq_mid, 40 fixed-seed samples at tt), Leq at the middle code runs from 187.5 to 234.8 uH, every sample inside the row's window, with a mean of 204.0 uH and a sigma of 10.3 uH (5.0%). The sizing's budget is a sigma of 3%. R2 is four segments chosen by hand, and the mirrors that set gm are not sized for mismatch yet, so that budget stays open (sizing:target in signoff/pending).
 
+The sigma was split among its sources by a one-off study on 2026-12-25, which ran the same 40 seeds with the sign-off's deck header, read each device's threshold shift and the branch currents of each sample, and regressed the relative change of Leq on them. Its 40 values of Leq match those of the sign-off sample by sample.
+
+| source | devices | share of the Leq variance |
+|---|---|---|
+| reference current | XMP2A to XMP2D against XMP1, and XMN1A,B against XMN2A,B, in gm_reference | 0.48 |
+| copy of the reference into the tails | XMT1A,B and XMT2A,B of the transconductor against XMTAILP, and XMTAILNA to D against XMN2A,B | 0.41 |
+| the two together (they share XMN2A,B) | | 0.75 |
+| R2 (2.3% for the four segments) | XR2_1 to XR2_4 | 0.22 |
+| output mirrors, each | XMZN/XMNB, XMYN/XMNA, XMPO/XMPD | 0.04 to 0.05 |
+| input pair, beta, C2 | | 0.00 |
+
+Leq goes as R2 to the power 1.03 and as the tail current to the power -0.78. A sigma of 3% therefore needs the tail current's sigma brought from 5.6% to about 2% and R2's from 2.3% to about 1.5%, which takes larger reference and tail-mirror devices and more R2 segments.
+
 Req misses its stretch row because the sizing took R2 = 4.7 kohm, the largest value at which every budget, the loop margins among them, holds with its design factor (doc/sizing.md). Leq rises from cold to hot in the benches, while the tool predicts the opposite, because ngspice leaves out the temperature coefficient of res_xhigh_po's body (miss:r2_tc_ngspice). The rows wake, leq_methods, mc_wake, thd and noise have no bench yet.
 
 The fault c2_halved, C2 drawn at half its area by a patch on the view writer, is caught by the leq_mid row on the schematic at 96.4 to 113.3 uH in the same run.
