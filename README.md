@@ -11,6 +11,23 @@ The gm/ID tables of nfet_01v8, pfet_01v8 and their lvt variants at every corner 
 
 `make` installs the tool in .venv/bin, not on PATH: call it as `.venv/bin/gyrator` (for instance `.venv/bin/gyrator --help`, or `.venv/bin/gyrator size targets/my_target.toml` for a target of your own), or put it on PATH for the shell with `. .venv/bin/activate`. `gyrator size` tells each stage and its time on stderr as it goes, and a refused target removes only its own design, report and the views written from its design.
 
+## Stage times
+
+`.ci/run` on a clean clone of commit 57f1d5a, with an empty HOME on two cores (taskset -c 0,1), 2026-12-25, took 1672 s in all. `make check` prints the time of each of its stages.
+
+| stage | time (s) | budget of the plan (s) |
+|---|---|---|
+| make env | 30 | |
+| make tables | 221 | 300 |
+| make (sizing and views) | 240 | 180 |
+| crosscheck, compare, characterise, characterise-bias | 37, 23, 573, 80 | 480 |
+| guard rings, paper | 7, 2 | |
+| tests (430 passed, 4 expected failures) | 259 | 300 |
+| typecheck | 8 | |
+| signoff run (spec 106 s, faults 83 s) | 189 | about 2100 |
+
+On the schematic, one corner of benches/ac.sp takes 4.5 s and of benches/dc.sp 4.9 s on two cores, and the 40 mismatch samples of ac 77 s (doc/grounded_inductor.md). The sizing and the characterisations are over their budgets of the plan; the room kept for the extracted benches is what signoff leaves of the 60 minutes.
+
 ## Tools
 
 The project needs `signoff` on PATH for sign-off, with ngspice, Magic, Netgen and KLayout, and sky130A under `PDK_ROOT`. Python 3.11 is taken as `python3.11` (set `PYTHON` to choose another).
