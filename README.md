@@ -17,7 +17,7 @@ The gm/ID tables of nfet_01v8, pfet_01v8 and their lvt variants at every corner 
 
 | stage | time (s) | budget of the plan (s) |
 |---|---|---|
-| make env | 30 | |
+| make env | 31 | |
 | make tables | 221 | 300 |
 | make (sizing and views) | 240 | 180 |
 | crosscheck, compare, characterise, characterise-bias | 37, 23, 573, 80 | 480 |
