@@ -12,7 +12,6 @@ from gyrator.characterise.loops import KICK_LIMIT_V, Kick, Margin
 from gyrator.design import load
 from gyrator.kit import Kit
 from gyrator.netlist import Mos
-from gyrator.sizing import passives
 from gyrator.sizing.stability import PM_LIMIT_DEG
 from gyrator.spice import run
 
@@ -30,8 +29,7 @@ def code(number: int, diode: float = 60.0, port: float = 60.0, ringing_v: float 
 
 def test_committed_oscillating_design_fails_both_checks(kit: Kit, tmp_path: Path) -> None:
     design = load(CASES / "design_oscillating.json")
-    parts = passives.passives(kit, design, tmp_path)
-    found = loop_bench.characterise(kit, design, parts, tmp_path, ("tt",), (1,))
+    found = loop_bench.characterise(kit, design, tmp_path, ("tt",), (1,))
     probed = found["tt"].codes[0]
     assert not probed.margins["diode"].passed
     assert not all(k.passed for k in probed.kicks)

@@ -146,7 +146,6 @@ def command_size(args: argparse.Namespace) -> None:
 def command_characterise(args: argparse.Namespace) -> None:
     from gyrator.characterise import fbvdba as characterise
     from gyrator.characterise import block, loop_bench
-    from gyrator.sizing import passives
     from gyrator.sizing import target as targets
 
     design = designs.load(Path(args.design))
@@ -154,13 +153,12 @@ def command_characterise(args: argparse.Namespace) -> None:
     kit = load_kit(design.kit)
     work = Path(args.work)
     corners = tuple(c.name for c in chosen_corners(args.corners))
-    parts = passives.passives(kit, design, work)
-    found, predicted = characterise.characterise(kit, design, target, Path(args.tables), work, parts, corners)
+    found, predicted = characterise.characterise(kit, design, target, Path(args.tables), work, corners)
     compared = characterise.checks(found, predicted, design)
     delays = characterise.limits(found, design)
     made_by = f"gyrator characterise {args.design} on {time.strftime('%Y-%m-%d')}"
     text = characterise.report(found, compared, delays, design, made_by)
-    stable = loop_bench.characterise(kit, design, parts, work / "loops", corners)
+    stable = loop_bench.characterise(kit, design, work / "loops", corners)
     estimated = loop_bench.against_tool(stable, predicted)
     reference = loop_bench.reference_against_tool(stable, loop_bench.tool_reference_gain(design, Path(args.tables)))
     text += "\n" + loop_bench.report(stable, made_by) + "\n" + loop_bench.estimate_table(estimated)

@@ -1,12 +1,20 @@
 from __future__ import annotations
 
 from gyrator.cells import bias_mirrors, fbvdba, gm_reference
-from gyrator.design import SLICES, Design
+from gyrator.design import SLICES, Design, PassiveSizes
 from gyrator.kit import Kit
 from gyrator.netlist import Cap, Instance, Res, Subckt
 
 NAME = "grounded_inductor"
 PORTS = ["IN", "REF", "EN", "CODE1", "CODE0", "VDD", "VSS"]
+
+
+def r2(kit: Kit, passives: PassiveSizes, name: str, top: str, bottom: str, body: str) -> list[Res]:
+    return [Res(f"{name}_{k}", kit.device("r2"), top, bottom, body, passives.r2_w_nm, passives.r2_l_nm) for k in range(1, passives.r2_segments + 1)]
+
+
+def c2(kit: Kit, passives: PassiveSizes, name: str, top: str, bottom: str) -> Cap:
+    return Cap(name, kit.device("mim"), top, bottom, passives.c2_side_nm, passives.c2_side_nm)
 
 
 def build(kit: Kit, design: Design) -> Subckt:
@@ -25,8 +33,6 @@ def build(kit: Kit, design: Design) -> Subckt:
             ("IN", "REF", *gates, "VSS", "VDD", "VDD", "VCN", "VCP", "VBW", "VSS", "Z", "VSS", "W", "VDD", "VSS"),
         ),
     ]
-    passives = design.passives
-    r2 = kit.device("r2")
-    top.resistors += [Res(f"R2_{k}", r2, "W", "IN", "VSS", passives.r2_w_nm, passives.r2_l_nm) for k in range(1, passives.r2_segments + 1)]
-    top.capacitors.append(Cap("C2", kit.device("mim"), "Z", "VSS", passives.c2_side_nm, passives.c2_side_nm))
+    top.resistors += r2(kit, design.passives, "R2", "W", "IN", "VSS")
+    top.capacitors.append(c2(kit, design.passives, "C2", "Z", "VSS"))
     return top

@@ -20,14 +20,13 @@ from pathlib import Path
 import numpy as np
 
 from gyrator import bench, spice
-from gyrator.cells import fbvdba
+from gyrator.cells import fbvdba, grounded_inductor
 from gyrator.characterise.decks import CLOSING, opening
 from gyrator.corners import CORNERS
 from gyrator.design import CODES, MIDDLE_CODE, SLICES, Design
 from gyrator.kit import Kit
 from gyrator.measure import MeasureError, fit_admittance, thd_pct
 from gyrator.netlist import write_spice
-from gyrator.sizing.passives import Passives
 from gyrator.sizing.search import Figures, w_swing
 from gyrator.sizing.sized import Tool, tool_point
 from gyrator.sizing.target import Target
@@ -79,7 +78,7 @@ def say(code: int, name: str, expression: str) -> list[str]:
     return [f"let {name} = {expression}", f'echo "c{code} {name} $&{name}"']
 
 
-def deck(kit: Kit, design: Design, corner: str, level: BenchLevels, parts: Passives) -> str:
+def deck(kit: Kit, design: Design, corner: str, level: BenchLevels) -> str:
     tail, source = design.transconductor.tail, design.buffer.source
     gates = [f"g{k}" for k in range(1, SLICES + 1)]
     lines = [
@@ -101,13 +100,13 @@ def deck(kit: Kit, design: Design, corner: str, level: BenchLevels, parts: Passi
         f"Vz z0 0 dc {level.z:g} ac 0",
         "Vzs zn z0 dc 0 sin(0 {z_amp} 1meg)",
         f"X1 inp ref {' '.join(gates)} 0 vdd vdd vcn vcp vbw 0 zn 0 wn vdd 0 fbvdba",
-        f"XR1 wn rin 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l={parts.r2_l_um:g}",
+        *(r.line() for r in grounded_inductor.r2(kit, design.passives, "R1", "wn", "rin", "0")),
         f"Vrin rin 0 {level.ref:g}",
         "Iw 0 wn dc 0 ac 0",
         "* grounded block",
         f"X2 in2 ref {' '.join(gates)} 0 vdd2 vdd2 vcn vcp vbw 0 z2 0 w2 vdd2 0 fbvdba",
-        f"XR2 w2 in2 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l={parts.r2_l_um:g}",
-        f"XC2 z2 0 sky130_fd_pr__cap_mim_m3_1 w={parts.c2_side_um:g} l={parts.c2_side_um:g}",
+        *(r.line() for r in grounded_inductor.r2(kit, design.passives, "R2", "w2", "in2", "0")),
+        grounded_inductor.c2(kit, design.passives, "C2", "z2", "0").line(),
         "Iport 0 in2 dc 0 ac 0 sin(0 {port_amp} 1meg)",
         # a teraohm to REF gives the operating point a DC path at IN; without it the search can land
         # where R2's voltage-dependent body carries no current with IN at 1e15 V (sf_hot, code 3)
@@ -239,7 +238,7 @@ def bench_levels(tool: Tool, design: Design, target: Target) -> dict[str, BenchL
 
 
 def characterise(
-    kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, parts: Passives, corners: tuple[str, ...] | None = None
+    kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, corners: tuple[str, ...] | None = None
 ) -> tuple[dict[str, CornerRun], Figures]:
     """Every corner's figures from the bench, and the tool's for the same corners."""
     names = corners or tuple(c.name for c in CORNERS)
@@ -249,7 +248,7 @@ def characterise(
     def one(name: str) -> tuple[str, CornerRun]:
         folder = work / name
         try:
-            result = run(kit, folder, deck(kit, design, name, levels[name], parts), "fbvdba.cir")
+            result = run(kit, folder, deck(kit, design, name, levels[name]), "fbvdba.cir")
             return name, read_corner(folder, result.stdout, name, design.r2_ohm)
         except SpiceError as error:
             raise CharacteriseError(str(error)) from None
@@ -257,7 +256,7 @@ def characterise(
     with ThreadPoolExecutor(WORKERS) as pool:
         found = dict(pool.map(one, names))
     corners_out = {k: {"rows": [asdict(r) for r in v.rows], "thd": v.thd} for k, v in found.items()}
-    (work / "results.json").write_text(json.dumps({"passives": asdict(parts), "corners": corners_out}, indent=1) + "\n")
+    (work / "results.json").write_text(json.dumps({"passives": asdict(design.passives), "corners": corners_out}, indent=1) + "\n")
     return found, tool.figures
 
 

@@ -6,16 +6,15 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from gyrator import bench
-from gyrator.cells import bias_mirrors, fbvdba, gm_reference
+from gyrator.cells import bias_mirrors, fbvdba, gm_reference, grounded_inductor
 from gyrator.characterise import dcpath, loops
 from gyrator.characterise.decks import CLOSING, opening
 from gyrator.corners import corner as corner_named
 from gyrator.design import CODES, MIDDLE_CODE, SLICES, Design
 from gyrator.gmid.lookup import Tables
 from gyrator.kit import Kit
-from gyrator.netlist import Cap, Element, Mos, Part, Res, flatten
+from gyrator.netlist import Element, Mos, Part, flatten
 from gyrator.sizing import bias, sized
-from gyrator.sizing.passives import Passives
 from gyrator.sizing.search import Figures
 from gyrator.sizing.stability import PORT_C_F, WIRING_W_F
 from gyrator.spice import SpiceError, run
@@ -82,13 +81,11 @@ def fbvdba_on(kit: Kit, design: Design, prefix: str, name: str, inp: str, z: str
     return flatten(fbvdba.build(kit, design), fbvdba.NAME, name, nets)
 
 
-def block(kit: Kit, design: Design, parts: Passives, open_copy: bool) -> list[Part]:
-    r2 = "sky130_fd_pr__res_xhigh_po_0p35", round(parts.r2_l_um * 1000)
-    side = round(parts.c2_side_um * 1000)
+def block(kit: Kit, design: Design, open_copy: bool) -> list[Part]:
     found = biased(kit, design, "x", "z") + fbvdba_on(kit, design, "x", "x1", "in", "z", "w")
     found += [
-        Res("r2", r2[0], "w", "in_r", "0", 350, r2[1]),
-        Cap("c2", kit.device("mim"), "z", "0", side, side),
+        *grounded_inductor.r2(kit, design.passives, "r2", "w", "in_r", "0"),
+        grounded_inductor.c2(kit, design.passives, "c2", "z", "0"),
         Element("Cin", ("in", "0"), f"{PORT_C_F:g}"),
         # the wiring at W, until the block is extracted
         Element("Cw", ("w", "0"), f"{WIRING_W_F:g}"),
@@ -99,7 +96,7 @@ def block(kit: Kit, design: Design, parts: Passives, open_copy: bool) -> list[Pa
     if not open_copy:
         return found
     found += biased(kit, design, "o", "o_z") + fbvdba_on(kit, design, "o", "x2", "ref", "o_z", "o_w")
-    found += [Res("r2o", r2[0], "o_w", "ref", "0", 350, r2[1]), Element("Cwo", ("o_w", "0"), f"{WIRING_W_F:g}")]
+    found += [*grounded_inductor.r2(kit, design.passives, "r2o", "o_w", "ref", "0"), Element("Cwo", ("o_w", "0"), f"{WIRING_W_F:g}")]
     found = regated(found, "x2_stagen_mpd", "x2_yn", "diode_x")
     return regated(found, "x2_buffern_ms", "x2_buffern_x", "buffer_x")
 
@@ -118,8 +115,8 @@ def clamp(node: str) -> str:
     return f"Bclamp_{node} {node} ref I = (({far} - 1) * u({far} - 1) + ({far} + 1) * u(-1 - {far}))"
 
 
-def netlist(kit: Kit, design: Design, corner: str, parts: Passives, title: str, open_copy: bool, method: str) -> tuple[list[str], dcpath.Flat]:
-    flat_parts = block(kit, design, parts, open_copy)
+def netlist(kit: Kit, design: Design, corner: str, title: str, open_copy: bool, method: str) -> tuple[list[str], dcpath.Flat]:
+    flat_parts = block(kit, design, open_copy)
     probes = {name: ends for name, ends in PROBES.items() if open_copy or name in IN_BLOCK}
     flat = dcpath.flatten(kit, [], flat_parts)
     # a probe's voltage source joins its two sides
@@ -146,8 +143,8 @@ def netlist(kit: Kit, design: Design, corner: str, parts: Passives, title: str, 
     return lines, flat
 
 
-def deck(kit: Kit, design: Design, corner: str, parts: Passives, codes: tuple[int, ...] = CODES) -> str:
-    lines, _ = netlist(kit, design, corner, parts, "loops of the grounded block and its open copy", True, "gear")
+def deck(kit: Kit, design: Design, corner: str, codes: tuple[int, ...] = CODES) -> str:
+    lines, _ = netlist(kit, design, corner, "loops of the grounded block and its open copy", True, "gear")
     lines.append(".control")
     for code in codes:
         lines += [*code_lines(code), "op"]
@@ -157,10 +154,10 @@ def deck(kit: Kit, design: Design, corner: str, parts: Passives, codes: tuple[in
     return "\n".join(lines)
 
 
-def kick_deck(kit: Kit, design: Design, corner: str, parts: Passives, codes: tuple[int, ...] = CODES) -> str:
+def kick_deck(kit: Kit, design: Design, corner: str, codes: tuple[int, ...] = CODES) -> str:
     # Gear's method damps a ring that grows slowly unless its step is a small share of the period,
     # and the trapezoidal rule does not
-    lines, _ = netlist(kit, design, corner, parts, "kicked grounded block", False, KICK_METHOD)
+    lines, _ = netlist(kit, design, corner, "kicked grounded block", False, KICK_METHOD)
     lines += [
         *(
             loops.kick_element(f"kick_{name}", node, current, KICK_START_S + k * KICK_APART_S, KICK_WIDTH_S)
@@ -175,8 +172,8 @@ def kick_deck(kit: Kit, design: Design, corner: str, parts: Passives, codes: tup
     return "\n".join(lines)
 
 
-def paths_deck(kit: Kit, design: Design, corner: str, parts: Passives) -> tuple[str, dcpath.Flat]:
-    lines, flat = netlist(kit, design, corner, parts, "DC paths of the grounded block", False, "gear")
+def paths_deck(kit: Kit, design: Design, corner: str) -> tuple[str, dcpath.Flat]:
+    lines, flat = netlist(kit, design, corner, "DC paths of the grounded block", False, "gear")
     lines += [".control", *code_lines(0), "op", f'echo "{HIGH_MARK}"', *dcpath.probes(flat)]
     lines += ["alter ven dc = 0", "op", f'echo "{LOW_MARK}"', *dcpath.probes(flat)]
     lines += CLOSING
@@ -238,16 +235,16 @@ def paths(text: str, flat: dcpath.Flat, corner: str, mark: str, end: str | None)
         raise LoopBenchError(f"{corner}: {error}") from None
 
 
-def characterise(kit: Kit, design: Design, parts: Passives, work: Path, corners: tuple[str, ...], codes: tuple[int, ...] = CODES) -> dict[str, LoopRun]:
+def characterise(kit: Kit, design: Design, work: Path, corners: tuple[str, ...], codes: tuple[int, ...] = CODES) -> dict[str, LoopRun]:
     def one(name: str) -> tuple[str, LoopRun]:
         folder = work / name
         for code in codes:
             (folder / f"c{code}").mkdir(parents=True, exist_ok=True)
             (folder / "kicks" / f"c{code}").mkdir(parents=True, exist_ok=True)
-        text, flat = paths_deck(kit, design, name, parts)
+        text, flat = paths_deck(kit, design, name)
         try:
-            run(kit, folder, deck(kit, design, name, parts, codes), "loops.cir")
-            run(kit, folder / "kicks", kick_deck(kit, design, name, parts, codes), "kicks.cir")
+            run(kit, folder, deck(kit, design, name, codes), "loops.cir")
+            run(kit, folder / "kicks", kick_deck(kit, design, name, codes), "kicks.cir")
             result = run(kit, folder / "paths", text, "paths.cir")
         except SpiceError as error:
             raise LoopBenchError(str(error)) from None

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from gyrator.design import Design, PassiveSizes
+from gyrator.design import PassiveSizes
 from gyrator.kit import Kit
 from gyrator.spice import SpiceError, echoed, run
 
@@ -83,11 +83,6 @@ def calibrate(kit: Kit, work: Path) -> dict[str, float]:
         return echoed(result.stdout, "passive", "passive calibration", ["r1", "r2", "c1", "c2"])
     except SpiceError as error:
         raise PassiveError(str(error)) from None
-
-
-def passives(kit: Kit, design: Design, work: Path) -> Passives:
-    """R2 as one segment and C2, as the characterisation benches take them."""
-    return solve_passives(calibrate(kit, work), design.r2_ohm, design.c2_f)
 
 
 def sizes(found: dict[str, float], kit: Kit, r2_ohm: float, c2_f: float) -> PassiveSizes:
