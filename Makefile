@@ -92,6 +92,7 @@ check: all
 	done
 	@start=$$(date +%s); signoff run signoff/grounded_inductor.toml -v; status=$$?; \
 	echo "=== signoff run took $$(( $$(date +%s) - start )) s"; \
+	$(BIN)/gyrator spread $(DESIGN) build/signoff/grounded_inductor/spec/values.csv || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

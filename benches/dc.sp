@@ -8,6 +8,9 @@ Ven en 0 {enable*vdd}
 Vc1 c1 0 {code1*vdd}
 Vc0 c0 0 {code0*vdd}
 Iin 0 in dc 0
+* gmin stepping led some mismatch samples at code 2 to a false operating point with IN near 1e7 V,
+* where res_xhigh_po's body model turns negative, so the operating point is found by source stepping
+.option gminsteps=0
 Xdut in ref en c1 c0 vdd 0 grounded_inductor
 
 .control

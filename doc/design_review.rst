@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). K1 to K9 are those of the review of the block at schematic level, its benches and the c2_halved fault (one reviewer who had no part in it, 2026-12-25, working cases with signoff sim and ngspice). A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). K1 to K9 are those of the review of the block at schematic level, its benches and the c2_halved fault (one reviewer who had no part in it, 2026-12-25, working cases with signoff sim and ngspice). M1 to M5 are those of the review of the sizing for mismatch (one reviewer who had no part in it, 2026-12-26, working cases in ngspice with one device's threshold stepped at a time), and M6 and M7 were found while it was built. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
 
 Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
 
@@ -399,6 +399,41 @@ Severity is high where the case makes a row of the specification fail or a check
      - low
      - Corrected from spec/values.csv of the run.
      - signoff/pending.
+   * - M1
+     - The output mirrors' term took a threshold step as a step of the mirror's gain by (gm/ID) dv, where the gain moves by only x (gm/ID) dv, x being the device's d ln gm / d ln I (0.79 for the n mirror, 0.67 for the p mirror). Stepping each device's threshold by 2 mV read 3.4 to 3.6 per V of ln Leq for the n mirror devices and 1.9 for the p mirror devices, against 4.49 and 2.90 in the model. The model read 20 to 22% above the 40 samples at three designs.
+     - medium
+     - Each mirror's term carries its own power from the tables.
+     - tests/test_mismatch.py (test_the_reference_term_by_hand); the sizing report of ``make`` and ``gyrator spread`` after the signoff run.
+   * - M2
+     - Each unit's sigma came from 40 copies in one ngspice run, whose sampling error (about 11%) was larger than the margin of the choice: two copies of the same 15 by 3 um device read 0.956 and 0.808 mV, and six R2 segments read a higher sigma than four shorter ones. With the kit's own coefficients the same model chose a scale of 4.
+     - medium
+     - The sigmas are taken from the kit's coefficients, sw_mm_vth0 for the nfet and pfet with the nfet's shape, and sw_mm for the xhigh_po body, read from the kit's model files; the kit's mismatch of these devices is a threshold shift only.
+     - tests/test_mismatch.py (test_the_kits_coefficients, test_parse_pelgrom and the failing cases).
+   * - M3
+     - Rb was reported as measured with a sigma of 0.00%, while res_generic_nd has no mismatch in the kit's models (the run read 1.7e-16).
+     - medium
+     - The report says that the kit models no mismatch of Rb, and loading the kit fails if res_generic_nd ever gains one, so that the sizing is changed to read it.
+     - tests/test_mismatch.py; signoff/pending names the case under miss:rb_mismatch_model.
+   * - M4
+     - The choice fixed R2 at the fewest segments within R2's share and never tried more, so it could refuse a design that meets with more segments (3.001% at 12 segments, 2.963% at 16).
+     - medium
+     - At each scale every count within the share is tried, fewest first.
+     - tests/test_mismatch.py (test_more_r2_segments_where_the_fewest_miss_the_sum).
+   * - M5
+     - ``gyrator spread`` took samples of any corner and unit, and refused a run whose samples are numbered from another seed.
+     - low
+     - It takes tt samples in uH only, and any 40 distinct sample numbers.
+     - tests/test_spread.py.
+   * - M6
+     - With the matched design, mismatch samples of the ac bench settled at code 2 at a false operating point with IN near 1e7 to 1e15 V, where the body expression of res_xhigh_po turns negative, and the post voided them (2 and 3 of 40 samples). A .nodeset of IN, W and Z and a 1 Gohm path from IN to REF each left the false point in place.
+     - high
+     - The ac and dc benches find their operating point by source stepping (``.option gminsteps=0``).
+     - ``signoff sim signoff/grounded_inductor.toml ac dc --schematic --samples 40``: every sample measured.
+   * - M7
+     - With the tails at three times the pair finger's length, the W buffer's source, still at 1 um, copied the tail line at 30.7 uA in place of 23.1 uA at tt.
+     - medium
+     - The W buffer's source is scaled with the tails.
+     - The bias run of ``gyrator size`` (22.9 uA at tt).
 
 Second review of the plan
 -------------------------

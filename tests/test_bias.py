@@ -3,14 +3,16 @@ from __future__ import annotations
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gyrator.cells import bias_mirrors, gm_reference
-from gyrator.design import VDD, Design
+from gyrator.design import FINGER_NM, VDD, Design
 from gyrator.gmid.lookup import Tables
 from gyrator.kit import Kit
 from gyrator.netlist import Subckt
-from gyrator.sizing import bias
+from gyrator.sizing import bias, mismatch
+from gyrator.sizing.search import Device
 from gyrator.sizing.sized import sizing_of
 
 DEFAULT = Path(__file__).parent.parent / "targets" / "grounded_inductor.toml"
@@ -28,9 +30,35 @@ def test_reference_current_puts_a_finger_at_the_pairs_density(design: Design) ->
 def test_rb_from_the_tables_near_the_design(design: Design, tt_tables: Path) -> None:
     from gyrator.corners import corner
 
-    rb = bias.solve_rb(Tables(tt_tables, (corner("tt"),)), sizing_of(design))
-    # the bias run read 7.59 uA of tail at tt on this Rb, against the 7.5 uA the tables aimed at
-    assert rb == pytest.approx(design.reference.rb_ohm, rel=0.02)
+    ref = design.reference
+    rb = bias.solve_rb(bias.Branches(Tables(tt_tables, (corner("tt"),)), ref.pfet, ref.nfet, ref.ratio, ref.current_a, np.array([0])))
+    # the bias run read 7.53 uA of tail at tt on this Rb, against the 7.5 uA the tables aimed at
+    assert rb == pytest.approx(ref.rb_ohm, rel=0.02)
+
+
+def test_vden_against_a_step_of_p1(design: Design, tt_tables: Path) -> None:
+    from gyrator.corners import corner
+
+    tables = Tables(tt_tables, (corner("tt"),))
+    scale = design.reference.pfet.w_nm // FINGER_NM
+    devices = dict(sizing_of(design).devices)
+    devices["tail"] = Device("pfet", devices["pair"].unit)
+    sizing = replace(sizing_of(design), devices=devices)
+    gains = mismatch.gains(tables, sizing, scale)
+    ref = design.reference
+
+    # solve the reference again with VSG(P1) 1 mV up, at the same Rb
+    def current(step: float) -> float:
+        value = ref.current_a
+        for _ in range(200):
+            branches = bias.Branches(tables, ref.pfet, ref.nfet, ref.ratio, value, np.array([0]))
+            rb = np.full(1, ref.rb_ohm)
+            value = float((branches.p1().vgs[0] + step - branches.p2(rb, branches.n2().vgs).vgs[0]) / ref.rb_ohm)
+        return value
+
+    moved = np.log(current(1e-3) / current(0.0)) / 1e-3
+    assert moved == pytest.approx(1 / gains.vden, rel=0.05)
+    assert gains.v_rb == pytest.approx(ref.current_a * ref.rb_ohm, rel=0.02)
 
 
 def test_segment_length_by_hand() -> None:

@@ -35,6 +35,7 @@ def middle_code(built: Path, kit: Kit, design: Design, tmp_path_factory: pytest.
         "ref": f"{design.at('tt').ref_v:g}",
         "tail_w": um(2 * core.tail.w_nm),
         "tail_l": um(core.tail.l_nm),
+        "tail_nf": str(2 * core.tail.nf),
         "tail": f"{design.tail_a:g}",
         "pair_w": um(2 * core.pair.w_nm),
         "pair_l": um(core.pair.l_nm),

@@ -364,10 +364,13 @@ def test_design_file_round_trips_to_the_sizing(sized_at_tt: sizing.Result) -> No
     from gyrator.design import DesignError
     from gyrator.sizing.sized import design_of, levels_of, sizing_of
 
+    from gyrator.design import from_dict
     from gyrator.design import load as load_design
 
     drawn = load_design(CASES / "design_default.json")
-    design = design_of(sized_at_tt, load(DEFAULT), "case", drawn.reference, drawn.mirrors, drawn.passives)
+    design = design_of(sized_at_tt, load(DEFAULT), "case", drawn.reference, drawn.mirrors, drawn.passives, 2.641)
+    assert from_dict(json.loads(design.to_json()), "case") == design
+    assert design.leq_sigma_pct == 2.64
     again = sizing_of(design)
     for role, device in sized_at_tt.sizing.devices.items():
         assert again.devices[role] == device

@@ -17,6 +17,7 @@ from gyrator.characterise.compare import CompareError
 from gyrator.characterise.fbvdba import CharacteriseError
 from gyrator.characterise.loop_bench import LoopBenchError
 from gyrator.characterise.loops import LoopError
+from gyrator.characterise.spread import SpreadError
 from gyrator.corners import CORNERS, Corner, CornerError, corner
 from gyrator.design import MIDDLE_CODE, DesignError
 from gyrator.gmid import crosscheck, tables
@@ -29,6 +30,7 @@ from gyrator.netlist import NetlistError
 from gyrator.paper.runs import PaperError
 from gyrator.post import POSTS, PostError, printed
 from gyrator.sizing.bias import BiasError
+from gyrator.sizing.mismatch import MismatchError
 from gyrator.sizing.passives import PassiveError
 from gyrator.sizing.search import SizingError
 from gyrator.sizing.target import TargetError
@@ -38,7 +40,7 @@ from gyrator.views import clear, clear_views_of, write_views
 ERRORS = (
     CornerError, DesignError, KitError, LayoutError, MeasureError, NetlistError, PaperError, SizingError, SpiceError, TableError,
     TargetError, ValueError, CompareError, CharacteriseError, BiasError,
-    CharacteriseBiasError, LoopBenchError, LoopError, PassiveError, PostError, BlockError,
+    CharacteriseBiasError, LoopBenchError, LoopError, PassiveError, PostError, BlockError, MismatchError, SpreadError,
 )
 
 
@@ -86,7 +88,7 @@ class Clock:
 
 
 def command_size(args: argparse.Namespace) -> None:
-    from gyrator.sizing import bias, passives
+    from gyrator.sizing import bias, mismatch, passives
     from gyrator.sizing import search as sizing
     from gyrator.sizing import sized
     from gyrator.sizing import target as targets
@@ -105,23 +107,30 @@ def command_size(args: argparse.Namespace) -> None:
         clock.begin("the same lengths at twice the current")
         scaled = sizing.same_lengths(found, result, target, 2.0)
         clock.begin("reference, mirrors, Rb and the passives")
-        reference, mirrors = bias.sizes(found, result.sizing)
         work = build / "bias"
-        reference = bias.with_segment(kit, reference, work)
-        drawn = passives.sizes(passives.calibrate(kit, work), kit, result.sizing.r2_ohm, result.sizing.c2_f)
-        design = sized.design_of(result, target, f"gyrator size {args.target} --input {args.input}", reference, mirrors, drawn)
+        rb_found = bias.segment_run(kit, work)
+        passive_found = passives.calibrate(kit, work)
+        r2_ohm, c2_f = result.sizing.r2_ohm, result.sizing.c2_f
+        lengths = {count: passives.sizes(passive_found, kit, r2_ohm, c2_f, count).r2_l_nm for count in mismatch.R2_COUNTS}
+        reference = bias.with_segment(rb_found, bias.sizes(found, result.sizing)[0], kit.grid_nm)
+        match = mismatch.matching(kit, found, result.sizing, lengths, reference.rb_l_nm)
+        reference, mirrors = bias.sizes(found, result.sizing, match.scale)
+        reference = bias.with_segment(rb_found, reference, kit.grid_nm)
+        drawn = passives.sizes(passive_found, kit, r2_ohm, c2_f, match.r2_segments)
+        matched = replace(result, sizing=mismatch.with_scaled_tail(result.sizing, match.scale))
+        design = sized.design_of(matched, target, f"gyrator size {args.target} --input {args.input}", reference, mirrors, drawn, match.sigma_pct)
         clock.begin("bias run at each corner")
-        runs = bias.bias_run(kit, design, bias.tool_loads(found, result.sizing, result.levels), work, clock.tell)
+        runs = bias.bias_run(kit, design, bias.tool_loads(found, matched.sizing, result.levels), work, clock.tell)
         design = replace(design, reference=replace(design.reference, rb_off_a=runs[bias.OFF_CORNER].rb_off_a))
         off_aim = bias.reference_check(runs["tt"].iref_a, reference.current_a)
         if off_aim:
             raise bias.BiasError(off_aim)
         clock.begin("budgets with the bias cells' own currents")
-        checked = bias.biased(Path(args.tables), result.sizing, target, result.ref, runs, design.reference.rb_ohm, clock.tell)
+        checked = bias.biased(Path(args.tables), matched.sizing, target, result.ref, runs, design.reference, clock.tell)
         clock.begin("off current")
         currents = bias.off_current(kit, design, found)
         clock.end()
-        extra = bias.report(design, runs, checked, currents)
+        extra = bias.report(design, runs, checked, currents) + "\n" + mismatch.report(match)
         failed = [b for b in [*checked.budgets, bias.shutdown_budget(currents)] if not b.passed]
         if failed:
             print(extra, end="")
@@ -228,6 +237,23 @@ def command_compare(args: argparse.Namespace) -> None:
     failed = [c for c in compared if not c.passed and c.figure not in compare.MISSES]
     if failed:
         raise compare.CompareError(f"{len(failed)} of {len(compared)} predictions are off the direct operating point")
+
+
+def command_spread(args: argparse.Namespace) -> None:
+    from gyrator.characterise import spread
+
+    design = designs.load(Path(args.design))
+    path = Path(args.values)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise spread.SpreadError(f"cannot read {path}: {error.strerror}") from None
+    found = spread.spreads(spread.samples(text, str(path)), design.leq_sigma_pct)
+    print(spread.report(found, f"gyrator spread {args.design} {args.values}"), end="")
+    failed = [s for s in found if not s.passed]
+    if failed:
+        told = "; ".join(f"{s.predicted_pct:.2f}% against {s.sigma_pct:.2f}% on the {s.netlist} netlist" for s in failed)
+        raise spread.SpreadError(f"the sizing's Leq sigma is off the samples by more than {100 * spread.BOUND:.0f}%: {told}")
 
 
 def command_views(args: argparse.Namespace) -> None:
@@ -426,6 +452,10 @@ def main(argv: list[str] | None = None) -> int:
     plot.add_argument("--tables", default="build/gmid")
     plot.add_argument("--out", default="doc/figures")
     plot.set_defaults(run=command_plots)
+    spreads = commands.add_parser("spread", help="the sizing's Leq sigma against the mismatch samples of a signoff run")
+    spreads.add_argument("design")
+    spreads.add_argument("values", help="spec/values.csv of the signoff run")
+    spreads.set_defaults(run=command_spread)
     study = commands.add_parser("study", help="write the ideal FB-VDBA for the study decks")
     study.add_argument("--out", default="study/paper")
     study.set_defaults(run=command_study)

@@ -30,6 +30,10 @@ class Size:
     l_nm: int
     nf: int
 
+    def times(self, scale: int) -> Size:
+        """The same density at `scale` times the width and length, in `scale` times the fingers."""
+        return Size(self.w_nm * scale, self.l_nm * scale, self.nf * scale)
+
 
 @dataclass(frozen=True)
 class TransconductorSizes:
@@ -128,6 +132,8 @@ class Design:
     r2_ohm: float
     c2_f: float
     cz_f: float
+    # the sigma of Leq at the middle code that the sizing predicts under mismatch, in %
+    leq_sigma_pct: float
     tail_a: float
     transconductor: TransconductorSizes
     output_stage: OutputStageSizes
@@ -238,6 +244,7 @@ def from_dict(data: Any, source: str) -> Design:
         r2_ohm=_field(data, "r2_ohm", float, source),
         c2_f=_field(data, "c2_f", float, source),
         cz_f=_field(data, "cz_f", float, source),
+        leq_sigma_pct=_field(data, "leq_sigma_pct", float, source),
         tail_a=_field(data, "tail_a", float, source),
         transconductor=sizes,
         output_stage=output,

@@ -7,7 +7,7 @@ Vref ref 0 {ref}
 Vd vd 0 0
 Einp inp ref vd 0 0.5
 Einn inn ref vd 0 -0.5
-Xbias vb vb vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf=1
+Xbias vb vb vdd vdd sky130_fd_pr__pfet_01v8 w={tail_w} l={tail_l} nf={tail_nf}
 Ibias vb 0 {tail}
 Vzp zp 0 0.9
 Vzn zn 0 0.9

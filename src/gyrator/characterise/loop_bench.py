@@ -407,7 +407,7 @@ class ReferenceGain:
 
 def tool_reference_gain(design: Design, tables_folder: Path) -> float:
     tables = Tables(tables_folder, (corner_named(ESTIMATE_CORNER),))
-    return bias.reference_loop(tables, sized.sizing_of(design), design.reference.rb_ohm, design.reference.current_a, 0)
+    return bias.reference_loop(tables, design.reference, design.reference.current_a, 0)
 
 
 def reference_against_tool(found: dict[str, LoopRun], tool_gain: float) -> ReferenceGain:

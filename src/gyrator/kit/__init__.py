@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +10,19 @@ from pathlib import Path
 
 class KitError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Pelgrom:
+    """The sigma of one device's threshold (V) or resistance (a share): coefficient/sqrt(w l), with w
+    and l in um, times the kit's shape (s1/l + c1)(s2/w + c2)(s3/(w l) + c3) where it gives one."""
+
+    coefficient: float
+    shape: tuple[float, float, float, float, float, float] = (0.0, 1.0, 0.0, 1.0, 0.0, 1.0)
+
+    def sigma(self, w_um: float, l_um: float) -> float:
+        s1, c1, s2, c2, s3, c3 = self.shape
+        return self.coefficient / math.sqrt(w_um * l_um) * (s1 / l_um + c1) * (s2 / w_um + c2) * (s3 / (w_um * l_um) + c3)
 
 
 @dataclass(frozen=True)
@@ -22,6 +36,8 @@ class Kit:
     models: Path
     spiceinit: Path
     extras: dict[str, int] = field(default_factory=dict)
+    # by device role; a role that is absent has no mismatch in the kit's models
+    pelgrom: dict[str, Pelgrom] = field(default_factory=dict)
 
     def layer(self, name: str) -> tuple[int, int]:
         try:

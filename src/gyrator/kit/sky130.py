@@ -5,7 +5,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from gyrator.kit import Kit, KitError
+from gyrator.kit import Kit, KitError, Pelgrom
 
 LAYER_NAME = re.compile(r"<name>\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+)\s*</name>")
 RULE = re.compile(r'output\("([^"]+)",\s*"([^"]*)"\)')
@@ -14,6 +14,17 @@ GRID = re.compile(r"\.ongrid\(([0-9.]+)\)")
 MAGIC_MESSAGE = re.compile(r'"([^"]*)"')
 MAGIC_TAG = re.compile(r"\(([\w./]+)\)\s*$")
 MAGIC_KINDS = ("width", "spacing", "surround", "overhang", "extend", "area")
+MISMATCH_PARAM = re.compile(r"^\+\s*(sw_mm_\w+)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
+NUMBER = r"([0-9.]+)"
+NFET_SHAPE = re.compile(
+    rf"delvto = \{{swx_vth\*\({NUMBER}\*{NUMBER}/l\+{NUMBER}\)\*\({NUMBER}\*{NUMBER}/w\+{NUMBER}\)\*\({NUMBER}\*{NUMBER}/\(w\*l\)\+{NUMBER}\)\}}"
+)
+# the kit's parameter of each device's mismatch: the nfet's threshold, the pfet's, and the xhigh_po body
+MISMATCH = {
+    "nfet": "sw_mm_vth0_sky130_fd_pr__nfet_01v8",
+    "pfet": "sw_mm_vth0_sky130_fd_pr__pfet_01v8",
+    "r2": "sw_mm_sky130_fd_pr__res_xhigh_po",
+}
 MIM_PARAM = re.compile(r"^\.param\s+sw_cap_mim_(ca|dw)\s*=\s*\{\s*([0-9.eE+-]+?)\s*\+", re.MULTILINE)
 
 DEVICES = {
@@ -23,6 +34,7 @@ DEVICES = {
     "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "r2": "sky130_fd_pr__res_xhigh_po_0p35",
+    "rb": "sky130_fd_pr__res_generic_nd",
 }
 
 def parse_mim(text: str, source: str) -> dict[str, int]:
@@ -35,6 +47,31 @@ def parse_mim(text: str, source: str) -> dict[str, int]:
 
 # every pfet_01v8 at 0.25 um or more: a 0.15 um one leaks about 40 nA per um at ff and 85 C
 EXTRAS = {"pfet_min_l_nm": 250}
+
+
+def subckt_of(text: str, name: str, source: str) -> str:
+    found = re.search(rf"^\s*\.subckt\s+{name}\s.*?^\s*\.ends", text, re.MULTILINE | re.DOTALL)
+    if not found:
+        raise KitError(f"{source}: no subcircuit {name}")
+    return found.group(0)
+
+
+def parse_pelgrom(globals_text: str, fets: str, resistors: str, source: str) -> dict[str, Pelgrom]:
+    """Mismatch of the devices the sizing matches: the kit's coefficients, and the nfet's shape, which
+    scales its whole threshold shift. res_generic_nd has none, and one found there is an error."""
+    values = dict(MISMATCH_PARAM.findall(globals_text))
+    missing = [name for name in MISMATCH.values() if name not in values]
+    if missing:
+        raise KitError(f"{source}: no {', '.join(missing)}")
+    found = {role: Pelgrom(float(values[name])) for role, name in MISMATCH.items()}
+    shape = NFET_SHAPE.search(subckt_of(fets, DEVICES["nfet"], source))
+    if not shape:
+        raise KitError(f"{source}: the delvto of {DEVICES['nfet']} is not of the shape read here")
+    n = [float(v) for v in shape.groups()]
+    found["nfet"] = Pelgrom(found["nfet"].coefficient, (n[0] * n[1], n[2], n[3] * n[4], n[5], n[6] * n[7], n[8]))
+    if "MC_MM_SWITCH" in subckt_of(resistors, DEVICES["rb"], source):
+        raise KitError(f"{source}: {DEVICES['rb']} has a mismatch model, which the sizing does not read")
+    return found
 
 
 def parse_layers(text: str, source: str) -> dict[str, tuple[int, int]]:
@@ -107,6 +144,9 @@ def load(pdk_root: Path) -> Kit:
         "models": tech / "combined" / "sky130.lib.spice",
         "spiceinit": tech / "combined" / "spinit",
         "caps": tech / "combined" / "continuous" / "parameters_cap_nom.spice",
+        "globals": tech / "combined" / "continuous" / "models_global.spice",
+        "fets": tech / "combined" / "continuous" / "models_fet.spice",
+        "resistors": tech / "combined" / "continuous" / "models_resistors.spice",
     }
     for path in paths.values():
         if not path.is_file():
@@ -125,4 +165,5 @@ def load(pdk_root: Path) -> Kit:
         models=paths["models"],
         spiceinit=paths["spiceinit"],
         extras={**EXTRAS, **parse_mim(paths["caps"].read_text(), str(paths["caps"]))},
+        pelgrom=parse_pelgrom(paths["globals"].read_text(), paths["fets"].read_text(), paths["resistors"].read_text(), str(tech / "combined" / "continuous")),
     )

@@ -8,8 +8,6 @@ from gyrator.design import PassiveSizes
 from gyrator.kit import Kit
 from gyrator.spice import SpiceError, echoed, run
 
-# R2 is drawn as equal segments in parallel from W to IN
-R2_SEGMENTS = 4
 R2_W_NM = 350
 
 
@@ -85,7 +83,7 @@ def calibrate(kit: Kit, work: Path) -> dict[str, float]:
         raise PassiveError(str(error)) from None
 
 
-def sizes(found: dict[str, float], kit: Kit, r2_ohm: float, c2_f: float) -> PassiveSizes:
-    """R2 as R2_SEGMENTS segments of res_xhigh_po_0p35 and C2 as one square cap_mim_m3_1, on the kit's grid."""
-    drawn = solve_passives(found, R2_SEGMENTS * r2_ohm, c2_f)
-    return PassiveSizes(R2_SEGMENTS, R2_W_NM, kit.snap(drawn.r2_l_um * 1000), kit.snap(drawn.c2_side_um * 1000))
+def sizes(found: dict[str, float], kit: Kit, r2_ohm: float, c2_f: float, segments: int) -> PassiveSizes:
+    """R2 as equal segments of res_xhigh_po_0p35 in parallel and C2 as one square cap_mim_m3_1, on the kit's grid."""
+    drawn = solve_passives(found, segments * r2_ohm, c2_f)
+    return PassiveSizes(segments, R2_W_NM, kit.snap(drawn.r2_l_um * 1000), kit.snap(drawn.c2_side_um * 1000))

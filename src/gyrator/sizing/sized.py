@@ -17,7 +17,7 @@ from gyrator.sizing.target import Target
 
 
 def design_of(
-    result: Result, target: Target, generator: str, reference: ReferenceSizes, mirrors: MirrorSizes, passives: PassiveSizes
+    result: Result, target: Target, generator: str, reference: ReferenceSizes, mirrors: MirrorSizes, passives: PassiveSizes, leq_sigma_pct: float
 ) -> Design:
     d = result.sizing.devices
     levels = result.levels
@@ -30,6 +30,7 @@ def design_of(
         r2_ohm=result.sizing.r2_ohm,
         c2_f=round(result.sizing.c2_f, 17),
         cz_f=round(result.sizing.cz_f, 18),
+        leq_sigma_pct=round(leq_sigma_pct, 2),
         tail_a=round(result.sizing.tail_a, 12),
         transconductor=TransconductorSizes(SLICES, d["pair"].unit, d["tail"].unit, d["mirror"].unit, d["pair"].table),
         output_stage=OutputStageSizes(d["ncascode"].unit, d["pmirror"].unit, d["pcascode"].unit, round(result.sizing.cy_f, 18)),

@@ -1,0 +1,217 @@
+"""Leq = R2 C2/(gm beta), and gm goes as the tail current to the power x. The tail current is the
+reference's I2 copied twice: NG into the tail line's n copies, and the line's p diode into the
+tails. In the reference VSG(P1) - VSG(P2) = I2 Rb, so a threshold step dv moves ln I2 by dv/Vden,
+Vden = I2 Rb (1 + eta) + 1/(gm/ID)2 - 1/(gm/ID)1 with eta P2's gmbs/gm. A mirror's threshold step
+moves its current by (gm/ID) dv and its small-signal gain by x (gm/ID) dv, x being its own power.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from gyrator.design import MIDDLE_CODE, UNITS, Size
+from gyrator.gmid.lookup import Table, Tables
+from gyrator.kit import Kit
+from gyrator.sizing.bias import RATIO, RB_SEGMENTS, RB_W_NM, reference_units, sizes, solve_rb, tt_branches
+from gyrator.sizing.passives import R2_W_NM
+from gyrator.sizing.search import INPUTS, Device, Sizing, SizingError
+
+LEQ_SIGMA_PCT = 3.0
+R2_SHARE = 1 / 3
+SCALES = (1, 2, 3, 4)
+R2_COUNTS = (4, 6, 8, 12, 16)
+# relative step of a device's current for its power x
+STEP = 0.05
+
+
+class MismatchError(Exception):
+    pass
+
+
+def power(table: Table, l_um: float, density: float, vds: float, vsb: float, page: int) -> float:
+    """d ln gm / d ln I of a device of fixed size at its point."""
+    low, high = (table.by_current(l_um, density * f, vds, vsb, page) for f in (1 - STEP, 1 + STEP))
+    gm_low, gm_high = float(low.gm_id[0]) * (1 - STEP), float(high.gm_id[0]) * (1 + STEP)
+    return math.log(gm_high / gm_low) / math.log((1 + STEP) / (1 - STEP))
+
+
+@dataclass(frozen=True)
+class Gains:
+    """gm/ID of each device on the tail's path and of the output mirrors at tt, the mirrors' powers,
+    I2 Rb and Vden of the reference, and the pair's power x."""
+
+    p1: float
+    n: float
+    tail: float
+    mirror: float
+    pmirror: float
+    mirror_x: float
+    pmirror_x: float
+    v_rb: float
+    vden: float
+    x: float
+
+
+def gains(tables: Tables, sizing: Sizing, scale: int) -> Gains:
+    branches = tt_branches(tables, sizing, scale)
+    page = branches.page
+    rb = solve_rb(branches)
+    p1, n2 = branches.p1(), branches.n2()
+    p2 = branches.p2(np.full(1, rb), n2.vgs)
+    nfet, pfet = tables.get("nfet"), tables.get("pfet")
+    tail = sizing.devices["tail"].unit.times(scale)
+    tail_point = pfet.by_current(tail.l_nm / 1000, sizing.tail_a / UNITS / (tail.w_nm / 1000), 0.4, 0.0, page)
+    branch = (MIDDLE_CODE + 1) * sizing.tail_a / 2
+    mirror, pmirror = sizing.devices["mirror"], sizing.devices["pmirror"]
+    n_mirror = nfet.by_current(mirror.l_um, branch / mirror.total_w_um, 0.4, 0.0, page)
+    p_mirror = pfet.by_current(pmirror.l_um, branch / pmirror.total_w_um, 0.4, 0.0, page)
+    g1, g2 = float(p1.gm_id[0]), float(p2.gm_id[0])
+    v_rb = branches.current * rb
+    vden = v_rb * (1 + float(p2.gmbs_gm[0])) + 1 / g2 - 1 / g1
+    if vden <= 0:
+        raise SizingError(f"the reference at scale {scale} has no positive Vden ({vden * 1e3:.1f} mV)")
+    pair = sizing.devices["pair"]
+    table_name, body, _ = INPUTS[sizing.input]
+    tt = int(page[0])
+    x = power(tables.get(table_name), pair.l_um, sizing.tail_a / 2 / pair.total_w_um, 0.6, 0.4 if body == "VDD" else 0.0, tt)
+    return Gains(
+        g1, float(n2.gm_id[0]), float(tail_point.gm_id[0]), float(n_mirror.gm_id[0]), float(p_mirror.gm_id[0]),
+        power(nfet, mirror.l_um, branch / mirror.total_w_um, 0.4, 0.0, tt), power(pfet, pmirror.l_um, branch / pmirror.total_w_um, 0.4, 0.0, tt),
+        v_rb, vden, x,
+    )
+
+
+@dataclass(frozen=True)
+class Units:
+    """The sigma of each unit on the tail's path at one scale and of the output mirrors' units
+    (threshold, V), and of one R2 segment at each count (a share)."""
+
+    p_reference: float
+    p_tail: float
+    n_reference: float
+    n_mirror: float
+    p_mirror: float
+    r2: dict[int, float]
+    rb: float | None
+
+
+def sigma_of(kit: Kit, role: str, size: Size) -> float:
+    return kit.pelgrom[role].sigma(size.w_nm / 1000, size.l_nm / 1000)
+
+
+def units(kit: Kit, sizing: Sizing, scale: int, r2_lengths: dict[int, int], rb_l_nm: int) -> Units:
+    pfet, nfet = reference_units(sizing, scale)
+    rb = kit.pelgrom.get("rb")
+    return Units(
+        sigma_of(kit, "pfet", pfet),
+        sigma_of(kit, "pfet", sizing.devices["tail"].unit.times(scale)),
+        sigma_of(kit, "nfet", nfet),
+        sigma_of(kit, "nfet", sizing.devices["mirror"].unit),
+        sigma_of(kit, "pfet", sizing.devices["pmirror"].unit),
+        {count: kit.pelgrom["r2"].sigma(R2_W_NM / 1000, length / 1000) for count, length in r2_lengths.items()},
+        None if rb is None else rb.sigma(RB_W_NM / 1000, rb_l_nm / 1000),
+    )
+
+
+@dataclass(frozen=True)
+class Counts:
+    """Units on the tail's path: P2 against the one of P1, N1 and N2 each, the tail line's n
+    copies against its one p diode, the tails of the slices on at the middle code, and Rb's segments."""
+
+    ratio: int
+    n_reference: int
+    tail_copies: int
+    tails: int
+    rb_segments: int
+
+
+@dataclass(frozen=True)
+class Source:
+    name: str
+    devices: str
+    sigma_pct: float
+
+
+def sources(g: Gains, u: Units, counts: Counts, r2_segments: int) -> list[Source]:
+    """Each contributor's sigma of Leq in %; they add as squares."""
+    # N2 moves I2 through P1's diode and the tail line's copy both
+    through = g.n / (g.p1 * g.vden)
+    n_mirror, p_mirror = g.mirror_x * g.mirror * u.n_mirror, g.pmirror_x * g.pmirror * u.p_mirror
+    found = [
+        Source("R2", f"{r2_segments} segments in parallel", u.r2[r2_segments] / math.sqrt(r2_segments)),
+        Source("reference, p", f"P1 against {counts.ratio} units of P2", g.x * u.p_reference * math.sqrt(1 + 1 / counts.ratio) / g.vden),
+        Source("reference, n", "N1 against N2", g.x * u.n_reference * math.hypot(through, through + g.n) / math.sqrt(counts.n_reference)),
+        Source("tail line, n", f"{counts.tail_copies} TAILN copies", g.x * g.n * u.n_reference / math.sqrt(counts.tail_copies)),
+        Source("tail line, p", f"{counts.tails} tail units against TAILP", g.x * g.tail * u.p_tail * math.sqrt(1 + 1 / counts.tails)),
+        Source("Rb", f"{counts.rb_segments} segments in series", 0.0 if u.rb is None else g.x * g.v_rb / g.vden * u.rb / math.sqrt(counts.rb_segments)),
+        # each output mirror's gain error moves gm by half of it: MZN and MYN on the n side, MPO on the p side
+        Source("output mirrors", "MZN, MYN and MPO against their diodes", 0.5 * math.hypot(n_mirror, n_mirror, p_mirror) * math.sqrt(2 / UNITS)),
+    ]
+    if u.rb is None:
+        found[5] = replace(found[5], devices=found[5].devices + ", no mismatch in the kit's model")
+    return [replace(s, sigma_pct=100 * s.sigma_pct) for s in found]
+
+
+def total(found: list[Source]) -> float:
+    return math.sqrt(sum(s.sigma_pct**2 for s in found))
+
+
+@dataclass(frozen=True)
+class Matching:
+    scale: int
+    r2_segments: int
+    sigma_pct: float
+    sources: list[Source]
+
+
+def choose(by_scale: dict[int, tuple[Gains, Units]], counts: Counts) -> Matching:
+    """The least scale, and at it the fewest R2 segments, whose sum holds the budget; R2 alone must
+    hold its share of it."""
+    if not by_scale:
+        raise MismatchError("no scale to try")
+    tried = []
+    for scale in sorted(by_scale):
+        gains_at, units_at = by_scale[scale]
+        counted = sorted(count for count, sigma in units_at.r2.items() if 100 * sigma / math.sqrt(count) <= R2_SHARE * LEQ_SIGMA_PCT)
+        if not counted:
+            raise MismatchError(f"no count of R2 segments up to {max(units_at.r2)} holds R2's sigma to {R2_SHARE * LEQ_SIGMA_PCT:.2f}%")
+        for count in counted:
+            found = sources(gains_at, units_at, counts, count)
+            tried.append(Matching(scale, count, total(found), found))
+            if tried[-1].sigma_pct <= LEQ_SIGMA_PCT:
+                return tried[-1]
+    least = min(tried, key=lambda m: m.sigma_pct)
+    raise MismatchError(
+        f"no scale of the current-setting devices up to {max(by_scale)} holds the Leq sigma to {LEQ_SIGMA_PCT:.2f}%: "
+        f"least {least.sigma_pct:.2f}% at scale {least.scale} with {least.r2_segments} R2 segments"
+    )
+
+
+def matching(kit: Kit, tables: Tables, sizing: Sizing, r2_lengths: dict[int, int], rb_l_nm: int) -> Matching:
+    counts = Counts(RATIO, 2, sizes(tables, sizing)[1].tail_copies, UNITS * (MIDDLE_CODE + 1), RB_SEGMENTS)
+    by_scale = {scale: (gains(tables, sizing, scale), units(kit, sizing, scale, r2_lengths, rb_l_nm)) for scale in SCALES}
+    return choose(by_scale, counts)
+
+
+def with_scaled_tail(sizing: Sizing, scale: int) -> Sizing:
+    """The tails and the W buffer's source at the reference's scale: the tail line's diode is one
+    tail unit, and the source copies it at the same density only at the same length."""
+    devices = dict(sizing.devices)
+    for role in ("tail", "source"):
+        devices[role] = Device("pfet", devices[role].unit.times(scale))
+    return replace(sizing, devices=devices)
+
+
+def report(chosen: Matching) -> str:
+    lines = [
+        "Leq mismatch at the middle code (tt, from the kit's mismatch coefficients):",
+        f"  current-setting devices at {chosen.scale} times a pair finger's width and length; R2 as {chosen.r2_segments} segments",
+        "",
+        "  source            devices                                                       sigma (%)",
+    ]
+    lines += [f"  {s.name:<17} {s.devices:<61} {s.sigma_pct:9.2f}" for s in chosen.sources]
+    lines.append(f"  {'sum of squares':<17} {'':<61} {chosen.sigma_pct:9.2f}   budget {LEQ_SIGMA_PCT}%")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,122 @@
+from __future__ import annotations
+
+import math
+
+import pytest
+
+from gyrator.kit import Kit, KitError
+from gyrator.kit.sky130 import parse_pelgrom
+from gyrator.sizing import mismatch
+from gyrator.sizing.mismatch import Counts, Gains, MismatchError, Units
+
+GAINS = Gains(p1=14.0, n=20.0, tail=12.0, mirror=18.0, pmirror=12.0, mirror_x=0.8, pmirror_x=0.5, v_rb=0.07, vden=0.075, x=0.78)
+COUNTS = Counts(ratio=4, n_reference=2, tail_copies=4, tails=4, rb_segments=12)
+TINY = 1e-12
+
+
+def units(mirror_pct: float = 1.0, reference: float = TINY, r2: dict[int, float] | None = None) -> Units:
+    """Only the p mirror, R2 and the reference's p units count; the p mirror's term is mirror_pct."""
+    segments = {count: 0.01 for count in mismatch.R2_COUNTS} | (r2 or {})
+    return Units(reference, TINY, TINY, TINY, mirror_pct / 100 / (0.5 * GAINS.pmirror_x * GAINS.pmirror), segments, None)
+
+
+# R2 only at 4 segments, where it reads 0.5%, so the sum meets 3% with the mirror at 2.958%
+@pytest.mark.parametrize("mirror_pct, meets", [(2.95, True), (2.97, False)])
+def test_the_sum_just_inside_and_just_past_the_budget(mirror_pct: float, meets: bool) -> None:
+    by_scale = {1: (GAINS, units(mirror_pct, r2={count: 0.05 for count in mismatch.R2_COUNTS if count != 4}))}
+    if meets:
+        chosen = mismatch.choose(by_scale, COUNTS)
+        assert chosen.sigma_pct == pytest.approx(math.hypot(0.5, mirror_pct))
+    else:
+        with pytest.raises(MismatchError, match="least 3.01% at scale 1"):
+            mismatch.choose(by_scale, COUNTS)
+
+
+# the reference's p term is x sigma sqrt(1 + 1/ratio)/Vden: 0.78 * 2 mV * 1.118/75 mV = 2.326%
+def test_the_reference_term_by_hand() -> None:
+    found = {s.name: s for s in mismatch.sources(GAINS, units(1.0, reference=0.002), COUNTS, 4)}
+    assert found["reference, p"].sigma_pct == pytest.approx(2.3257, abs=1e-3)
+    assert found["R2"].sigma_pct == pytest.approx(0.5)
+    assert found["output mirrors"].sigma_pct == pytest.approx(1.0)
+    assert "no mismatch" in found["Rb"].devices and found["Rb"].sigma_pct == 0
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_the_least_scale_that_meets_in_either_order(order: tuple[int, int]) -> None:
+    sizes = {1: units(2.0, reference=0.002), 2: units(2.0, reference=0.0002)}
+    assert mismatch.choose({scale: (GAINS, sizes[scale]) for scale in order}, COUNTS).scale == 2
+    sizes = {1: units(1.0, reference=0.0002), 2: units(1.0, reference=0.00002)}
+    assert mismatch.choose({scale: (GAINS, sizes[scale]) for scale in order}, COUNTS).scale == 1
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_none_meets_names_the_least_in_either_order(order: tuple[int, int]) -> None:
+    sizes = {1: units(2.9, reference=0.004), 2: units(2.9, reference=0.001)}
+    with pytest.raises(MismatchError, match="at scale 2"):
+        mismatch.choose({scale: (GAINS, sizes[scale]) for scale in order}, COUNTS)
+    sizes = {1: units(2.9, reference=0.001), 2: units(2.9, reference=0.004)}
+    with pytest.raises(MismatchError, match="at scale 1"):
+        mismatch.choose({scale: (GAINS, sizes[scale]) for scale in order}, COUNTS)
+
+
+# R2's share is a third of 3%: 1% of Leq
+@pytest.mark.parametrize("r2_4, segments", [(0.0198, 4), (0.0202, 6)])
+def test_the_fewest_r2_segments_just_inside_their_share(r2_4: float, segments: int) -> None:
+    chosen = mismatch.choose({1: (GAINS, units(1.0, r2={4: r2_4, 6: 0.0244}))}, COUNTS)
+    assert chosen.r2_segments == segments
+
+
+def test_more_r2_segments_where_the_fewest_miss_the_sum() -> None:
+    # at 4 segments R2 reads 0.9% and the sum 3.03%; at 16 it reads 0.45% and the sum 2.93%
+    sizes = units(2.893, r2={4: 0.018, 6: 0.05, 8: 0.05, 12: 0.05, 16: 0.018})
+    chosen = mismatch.choose({1: (GAINS, sizes)}, COUNTS)
+    assert chosen.r2_segments == 16
+
+
+def test_no_r2_count_holds_its_share() -> None:
+    with pytest.raises(MismatchError, match="R2 segments"):
+        mismatch.choose({1: (GAINS, units(1.0, r2={count: 0.05 for count in mismatch.R2_COUNTS}))}, COUNTS)
+
+
+def test_the_kits_coefficients(kit: Kit) -> None:
+    # 5.856 mV um over the square root of 15 by 3 um
+    assert kit.pelgrom["pfet"].sigma(15, 3) == pytest.approx(5.856e-3 / math.sqrt(45))
+    # the nfet's shape at 5 by 1 um: (0.064 + 0.992)(0.049 + 0.965)(0.0112 + 0.999)
+    assert kit.pelgrom["nfet"].sigma(5, 1) == pytest.approx(3.356e-3 / math.sqrt(5) * 1.056 * 1.014 * 1.0102, rel=1e-4)
+    assert kit.pelgrom["r2"].sigma(0.35, 7.674) == pytest.approx(0.0464 / math.sqrt(0.35 * 7.674))
+    assert "rb" not in kit.pelgrom
+
+
+GLOBALS = """+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 ;  Pmos VT
++ sw_mm_sky130_fd_pr__res_xhigh_po = 4.640e-02 ;  2K
+"""
+FETS = """.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
++ delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}
+.ends
+"""
+RESISTORS = """.subckt  sky130_fd_pr__res_generic_nd t1 t2 b mult=1
+r0 t1 t2 rndiff w = {w} l = {l}
+.ends
+"""
+
+
+def test_parse_pelgrom() -> None:
+    found = parse_pelgrom(GLOBALS, FETS, RESISTORS, "kit")
+    assert found["nfet"].coefficient == 3.356e-3
+    assert found["nfet"].shape == pytest.approx((0.064, 0.992, 0.245, 0.965, 0.056, 0.999))
+
+
+@pytest.mark.parametrize(
+    "globals_text, fets, resistors",
+    [
+        (GLOBALS.replace("pfet_01v8 =", "pfet_01v8_x ="), FETS, RESISTORS),
+        (GLOBALS, FETS.replace("0.035*7/w", "0.035*7/nf"), RESISTORS),
+        (GLOBALS, FETS.replace("nfet_01v8 ", "nfet_01v8_lvt "), RESISTORS),
+        (GLOBALS, FETS, RESISTORS.replace("w = {w}", "w = {w*(1+MC_MM_SWITCH*AGAUSS(0,1,1))}")),
+        ("", "", ""),
+    ],
+)
+def test_parse_pelgrom_fails_on_a_missing_or_changed_model(globals_text: str, fets: str, resistors: str) -> None:
+    with pytest.raises(KitError):
+        parse_pelgrom(globals_text, fets, resistors, "kit")

@@ -69,7 +69,7 @@ The study is closed on the delay budget (design review DR22): candidate B was si
 
 `gyrator characterise` (make characterise) simulates the cell at every corner, one ngspice run a corner and two at a time. Each deck holds the cell twice. The open copy holds ZN at the design's Z level with a source and drives R2 into a source at REF, and gives gm (DC step of INP), Rz (DC step of Z), the delay of the transconductor (phase of the z- current at 1 MHz), beta and the buffer's delay (W over Z at 10 kHz and 1 MHz), and Rw (current into W at 10 kHz, R2 taken out). Beta is read with R2 on W, and its divider R2/(R2 + Rw) is taken out. The grounded copy has R2 in res_xhigh_po_0p35 and C2 in cap_mim_m3_1, fed by a current source with no DC part. It gives the DC levels, the supply current and the port admittance, to which Y = 1/Rp + 1/(Rs + jwL) is fitted from 10 kHz to 2 MHz. The tail gates and the buffer's source gate come from replica devices with ideal currents, in the bench only. The supply current is that of the fbvdba alone with its z+ half off.
 
-The table below is from `gyrator characterise build/design/grounded_inductor.json` on 2026-12-25 (ngspice-45), on the design with 1 um p cascodes, CY and CX. In that run R2 was one 0.675 um segment of res_xhigh_po_0p35 and C2 a cap_mim_m3_1 42.83 um square; the benches now take both as the design draws them, R2 as four segments in parallel (doc/grounded_inductor.md). The grounded copy holds IN to REF through a teraohm, which gives its operating point a DC path at IN (design review G4). The delay is that of transconductor and buffer together, and the limit is Leq/(6 R2) with the fitted Leq.
+The table below is from `gyrator characterise build/design/grounded_inductor.json` on 2026-12-25 (ngspice-45), on the design with 1 um p cascodes, CY and CX. In that run R2 was one 0.675 um segment of res_xhigh_po_0p35 and C2 a cap_mim_m3_1 42.83 um square; the benches now take both as the design draws them, R2 as segments in parallel (doc/grounded_inductor.md). The grounded copy holds IN to REF through a teraohm, which gives its operating point a DC path at IN (design review G4). The delay is that of transconductor and buffer together, and the limit is Leq/(6 R2) with the fitted Leq.
 
 | corner | code | gm (uS) | Rz (Mohm) | Rz C2 (us) | gm Rz | Rw (ohm) | beta | delay (ns) | limit (ns) | Leq (uH) | Req (kohm) | IN (V) | Z (V) | W (V) | IDD (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

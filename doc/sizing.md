@@ -6,7 +6,7 @@
     .venv/bin/gyrator compare                              # the transconductor against ngspice (make compare)
     .venv/bin/gyrator characterise                         # the fbvdba at every corner (make characterise, doc/fbvdba.md)
 
-The gm reference and the code mirrors are sized after the fbvdba and then run in ngspice at every corner, and the fbvdba's budgets are checked again with their currents and levels (doc/gm_reference.md). R2 is drawn as four res_xhigh_po_0p35 segments in parallel and C2 as one square cap_mim_m3_1, their sizes taken from a calibration run of two sizes of each at tt. The segment count is not sized for mismatch yet (sizing:target in signoff/pending). The block that these parts make up is described in doc/grounded_inductor.md. An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
+The gm reference and the code mirrors are sized after the fbvdba and then run in ngspice at every corner, and the fbvdba's budgets are checked again with their currents and levels (doc/gm_reference.md). R2 is drawn as equal res_xhigh_po_0p35 segments in parallel and C2 as one square cap_mim_m3_1, their sizes taken from a calibration run of two sizes of each at tt. The count of R2's segments and the size of the devices that set the tail current follow from the mismatch budget (Mismatch). The block that these parts make up is described in doc/grounded_inductor.md. An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
 
 ## Circuit
 
@@ -117,6 +117,23 @@ The excess delay of the transconductor is the mean of its two paths to z-: the B
 | Leq at the middle code | within 25% of the target's Leq at each of the 11 corners, with nominal passives and the bias run's own currents; the passive corners are reported beside it |
 
 The binding swing of W is the port amplitude times R2/(w Leq), at the sine frequency for the middle code and at the wake frequency for every code. The shunt device may leave saturation at the low peak, because the loop raises its gate until it sinks the current. The W and Z ranges at the thd point (100 mV at the sine frequency, middle code) are printed beside the budgets and never stop the tool. Where the peak port current there exceeds the buffer's quiescent current, the report says so with both currents.
+
+## Mismatch
+
+The sigma of Leq at the middle code must be at most 3% over the 40 fixed-seed samples at tt. The kit's mismatch of the fets is a threshold shift only, sw_mm_vth0 over the square root of the device's area (times a shape of W and L for the nfet), and that of res_xhigh_po is sw_mm over the square root of the body's area. The tool reads these coefficients from the kit's model files and adds the sources of the sigma as squares, each a threshold sigma times its sensitivity from the tables at tt.
+
+| source | sensitivity of ln Leq to one device's threshold |
+|---|---|
+| R2 | one segment's sigma over the square root of the count, as a share |
+| reference, P1 and P2 | x/Vden, Vden = I2 Rb (1 + eta) + 1/(gm/ID)2 - 1/(gm/ID)1 |
+| reference, N1 and N2 | x (gm/ID)n/((gm/ID)1 Vden), and for N2 also x (gm/ID)n through the tail line |
+| tail line and tails | x (gm/ID) of the device |
+| Rb | x I2 Rb/Vden times Rb's sigma, which the kit does not model (miss:rb_mismatch_model) |
+| output mirrors | half of x(mirror) (gm/ID) of each mirror device, z- half only |
+
+x is d ln gm/d ln I of the pair (0.78), x(mirror) that of the mirror device (0.79 for the n mirror, 0.67 for the p mirror), and eta is P2's gmbs/gm. The tool then takes the least scale from 1 to 4, and at it the fewest R2 segments from 4 to 16, whose sum holds 3%, with R2 alone held to a third of it. At scale s the reference's devices, the tail line's copies, the tails and the W buffer's source are drawn at s times the width and length of their unit in s fingers, so every copy keeps its density and its length. A target that no scale meets is refused with the least sum.
+
+`gyrator spread` holds the tool's sigma against that of the 40 samples of a signoff run (spec/values.csv) within 35%, and make check runs it after signoff.
 
 ## Default design
 
