@@ -96,7 +96,10 @@ def vcp_diode(design: Design) -> Size:
 def rows(design: Design) -> dict[str, Row]:
     ref, mirrors, stage = design.reference, design.mirrors, design.output_stage
     pdummy, ndummy = Unit(None, "VDD", "VDD", "VDD"), Unit(None, "VSS", "VSS", "VSS")
-    ncopy = interleaved(named("TAILN", mirrors.tail_copies, "VBW", "NG", "VSS"), named("VCPN", mirrors.vcp_copies, "VCP", "NG", "VSS"))
+    # the n copies take two rows, each with half of the tail copies centred among half of the VCP copies
+    tails, vcps = named("TAILN", mirrors.tail_copies, "VBW", "NG", "VSS"), named("VCPN", mirrors.vcp_copies, "VCP", "NG", "VSS")
+    tail_half, vcp_half = (mirrors.tail_copies + 1) // 2, (mirrors.vcp_copies + 1) // 2
+    ncopies = [interleaved(vcps[:vcp_half], tails[:tail_half]), interleaved(vcps[vcp_half:], tails[tail_half:])]
     pcopy = interleaved(named("VCNP", mirrors.vcn_copies, "VCN", "PG", "VDD"), [Unit("TAILP", "VBW", "VBW", "VDD")])
     tail = design.transconductor.tail
     if (tail.w_nm, tail.l_nm, tail.nf) != (ref.pfet.w_nm, ref.pfet.l_nm, ref.pfet.nf):
@@ -107,7 +110,8 @@ def rows(design: Design) -> dict[str, Row]:
     # the columns share their inner nodes, so each place of the stack is `columns` devices in parallel
     p_stack = [Unit(f"{u.name}{chr(ord('A') + k)}", u.drain, u.gate, u.source) for u in reversed(chain("SP", mirrors.vcp_stack, "QP", "VDD", "VCP")) for k in range(columns)]
     return {
-        "ncopy": Row("nfet", ref.nfet.w_nm, ref.nfet.l_nm, ref.nfet.nf, [ndummy, *ncopy, ndummy]),
+        "ncopy": Row("nfet", ref.nfet.w_nm, ref.nfet.l_nm, ref.nfet.nf, [ndummy, *ncopies[0], ndummy]),
+        "ncopy_b": Row("nfet", ref.nfet.w_nm, ref.nfet.l_nm, ref.nfet.nf, [ndummy, *ncopies[1], ndummy]),
         "vcn_diode": Row("nfet", stage.ncascode.w_nm, stage.ncascode.l_nm, stage.ncascode.nf, [ndummy, Unit("VCND", "VCN", "VCN", "QN"), ndummy]),
         "vcn_stack": Row("nfet", stack.w_nm, stack.l_nm, stack.nf, [ndummy, *chain("SN", mirrors.vcn_stack, "QN", "VSS", "VCN"), ndummy]),
         "logic_n": Row("nfet", ref.switch_n.w_nm, ref.switch_n.l_nm, ref.switch_n.nf, [ndummy, *logic_n(), ndummy]),
