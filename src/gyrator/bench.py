@@ -18,9 +18,12 @@ STEP_Z_V = 10e-3
 def replica(kit: Kit, name: str, size: Size, units: int, current_a: float, drain_v: float, gate: str) -> list[str]:
     """A p replica that carries current_a with its drain held at drain_v by a loop on its gate.
     A diode replica would sit at a VSD near VSG and carry more than the devices it biases."""
+    # without the capacitor the loop of gain 100 through the gate-drain capacitance of a long replica
+    # cut the transient's step to 1e-21 s; at DC it changes nothing
     return [
         f"X{name} r{name} {gate} vdd vdd {kit.device('pfet')} w={um(units * size.w_nm)} l={um(size.l_nm)} nf={units * size.nf}",
         f"I{name} r{name} 0 {current_a:g}",
+        f"C{name} r{name} 0 100p",
         f"V{name} h{name} 0 {drain_v:.6f}",
         f"E{name} {gate} 0 r{name} h{name} 100",
     ]

@@ -42,12 +42,16 @@ def rows(design: Design) -> dict[str, Row | ResRow]:
     wide = [Unit(f"P2{chr(ord('A') + k)}", "NG", "PG", "RS") for k in range(ref.ratio)]
     # KICK couples SU to VDD, so that a supply that rises with EN already high still fires the leg
     pair = [pdummy, *wide[:half], Unit("P1", "PG", "PG", "VDD"), *wide[half:], pdummy, Unit("KICK", "VDD", "SU", "VDD"), pdummy]
-    mirror = [ndummy, Unit("N1A", "PG", "NG", "VSS"), Unit("N2A", "NG", "NG", "VSS"), Unit("N2B", "NG", "NG", "VSS"), Unit("N1B", "PG", "NG", "VSS"), ndummy]
+    # K shares the mirror's long unit, whose threshold sits below NG at every corner; a switch-sized K
+    # was 0.1 V short of turning on at ss and fs at -40 C once the mirror grew to 6 um
+    mirror = [
+        ndummy, Unit("N1A", "PG", "NG", "VSS"), Unit("N2A", "NG", "NG", "VSS"), Unit("N2B", "NG", "NG", "VSS"), Unit("N1B", "PG", "NG", "VSS"),
+        ndummy, Unit("K", "SU", "NG", "VSS"), ndummy,
+    ]
     switches_n = [
         ndummy,
         Unit("SE", "PG", "EN", "SX"),
         Unit("ST", "SX", "SU", "NG"),
-        Unit("K", "SU", "NG", "VSS"),
         Unit("OFFN", "NG", "ENB", "VSS"),
         Unit("INVN", "ENB", "EN", "VSS"),
         ndummy,
@@ -73,8 +77,8 @@ def build(kit: Kit, design: Design) -> CellView:
     drawn = rows(design)
     _, rb_above, rb_below = rb_chain(design.reference.rb_segments)
     tracks = {
-        "mirror": Tracks(["VSS", "PG", "NG"], ["NG", "VSS"]),
-        "switch_n": Tracks(["VSS", "PG", "SX", "SU", "NG", "ENB"], ["EN", "SU", "NG", "ENB", "VSS"]),
+        "mirror": Tracks(["VSS", "PG", "NG", "SU"], ["NG", "VSS"]),
+        "switch_n": Tracks(["VSS", "PG", "SX", "NG", "ENB"], ["EN", "SU", "ENB", "VSS"]),
         "rb": Tracks(rb_above, rb_below),
         "pair": Tracks(["VDD", "RS", "NG", "PG"], ["PG", "SU", "VDD"]),
         "switch_p": Tracks(["VDD", "SU", "PG", "ENB"], ["EN", "VDD"]),
