@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). K1 to K9 are those of the review of the block at schematic level, its benches and the c2_halved fault (one reviewer who had no part in it, 2026-12-25, working cases with signoff sim and ngspice). M1 to M5 are those of the review of the sizing for mismatch (one reviewer who had no part in it, 2026-12-26, working cases in ngspice with one device's threshold stepped at a time), and M6 and M7 were found while it was built. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). K1 to K9 are those of the review of the block at schematic level, its benches and the c2_halved fault (one reviewer who had no part in it, 2026-12-25, working cases with signoff sim and ngspice). M1 to M5 are those of the review of the sizing for mismatch (one reviewer who had no part in it, 2026-12-26, working cases in ngspice with one device's threshold stepped at a time), and M6 to M9 were found while it was built. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
 
 Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
 
@@ -434,6 +434,16 @@ Severity is high where the case makes a row of the specification fail or a check
      - medium
      - The W buffer's source is scaled with the tails.
      - The bias run of ``gyrator size`` (22.9 uA at tt).
+   * - M8
+     - With the tails at 3 um, the replica that sets the tail gates in the characterisation's decks (a p device whose drain a voltage-controlled source of gain 100 holds at the tool's level) cut the transient's step to 1e-21 s: 0.5 us of the pair's THD run took 6 minutes and stopped, where it had taken 5 s with 1 um tails.
+     - high
+     - A 100 pF capacitor on the replica's drain gives that loop its dominant pole; the DC point is unchanged.
+     - ``make characterise`` on two cores, timed in the README's stage times.
+   * - M9
+     - With the n mirror at 15 by 6 um, NG sits 23 mV lower, and the start-up's K (1 by 0.5 um, gate on NG) was more than 0.1 V below its threshold at ss_cold and fs_cold, so SU had no DC path with EN high there.
+     - medium
+     - K is drawn in the n mirror's own unit beyond a dummy, whose threshold is lower at the longer length.
+     - ``gyrator characterise`` (DC paths at every corner) and ``gyrator characterise-bias`` (start-up at every corner).
 
 Second review of the plan
 -------------------------

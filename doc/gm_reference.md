@@ -8,7 +8,7 @@ In gm_reference the diode P1 is a pair finger (5 um by 1 um) drawn at three time
 
 in the square law. P1 runs at the current density of a pair device, and a slice's pair device is two such fingers, so the gm of one slice is near 2/Rb at every corner. Rb is n+ diffusion (res_generic_nd), whose temperature coefficient of about +1.4e-3 per K works against the -2.5e-3 per K of R2 in Leq = R2 C2 / gm.
 
-While EN is low, OFFP holds PG at VDD, OFFN holds NG at VSS and CHARGE charges the start-up node SU to VDD. When EN rises, SE and ST pull current from the diode P1 into the diode N2 until NG rises far enough for K to discharge SU. SU then has no path to VDD, so the start-up leg draws no current once the reference runs. KICK, a p device used as a capacitor from VDD to SU, lifts SU with the supply, so that a supply that rises with EN already high fires the leg too. A reference that stops while EN and VDD stay high is not restarted (miss:startup_dropout).
+While EN is low, OFFP holds PG at VDD, OFFN holds NG at VSS and CHARGE charges the start-up node SU to VDD. When EN rises, SE and ST pull current from the diode P1 into the diode N2 until NG rises far enough for K to discharge SU. SU then has no path to VDD, so the start-up leg draws no current once the reference runs. K is drawn in the n mirror's long unit, whose threshold stays below NG at every corner. KICK, a p device used as a capacitor from VDD to SU, lifts SU with the supply, so that a supply that rises with EN already high fires the leg too. A reference that stops while EN and VDD stay high is not restarted (miss:startup_dropout).
 
 In bias_mirrors four n copies of NG feed TAILP, one tail unit, which sets the tail line VBW at the tails' current density (7.5 uA in a tail of two fingers). A transmission gate passes VBW to the tail gate of each slice that is on, and a p device pulls the gate of each slice that is off to VDD. CODE = c turns on c + 1 slices. VBW also biases the W buffer's source device, which is drawn as a whole number of tails for that reason. VCN and VCP come from self-cascodes: a diode of one finger of the cascode over a stack of 8 um devices that share its gate. The stack sits in triode and lifts the diode's source about one saturation voltage, which leaves the Z stage's mirror devices that much above their rails. VCP starts from VDD at wake and drives the gates of the p cascodes, so its generator is four such columns in parallel.
 
@@ -82,61 +82,61 @@ With the cells' own currents and levels, every budget of the fbvdba still holds 
 
 ## Layout
 
-Each matched group is one row in its own guard ring, and the groups are stacked: in gm_reference the n mirror (N1 N2 N2 N1), the start-up and power-down devices, Rb, the p pair (P2 P2 P1 P2 P2, with KICK beyond a dummy) and the p switches. Rb's 12 segments stand side by side, joined at alternate ends by metal-2 tracks, with a dummy segment tied to VSS at each end inside a p+ tap ring on VSS. In bias_mirrors the rows are the n copies in two rows (each with two tail copies centred among four VCP copies), the VCN diode, the VCN stack, the n logic, the p copies (centred on TAILP), the VCP diode, the VCP stack and the p logic. Every row has a dummy on its rail at each end. Source, drain and segment-top tracks run above each row and gate and segment-bottom tracks below it in metal 2, and metal-3 risers join a net's tracks across rows. Pins are metal 2 at the right-hand end of a track.
+Each matched group is one row in its own guard ring, and the groups are stacked: in gm_reference the n mirror (N1 N2 N2 N1, with K beyond a dummy), the start-up and power-down devices, Rb, the p pair (P2 P2 P1 P2 P2, with KICK beyond a dummy) and the p switches. Rb's 12 segments stand side by side, joined at alternate ends by metal-2 tracks, with a dummy segment tied to VSS at each end inside a p+ tap ring on VSS. In bias_mirrors the rows are the n copies in two rows (each with two tail copies centred among four VCP copies), the VCN diode, the VCN stack, the n logic, the p copies (centred on TAILP), the VCP diode, the VCP stack and the p logic. Every row has a dummy on its rail at each end. Source, drain and segment-top tracks run above each row and gate and segment-bottom tracks below it in metal 2, and metal-3 risers join a net's tracks across rows. Pins are metal 2 at the right-hand end of a track.
 
 The groups and their rings are written beside each GDS (build/gds/CELL.groups.json), and `make guard-rings` runs the project's own check (checks/guard_ring.py, KLayout Python) on every drawn cell. It finds the transistors and diffusion resistors of each group in its box, and requires a closed tap ring around them of the right kind (p+ tap outside the n-well for NMOS and Rb, n+ tap in the n-well for PMOS) on the right net. It fails on a device outside every group, on a missing or unreadable file, and on a group it cannot find.
 
-The run of `signoff run signoff/grounded_inductor.toml` on the tree of commit a493fee (2026-12-26), with the current-setting devices at three times a pair finger, gave the following for the two cells, and both planted faults of this part were caught there (guard_ring_deleted by the guard-ring check, bias_rail_short by lvs of bias_mirrors).
+The run of `signoff run signoff/grounded_inductor.toml` on the tree of commit 4b72d24 (2026-12-26), with the current-setting devices at three times a pair finger, gave the following for the two cells, and both planted faults of this part were caught there (guard_ring_deleted by the guard-ring check, bias_rail_short by lvs of bias_mirrors).
 
 | check | gm_reference | bias_mirrors |
 |---|---|---|
 | drc (KLayout and Magic) | pass | pass |
 | lvs | pass, 32 devices and 5 ports | pass, 76 devices and 16 ports |
-| pex | pass, 932.2 fF of wiring | pass, 3133.8 fF of wiring |
-| lef | pass, 118.07 um by 76.845 um, 5 pins | pass, 156.87 um by 118.955 um, 16 pins |
-| area | 9073.1 um2 (1493.7 um2 at a scale of 1) | 18660 um2 (9693.8 um2 at a scale of 1) |
+| pex | pass, 1184.9 fF of wiring | pass, 3133.8 fF of wiring |
+| lef | pass, 156.87 um by 76.385 um, 5 pins | pass, 156.87 um by 118.955 um, 16 pins |
+| area | 11983 um2 (1493.7 um2 at a scale of 1) | 18660 um2 (9693.8 um2 at a scale of 1) |
 
 ## Characterisation
 
-`gyrator characterise-bias` (make characterise-bias) runs both cells in ngspice at every corner with their real loads: the transconductor core on the slice gates (inputs at REF, outputs held at the tool's levels), a z- output stage on VCN and VCP, and the W buffer's source device on VBW. At each code it takes the reference current, Rb, the tail current and the gm of one slice (the z- current at 1 kHz, the B side through ZN less the A side through YN, over the number of slices on) with EN high, and the supply current of the two cells with EN low. A transient from the EN-low operating point then raises EN at the middle code. The start-up time is the time after the edge from which the reference current stays within 5% of its final value, and each line's settling time the time from which it stays within 10 mV of its level. A second copy of gm_reference has EN tied to its own supply, which ramps from zero over 10 us. The figures below come from that command on 2026-12-26, on the design of commit f7100ff (the current-setting devices at three times a pair finger).
+`gyrator characterise-bias` (make characterise-bias) runs both cells in ngspice at every corner with their real loads: the transconductor core on the slice gates (inputs at REF, outputs held at the tool's levels), a z- output stage on VCN and VCP, and the W buffer's source device on VBW. At each code it takes the reference current, Rb, the tail current and the gm of one slice (the z- current at 1 kHz, the B side through ZN less the A side through YN, over the number of slices on) with EN high, and the supply current of the two cells with EN low. A transient from the EN-low operating point then raises EN at the middle code. The start-up time is the time after the edge from which the reference current stays within 5% of its final value, and each line's settling time the time from which it stays within 10 mV of its level. A second copy of gm_reference has EN tied to its own supply, which ramps from zero over 10 us. The figures below come from that command on 2026-12-26, on the tree of commit 4b72d24 (the current-setting devices at three times a pair finger).
 
 | corner | Iref (uA) | Rb (kohm) | tail (uA) | gm a slice, codes 0 to 3 (uS) | gm Rb/2 | start-up (ns) | off, codes 0 to 3 (nA) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.914 | 37.15 | 7.534 | 52.62 / 52.54 / 52.46 / 52.39 | 0.976 | 1294 | 0.130 / 0.129 / 0.130 / 0.129 |
-| tt_cold | 1.657 | 33.72 | 6.498 | 55.91 / 56.03 / 56.07 / 56.07 | 0.945 | 286 | 0.120 / 0.118 / 0.120 / 0.118 |
-| tt_hot | 2.051 | 40.30 | 8.097 | 49.47 / 49.29 / 49.16 / 49.04 | 0.993 | 1364 | 0.761 / 0.758 / 0.762 / 0.762 |
-| ss_cold | 1.740 | 32.30 | 6.816 | 57.50 / 57.65 / 57.70 / 57.71 | 0.931 | 1896 | 0.120 / 0.118 / 0.120 / 0.118 |
-| ss_hot | 2.154 | 38.60 | 8.498 | 50.94 / 50.77 / 50.64 / 50.52 | 0.980 | 1354 | 0.686 / 0.684 / 0.687 / 0.686 |
-| ff_cold | 1.576 | 35.29 | 6.185 | 54.26 / 54.35 / 54.38 / 54.38 | 0.959 | 1135 | 0.120 / 0.118 / 0.120 / 0.118 |
-| ff_hot | 1.950 | 42.17 | 7.703 | 47.95 / 47.76 / 47.63 / 47.52 | 1.007 | 1381 | 0.869 / 0.865 / 0.871 / 0.871 |
-| sf_cold | 1.655 | 33.72 | 6.473 | 55.56 / 55.67 / 55.70 / 55.70 | 0.939 | 1246 | 0.120 / 0.118 / 0.120 / 0.118 |
-| sf_hot | 2.052 | 40.30 | 8.086 | 49.32 / 49.13 / 49.00 / 48.89 | 0.990 | 1361 | 0.976 / 0.972 / 0.978 / 0.981 |
-| fs_cold | 1.659 | 33.72 | 6.519 | 56.22 / 56.35 / 56.40 / 56.40 | 0.950 | 925 | 0.120 / 0.118 / 0.120 / 0.118 |
-| fs_hot | 2.051 | 40.30 | 8.107 | 49.61 / 49.43 / 49.30 / 49.18 | 0.996 | 1370 | 0.647 / 0.645 / 0.648 / 0.646 |
+| tt | 1.914 | 37.15 | 7.534 | 52.62 / 52.54 / 52.46 / 52.39 | 0.976 | 548 | 0.131 / 0.129 / 0.131 / 0.129 |
+| tt_cold | 1.657 | 33.72 | 6.498 | 55.91 / 56.03 / 56.07 / 56.07 | 0.945 | 1542 | 0.120 / 0.118 / 0.120 / 0.118 |
+| tt_hot | 2.051 | 40.30 | 8.097 | 49.47 / 49.29 / 49.16 / 49.04 | 0.993 | 1048 | 0.774 / 0.771 / 0.775 / 0.774 |
+| ss_cold | 1.740 | 32.30 | 6.816 | 57.50 / 57.65 / 57.70 / 57.71 | 0.931 | 1782 | 0.120 / 0.118 / 0.120 / 0.118 |
+| ss_hot | 2.154 | 38.60 | 8.498 | 50.94 / 50.77 / 50.64 / 50.52 | 0.980 | 854 | 0.696 / 0.693 / 0.696 / 0.695 |
+| ff_cold | 1.576 | 35.29 | 6.185 | 54.26 / 54.35 / 54.38 / 54.38 | 0.959 | 1249 | 0.120 / 0.118 / 0.120 / 0.118 |
+| ff_hot | 1.950 | 42.17 | 7.703 | 47.95 / 47.76 / 47.63 / 47.52 | 1.007 | 1180 | 0.886 / 0.882 / 0.887 / 0.888 |
+| sf_cold | 1.655 | 33.72 | 6.473 | 55.56 / 55.67 / 55.70 / 55.70 | 0.939 | 1626 | 0.120 / 0.118 / 0.120 / 0.118 |
+| sf_hot | 2.052 | 40.30 | 8.086 | 49.32 / 49.13 / 49.00 / 48.89 | 0.990 | 1077 | 0.998 / 0.994 / 1.000 / 1.002 |
+| fs_cold | 1.659 | 33.72 | 6.519 | 56.22 / 56.35 / 56.40 / 56.40 | 0.950 | 1481 | 0.120 / 0.118 / 0.120 / 0.118 |
+| fs_hot | 2.051 | 40.30 | 8.107 | 49.61 / 49.43 / 49.30 / 49.18 | 0.996 | 1012 | 0.654 / 0.652 / 0.655 / 0.653 |
 
 | corner | VCP (V) | VCP settled (ns) | VCN (V) | VCN settled (ns) | VBW (V) | VBW settled (ns) | start-up on the ramp (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.326 | 1342 | 1.027 | 1424 | 0.640 | 982 | 0 |
-| tt_cold | 0.304 | 710 | 0.964 | 342 | 0.557 | 838 | 110 |
-| tt_hot | 0.358 | 1470 | 1.079 | 1586 | 0.717 | 1090 | 0 |
-| ss_cold | 0.282 | 1886 | 0.992 | 1928 | 0.543 | 1490 | 490 |
-| ss_hot | 0.331 | 1472 | 1.113 | 1586 | 0.700 | 1096 | 0 |
-| ff_cold | 0.326 | 1089 | 0.937 | 1129 | 0.572 | 657 | 0 |
-| ff_hot | 0.384 | 1475 | 1.044 | 1593 | 0.733 | 1093 | 0 |
-| sf_cold | 0.264 | 1226 | 0.936 | 1262 | 0.519 | 966 | 170 |
-| sf_hot | 0.317 | 1469 | 1.050 | 1581 | 0.678 | 1083 | 0 |
-| fs_cold | 0.343 | 547 | 0.993 | 933 | 0.595 | 745 | 0 |
-| fs_hot | 0.399 | 1472 | 1.108 | 1592 | 0.755 | 1098 | 0 |
+| tt | 0.326 | 570 | 1.027 | 650 | 0.640 | 518 | 0 |
+| tt_cold | 0.304 | 1514 | 0.964 | 1558 | 0.557 | 1100 | 150 |
+| tt_hot | 0.358 | 1162 | 1.079 | 1280 | 0.717 | 754 | 0 |
+| ss_cold | 0.282 | 1770 | 0.992 | 1812 | 0.543 | 1350 | 250 |
+| ss_hot | 0.331 | 978 | 1.113 | 1096 | 0.700 | 414 | 0 |
+| ff_cold | 0.326 | 1203 | 0.937 | 1249 | 0.572 | 883 | 50 |
+| ff_hot | 0.384 | 1280 | 1.044 | 1402 | 0.733 | 870 | 0 |
+| sf_cold | 0.264 | 1600 | 0.936 | 1638 | 0.519 | 1178 | 190 |
+| sf_hot | 0.317 | 1193 | 1.050 | 1309 | 0.678 | 779 | 0 |
+| fs_cold | 0.343 | 1451 | 0.993 | 1501 | 0.595 | 1045 | 130 |
+| fs_hot | 0.399 | 1120 | 1.108 | 1244 | 0.755 | 718 | 0 |
 
-The reference starts at every corner, the slowest in 1.90 us at ss_cold, and the copy on the ramping supply starts within 0.49 us of the end of its ramp. VCN is the slowest line, settled 0.34 to 1.93 us after EN (ss_cold), and VCP 0.55 to 1.89 us, inside the 2 us of the wake-up row but with almost nothing left for the loop. At a scale of 1 the reference started in 0.10 to 0.30 us and VCP settled in 0.24 to 0.41 us. The scale multiplies the gate capacitance on PG and NG by nine at the same currents, and with it the reference's own settling time (miss:wake_headroom). The largest supply current with EN low is 0.981 nA (sf_hot, code 3), against the block's 200 nA. gm of a slice follows 1/Rb over temperature, and gm Rb/2 stays between 0.93 and 1.01 at every corner and code.
+The reference starts at every corner, the slowest in 1.78 us at ss_cold, and the copy on the ramping supply starts within 0.25 us of the end of its ramp. VCN is the slowest line, settled 0.65 to 1.81 us after EN (ss_cold), and VCP 0.57 to 1.77 us, inside the 2 us of the wake-up row but with almost nothing left for the loop. At a scale of 1 the reference started in 0.10 to 0.30 us and VCP settled in 0.24 to 0.41 us. The scale multiplies the gate capacitance on PG and NG by nine at the same currents, and with it the reference's own settling time (miss:wake_headroom). The largest supply current with EN low is 1.002 nA (sf_hot, code 3), against the block's 200 nA. gm of a slice follows 1/Rb over temperature, and gm Rb/2 stays between 0.93 and 1.01 at every corner and code.
 
 Four checks hold the figures against a hand calculation or the tool, and the command fails when one is past its bound, when the reference does not start in either run, or when a line takes longer than the wake-up time:
 
 | figure | against | bound | worst in the run above |
 |---|---|---|---|
 | gm of a slice times Rb over 2 | the square law, 1 | 15% | -7.2% at ss_cold, code 0 |
-| supply current with EN low at ff_hot | the tool's summed off current | 40% | +10.5% at code 3 |
+| supply current with EN low at ff_hot | the tool's summed off current | 40% | +10.1% at code 3 |
 | gm of a slice at the middle code | the tool's gm at the tail current, VCN and VCP read in the same bench, which is how the sizing computes Leq with the cells' own bias | 10% | -1.4% at tt_hot, ss_hot and ff_hot |
-| VCP settling after EN | the p cascodes' gate charge from VDD to VCP over the generator's current, C (VDD - VCP) / I, with C from the tables | 50% | +590 to +2603%, a listed miss (below) |
+| VCP settling after EN | the p cascodes' gate charge from VDD to VCP over the generator's current, C (VDD - VCP) / I, with C from the tables | 50% | +783 to +2143%, a listed miss (below) |
 
-The law reads low at -40 C, where the pair and P1 sit nearer weak inversion than the square law assumes. Since the p cascodes became 1 um long (design review DR17), their gate charge is a fifteenth of what it was, and VCP settles in 6.9 to 27 times the slew time with the current-setting devices at scale 3 (4.3 to 5.2 times at scale 1). The settling is then set by the generator's own output conductance and the load, which the law leaves out, so the check fails at every corner. It is printed as failing and stands as miss:vcp_settling_law in signoff/pending, and it does not stop the command.
+The law reads low at -40 C, where the pair and P1 sit nearer weak inversion than the square law assumes. Since the p cascodes became 1 um long (design review DR17), their gate charge is a fifteenth of what it was, and VCP settles in 8.8 to 22 times the slew time with the current-setting devices at scale 3 (4.3 to 5.2 times at scale 1). The settling is then set by the generator's own output conductance and the load, which the law leaves out, so the check fails at every corner. It is printed as failing and stands as miss:vcp_settling_law in signoff/pending, and it does not stop the command.

@@ -31,7 +31,7 @@ From `gyrator size targets/grounded_inductor.toml` (make) on 2026-12-26. The tar
 | tail | 7.5 uA a slice, in two units of 15 by 3 um (three 5 um fingers); each slice also carries 7.5 uA in its z- branch |
 | W buffer | 22.5 uA |
 | reference | 1.875 uA a branch aimed at, P1 and P2 in 15 by 3 um units and N1 and N2 in 15 by 6 um units; the bias run reads 1.91 uA, and 18.9 uA for the reference and its mirrors together, at tt |
-| drawn cells | transconductor 105.7 by 39.2 um, gm_reference 118.1 by 76.8 um, bias_mirrors 156.9 by 119.0 um (31875 um2 together) |
+| drawn cells | transconductor 105.7 by 39.2 um, gm_reference 156.9 by 76.4 um, bias_mirrors 156.9 by 119.0 um (34785 um2 together) |
 
 gm at tt from the tool, each code: 53.1, 105.3, 157.1 and 208.6 uS.
 
@@ -49,21 +49,21 @@ The sizing's sources of the sigma of Leq at the middle code (doc/sizing.md, Mism
 
 ## Results
 
-The table is from `signoff run signoff/grounded_inductor.toml` on 2026-12-26 on eight cores, on the tree committed as a493fee, taken from its spec/values.csv. Every row ran on the schematic, because the block has no layout yet. Resistors and capacitors were typical in every run.
+The table is from `signoff run signoff/grounded_inductor.toml` on 2026-12-26 on eight cores, on the tree committed as 4b72d24, taken from its spec/values.csv. Every row ran on the schematic, because the block has no layout yet. Resistors and capacitors were typical in every run.
 
 | corner | leq_mid (uH) | leq_ratio | leq_band (MHz) | idd (uA) | ioff (nA) | req (kohm, stretch) |
 |---|---|---|---|---|---|---|
-| tt | 203.1 | 3.923 | 7.56 | 101.1 | 0.21 | 5.17 |
+| tt | 203.0 | 3.923 | 7.57 | 101.1 | 0.21 | 5.17 |
 | tt_cold | 190.9 | 3.940 | 7.65 | 86.9 | 0.19 | 5.19 |
-| tt_hot | 216.4 | 3.913 | 7.40 | 109.0 | 0.85 | 5.16 |
+| tt_hot | 216.4 | 3.913 | 7.40 | 109.0 | 0.86 | 5.16 |
 | ss_cold | 185.3 | 3.944 | 7.80 | 91.1 | 0.19 | 5.18 |
-| ss_hot | 209.7 | 3.914 | 7.53 | 114.4 | 0.77 | 5.16 |
-| ff_cold | 197.2 | 3.936 | 7.50 | 82.7 | 0.19 | 5.19 |
-| ff_hot | 223.8 | 3.910 | 7.28 | 103.7 | 0.96 | 5.17 |
+| ss_hot | 209.7 | 3.914 | 7.53 | 114.4 | 0.78 | 5.16 |
+| ff_cold | 197.2 | 3.947 | 7.50 | 82.7 | 0.19 | 5.19 |
+| ff_hot | 223.8 | 3.910 | 7.28 | 103.7 | 0.97 | 5.17 |
 | sf_cold | 192.2 | 3.937 | 7.62 | 86.7 | 0.19 | 5.19 |
-| sf_hot | 217.2 | 3.911 | 7.38 | 109.0 | 1.06 | 5.16 |
+| sf_hot | 217.2 | 3.911 | 7.38 | 109.0 | 1.09 | 5.16 |
 | fs_cold | 189.8 | 3.943 | 7.68 | 87.0 | 0.19 | 5.19 |
-| fs_hot | 215.6 | 3.914 | 7.42 | 108.9 | 0.73 | 5.16 |
+| fs_hot | 215.6 | 3.914 | 7.42 | 108.9 | 0.74 | 5.16 |
 | limit | 150 to 250 | at least 3.5 | at least 2 | at most 150 | at most 200 | 8 to 12 |
 | least margin | 26.2 (ff_hot) | 0.410 (ff_hot) | 5.28 (ff_hot) | 35.6 (ss_hot) | 198.9 (sf_hot) | missed by 2.84 (ss_hot) |
 
@@ -77,7 +77,7 @@ The same sum, taken on the design before and during the change, against the 40 s
 | at twice a pair finger | 12 | 3.21 | 2.94 |
 | at three times a pair finger | 12 | 2.64 | 2.43 |
 
-A one-off regression on the first design, with the same seeds, had split its variance into the reference current and its copy into the tails (0.75), R2 (0.22) and each output mirror (0.04 to 0.05). The output mirrors are now the largest source, and they are sized by the search for the delay and the loops, not for mismatch. Rb is n+ diffusion, for which the kit models no mismatch, so its share reads zero both in the sizing and in the samples (miss:rb_mismatch_model). Drawing the current-setting devices three times wider and longer at the same currents puts nine times the gate capacitance on PG and NG, and the reference now starts in up to 1.90 us (miss:wake_headroom, doc/gm_reference.md).
+A one-off regression on the first design, with the same seeds, had split its variance into the reference current and its copy into the tails (0.75), R2 (0.22) and each output mirror (0.04 to 0.05). The output mirrors are now the largest source, and they are sized by the search for the delay and the loops, not for mismatch. Rb is n+ diffusion, for which the kit models no mismatch, so its share reads zero both in the sizing and in the samples (miss:rb_mismatch_model). Drawing the current-setting devices three times wider and longer at the same currents puts nine times the gate capacitance on PG and NG, and the reference now starts in up to 1.78 us (miss:wake_headroom, doc/gm_reference.md).
 
 Req misses its stretch row because the sizing took R2 = 4.7 kohm, the largest value at which every budget, the loop margins among them, holds with its design factor (doc/sizing.md). Leq rises from cold to hot in the benches, while the tool predicts the opposite, because ngspice leaves out the temperature coefficient of res_xhigh_po's body (miss:r2_tc_ngspice). The rows wake, leq_methods, mc_wake, thd and noise have no bench yet.
 
@@ -89,13 +89,13 @@ The fault c2_halved, C2 drawn at half its area by a patch on the view writer, is
 
 ## Checks against the tool
 
-`gyrator characterise` runs benches/ac.sp and benches/dc.sp on the same netlists at tt, and dc again at ff and 85 C. It holds the fitted Leq against (R2 + Rw)(C2 + Cz)/(gm beta) with the fbvdba's own figures from its characterisation, the supply current against the tool's branch currents with the bias run's currents, and the off current against the tool's summed leakage of the two bias cells. From `gyrator characterise --corners tt` on 2026-12-25:
+`gyrator characterise` runs benches/ac.sp and benches/dc.sp on the same netlists at tt, and dc again at ff and 85 C. It holds the fitted Leq against (R2 + Rw)(C2 + Cz)/(gm beta) with the fbvdba's own figures from its characterisation, the supply current against the tool's branch currents with the bias run's currents, and the off current against the tool's summed leakage of the two bias cells. From `gyrator characterise --corners tt,ss_cold,fs_cold` on 2026-12-26, on the tree of commit 4b72d24:
 
 | figure | corner | bench | tool or hand law | error | bound |
 |---|---|---|---|---|---|
-| Leq, middle code | tt | 204.8 uH | 204.1 uH | +0.3% | 10% |
-| supply current, top code | tt | 101.0 uA | 101.9 uA | -0.9% | 10% |
-| off current, largest code | ff_hot | 0.874 nA | 0.705 nA | +24.1% | 40% |
+| Leq, middle code | tt | 203.0 uH | 204.1 uH | -0.5% | 10% |
+| supply current, top code | tt | 101.1 uA | 102.0 uA | -0.9% | 10% |
+| off current, largest code | ff_hot | 0.973 nA | 0.811 nA | +19.9% | 40% |
 
 The off current of the bench holds the fbvdba's devices as well, which the tool's sum leaves out.
 
