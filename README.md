@@ -13,20 +13,20 @@ The gm/ID tables of nfet_01v8, pfet_01v8 and their lvt variants at every corner 
 
 ## Stage times
 
-`.ci/run` on a clean clone of commit 57f1d5a, with an empty HOME on two cores (taskset -c 0,1), 2026-12-25, took 1672 s in all. `make check` prints the time of each of its stages.
+`.ci/run` on a clean clone of commit 752ad85, with an empty HOME on two cores (taskset -c 0,1), 2026-12-26, took 2263 s in all. `make check` prints the time of each of its stages.
 
 | stage | time (s) | budget of the plan (s) |
 |---|---|---|
-| make env | 31 | |
-| make tables | 221 | 300 |
-| make (sizing and views) | 240 | 180 |
-| crosscheck, compare, characterise, characterise-bias | 37, 23, 573, 80 | 480 |
-| guard rings, paper | 7, 2 | |
-| tests (430 passed, 4 expected failures) | 259 | 300 |
+| make env | 34 | |
+| make tables | 228 | 300 |
+| make (sizing and views) | 254 | 180 |
+| crosscheck, compare, characterise, characterise-bias | 49, 30, 989, 101 | 480 |
+| guard rings, paper | 8, 2 | |
+| tests (466 passed, 4 expected failures) | 313 | 300 |
 | typecheck | 8 | |
-| signoff run (spec 106 s, faults 83 s) | 189 | about 2100 |
+| signoff run (spec 144 s, faults 98 s) | 243 | about 2100 |
 
-On the schematic, one corner of benches/ac.sp takes 4.5 s and of benches/dc.sp 4.9 s on two cores, and the 40 mismatch samples of ac 77 s (doc/grounded_inductor.md). The sizing and the characterisations are over their budgets of the plan; the room kept for the extracted benches is what signoff leaves of the 60 minutes.
+On the schematic, one corner of benches/ac.sp takes 4.5 s and of benches/dc.sp 4.9 s on two cores, and the 40 mismatch samples of ac 77 s (doc/grounded_inductor.md). The sizing, the characterisations and the tests are over their budgets of the plan; the room kept for the extracted benches is what signoff leaves of the 60 minutes.
 
 ## Tools
 
