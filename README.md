@@ -26,7 +26,7 @@ The gm/ID tables of nfet_01v8, pfet_01v8 and their lvt variants at every corner 
 | typecheck | 8 | |
 | signoff run (spec 144 s, faults 98 s) | 243 | about 2100 |
 
-On the schematic, one corner of benches/ac.sp takes 4.5 s and of benches/dc.sp 4.9 s on two cores, and the 40 mismatch samples of ac 77 s (doc/grounded_inductor.md). The sizing, the characterisations and the tests are over their budgets of the plan; the room kept for the extracted benches is what signoff leaves of the 60 minutes.
+On the schematic, one corner of benches/ac.sp takes 4.9 s and of benches/dc.sp 4.0 s on two cores, and the 40 mismatch samples of ac 92 s (doc/grounded_inductor.md). The sizing, the characterisations and the tests are over their budgets of the plan; the room kept for the extracted benches is what signoff leaves of the 60 minutes.
 
 ## Tools
 

@@ -106,4 +106,4 @@ The off current of the bench holds the fbvdba's devices as well, which the tool'
 | benches/ac.sp | .op and .ac from 10 kHz to 20 MHz at each code, 1 A into IN | leq_mid_uh, leq_ratio, leq_band_mhz, req_kohm, rs_ohm, Leq of each code |
 | benches/dc.sp | .op at each code with EN high, and with EN low | idd_ua, ioff_na (each the largest over the codes), the DC levels of IN, Z and W at the middle code |
 
-The decks drive REF from build/benches/levels.sp, which `make views` writes from the design, and find their operating point by source stepping, because gmin stepping led some mismatch samples to a false operating point with IN near 1e7 V, where the body expression of res_xhigh_po turns negative (design review M6). Each writes its vectors into its run folder, and `gyrator post ac` or `gyrator post dc` reads them. The admittance is fitted from 10 kHz to 2 MHz to Y = 1/Rp + 1/(Rs + s L), and the 10% band edge is interpolated in log frequency between the two points around it. A figure that cannot be computed, or a sweep that ends short of 20 MHz, voids the run. With `signoff sim signoff/grounded_inductor.toml BENCH --corner tt --schematic` on two cores (taskset -c 0,1, 2026-12-25), one corner of ac takes 4.5 s and of dc 4.9 s, and the 40 samples of ac 77 s. Those times are of the design before the current-setting devices were scaled. The whole signoff run inside the `.ci/run` of commit 752ad85 on two cores took 243 s.
+The decks drive REF from build/benches/levels.sp, which `make views` writes from the design, and find their operating point by source stepping, because gmin stepping led some mismatch samples to a false operating point with IN near 1e7 V, where the body expression of res_xhigh_po turns negative (design review M6). Each writes its vectors into its run folder, and `gyrator post ac` or `gyrator post dc` reads them. The admittance is fitted from 10 kHz to 2 MHz to Y = 1/Rp + 1/(Rs + s L), and the 10% band edge is interpolated in log frequency between the two points around it. A figure that cannot be computed, or a sweep that ends short of 20 MHz, voids the run. With `signoff sim signoff/grounded_inductor.toml BENCH --corner tt --schematic` on two cores (taskset -c 0,1, 2026-12-26, on the tree of commit 6a88dbe), one corner of ac takes 4.9 s and of dc 4.0 s, and the 40 samples of ac 92 s. The whole signoff run inside the `.ci/run` of commit 752ad85 on two cores took 243 s.
