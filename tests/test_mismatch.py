@@ -1,7 +1,9 @@
 from __future__ import annotations
 
 import math
+from typing import Any
 
+import numpy as np
 import pytest
 
 from gyrator.kit import Kit, KitError
@@ -9,7 +11,7 @@ from gyrator.kit.sky130 import parse_pelgrom
 from gyrator.sizing import mismatch
 from gyrator.sizing.mismatch import Counts, Gains, MismatchError, Units
 
-GAINS = Gains(p1=14.0, n=20.0, tail=12.0, mirror=18.0, pmirror=12.0, mirror_x=0.8, pmirror_x=0.5, v_rb=0.07, vden=0.075, x=0.78)
+GAINS = Gains(p1=14.0, n=20.0, tail=12.0, mirror=18.0, pmirror=12.0, mirror_x=0.8, pmirror_x=0.5, rb_ohm=37e3, v_rb=0.07, vden=0.075, x=0.78)
 COUNTS = Counts(ratio=4, n_reference=2, tail_copies=4, tails=4, rb_segments=12)
 TINY = 1e-12
 
@@ -120,3 +122,19 @@ def test_parse_pelgrom() -> None:
 def test_parse_pelgrom_fails_on_a_missing_or_changed_model(globals_text: str, fets: str, resistors: str) -> None:
     with pytest.raises(KitError):
         parse_pelgrom(globals_text, fets, resistors, "kit")
+
+
+class Law:
+    """A table whose gm/ID goes as the current density to a given power."""
+
+    def __init__(self, slope: float) -> None:
+        self.slope = slope
+
+    def by_current(self, l_um: float, density: float, vds: float, vsb: float, page: int) -> Any:
+        return type("Points", (), {"gm_id": np.array([10.0 * density**self.slope])})()
+
+
+# gm goes as I to the power 1 + slope: 1 in weak inversion, 0.5 in the square law
+@pytest.mark.parametrize("slope, expected", [(0.0, 1.0), (-0.5, 0.5), (-0.25, 0.75)])
+def test_power_of_a_law(slope: float, expected: float) -> None:
+    assert mismatch.power(Law(slope), 1.0, 1.0, 0.4, 0.0, 0) == pytest.approx(expected, abs=1e-9)  # type: ignore[arg-type]

@@ -112,8 +112,7 @@ def command_size(args: argparse.Namespace) -> None:
         passive_found = passives.calibrate(kit, work)
         r2_ohm, c2_f = result.sizing.r2_ohm, result.sizing.c2_f
         lengths = {count: passives.sizes(passive_found, kit, r2_ohm, c2_f, count).r2_l_nm for count in mismatch.R2_COUNTS}
-        reference = bias.with_segment(rb_found, bias.sizes(found, result.sizing)[0], kit.grid_nm)
-        match = mismatch.matching(kit, found, result.sizing, lengths, reference.rb_l_nm)
+        match = mismatch.matching(kit, found, result.sizing, lengths, rb_found)
         reference, mirrors = bias.sizes(found, result.sizing, match.scale)
         reference = bias.with_segment(rb_found, reference, kit.grid_nm)
         drawn = passives.sizes(passive_found, kit, r2_ohm, c2_f, match.r2_segments)

@@ -126,18 +126,20 @@ def reference_loop(tables: Tables, reference: ReferenceSizes, iref_a: float, pag
     return gm2 / (1 + gm2 * (1 + float(p2.gmbs_gm[0])) * reference.rb_ohm) / gm1
 
 
-def sizes(tables: Tables, sizing: Sizing, scale: int = 1) -> tuple[ReferenceSizes, MirrorSizes]:
-    """The reference with Rb at tt (its segment length is set later from the model), and the mirror counts."""
+def tail_copies(sizing: Sizing) -> int:
+    """The tail line's n copies: its diode is one finger at the tails' density, and each copy carries half the reference current."""
     pair, tail = sizing.devices["pair"], sizing.devices["tail"]
-    tail_fingers = tail.total_w_um * 1000 / FINGER_NM
     if round(tail.l_um * 1000) != round(pair.l_um * 1000):
         raise SizingError("the tail line's diode is a pair finger, so the tail must have the pair's length")
-    current = reference_current(sizing)
-    # the tail line's diode is one finger at the tails' density; each n copy carries half the reference current
-    tail_copies = round(2 * sizing.tail_a / tail_fingers / current)
+    return round(2 * sizing.tail_a / (tail.total_w_um * 1000 / FINGER_NM) / reference_current(sizing))
+
+
+def sizes(tables: Tables, sizing: Sizing, scale: int = 1) -> tuple[ReferenceSizes, MirrorSizes]:
+    """The reference with Rb at tt (its segment length is set later from the model), and the mirror counts."""
+    copies = tail_copies(sizing)
     branches = tt_branches(tables, sizing, scale)
-    reference = ReferenceSizes(current, RATIO, branches.pfet, branches.nfet, round(solve_rb(branches), 1), RB_SEGMENTS, RB_W_NM, 0, 0.0, SWITCH_N, SWITCH_P)
-    return reference, MirrorSizes(tail_copies, VCP_COPIES * VCP_COLUMNS, VCN_COPIES, VCN_STACK, VCP_STACK, VCP_COLUMNS, STACK)
+    reference = ReferenceSizes(branches.current, RATIO, branches.pfet, branches.nfet, round(solve_rb(branches), 1), RB_SEGMENTS, RB_W_NM, 0, 0.0, SWITCH_N, SWITCH_P)
+    return reference, MirrorSizes(copies, VCP_COPIES * VCP_COLUMNS, VCN_COPIES, VCN_STACK, VCP_STACK, VCP_COLUMNS, STACK)
 
 
 # segment length

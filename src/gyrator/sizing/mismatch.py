@@ -15,7 +15,7 @@ import numpy as np
 from gyrator.design import MIDDLE_CODE, UNITS, Size
 from gyrator.gmid.lookup import Table, Tables
 from gyrator.kit import Kit
-from gyrator.sizing.bias import RATIO, RB_SEGMENTS, RB_W_NM, reference_units, sizes, solve_rb, tt_branches
+from gyrator.sizing.bias import RATIO, RB_SEGMENTS, RB_W_NM, reference_units, segment_length, solve_rb, tail_copies, tt_branches
 from gyrator.sizing.passives import R2_W_NM
 from gyrator.sizing.search import INPUTS, Device, Sizing, SizingError
 
@@ -41,7 +41,7 @@ def power(table: Table, l_um: float, density: float, vds: float, vsb: float, pag
 @dataclass(frozen=True)
 class Gains:
     """gm/ID of each device on the tail's path and of the output mirrors at tt, the mirrors' powers,
-    I2 Rb and Vden of the reference, and the pair's power x."""
+    Rb, I2 Rb and Vden of the reference, and the pair's power x."""
 
     p1: float
     n: float
@@ -50,6 +50,7 @@ class Gains:
     pmirror: float
     mirror_x: float
     pmirror_x: float
+    rb_ohm: float
     v_rb: float
     vden: float
     x: float
@@ -80,7 +81,7 @@ def gains(tables: Tables, sizing: Sizing, scale: int) -> Gains:
     return Gains(
         g1, float(n2.gm_id[0]), float(tail_point.gm_id[0]), float(n_mirror.gm_id[0]), float(p_mirror.gm_id[0]),
         power(nfet, mirror.l_um, branch / mirror.total_w_um, 0.4, 0.0, tt), power(pfet, pmirror.l_um, branch / pmirror.total_w_um, 0.4, 0.0, tt),
-        v_rb, vden, x,
+        rb, v_rb, vden, x,
     )
 
 
@@ -140,18 +141,21 @@ def sources(g: Gains, u: Units, counts: Counts, r2_segments: int) -> list[Source
     # N2 moves I2 through P1's diode and the tail line's copy both
     through = g.n / (g.p1 * g.vden)
     n_mirror, p_mirror = g.mirror_x * g.mirror * u.n_mirror, g.pmirror_x * g.pmirror * u.p_mirror
+    rb_devices = f"{counts.rb_segments} segments in series"
+    if u.rb is None:
+        rb_source = Source("Rb", rb_devices + ", no mismatch in the kit's model", 0.0)
+    else:
+        rb_source = Source("Rb", rb_devices, g.x * g.v_rb / g.vden * u.rb / math.sqrt(counts.rb_segments))
     found = [
         Source("R2", f"{r2_segments} segments in parallel", u.r2[r2_segments] / math.sqrt(r2_segments)),
         Source("reference, p", f"P1 against {counts.ratio} units of P2", g.x * u.p_reference * math.sqrt(1 + 1 / counts.ratio) / g.vden),
         Source("reference, n", "N1 against N2", g.x * u.n_reference * math.hypot(through, through + g.n) / math.sqrt(counts.n_reference)),
         Source("tail line, n", f"{counts.tail_copies} TAILN copies", g.x * g.n * u.n_reference / math.sqrt(counts.tail_copies)),
         Source("tail line, p", f"{counts.tails} tail units against TAILP", g.x * g.tail * u.p_tail * math.sqrt(1 + 1 / counts.tails)),
-        Source("Rb", f"{counts.rb_segments} segments in series", 0.0 if u.rb is None else g.x * g.v_rb / g.vden * u.rb / math.sqrt(counts.rb_segments)),
+        rb_source,
         # each output mirror's gain error moves gm by half of it: MZN and MYN on the n side, MPO on the p side
         Source("output mirrors", "MZN, MYN and MPO against their diodes", 0.5 * math.hypot(n_mirror, n_mirror, p_mirror) * math.sqrt(2 / UNITS)),
     ]
-    if u.rb is None:
-        found[5] = replace(found[5], devices=found[5].devices + ", no mismatch in the kit's model")
     return [replace(s, sigma_pct=100 * s.sigma_pct) for s in found]
 
 
@@ -190,9 +194,14 @@ def choose(by_scale: dict[int, tuple[Gains, Units]], counts: Counts) -> Matching
     )
 
 
-def matching(kit: Kit, tables: Tables, sizing: Sizing, r2_lengths: dict[int, int], rb_l_nm: int) -> Matching:
-    counts = Counts(RATIO, 2, sizes(tables, sizing)[1].tail_copies, UNITS * (MIDDLE_CODE + 1), RB_SEGMENTS)
-    by_scale = {scale: (gains(tables, sizing, scale), units(kit, sizing, scale, r2_lengths, rb_l_nm)) for scale in SCALES}
+def matching(kit: Kit, tables: Tables, sizing: Sizing, r2_lengths: dict[int, int], rb_found: dict[str, float]) -> Matching:
+    """rb_found is the segment calibration that gives each scale's Rb its segment length."""
+    counts = Counts(RATIO, 2, tail_copies(sizing), UNITS * (MIDDLE_CODE + 1), RB_SEGMENTS)
+    by_scale = {}
+    for scale in SCALES:
+        found = gains(tables, sizing, scale)
+        rb_l_nm = segment_length(rb_found, found.rb_ohm, RB_SEGMENTS, kit.grid_nm)
+        by_scale[scale] = (found, units(kit, sizing, scale, r2_lengths, rb_l_nm))
     return choose(by_scale, counts)
 
 

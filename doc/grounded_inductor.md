@@ -69,7 +69,7 @@ The table is from `signoff run signoff/grounded_inductor.toml` on 2026-12-26 on 
 
 Under mismatch (mc_leq_mid, 40 fixed-seed samples at tt), Leq at the middle code runs from 195.1 uH (sample 10) to 216.7 uH (sample 19), every sample inside the row's window, with a mean of 203.0 uH and a sigma of 2.42% of the mean. The row mc_leq_mid_sigma of signoff/grounded_inductor.toml holds that sigma to the sizing's budget of 3%. `gyrator spread` reads the sizing's 2.64% as 9.3% above the samples, within its bound of 35%.
 
-The same sum, taken on the design before and during the change, against the 40 samples of `signoff sim signoff/grounded_inductor.toml ac --corner tt --schematic --samples 40` on 2026-12-26 (the second and third on netlists edited by hand to the scale and count given):
+The same sum at three designs, from the sizing's own functions (sizing.mismatch.gains, units and sources) in a one-off script on the search's result of 2026-12-26, against the 40 samples of `signoff sim signoff/grounded_inductor.toml ac --corner tt --schematic --samples 40` on the same day (the second and third on netlists edited by hand to the scale and count given):
 
 | current-setting devices | R2 segments | sizing (%) | samples (%) |
 |---|---|---|---|

@@ -131,7 +131,7 @@ The sigma of Leq at the middle code must be at most 3% over the 40 fixed-seed sa
 | Rb | x I2 Rb/Vden times Rb's sigma, which the kit does not model (miss:rb_mismatch_model) |
 | output mirrors | half of x(mirror) (gm/ID) of each mirror device, z- half only |
 
-x is d ln gm/d ln I of the pair (0.78), x(mirror) that of the mirror device (0.79 for the n mirror, 0.67 for the p mirror), and eta is P2's gmbs/gm. The tool then takes the least scale from 1 to 4, and at it the fewest R2 segments from 4 to 16, whose sum holds 3%, with R2 alone held to a third of it. At scale s the reference's devices, the tail line's copies, the tails and the W buffer's source are drawn at s times the width and length of their unit in s fingers, so every copy keeps its density and its length. A target that no scale meets is refused with the least sum.
+x is d ln gm/d ln I of the pair, x(mirror) that of the mirror device, and eta is P2's gmbs/gm. For the default design at tt they are 0.78, 0.79 for the n mirror and 0.67 for the p mirror (`gyrator size` of 2026-12-26). The tool then takes the least scale from 1 to 4, and at it the fewest R2 segments from 4 to 16, whose sum holds 3%, with R2 alone held to a third of it. At scale s the reference's devices, the tail line's copies, the tails and the W buffer's source are drawn at s times the width and length of their unit in s fingers, so every copy keeps its density and its length. A target that no scale meets is refused with the least sum.
 
 `gyrator spread` holds the tool's sigma against that of the 40 samples of a signoff run (spec/values.csv) within 35%, and make check runs it after signoff. For the default target `gyrator size` on 2026-12-26 took a scale of 3 and 12 segments, a sum of 2.64% of which the output mirrors give 1.92%, and the samples of the signoff run read 2.42% (doc/grounded_inductor.md gives the sources and the same sum against the samples at scales 1 and 2).
 
