@@ -163,13 +163,28 @@ def test_decoder_turns_on_one_more_slice_than_the_code(kit: Kit, design: Design,
 
 
 @pytest.mark.parametrize("code", [0, 3])
-def test_en_low_turns_every_slice_off_and_holds_z(kit: Kit, design: Design, code: int) -> None:
+def test_en_low_turns_every_slice_off_and_holds_z_and_w(kit: Kit, design: Design, code: int) -> None:
     cell = bias_mirrors.build(kit, design).subckt
     code1, code0 = bias.code_bits(code)
     fixed = {"VDD": HIGH, "VSS": LOW, "EN": LOW, "CODE1": code1, "CODE0": code0, "REF": 0.265}
     found = switch_level(cell, kit, fixed)
     assert [found.get(net) for net in bias_mirrors.SLICE_GATES] == [HIGH] * 4
-    assert (found.get("VBW"), found.get("VCN"), found.get("VCP"), found.get("Z")) == (HIGH, LOW, HIGH, 0.265)
+    assert (found.get("VBW"), found.get("VCN"), found.get("VCP"), found.get("Z"), found.get("W")) == (HIGH, LOW, HIGH, HIGH, 0.265)
+    assert (found.get("HW"), found.get("HZ")) == (HIGH, LOW)
+
+
+@pytest.mark.parametrize(
+    ("su", "cb", "vcp", "held"),
+    [(HIGH, HIGH, LOW, True), (LOW, LOW, LOW, True), (LOW, HIGH, HIGH, True), (LOW, HIGH, LOW, False)],
+)
+def test_holds_last_until_the_reference_runs_and_both_lines_are_near(
+    kit: Kit, design: Design, su: float, cb: float, vcp: float, held: bool
+) -> None:
+    cell = bias_mirrors.build(kit, design).subckt
+    fixed = {"VDD": HIGH, "VSS": LOW, "EN": HIGH, "CODE1": LOW, "CODE0": LOW, "REF": 0.265, "SU": su, "CB": cb, "VCP": vcp}
+    found = switch_level(cell, kit, fixed)
+    assert (found.get("HW"), found.get("HZ")) == ((HIGH, HIGH) if held else (LOW, LOW))
+    assert (found.get("W") == 0.265) == held
 
 
 def test_en_low_levels_of_the_tool_agree_with_the_switches(kit: Kit, design: Design) -> None:
@@ -183,10 +198,11 @@ def test_en_low_levels_of_the_tool_agree_with_the_switches(kit: Kit, design: Des
                 assert levels[cell.name][net] == pytest.approx(value), f"{cell.name} {net} at code {code}"
 
 
-def test_reference_of_another_length_is_refused(design: Design) -> None:
+def test_tail_line_is_drawn_at_the_tails_own_size(design: Design) -> None:
     odd = replace(design, transconductor=replace(design.transconductor, tail=replace(design.transconductor.tail, l_nm=2000)))
-    with pytest.raises(ValueError, match="tail must have their size"):
-        bias_mirrors.rows(odd)
+    row = bias_mirrors.rows(odd)["tail_line"]
+    assert (row.w, row.l, row.nf) == (odd.transconductor.tail.w_nm, 2000, odd.transconductor.tail.nf)
+    assert [unit.name for unit in row.units if unit.name] == ["TAILP", "CBP"]
 
 
 def test_r2_card_by_hand(kit: Kit) -> None:

@@ -71,7 +71,9 @@ class BufferSizes:
 class ReferenceSizes:
     """The constant-gm reference: a diode of one pair finger against `ratio` of them with Rb in their
     sources, over an n mirror, with Rb as equal segments of n+ diffusion. rb_off_a is the junction
-    current of every segment to the substrate with EN low at ff and 85 C, from the bias run."""
+    current of every segment to the substrate with EN low at ff and 85 C, from the bias run.
+    unit_n is the n unit at a pair finger's scale, for the devices whose current sets no part of Leq,
+    and keeper is the long pfet that holds the start-up node up while NG is low."""
 
     current_a: float
     ratio: int
@@ -84,13 +86,17 @@ class ReferenceSizes:
     rb_off_a: float
     switch_n: Size
     switch_p: Size
+    unit_n: Size
+    keeper: Size
 
 
 @dataclass(frozen=True)
 class MirrorSizes:
-    """Copies of the reference: units of the reference's nfet into the tail line and the VCP
-    generator, units of its pfet into the VCN generator, and the self-cascode stacks. The VCP
-    generator is vcp_columns diodes and stacks side by side."""
+    """Copies of the reference: units of its nfet into the tail line, units of its pfet into the VCN
+    generator and a local diode NL, units at a pair finger's scale from NL into the VCP generator, and
+    the self-cascode stacks. The VCP generator is vcp_columns diodes and stacks side by side.
+    precharge is the diode and switch that bring Z down to one follower VGS above REF while the bias
+    lines settle."""
 
     tail_copies: int
     vcp_copies: int
@@ -99,6 +105,7 @@ class MirrorSizes:
     vcp_stack: int
     vcp_columns: int
     stack: Size
+    precharge: Size
 
 
 @dataclass(frozen=True)
@@ -225,11 +232,16 @@ def from_dict(data: Any, source: str) -> Design:
         rb_off_a=_field(part, "rb_off_a", float, where),
         switch_n=_size(_field(part, "switch_n", dict, where), f"{where}.switch_n"),
         switch_p=_size(_field(part, "switch_p", dict, where), f"{where}.switch_p"),
+        unit_n=_size(_field(part, "unit_n", dict, where), f"{where}.unit_n"),
+        keeper=_size(_field(part, "keeper", dict, where), f"{where}.keeper"),
     )
     part = _field(data, "mirrors", dict, source)
     where = f"{source}: mirrors"
     counts = {key: _field(part, key, int, where) for key in ("tail_copies", "vcp_copies", "vcn_copies", "vcn_stack", "vcp_stack", "vcp_columns")}
-    mirrors = MirrorSizes(**counts, stack=_size(_field(part, "stack", dict, where), f"{where}.stack"))
+    mirrors = MirrorSizes(
+        **counts, stack=_size(_field(part, "stack", dict, where), f"{where}.stack"),
+        precharge=_size(_field(part, "precharge", dict, where), f"{where}.precharge"),
+    )
     part = _field(data, "passives", dict, source)
     passives = PassiveSizes(*(_field(part, key, int, f"{source}: passives") for key in ("r2_segments", "r2_w_nm", "r2_l_nm", "c2_side_nm")))
     levels = tuple(_bias(entry, f"{source}: bias") for entry in _field(data, "bias", list, source))

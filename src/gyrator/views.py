@@ -28,11 +28,11 @@ def at_origin(layout: Layout) -> Layout:
 
 OUTPUTS = {
     transconductor.NAME: {"ZP", "ZN", "YP", "YN"},
-    gm_reference.NAME: {"PG", "NG"},
+    gm_reference.NAME: {"PG", "NG", "SU"},
     bias_mirrors.NAME: {"VBW", "VCN", "VCP", *bias_mirrors.SLICE_GATES},
 }
-# bias_mirrors holds Z at REF while EN is low
-INOUTS = {"VDD", "VSS", "Z"}
+# bias_mirrors holds Z and W while the block is off or waking
+INOUTS = {"VDD", "VSS", "Z", "W"}
 
 
 def directions(cell: str, ports: list[str]) -> dict[str, str]:

@@ -1,11 +1,16 @@
 """Copies of the reference for the fbvdba: the tail line with its four slice switches, the W buffer's
-source line, and the two cascode gate levels, with the decoder of CODE1 and CODE0.
+source line, and the two cascode gate levels, with the decoder of CODE1 and CODE0, and the holds.
 
 CODE = c turns on c + 1 slices. A slice that is off has its tail gate pulled to VDD. VBW is the
 tail line itself, so the buffer's source runs at the tails' current density. VCN and VCP come
 from self-cascodes: a diode of the cascode's own finger over a stack of long devices that share
 its gate, which sets the mirror's drain about one saturation voltage above its rail. With EN low
-every line is pulled to the rail that turns its devices off, and Z is held at REF.
+every line is pulled to the rail that turns its devices off.
+
+The holds: with EN low, WHOLD ties W to REF and ZUP pulls Z to VDD. Z must stay a threshold above
+W, or X of the W buffer floats up and its shunt device draws from REF through WHOLD. After EN, W
+stays held and the diode PRE brings Z down to about one follower VGS above REF until the reference
+runs (SU low) and VBW and VCP are near their levels (CB high, VCP below the inverter's threshold).
 """
 
 from __future__ import annotations
@@ -20,7 +25,7 @@ from gyrator.netlist import Subckt
 
 NAME = "bias_mirrors"
 SLICE_GATES = [f"VB{k}" for k in range(1, SLICES + 1)]
-PORTS = ["EN", "CODE1", "CODE0", "PG", "NG", "REF", "Z", *SLICE_GATES, "VBW", "VCN", "VCP", "VDD", "VSS"]
+PORTS = ["EN", "CODE1", "CODE0", "PG", "NG", "SU", "REF", "Z", "W", *SLICE_GATES, "VBW", "VCN", "VCP", "VDD", "VSS"]
 
 # each slice's switch is on when its line is high; the complement drives the p side of the switch
 ON = ["EN", "O2", "O3", "O4"]
@@ -60,7 +65,22 @@ def logic_n() -> list[Unit]:
         Unit("O4N", "O4", "B4", "VSS"),
     ]
     units += [Unit(f"PASS{k + 1}N", "VBW", ON[k], SLICE_GATES[k]) for k in range(SLICES)]
-    units += [Unit("OFFCN", "VCN", "ENB", "VSS"), Unit("HOLD", "Z", "ENB", "REF")]
+    units += [Unit("OFFCN", "VCN", "ENB", "VSS")]
+    # hold = not (EN and SU low and VBW and VCP both near their levels)
+    units += [
+        Unit("SUBN", "SUB", "SU", "VSS"),
+        Unit("VOKN", "VOK", "VCP", "VSS"),
+        Unit("FARA", "FAR", "CB", "FX"),
+        Unit("FARB", "FX", "VOK", "VSS"),
+        Unit("NEARN", "NEAR", "FAR", "VSS"),
+        Unit("HWA", "HW", "EN", "HX1"),
+        Unit("HWB", "HX1", "SUB", "HX2"),
+        Unit("HWC", "HX2", "NEAR", "VSS"),
+        Unit("HWBN", "HWB", "HW", "VSS"),
+        Unit("HZA", "HZ", "ENB", "VSS"),
+        Unit("HZB", "HZ", "HWB", "VSS"),
+        Unit("WHOLD", "W", "HW", "REF"),
+    ]
     return units
 
 
@@ -84,6 +104,20 @@ def logic_p() -> list[Unit]:
     units += [Unit(f"PASS{k + 1}P", "VBW", ON_BAR[k], SLICE_GATES[k]) for k in range(SLICES)]
     units += [Unit(f"UP{k + 1}", SLICE_GATES[k], ON[k], "VDD") for k in range(SLICES)]
     units += [Unit("OFFT", "VBW", "EN", "VDD"), Unit("OFFCP", "VCP", "EN", "VDD")]
+    units += [
+        Unit("SUBP", "SUB", "SU", "VDD"),
+        Unit("VOKP", "VOK", "VCP", "VDD"),
+        Unit("FARP", "FAR", "CB", "VDD"),
+        Unit("FARQ", "FAR", "VOK", "VDD"),
+        Unit("NEARP", "NEAR", "FAR", "VDD"),
+        Unit("HWP", "HW", "EN", "VDD"),
+        Unit("HWQ", "HW", "SUB", "VDD"),
+        Unit("HWR", "HW", "NEAR", "VDD"),
+        Unit("HWBP", "HWB", "HW", "VDD"),
+        Unit("HZP", "HZX", "ENB", "VDD"),
+        Unit("HZQ", "HZ", "HWB", "HZX"),
+        Unit("ZUP", "Z", "EN", "VDD"),
+    ]
     return units
 
 
@@ -95,30 +129,33 @@ def vcp_diode(design: Design) -> Size:
 
 def rows(design: Design) -> dict[str, Row]:
     ref, mirrors, stage = design.reference, design.mirrors, design.output_stage
-    pdummy, ndummy = Unit(None, "VDD", "VDD", "VDD"), Unit(None, "VSS", "VSS", "VSS")
-    # the n copies take two rows, each with half of the tail copies centred among half of the VCP copies
-    tails, vcps = named("TAILN", mirrors.tail_copies, "VBW", "NG", "VSS"), named("VCPN", mirrors.vcp_copies, "VCP", "NG", "VSS")
-    tail_half, vcp_half = (mirrors.tail_copies + 1) // 2, (mirrors.vcp_copies + 1) // 2
-    ncopies = [interleaved(vcps[:vcp_half], tails[:tail_half]), interleaved(vcps[vcp_half:], tails[tail_half:])]
-    pcopy = interleaved(named("VCNP", mirrors.vcn_copies, "VCN", "PG", "VDD"), [Unit("TAILP", "VBW", "VBW", "VDD")])
     tail = design.transconductor.tail
-    if (tail.w_nm, tail.l_nm, tail.nf) != (ref.pfet.w_nm, ref.pfet.l_nm, ref.pfet.nf):
-        raise ValueError("the tail line's diode shares a row with the reference's pfet copies, so the tail must have their size")
+    pdummy, ndummy = Unit(None, "VDD", "VDD", "VDD"), Unit(None, "VSS", "VSS", "VSS")
+    tails = named("TAILN", mirrors.tail_copies, "VBW", "NG", "VSS")
+    # the VCP generator's copies hang on NL, a local diode fed by one p copy of PG, which keeps their
+    # gate off NG; CBN sinks one unit from CB, and CBP, a tail unit on VBW, outruns it once VBW is near
+    vcps = named("VCPN", mirrors.vcp_copies, "VCP", "NL", "VSS")
+    local = [Unit("NLA", "NL", "NL", "VSS"), Unit("CBN", "CB", "NL", "VSS"), Unit("NLB", "NL", "NL", "VSS")]
+    pcopy = interleaved(named("VCNP", mirrors.vcn_copies, "VCN", "PG", "VDD"), [Unit("VCPP", "NL", "PG", "VDD")])
     diode_p = vcp_diode(design)
     stack = mirrors.stack
     columns = mirrors.vcp_columns
     # the columns share their inner nodes, so each place of the stack is `columns` devices in parallel
     p_stack = [Unit(f"{u.name}{chr(ord('A') + k)}", u.drain, u.gate, u.source) for u in reversed(chain("SP", mirrors.vcp_stack, "QP", "VDD", "VCP")) for k in range(columns)]
+    precharge = mirrors.precharge
     return {
-        "ncopy": Row("nfet", ref.nfet.w_nm, ref.nfet.l_nm, ref.nfet.nf, [ndummy, *ncopies[0], ndummy]),
-        "ncopy_b": Row("nfet", ref.nfet.w_nm, ref.nfet.l_nm, ref.nfet.nf, [ndummy, *ncopies[1], ndummy]),
+        "ncopy": Row("nfet", ref.nfet.w_nm, ref.nfet.l_nm, ref.nfet.nf, [ndummy, *tails, ndummy]),
+        "ncopy_local": Row("nfet", ref.unit_n.w_nm, ref.unit_n.l_nm, ref.unit_n.nf, [ndummy, *interleaved(vcps, local), ndummy]),
         "vcn_diode": Row("nfet", stage.ncascode.w_nm, stage.ncascode.l_nm, stage.ncascode.nf, [ndummy, Unit("VCND", "VCN", "VCN", "QN"), ndummy]),
         "vcn_stack": Row("nfet", stack.w_nm, stack.l_nm, stack.nf, [ndummy, *chain("SN", mirrors.vcn_stack, "QN", "VSS", "VCN"), ndummy]),
         "logic_n": Row("nfet", ref.switch_n.w_nm, ref.switch_n.l_nm, ref.switch_n.nf, [ndummy, *logic_n(), ndummy]),
+        "precharge": Row("nfet", precharge.w_nm, precharge.l_nm, precharge.nf, [ndummy, Unit("PRE", "Z", "Z", "ZS"), Unit("PRES", "ZS", "HZ", "REF"), ndummy]),
         "pcopy": Row("pfet", ref.pfet.w_nm, ref.pfet.l_nm, ref.pfet.nf, [pdummy, *pcopy, pdummy]),
+        "tail_line": Row("pfet", tail.w_nm, tail.l_nm, tail.nf, [pdummy, Unit("TAILP", "VBW", "VBW", "VDD"), Unit("CBP", "CB", "VBW", "VDD"), pdummy]),
         "vcp_diode": Row("pfet", diode_p.w_nm, diode_p.l_nm, diode_p.nf, [pdummy, *named("VCPD", columns, "VCP", "VCP", "QP"), pdummy]),
         "vcp_stack": Row("pfet", stack.w_nm, stack.l_nm, stack.nf, [pdummy, *p_stack, pdummy]),
         "logic_p": Row("pfet", ref.switch_p.w_nm, ref.switch_p.l_nm, ref.switch_p.nf, [pdummy, *logic_p(), pdummy]),
+        "keeper": Row("pfet", ref.keeper.w_nm, ref.keeper.l_nm, ref.keeper.nf, [pdummy, Unit("CBK", "CB", "NG", "VDD"), pdummy]),
     }
 
 

@@ -23,10 +23,10 @@ def build(kit: Kit, design: Design) -> Subckt:
     gates = [f"VB{k}" for k in range(1, SLICES + 1)]
     top = Subckt(NAME, list(PORTS))
     top.instances += [
-        Instance("REFERENCE", gm_reference.NAME, ("EN", "PG", "NG", "VDD", "VSS")),
+        Instance("REFERENCE", gm_reference.NAME, ("EN", "PG", "NG", "SU", "VDD", "VSS")),
         Instance(
             "BIAS", bias_mirrors.NAME,
-            ("EN", "CODE1", "CODE0", "PG", "NG", "REF", "Z", *gates, "VBW", "VCN", "VCP", "VDD", "VSS"),
+            ("EN", "CODE1", "CODE0", "PG", "NG", "SU", "REF", "Z", "W", *gates, "VBW", "VCN", "VCP", "VDD", "VSS"),
         ),
         Instance(
             "CELL", fbvdba.NAME,

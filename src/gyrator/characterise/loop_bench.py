@@ -59,16 +59,16 @@ def line_of(prefix: str, name: str) -> str:
     return name if prefix == "x" else f"{prefix}_{name}"
 
 
-def biased(kit: Kit, design: Design, prefix: str, z: str) -> list[Part]:
+def biased(kit: Kit, design: Design, prefix: str, z: str, w: str) -> list[Part]:
     def net(name: str) -> str:
         return line_of(prefix, name)
 
     gates = [net(f"vb{k}") for k in range(1, SLICES + 1)]
-    found = flatten([gm_reference.build(kit, design).subckt], gm_reference.NAME, f"{prefix}ref", ["en", net("pg"), net("ng"), "vdd", "0"])
+    found = flatten([gm_reference.build(kit, design).subckt], gm_reference.NAME, f"{prefix}ref", ["en", net("pg"), net("ng"), net("su"), "vdd", "0"])
     lines = [net(name) for name in ("vbw", "vcn", "vcp")]
     found += flatten(
         [bias_mirrors.build(kit, design).subckt], bias_mirrors.NAME, f"{prefix}bias",
-        ["en", "c1", "c0", net("pg"), net("ng"), "ref", z, *gates, *lines, "vdd", "0"],
+        ["en", "c1", "c0", net("pg"), net("ng"), net("su"), "ref", z, w, *gates, *lines, "vdd", "0"],
     )
     return found
 
@@ -82,7 +82,7 @@ def fbvdba_on(kit: Kit, design: Design, prefix: str, name: str, inp: str, z: str
 
 
 def block(kit: Kit, design: Design, open_copy: bool) -> list[Part]:
-    found = biased(kit, design, "x", "z") + fbvdba_on(kit, design, "x", "x1", "in", "z", "w")
+    found = biased(kit, design, "x", "z", "w") + fbvdba_on(kit, design, "x", "x1", "in", "z", "w")
     found += [
         *grounded_inductor.r2(kit, design.passives, "r2", "w", "in_r", "0"),
         grounded_inductor.c2(kit, design.passives, "c2", "z", "0"),
@@ -95,7 +95,7 @@ def block(kit: Kit, design: Design, open_copy: bool) -> list[Part]:
     found = regated(found, "xref_mp2", "pg", "reference_x")
     if not open_copy:
         return found
-    found += biased(kit, design, "o", "o_z") + fbvdba_on(kit, design, "o", "x2", "ref", "o_z", "o_w")
+    found += biased(kit, design, "o", "o_z", "o_w") + fbvdba_on(kit, design, "o", "x2", "ref", "o_z", "o_w")
     found += [*grounded_inductor.r2(kit, design.passives, "r2o", "o_w", "ref", "0"), Element("Cwo", ("o_w", "0"), f"{WIRING_W_F:g}")]
     found = regated(found, "x2_stagen_mpd", "x2_yn", "diode_x")
     return regated(found, "x2_buffern_ms", "x2_buffern_x", "buffer_x")

@@ -32,6 +32,10 @@ RATIO = 4
 NFET = Size(FINGER_NM, 2000, 1)
 SWITCH_N = Size(1000, 500, 1)
 SWITCH_P = Size(1000, 500, 1)
+# the start-up node's keeper and the ready comparison's pull-up: far weaker than one n unit at NG,
+# so that K holds the node low once the reference runs (W of 1 um, because the pfet's bin below it
+# fails the model check at long L)
+KEEPER = Size(1000, 20000, 1)
 STACK = Size(FINGER_NM, 8000, 1)
 RB_SEGMENTS = 12
 RB_W_NM = 1000
@@ -138,8 +142,13 @@ def sizes(tables: Tables, sizing: Sizing, scale: int = 1) -> tuple[ReferenceSize
     """The reference with Rb at tt (its segment length is set later from the model), and the mirror counts."""
     copies = tail_copies(sizing)
     branches = tt_branches(tables, sizing, scale)
-    reference = ReferenceSizes(branches.current, RATIO, branches.pfet, branches.nfet, round(solve_rb(branches), 1), RB_SEGMENTS, RB_W_NM, 0, 0.0, SWITCH_N, SWITCH_P)
-    return reference, MirrorSizes(copies, VCP_COPIES * VCP_COLUMNS, VCN_COPIES, VCN_STACK, VCP_STACK, VCP_COLUMNS, STACK)
+    reference = ReferenceSizes(
+        branches.current, RATIO, branches.pfet, branches.nfet, round(solve_rb(branches), 1), RB_SEGMENTS, RB_W_NM, 0, 0.0,
+        SWITCH_N, SWITCH_P, NFET, KEEPER,
+    )
+    follower = sizing.devices["follower"].unit
+    precharge = Size(follower.w_nm // follower.nf, follower.l_nm, 1)
+    return reference, MirrorSizes(copies, VCP_COPIES * VCP_COLUMNS, VCN_COPIES, VCN_STACK, VCP_STACK, VCP_COLUMNS, STACK, precharge)
 
 
 # segment length
@@ -302,8 +311,9 @@ def deck(kit: Kit, design: Design, lib: str, runs: list[tuple[Point, Loads]]) ->
         f"VTD td 0 {first.tail_drain}",
         f"VSD sd 0 {first.source_drain}",
         "VLOAD vload 0 1.8",
-        "XREF en pg ng vdd 0 gm_reference",
-        "XBIAS en c1 c0 pg ng ref z vb1 vb2 vb3 vb4 vbw vcn vcp vdd 0 bias_mirrors",
+        "XREF en pg ng su vdd 0 gm_reference",
+        "XBIAS en c1 c0 pg ng su ref z w vb1 vb2 vb3 vb4 vbw vcn vcp vdd 0 bias_mirrors",
+        f"VW w 0 {design.bias[0].ref_v}",
         "XLOADS vb1 vbw td sd vload loads",
         "VR2 r2 0 1",
         "XR2 r2 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=20",
@@ -500,8 +510,9 @@ def off_levels(design: Design, code: int) -> dict[str, dict[str, float]]:
     mirrors = {
         "EN": low, "ENB": high, "CODE1": code1, "CODE0": code0, "N0": n0, "T1": high - n0, "NR": high if code1 == low else low,
         "B2": high, "B3": high, "B4": high, "O2": low, "O3": low, "O4": low, "A2": low, "A3": low, "A4": low, "A5": low,
-        "PG": high, "NG": low, "VBW": high, "VCN": low, "VCP": high, "QN": low, "QP": high, "REF": ref, "Z": ref,
-        "VDD": high, "VSS": low,
+        "PG": high, "NG": low, "VBW": high, "VCN": low, "VCP": high, "QN": low, "QP": high, "REF": ref, "Z": high, "ZS": high, "W": ref,
+        "SU": high, "SUB": low, "VOK": low, "CB": high, "FAR": high, "FX": high, "NEAR": low, "HW": high, "HX1": low, "HX2": low,
+        "HWB": low, "HZ": low, "HZX": low, "NL": low, "VDD": high, "VSS": low,
     }
     mirrors.update({net: high for net in bias_mirrors.SLICE_GATES})
     mirrors.update({f"SN{k}": low for k in range(1, design.mirrors.vcn_stack)})
