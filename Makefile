@@ -6,7 +6,7 @@ DESIGN := build/design/grounded_inductor.json
 TABLES := build/gmid/built
 SOURCES := $(wildcard src/gyrator/*.py src/gyrator/*/*.py)
 
-.PHONY: all env tables size views study paper crosscheck compare characterise characterise-bias guard-rings plots block-plots bench-tables bench-lookup check test typecheck clean
+.PHONY: all env tables size views study paper crosscheck compare characterise characterise-bias characterise-full characterise-bias-full guard-rings plots block-plots bench-tables bench-lookup check test typecheck clean
 
 all: $(DESIGN)
 	$(MAKE) --no-print-directory views
@@ -47,13 +47,20 @@ crosscheck: env $(TABLES)
 compare: env $(DESIGN)
 	$(BIN)/gyrator compare $(DESIGN) --target $(TARGET) --tables build/gmid
 
-# the fbvdba at every corner and code, its loops, kicks and DC paths
+# the short forms that CI runs: tt at every code, and each check where it bound in the last full run (doc/runs)
 characterise: env $(DESIGN)
-	$(BIN)/gyrator characterise $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise
+	$(BIN)/gyrator characterise $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise --short doc/runs/characterise.json
 
-# the reference, the mirrors and the transconductor core at every corner and code
 characterise-bias: env $(DESIGN)
-	$(BIN)/gyrator characterise-bias $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise-bias
+	$(BIN)/gyrator characterise-bias $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise-bias --short doc/runs/characterise-bias.json
+
+# the full runs at every corner and code, outside CI; each rewrites its report and binding points in doc/runs, to be committed
+NAMED ?= on the tree of commit $(shell git describe --always --dirty 2>/dev/null)
+characterise-full: env $(DESIGN)
+	$(BIN)/gyrator characterise $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise-full --record doc/runs/characterise.json --named "$(NAMED)"
+
+characterise-bias-full: env $(DESIGN)
+	$(BIN)/gyrator characterise-bias $(DESIGN) --target $(TARGET) --tables build/gmid --work build/characterise-bias-full --record doc/runs/characterise-bias.json --named "$(NAMED)"
 
 # the project's own guard-ring check on every drawn cell; a cell without its groups file fails
 LYP = $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -66,9 +73,9 @@ guard-rings:
 plots: env $(TABLES)
 	$(BIN)/gyrator plots --tables build/gmid --corner tt --out doc/figures
 
-# the port impedance and Leq(f) of the block at tt, from the last signoff run's ac bench
+# the port impedance, Leq(f) and wake-up of the block at tt, from the last signoff run's ac and wake benches
 block-plots: env
-	$(BIN)/gyrator plot-block build/signoff/grounded_inductor/spec/ac/tt --out doc/figures --named "$(NAMED)"
+	$(BIN)/gyrator plot-block build/signoff/grounded_inductor/spec/ac/tt --wake build/signoff/grounded_inductor/spec/wake/tt --out doc/figures --named "$(NAMED)"
 
 # tt built twice, as the tables are and with a model load for every (L, VSB) step
 bench-tables: env

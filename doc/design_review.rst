@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). K1 to K9 are those of the review of the block at schematic level, its benches and the c2_halved fault (one reviewer who had no part in it, 2026-12-25, working cases with signoff sim and ngspice). M1 to M5 are those of the review of the sizing for mismatch (one reviewer who had no part in it, 2026-12-26, working cases in ngspice with one device's threshold stepped at a time), and M6 to M9 were found while it was built. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). K1 to K9 are those of the review of the block at schematic level, its benches and the c2_halved fault (one reviewer who had no part in it, 2026-12-25, working cases with signoff sim and ngspice). M1 to M5 are those of the review of the sizing for mismatch (one reviewer who had no part in it, 2026-12-26, working cases in ngspice with one device's threshold stepped at a time), and M6 to M9 were found while it was built. W1 to W6 were found while the holds and the wake budget were built, and H1 to H4 are those of the review of the holds (one reviewer who had no part in it, 2026-12-26, working cases in ngspice on the netlists of the change). A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
 
 Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
 
@@ -222,8 +222,8 @@ Severity is high where the case makes a row of the specification fail or a check
    * - B3
      - The start-up leg fired only on an EN edge: with VDD and EN ramping together over 10 us, SU stayed at 0.15 to 0.39 V and the reference started from leakage after 0.1 to 5 ms.
      - medium
-     - KICK, a p device used as a capacitor from VDD to SU, lifts SU with the supply. A reference that stops while EN and VDD stay high is still not restarted.
-     - ``gyrator characterise-bias``: the copy with its supply ramped over 10 us is settled at the end of the ramp at every corner. Open for the drop-out: miss:startup_dropout.
+     - KICK, a p device used as a capacitor from VDD to SU, lifted SU with the supply. KEEP has since replaced it (W3): it holds SU up whenever NG is low, on a ramp and also after a drop-out with EN and VDD high.
+     - ``gyrator characterise-bias``: the copy with its supply ramped over 10 us is settled at the end of the ramp at every corner. Open for the drop-out: the case of the mode-change issue is not built (miss:startup_dropout).
    * - B4
      - ngspice keeps the body of res_xhigh_po flat over temperature, because it is a voltage-dependent resistor (147.29 kohm at -40, 27 and 85 C for 0.35 by 20 um), so the tool's Leq over temperature left out R2's -2.47e-3 per K.
      - medium
@@ -444,6 +444,56 @@ Severity is high where the case makes a row of the specification fail or a check
      - medium
      - K is drawn in the n mirror's own unit beyond a dummy, whose threshold is lower at the longer length.
      - ``gyrator characterise`` (DC paths at every corner) and ``gyrator characterise-bias`` (start-up at every corner).
+   * - W1
+     - With W held at REF while EN is low and Z held at REF as before, the W buffer's X floated up to 0.85 V at tt, because the off source device leaks more than the follower at no gate drive, and the shunt device then drew 133 uA from REF through the hold. With Z at 0.5 V the same case drew 28 uA at ss_cold.
+     - high
+     - Z is pulled to VDD while EN is low, which keeps the follower on and X at W. What is left is the shunt's weak inversion at a gate voltage of REF (miss:w_hold_ref_leak).
+     - tests/test_review.py (test_w_held_at_ref_needs_z_a_threshold_above_it).
+   * - W2
+     - With the holds in the bias cells, ngspice's source stepping, which the ac and dc benches had used since M6, failed at most corners and fell back to a transient operating point whose supply current was off by up to 10% (49 uA against 56 uA at tt, code 0). An op followed by an .ac without a reset reached a different, half-started state.
+     - high
+     - Every bench clamps IN to the rails with two junction diodes of no capacitance, which removes the false point of M6, keeps ngspice's own order (Newton, gmin stepping, source stepping), and resets before each analysis. The wake bench also voids a run whose EN-high point has IN far from REF.
+     - The wake, ac and dc benches at every corner and over the 40 samples in signoff run (no stepping failed).
+   * - W3
+     - Without a DC start-up, the reference's dead state and a half-started one (SU at 0.85 V, NG at 0.35 V, no current in Rb) were DC solutions with EN high. An .ac at such a point read the port as 6.95 kohm, and the wake figure as 5 us for a block that woke in 1.3 us.
+     - high
+     - KEEP, a 1 by 20 um pfet on NG, holds SU up while NG is low, so the start-up leg also acts in DC and on a rising supply. It replaces KICK. K pulls SU to 2 to 23 mV against it once the reference runs.
+     - The wake bench at every corner (each EN-high point alive); ``gyrator characterise-bias`` (start-up from EN and on the ramp).
+   * - W4
+     - Copies of NG or PG at another scale than their diode do not carry their diode's current. A 5 by 2 um n unit carried 0.48 to 0.69 of a 15 by 6 um unit's current at the same gate voltage, a 5 by 1 um p unit 1.55 to 1.90 of a 15 by 3 um one. With the VCP and VCN copies at a pair finger's scale, VCP rose so far that the z- stage's p mirror kept -0.028 V of drain-source margin at ss_cold, code 3.
+     - medium
+     - Every copy that sets a level is drawn at its diode's scale.
+     - The bias run of ``gyrator size`` (drain-source margin budget at every corner).
+   * - W5
+     - The eight VCP copies hung on NG put half of NG's gate area there, and the reference then settled with a time constant near 1 us: the wake figure read 1.975 us at ss_cold with the reference at three times a pair finger.
+     - high
+     - One p copy of PG feeds a local diode NL, and the VCP copies hang on NL. The same design then read 1.325 us.
+     - The wake bench at every corner.
+   * - W6
+     - With the holds released while the reference was still dead (before SU fell), W rose to 0.62 V in the first 0.3 us after EN at ss_cold, because the pair's common source lifted IN as the tails came on.
+     - medium
+     - The holds last until the reference runs and VBW and VCP are near their levels.
+     - tests/test_bias.py (test_holds_last_until_the_reference_runs_and_both_lines_are_near); the wake bench.
+   * - H1
+     - On a supply ramp with EN tied high, ZUP (gate on EN) stays off, so Z sits at 6 to 40 mV while W is held. Once VBW comes up, X of the W buffer rises, the shunt device pulls W and IN to 0 V against WHOLD, and REF sources 70 to 134 uA. The block then wakes 2.025 to 2.10 us after a 1 us or 10 us ramp ends at the cold corners, against 1.575 us from EN.
+     - high
+     - Not fixed. Every pull-up of Z that is gated by the reference's state made the EN-high operating point fail: ZUP on while EN is high and SU high failed gmin and source stepping at 8 of 11 corners (1 by 0.5 um) and at 5 (1 by 4 um), a 1 by 20 um one converged everywhere but lifts Z by only 0.1 V per us, and a copy of the buffer's current into Z or into the precharge diode failed likewise. The W buffer's own bias line of the mode-change issue allows its source to be held off while W is held, which removes the case at its root.
+     - Open: miss:ramp_w_hold, and the supply-ramp cases of the mode-change issue.
+   * - H2
+     - The committed wake bench kept ``gminsteps=0`` and no clamp, and read a false operating point at the cold corners (supply current -20.3 mA, settled \|Z\| 237 kohm), so spec:wake read 5 us for a block that wakes in 1.3 us. The dc bench read 276 uA at sf_cold, code 1 (IN at -5.5e5 V), and ioff counted VDD only.
+     - high
+     - Every bench takes the recipe of W2, with a .nodeset of IN at REF; ioff is the sum of the currents from VDD, REF and the logic pins.
+     - The wake, wake_mid, ac and dc benches in signoff run; tests/test_post.py (test_a_live_point_with_in_far_from_ref_voids_the_run, test_off_current_counts_ref_and_the_logic_pins).
+   * - H3
+     - The precharge leaves Z 100 to 120 mV under its level, because the diode carries almost no current at the end, so X rises to about 0.77 V once VBW comes up and before the holds release. W then drops to 0.18 to 0.20 V and REF sources 13 to 33 uA at every corner run (0.185 to 0.203 V over the 40 samples at tt). The bare port still wakes in time, but with 127 pF at IN, or 100 pF coupled to 0.9 V, IN rings between 0.245 and 0.285 V and \|Z\| is not within 5% by 5 us at tt or ss_cold, code 1.
+     - medium
+     - Not fixed here. A copy of the buffer's current into the diode sets Z exactly but made the EN-high operating point fail (H1). Holding the W buffer's source off while W is held, on its own bias line, is the fix the mode-change issue brings.
+     - Open: miss:hold_handover, and the loaded wake-up cases of the mode-change issue.
+   * - H4
+     - At every EN rise the precharge dumps C2's charge from VDD down to about one follower VGS above REF into REF, 2.9 to 3.9 pC and 300 to 363 uA peak. With 1 kohm in series with REF, REF rises by 0.19 V and W and IN reach 0.43 V, while the wake figure does not change.
+     - low
+     - REF must come from a low-impedance source, as the Ports section says; the datasheet gives the charge.
+     - doc/grounded_inductor.md (Wake-up).
 
 Second review of the plan
 -------------------------

@@ -9,6 +9,7 @@ import pytest
 from gyrator.characterise import fbvdba as characterise
 from gyrator.characterise.fbvdba import CharacteriseError, Check
 from gyrator.design import CODES, Design
+from gyrator.kit import Kit
 from gyrator.sizing import passives
 from gyrator.sizing.passives import PassiveError
 
@@ -130,3 +131,29 @@ def test_read_corner_missing_or_garbled_fails(tmp_path: Path) -> None:
     (tmp_path / "port_2.txt").write_text("1e4 garbled\n")
     with pytest.raises(Exception, match="port_2.txt"):
         characterise.read_corner(tmp_path, text, "tt", 5600)
+
+
+def test_a_corner_run_at_some_codes_reads_those_alone(tmp_path: Path) -> None:
+    text = write_corner(tmp_path)
+    found = characterise.read_corner(tmp_path, "\n".join(line for line in text.splitlines() if line.startswith(("c0 ", "c3 "))), "sf_cold", 5600, (0, 3))
+    assert [row.code for row in found.rows] == [0, 3] and found.thd == {}
+    with pytest.raises(CharacteriseError, match="code 1 printed no"):
+        characterise.read_corner(tmp_path, text.replace("c1 ", "c9 "), "tt", 5600, (1,))
+
+
+@pytest.mark.parametrize("first, second", [("tt", "sf_hot"), ("sf_hot", "tt")])
+def test_bindings_name_the_worst_point_of_each_figure_in_both_orders(first: str, second: str) -> None:
+    error = {"tt": 1.02, "sf_hot": 1.05}
+    compared = [Check(name, 3, figure, 1.0, 1.0 / error[name]) for name in (first, second) for figure in characterise.BOUNDS]
+    delays = [characterise.Limit(name, 3, error[name] * 1e-9, 3e-9) for name in (first, second)]
+    chosen = {b.check: b for b in characterise.bindings(compared, delays)}
+    assert {b.corner for b in chosen.values()} == {"sf_hot"}
+    assert chosen["gm against the tool"].figure == "+5.0% against 10%"
+    assert chosen["delay against Leq/(6 R2)"].figure == "1.05 ns against 3.00 ns"
+
+
+def test_deck_takes_thd_with_the_middle_code_alone(kit: Kit, design: Design) -> None:
+    level = characterise.BenchLevels(0.265, 1.0, 1.0, 0.3, 1.0, 0.5, 0.83, 0.1, 1e-6)
+    edge = characterise.deck(kit, design, "sf_cold", level, (0, 3))
+    assert "\ntran " not in edge and edge.count("\nop\n") == 2
+    assert characterise.deck(kit, design, "tt", level).count("\ntran ") == len(characterise.THD_PARTS)

@@ -214,3 +214,26 @@ def test_tied_off_buffer_x_floats_in_ngspice(kit: Kit, tmp_path: Path) -> None:
     assert [f.net for f in found] == ["x1.xbufferp.x"]
     assert 0.1 < found[0].volts < 1.7
     assert grounded(kit, tmp_path / "path", path_at_x=True) == []
+
+
+def test_committed_bias_cells_carry_the_hold_nets(kit: Kit) -> None:
+    spice = FBVDBA.parent
+    cells = dcpath.read_spice((spice / "gm_reference.spice").read_text() + (spice / "bias_mirrors.spice").read_text(), kit)
+    names = {c.name: c for c in cells}
+    ports = ["en", "c1", "c0", "pg", "ng", "su", "ref", "z", "w", "vb1", "vb2", "vb3", "vb4", "vbw", "vcn", "vcp", "vdd", "0"]
+    top: list[dcpath.Part] = [
+        Instance("ref", "gm_reference", ("en", "pg", "ng", "su", "vdd", "0")),
+        Instance("bias", "bias_mirrors", tuple(ports)),
+    ]
+    flat = dcpath.flatten(kit, list(names.values()), top)
+    assert {"xbias.zs", "xbias.nl", "xbias.hx1", "xbias.hx2", "xbias.fx", "xbias.hzx", "xbias.hw", "xbias.hz", "xref.sx"} <= set(flat.nets)
+    assert "su" in flat.nets and "w" in flat.nets
+
+
+@pytest.mark.parametrize("hz, floating", [(0.0, ["x1.zs"]), (1.8, [])])
+def test_precharge_node_floats_while_its_switch_is_off(kit: Kit, hz: float, floating: list[str]) -> None:
+    # with PRES off, ZS rises to within a threshold of Z, where PRE holds it on leakage alone
+    cell = Subckt("pre", ["Z", "HZ", "REF", "VSS"], devices=[mos("MPRE", NFET, "Z", "Z", "ZS"), mos("MPRES", NFET, "ZS", "HZ", "REF")])
+    flat = dcpath.flatten(kit, [cell], [Instance("1", "pre", ("z", "hz", "ref", "0"))])
+    volts = {"z": 1.8, "hz": hz, "ref": 0.265, "x1.zs": 1.5 if hz == 0 else 0.3}
+    assert floating_names(flat, volts, ["z", "hz", "ref"]) == floating

@@ -9,6 +9,7 @@ import pytest
 from gyrator.characterise import dcpath, loop_bench, loops
 from gyrator.characterise.loop_bench import Code, Estimated, LoopBenchError, LoopRun
 from gyrator.characterise.loops import KICK_LIMIT_V, Kick, Margin
+from gyrator.characterise.short import Binding
 from gyrator.design import load
 from gyrator.kit import Kit
 from gyrator.netlist import Mos
@@ -194,3 +195,98 @@ def test_tool_without_its_probe_point_fails() -> None:
         loop_bench.reference_against_tool({"ss_hot": LoopRun([code(1)], [], [])}, 0.5)
     with pytest.raises(LoopBenchError, match="no probe at tt, code 1"):
         loop_bench.reference_against_tool({"tt": LoopRun([code(0)], [], [])}, 0.5)
+
+
+def test_every_listed_net_has_its_reason() -> None:
+    assert all(reason.strip() for reason in {**loop_bench.FLOATING_ON, **loop_bench.FLOATING_OFF}.values())
+    # the precharge node floats in both states, and the hold logic's stacks and NL only with EN low
+    assert "xbias_zs" in loop_bench.FLOATING_ON and "xbias_nl" not in loop_bench.FLOATING_ON
+    assert {"xbias_fx", "xbias_hx1", "xbias_hx2", "xbias_hzx", "xbias_nl"} <= set(loop_bench.FLOATING_OFF)
+
+
+@pytest.mark.parametrize("net", ["w", "in", "x1_buffern_x", "xbias_su"])
+def test_a_held_net_that_floats_with_en_low_fails(net: str) -> None:
+    found = {"tt": LoopRun([code(0)], [], [dcpath.Floating(net, 0.3)])}
+    assert loop_bench.failures(found) == [f"{net} at tt has no DC path with EN low"]
+    assert "NOT LISTED" in loop_bench.report(found, "a test")
+
+
+def reference(name: str, peak: float) -> Margin:
+    return Margin(name, -peak, peak, None, math.inf, "")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_bindings_pick_each_worst_in_both_orders(swap: bool) -> None:
+    tight = code(3, diode=70.0, port=55.0, ringing_v=0.5e-3, buffer=50.0)
+    loose = code(0, diode=52.0, port=80.0, ringing_v=0.1e-3, buffer=62.0)
+    tight.margins["reference"] = reference("reference", 0.51)
+    loose.margins["reference"] = reference("reference", 0.3)
+    runs = [("ss_cold", LoopRun([tight], [], [])), ("sf_cold", LoopRun([loose], [], []))]
+    found = dict(reversed(runs) if swap else runs)
+    home = code(1)
+    home.margins["reference"] = reference("reference", 0.1)
+    found["tt"] = LoopRun([home], [], [])
+    chosen = {b.check: (b.corner, b.code) for b in loop_bench.bindings(found)}
+    assert chosen == {
+        "diode loop margin": ("sf_cold", 0), "buffer loop margin": ("ss_cold", 3), "port loop margin": ("ss_cold", 3),
+        "reference loop gain": ("ss_cold", 3), "kicks": ("ss_cold", 3), "DC paths": ("tt", 0),
+    }
+
+
+def test_dc_paths_bind_at_each_corner_whose_nets_differ_from_tt() -> None:
+    listed = dcpath.Floating("x1_bufferp_x", 0.7)
+    found = {
+        "tt": LoopRun([code(1)], [listed], [listed]),
+        "ff_hot": LoopRun([code(0)], [listed], [listed, dcpath.Floating("xbias_nl", 0.1)]),
+        "ss_cold": LoopRun([code(0)], [listed], [listed]),
+    }
+    assert [b.corner for b in loop_bench.bindings(found) if b.check == "DC paths"] == ["ff_hot"]
+
+
+BINDINGS = (
+    Binding("gm against the tool", "sf_hot", 3, ""),
+    Binding("diode loop margin", "sf_cold", 0, ""),
+    Binding("buffer loop margin", "ss_cold", 0, ""),
+    Binding("port loop margin", "ss_cold", 3, ""),
+    Binding("reference loop gain", "ss_cold", 0, ""),
+    Binding("kicks", "ff_hot", 0, ""),
+    Binding("DC paths", "tt", 0, ""),
+)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_short_plan_runs_each_part_where_it_binds(reverse: bool) -> None:
+    plan = loop_bench.planned(tuple(reversed(BINDINGS)) if reverse else BINDINGS)
+    assert plan == {
+        "tt": loop_bench.EVERYTHING,
+        "ss_cold": loop_bench.Planned((0, 3), (), False),
+        "ff_hot": loop_bench.Planned((0,), (0,), False),
+        "sf_cold": loop_bench.Planned((0,), (), False),
+    }
+    told = loop_bench.described(plan)
+    assert told["kicks"] == "tt at codes 0, 1, 2, 3; ff_hot at code 0" and told["DC paths"] == "tt, code 0"
+    assert not loop_bench.owns("gm against the tool") and loop_bench.owns("reference loop gain")
+
+
+def test_dc_paths_that_bind_elsewhere_run_there_alone() -> None:
+    plan = loop_bench.planned((Binding("DC paths", "ff_hot", 0, ""),))
+    assert plan["ff_hot"] == loop_bench.Planned((), (), True)
+
+
+def test_a_corner_without_kicks_or_paths_reads_and_reports(tmp_path: Path) -> None:
+    for name in loop_bench.LOOPS:
+        write_loop(tmp_path / "c3", name, 0.5 + 0j)
+    flat = dcpath.Flat((), (dcpath.Link("r1", ("vdd", "a")),))
+    found = loop_bench.read_corner(tmp_path, None, "ss_cold", flat, (3,), ())
+    assert found.floating_on is None and found.codes[0].kicks == []
+    # a kicked code whose record is missing fails
+    with pytest.raises(LoopBenchError, match="ss_cold, code 3"):
+        loop_bench.read_corner(tmp_path, None, "ss_cold", flat, (3,), (3,))
+    listed = dcpath.Floating("x1_bufferp_x", 0.7)
+    runs = {"tt": LoopRun([code(1)], [listed], [listed]), "ss_cold": LoopRun([code(3, ringing_v=0.0)], None, None)}
+    runs["ss_cold"].codes[0].kicks.clear()
+    text = loop_bench.report(runs, "a test")
+    assert "| ss_cold | 3 |" in text and "| - | - | - | - | passes |" in text
+    assert "| high | x1_bufferp_x | tt |" in text
+    assert loop_bench.largest_kick(runs)[0] == "tt"
+    assert loop_bench.failures(runs) == []

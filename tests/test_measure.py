@@ -10,7 +10,8 @@ import pytest
 
 from gyrator.kit import Kit
 from gyrator.measure import (
-    MeasureError, Wake, fit_admittance, largest, least, leq_band, leq_pointwise, thd_pct, transient_admittance, transient_leq, wake_time,
+    MeasureError, Wake, fit_admittance, largest, least, leq_band, leq_pointwise, sliding_impedance, thd_pct, transient_admittance,
+    transient_leq, wake_time,
 )
 from gyrator.spice import read_wrdata, run
 
@@ -191,6 +192,38 @@ def test_transient_refuses_bad_input(case: str) -> None:
         voltage[:] = 0.0
     with pytest.raises(MeasureError):
         transient_admittance(time, voltage, current, 1e6, periods)
+
+
+# sliding lock-in
+
+def test_sliding_impedance_of_a_known_port() -> None:
+    y = complex(port(np.array([2e6]))[0])
+    time, voltage, current = sine_record(2e6, 6, y)
+    ends, zmag = sliding_impedance(time, voltage, current, 2e6, 0.5e-6, 3e-6, 25e-9)
+    assert len(ends) == 101 and ends[0] == 0.5e-6 and ends[-1] == pytest.approx(3e-6)
+    assert zmag == pytest.approx(np.full(101, 1 / abs(y)), rel=1e-4)
+
+
+def test_sliding_impedance_follows_a_step_in_the_port() -> None:
+    time, voltage, current = sine_record(2e6, 6, 1e-3)
+    voltage[time > 1.2e-6] *= 2
+    ends, zmag = sliding_impedance(time, voltage, current, 2e6, 0.5e-6, 3e-6, 25e-9)
+    before, after = ends <= 1.2e-6, ends - 0.5e-6 >= 1.2e-6
+    assert zmag[before] == pytest.approx(np.full(np.count_nonzero(before), 1e3), rel=1e-3)
+    assert zmag[after] == pytest.approx(np.full(np.count_nonzero(after), 2e3), rel=1e-3)
+    assert np.all((zmag[~before & ~after] > 1e3) & (zmag[~before & ~after] < 2e3))
+
+
+@pytest.mark.parametrize(("first", "last", "step", "message"), [
+    (0.4e-6, 3e-6, 25e-9, "does not hold windows"),
+    (0.5e-6, 3.1e-6, 25e-9, "does not hold windows"),
+    (0.5e-6, 3e-6, 0.0, "step_s must be positive"),
+    (3e-6, 0.5e-6, 25e-9, "no window ends"),
+])
+def test_sliding_impedance_refuses_windows_outside_the_record(first: float, last: float, step: float, message: str) -> None:
+    time, voltage, current = sine_record(2e6, 6, 1e-3)
+    with pytest.raises(MeasureError, match=message):
+        sliding_impedance(time, voltage, current, 2e6, first, last, step)
 
 
 # wake-up

@@ -4,8 +4,12 @@ from pathlib import Path
 
 import pytest
 
+from gyrator.cells import fbvdba
+from gyrator.characterise.decks import opening
+from gyrator.design import Design
 from gyrator.kit import Kit
-from gyrator.spice import run
+from gyrator.netlist import write_spice
+from gyrator.spice import echoed, run
 
 DECK = Path(__file__).parent.parent / "study" / "review" / "follower_swing.cir"
 FIGURES = ("swing1", "swing2", "wmin1", "wmin2", "ipk1_ua", "ipk2_ua", "leq1_uh", "leq3_uh")
@@ -38,3 +42,32 @@ def test_swing_against_hand_calculation(figures: dict[str, float]) -> None:
 def test_follower_stays_above_vss_at_100_mv(figures: dict[str, float]) -> None:
     assert figures["wmin1"] >= 0
     assert figures["wmin2"] >= 0
+
+
+
+def hold_current(kit: Kit, design: Design, folder: Path, corner: str, z_v: float) -> float:
+    """Current from REF into W, held at REF, with Z at z_v and the buffer's source off, as while EN is low."""
+    lines = [
+        *opening(kit, f"W buffer with W held at REF and Z at {z_v:g} V", corner),
+        write_spice([fbvdba.w_buffer(kit, design)], "tests/test_review.py"),
+        "Vdd vdd 0 1.8",
+        f"Vz z 0 {z_v:g}",
+        f"Vref w 0 {design.bias[0].ref_v:g}",
+        f"Xbuffer z w vdd vdd 0 {fbvdba.BUFFER}",
+        ".control",
+        "op",
+        "let iref = -i(vref)",
+        'echo "hold iref $&iref"',
+        ".endc",
+        ".end",
+    ]
+    done = run(kit, folder / f"{corner}_{z_v:g}", "\n".join(lines) + "\n", "hold.cir")
+    return echoed(done.stdout, "hold", "the W hold deck", ["iref"])["iref"]
+
+
+def test_w_held_at_ref_needs_z_a_threshold_above_it(kit: Kit, design: Design, tmp_path: Path) -> None:
+    # with Z at REF the buffer's source leaks X up and the shunt device takes its current from REF (W1)
+    ref = design.bias[0].ref_v
+    assert hold_current(kit, design, tmp_path, "tt", ref) > 10e-6
+    assert abs(hold_current(kit, design, tmp_path, "tt", 1.8)) < 10e-9
+    assert abs(hold_current(kit, design, tmp_path, "ff_hot", 1.8)) < 50e-9

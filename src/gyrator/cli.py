@@ -11,6 +11,7 @@ from pathlib import Path
 from typing import Any
 
 from gyrator import design as designs
+from gyrator.characterise import short
 from gyrator.characterise.bias import CharacteriseBiasError
 from gyrator.characterise.block import BlockError
 from gyrator.characterise.compare import CompareError
@@ -88,7 +89,7 @@ class Clock:
 
 
 def command_size(args: argparse.Namespace) -> None:
-    from gyrator.sizing import bias, mismatch, passives
+    from gyrator.sizing import bias, mismatch, passives, wake
     from gyrator.sizing import search as sizing
     from gyrator.sizing import sized
     from gyrator.sizing import target as targets
@@ -103,21 +104,34 @@ def command_size(args: argparse.Namespace) -> None:
         for device in ("nfet", "pfet"):
             found.get(device)
         clock.begin("sizing search")
-        result = sizing.size(found, target, args.input, clock.tell)
-        clock.begin("the same lengths at twice the current")
-        scaled = sizing.same_lengths(found, result, target, 2.0)
-        clock.begin("reference, mirrors, Rb and the passives")
+        searched = sizing.size(found, target, args.input, clock.tell)
+        clock.begin("other output mirrors at the same R2")
+        shaped = mismatch.shapes_at(found, target, searched, clock.tell)
+        designed = [s.result for s in shaped if sizing.designed(s.result)]
+        clock.begin("reference, mirrors, Rb, the passives and the mismatch scales")
         work = build / "bias"
         rb_found = bias.segment_run(kit, work)
         passive_found = passives.calibrate(kit, work)
-        r2_ohm, c2_f = result.sizing.r2_ohm, result.sizing.c2_f
+        r2_ohm, c2_f = searched.sizing.r2_ohm, searched.sizing.c2_f
         lengths = {count: passives.sizes(passive_found, kit, r2_ohm, c2_f, count).r2_l_nm for count in mismatch.R2_COUNTS}
-        match = mismatch.matching(kit, found, result.sizing, lengths, rb_found)
-        reference, mirrors = bias.sizes(found, result.sizing, match.scale)
+        slow = wake.scale_pairs(found, searched, target, passives.sizes(passive_found, kit, r2_ohm, c2_f, mismatch.R2_COUNTS[0]))
+        match, tried = mismatch.matching(kit, found, [r.sizing for r in designed], lengths, rb_found, slow)
+        result = designed[match.shape]
+        matched = replace(result, sizing=mismatch.with_scaled_tail(result.sizing, match.tail_scale))
+        reference, mirrors = bias.sizes(found, matched.sizing, match.reference_scale)
         reference = bias.with_segment(rb_found, reference, kit.grid_nm)
-        drawn = passives.sizes(passive_found, kit, r2_ohm, c2_f, match.r2_segments)
-        matched = replace(result, sizing=mismatch.with_scaled_tail(result.sizing, match.scale))
+        drawn = passives.sizes(passive_found, kit, r2_ohm, result.sizing.c2_f, match.r2_segments)
         design = sized.design_of(matched, target, f"gyrator size {args.target} --input {args.input}", reference, mirrors, drawn, match.sigma_pct)
+        clock.begin("the same lengths at twice the current")
+        scaled = sizing.same_lengths(found, result, target, 2.0)
+        clock.begin("wake-up from the tables")
+        estimated = wake.estimate(found, design, matched.sizing, matched.figures, matched.levels, wake.tool_lines(found, design, matched.levels), target)
+        early = wake.budget(estimated, target, " with the design's reference current")
+        clock.tell(f"{early.value:.3f} us at {early.corner}, code {early.code}, against {early.limit:.3f} us")
+        if not early.passed:
+            raise sizing.SizingError(
+                f"infeasible target: {early.name} ({early.where}) is {early.value:.3f} us against {early.limit:.3f} us at {early.corner}, code {early.code}"
+            )
         clock.begin("bias run at each corner")
         runs = bias.bias_run(kit, design, bias.tool_loads(found, matched.sizing, result.levels), work, clock.tell)
         design = replace(design, reference=replace(design.reference, rb_off_a=runs[bias.OFF_CORNER].rb_off_a))
@@ -126,11 +140,15 @@ def command_size(args: argparse.Namespace) -> None:
             raise bias.BiasError(off_aim)
         clock.begin("budgets with the bias cells' own currents")
         checked = bias.biased(Path(args.tables), matched.sizing, target, result.ref, runs, design.reference, clock.tell)
+        own = {name: wake.Lines(run.iref_a, run.pt, run.vcn, run.vcp) for name, run in runs.items()}
+        awake = wake.estimate(found, design, matched.sizing, matched.figures, matched.levels, own, target)
+        waking = wake.budget(awake, target, " with the bias run's currents and levels")
         clock.begin("off current")
         currents = bias.off_current(kit, design, found)
         clock.end()
-        extra = bias.report(design, runs, checked, currents) + "\n" + mismatch.report(match)
-        failed = [b for b in [*checked.budgets, bias.shutdown_budget(currents)] if not b.passed]
+        extra = bias.report(design, runs, checked, currents) + "\n" + wake.report(awake, waking)
+        extra += "\n" + mismatch.report(match, tried, shaped, r2_ohm)
+        failed = [b for b in [*checked.budgets, bias.shutdown_budget(currents), waking] if not b.passed]
         if failed:
             print(extra, end="")
             told = "; ".join(f"{b.name} is {b.value:.4g} {b.unit} against {b.limit:.4g} {b.unit} at {b.corner}, code {b.code}" for b in failed)
@@ -151,6 +169,28 @@ def command_size(args: argparse.Namespace) -> None:
     print(f"wrote {out} and {out.with_suffix('.txt')}")
 
 
+def short_form(args: argparse.Namespace) -> tuple[tuple[str, ...], short.Record | None]:
+    """The corners of --corners, or the record of a full run at --short. A record is written only from
+    a run of every corner."""
+    if args.short and args.corners != "all":
+        raise ValueError("--short chooses its own corners; give no --corners with it")
+    if args.record and (args.short or args.corners != "all"):
+        raise ValueError("--record takes a run of every corner, with no --short or --corners")
+    corners = tuple(c.name for c in chosen_corners(args.corners))
+    return corners, short.read(Path(args.short)) if args.short else None
+
+
+def made_by(args: argparse.Namespace, command: str) -> str:
+    named = f", {args.named}" if args.named else ""
+    return f"gyrator {command} {args.design} on {time.strftime('%Y-%m-%d')}{named}"
+
+
+def recorded(args: argparse.Namespace, command: str, text: str, bindings: list[short.Binding]) -> None:
+    path = Path(args.record)
+    short.write(path, made_by(args, command), bindings)
+    path.with_suffix(".md").write_text(f"Generated by `make {command}-full` (gyrator {command} --record {path}); do not edit.\n\n{text}")
+
+
 def command_characterise(args: argparse.Namespace) -> None:
     from gyrator.characterise import fbvdba as characterise
     from gyrator.characterise import block, loop_bench
@@ -160,16 +200,21 @@ def command_characterise(args: argparse.Namespace) -> None:
     target = targets.load(Path(args.target))
     kit = load_kit(design.kit)
     work = Path(args.work)
-    corners = tuple(c.name for c in chosen_corners(args.corners))
-    found, predicted = characterise.characterise(kit, design, target, Path(args.tables), work, corners)
+    corners, record = short_form(args)
+    codes, plan, text = None, None, ""
+    if record:
+        codes = short.plan(tuple(b for b in record.bindings if not loop_bench.owns(b.check)))
+        plan = loop_bench.planned(record.bindings)
+        text = short.section(record, "gyrator characterise", {"fbvdba": short.described(codes), **loop_bench.described(plan)}) + "\n"
+    found, predicted = characterise.characterise(kit, design, target, Path(args.tables), work, tuple(codes or corners), codes)
     compared = characterise.checks(found, predicted, design)
     delays = characterise.limits(found, design)
-    made_by = f"gyrator characterise {args.design} on {time.strftime('%Y-%m-%d')}"
-    text = characterise.report(found, compared, delays, design, made_by)
-    stable = loop_bench.characterise(kit, design, work / "loops", corners)
+    by = made_by(args, "characterise")
+    text += characterise.report(found, compared, delays, design, by)
+    stable = loop_bench.characterise(kit, design, work / "loops", tuple(plan or corners), plan=plan)
     estimated = loop_bench.against_tool(stable, predicted)
     reference = loop_bench.reference_against_tool(stable, loop_bench.tool_reference_gain(design, Path(args.tables)))
-    text += "\n" + loop_bench.report(stable, made_by) + "\n" + loop_bench.estimate_table(estimated)
+    text += "\n" + loop_bench.report(stable, by) + "\n" + loop_bench.estimate_table(estimated)
     text += f"\nThe reference's loop gain at DC, tool against probe: {reference.tool:.3g} against {reference.probe:.3g} (bound {100 * loop_bench.REFERENCE_BOUND:g}%)\n"
     blockwise = []
     if "tt" in found:
@@ -177,42 +222,57 @@ def command_characterise(args: argparse.Namespace) -> None:
         blockwise = block.compare(kit, design, characterise.hand_leq(middle, design), Path(args.tables), work / "block")
         text += "\n" + block.table(blockwise)
     (work / "report.md").write_text(text)
+    if args.record:
+        recorded(args, "characterise", text, characterise.bindings(compared, delays) + loop_bench.bindings(stable))
     print(text, end="")
     told = [f"{c.figure} at {c.corner}, code {c.code}: {c.tool:.4g} against {c.bench:.4g}" for c in compared if not c.passed]
     told += [f"delay at {d.corner}, code {d.code}: {d.delay:.3g} s against {d.limit:.3g} s" for d in delays if not d.passed]
     told += loop_bench.failures(stable) + [e.told() for e in estimated if not e.passed]
     told += [] if reference.passed else [reference.told()]
-    told += [f"block {c.figure} at {c.corner}: {c.bench:.4g} against {c.expected:.4g}" for c in blockwise if not c.passed]
+    told += [f"block {c.figure} at {c.corner}: {c.bench:.4g} against {c.expected:.4g}" for c in blockwise if not c.passed and not c.listed()]
     if told:
         raise characterise.CharacteriseError(f"{len(told)} figures are off the tool or past their limit: {'; '.join(told[:6])}")
 
 
 def command_characterise_bias(args: argparse.Namespace) -> None:
     from gyrator.characterise import bias as bench
+    from gyrator.characterise import wake
+    from gyrator.sizing import target as targets
 
     design = designs.load(Path(args.design))
+    target = targets.load(Path(args.target))
     kit = load_kit(design.kit)
     work = Path(args.work)
-    corners = tuple(c.name for c in chosen_corners(args.corners))
-    levels = bench.held_levels(design, Path(args.tables), Path(args.target))
+    corners, record = short_form(args)
+    text = ""
+    if record:
+        planned = short.plan(record.bindings)
+        corners = tuple(planned)
+        text = short.section(record, "gyrator characterise-bias", {"bias cells": ", ".join(corners) + ", every code"}) + "\n"
+    levels = bench.held_levels(design, Path(args.tables), Path(args.target), corners)
     found = bench.characterise(kit, design, levels, work, corners)
     off = bench.tool_off(kit, design, Path(args.tables)) if bench.OFF_CORNER in corners else None
     compared = bench.checks(found, off, design, levels, bench.tool_gm(design, found, Path(args.tables), Path(args.target)))
-    from gyrator.sizing import target as targets
-
-    judged = bench.limits(found, targets.load(Path(args.target)).time_us * 1e-6)
-    made_by = f"gyrator characterise-bias {args.design} on {time.strftime('%Y-%m-%d')}"
-    text = bench.report(found, compared, judged, design, made_by)
+    judged = bench.limits(found, target.time_us * 1e-6, design.bias[0].ref_v)
+    text += bench.report(found, compared, judged, design, made_by(args, "characterise-bias"))
+    woken: list[wake.WakeCheck] = []
+    if wake.CORNER in found:
+        parts, woken = wake.compare(kit, design, target, Path(args.tables), found[wake.CORNER], work / "wake")
+        text += "\n" + wake.table(woken, parts)
     (work / "report.md").write_text(text)
+    if args.record:
+        recorded(args, "characterise-bias", text, bench.bindings(compared, judged))
     print(text, end="")
+    listed = {figure for figure in bench.MISSES if bench.listed(figure)}
     for c in compared:
-        if not c.passed and c.figure in bench.MISSES:
+        if not c.passed and c.figure in listed:
             print(f"listed miss: {c.figure} at {c.corner}, code {c.code}: {c.simulated:.4g} against {c.expected:.4g} ({bench.MISSES[c.figure]})")
     told = [
         f"{c.figure} at {c.corner}, code {c.code}: {c.simulated:.4g} against {c.expected:.4g}"
-        for c in compared if not c.passed and c.figure not in bench.MISSES
+        for c in compared if not c.passed and c.figure not in listed
     ]
     told += [f"{j.figure} at {j.corner}, code {j.code}: {j.value} against {j.limit:g}" for j in judged if not j.passed]
+    told += [f"wake at {wake.CORNER} against {w.against}: {w.bench_s:.3g} s against {w.expected_s:.3g} s" for w in woken if not w.passed]
     if told:
         raise bench.CharacteriseBiasError(f"{len(told)} figures are off their law or past their limit: {'; '.join(told[:6])}")
 
@@ -350,6 +410,8 @@ def command_plot_block(args: argparse.Namespace) -> None:
 
     for path in plots.write(Path(args.folder), Path(args.out), args.named or args.folder):
         print(f"wrote {path}")
+    if args.wake:
+        print(f"wrote {plots.write_wake(Path(args.wake), Path(args.out), args.named or args.wake)}")
 
 
 def command_plots(args: argparse.Namespace) -> None:
@@ -401,19 +463,23 @@ def main(argv: list[str] | None = None) -> int:
     size.set_defaults(run=command_size)
     check = against_ngspice(commands, "compare", "compare the sizing's figures with a direct operating point at tt and sf_cold")
     check.set_defaults(run=command_compare)
-    bench = against_ngspice(commands, "characterise", "simulate the fbvdba at every corner and code, and hold the tool against it")
-    bench.add_argument("--corners", default="all")
-    bench.set_defaults(run=command_characterise)
-    bench = against_ngspice(commands, "characterise-bias", "simulate the gm reference and code mirrors at every corner and code")
-    bench.add_argument("--corners", default="all")
-    bench.set_defaults(run=command_characterise_bias)
+    for name, told, run in (
+        ("characterise", "simulate the fbvdba at every corner and code, and hold the tool against it", command_characterise),
+        ("characterise-bias", "simulate the gm reference and code mirrors at every corner and code", command_characterise_bias),
+    ):
+        bench = against_ngspice(commands, name, told)
+        bench.add_argument("--corners", default="all")
+        bench.add_argument("--short", help="run the short form of the full run recorded in this file")
+        bench.add_argument("--record", help="record this full run's binding points in this file, and its report beside it (.md)")
+        bench.add_argument("--named", default="", help="words that name the run in its report, such as the tree it ran on")
+        bench.set_defaults(run=run)
     views = commands.add_parser("views", help="write the netlist, GDS and LEF of every cell from the design")
     views.add_argument("design", nargs="?", default="build/design/grounded_inductor.json")
     views.add_argument("--build", default="build")
     views.add_argument("--kit", help="kit to draw in; default: the design's")
     views.set_defaults(run=command_views)
-    after = commands.add_parser("post", help="figures of a signoff bench run from the files it wrote (post command of benches/ac.sp and dc.sp)")
-    after.add_argument("bench", choices=["ac", "dc"])
+    after = commands.add_parser("post", help="figures of a signoff bench run from the files it wrote (post command of the decks in benches/)")
+    after.add_argument("bench", choices=list(POSTS))
     after.add_argument("folder", nargs="?", help="the run's folder; default: SIGNOFF_DIR")
     after.set_defaults(run=command_post)
     table = commands.add_parser("tables", help="build the gm/ID tables, one ngspice run a corner")
@@ -445,6 +511,7 @@ def main(argv: list[str] | None = None) -> int:
     block_plot.add_argument("folder", nargs="?", default="build/signoff/grounded_inductor/spec/ac/tt")
     block_plot.add_argument("--out", default="doc/figures")
     block_plot.add_argument("--named", help="the run named on the plots; default: the folder")
+    block_plot.add_argument("--wake", help="a run of benches/wake.sp to plot |Z| against time after EN from")
     block_plot.set_defaults(run=command_plot_block)
     plot = commands.add_parser("plots", help="plot the tables of one corner")
     plot.add_argument("--corner", default="tt")

@@ -230,6 +230,50 @@ def transient_leq(
     return -1 / (2 * math.pi * freq_hz * admittance.imag)
 
 
+def window(
+    time: npt.NDArray[np.float64], vectors: tuple[npt.NDArray[np.float64], ...], begin: float, end: float
+) -> list[npt.NDArray[np.float64]]:
+    """The record from begin to end, both ends interpolated."""
+    inside = (time > begin) & (time < end)
+    cut = [np.concatenate([[begin], time[inside], [end]])]
+    for values in vectors:
+        cut.append(np.concatenate([[np.interp(begin, time, values)], values[inside], [np.interp(end, time, values)]]))
+    return cut
+
+
+def sliding_impedance(
+    time_s: npt.ArrayLike, v: npt.ArrayLike, i: npt.ArrayLike, freq_hz: float,
+    first_end_s: float, last_end_s: float, step_s: float,
+) -> tuple[npt.NDArray[np.float64], npt.NDArray[np.float64]]:
+    """|Z| from a one-period lock-in whose window ends at first_end_s and every step_s after, up to last_end_s."""
+    time = real_vector("time_s", time_s)
+    voltage = real_vector("v", v)
+    current = real_vector("i", i)
+    same_length(time_s=time, v=voltage, i=current)
+    increasing("time_s", time)
+    period = 1 / positive("freq_hz", freq_hz)
+    positive("step_s", step_s)
+    count = math.floor((last_end_s - first_end_s) / step_s + 1e-6) + 1
+    if count < 1:
+        raise MeasureError(f"no window ends between {first_end_s:g} s and {last_end_s:g} s")
+    ends = first_end_s + step_s * np.arange(count)
+    # the printed end of the record may fall a rounding short of the last window's end
+    slack = 1e-6 * step_s
+    if ends[0] - period < time[0] - slack or ends[-1] > time[-1] + slack:
+        raise MeasureError(
+            f"the record from {time[0]:g} s to {time[-1]:g} s does not hold windows from {ends[0] - period:g} s to {ends[-1]:g} s"
+        )
+
+    zmag = np.empty(count)
+    for index, end in enumerate(ends):
+        cut_time, cut_v, cut_i = window(time, (voltage, current), end - period, end)
+        admittance = transient_admittance(cut_time, cut_v, cut_i, freq_hz, 1)
+        if admittance == 0:
+            raise MeasureError(f"no current into the port in the window ending at {end:g} s")
+        zmag[index] = 1 / abs(admittance)
+    return np.asarray(ends, dtype=np.float64), zmag
+
+
 def wake_time(
     period_end_s: npt.ArrayLike,
     zmag: npt.ArrayLike,

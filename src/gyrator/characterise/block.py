@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gyrator.cells import bias_mirrors, fbvdba, gm_reference, grounded_inductor, transconductor
+from gyrator.characterise import pending
 from gyrator.characterise.decks import opening
 from gyrator.corners import corner as corner_named
 from gyrator.design import SLICES, Design
@@ -21,6 +22,8 @@ INCLUDE = "$ROOT/build/benches/levels.sp"
 # the bench against the hand law or the tool's sum: Leq from the fbvdba's own figures, the supply
 # current from the bias run's branches, the off current from the tables' leakage of the bias cells
 BOUNDS = {"leq_mid": 0.10, "idd": 0.10, "ioff": 0.40}
+# figures whose failure stands as a row of signoff/pending, while the list holds it
+MISSES: dict[str, str] = {}
 UNITS = {"leq_mid": (1e6, "uH"), "idd": (1e6, "uA"), "ioff": (1e9, "nA")}
 
 
@@ -72,6 +75,13 @@ class Compared:
     def passed(self) -> bool:
         return self.expected > 0 and abs(self.error) <= BOUNDS[self.figure]
 
+    def listed(self, rows: Path = pending.PENDING) -> bool:
+        """A failure that stands as a row of the pending list."""
+        try:
+            return not self.passed and self.figure in MISSES and pending.listed(MISSES[self.figure], rows)
+        except pending.PendingError as error:
+            raise BlockError(str(error)) from None
+
 
 def tool_supply(kit: Kit, design: Design, tables_folder: Path, work: Path) -> float:
     """The tool's branch currents at tt and the top code: every slice's tail and z- branch, the W buffer,
@@ -93,7 +103,7 @@ def table(compared: list[Compared]) -> str:
     lines = ["The block's benches against the hand law and the tool:", "", "| figure | corner | bench | expected | error | bound |", "|---|---|---|---|---|---|"]
     for c in compared:
         scale, unit = UNITS[c.figure]
-        verdict = "" if c.passed else " FAILS"
+        verdict = "" if c.passed else f" FAILS ({MISSES[c.figure]})" if c.listed() else " FAILS"
         lines.append(
             f"| {c.figure} | {c.corner} | {c.bench * scale:.4g} {unit} | {c.expected * scale:.4g} {unit} | {100 * c.error:+.1f}%{verdict} | {100 * BOUNDS[c.figure]:g}% |"
         )

@@ -22,6 +22,7 @@ import numpy as np
 from gyrator import bench, spice
 from gyrator.cells import fbvdba, grounded_inductor
 from gyrator.characterise.decks import CLOSING, opening
+from gyrator.characterise.short import Binding
 from gyrator.corners import CORNERS
 from gyrator.design import CODES, MIDDLE_CODE, SLICES, Design
 from gyrator.kit import Kit
@@ -73,12 +74,23 @@ def port_amplitude(design: Design, leq_h: float) -> float:
     return THD_PORT_V * math.hypot(1 / design.r2_ohm, 1 / (omega * leq_h))
 
 
+THD_PARTS = ("pair", "buffer", "block")
+
+
+def thd_runs(level: BenchLevels) -> tuple[tuple[str, str, str], ...]:
+    return (
+        ("pair", "pair_amp=0.1", "-i(vz)"),
+        ("buffer", f"z_amp={level.w_thd / level.beta:.6f}", "v(wn)"),
+        ("block", f"port_amp={level.port_a:.6e}", "v(in2)"),
+    )
+
+
 def say(code: int, name: str, expression: str) -> list[str]:
     """Print a figure of a code as "c<code> name value"; ngspice prints only a named vector."""
     return [f"let {name} = {expression}", f'echo "c{code} {name} $&{name}"']
 
 
-def deck(kit: Kit, design: Design, corner: str, level: BenchLevels) -> str:
+def deck(kit: Kit, design: Design, corner: str, level: BenchLevels, codes: tuple[int, ...] = CODES) -> str:
     tail, source = design.transconductor.tail, design.buffer.source
     gates = [f"g{k}" for k in range(1, SLICES + 1)]
     lines = [
@@ -117,7 +129,7 @@ def deck(kit: Kit, design: Design, corner: str, level: BenchLevels) -> str:
         ".control",
     ]
     omega = 2 * math.pi * DELAY_HZ
-    for code in CODES:
+    for code in codes:
         lines += [f"alterparam on{k}={1 if k <= code + 1 else 0}" for k in range(1, SLICES + 1)]
         lines += [
             "reset",
@@ -157,11 +169,8 @@ def deck(kit: Kit, design: Design, corner: str, level: BenchLevels) -> str:
         ]
     stop = (THD_SETTLE + THD_PERIODS) / THD_HZ
     middle = [f"alterparam on{k}={1 if k <= MIDDLE_CODE + 1 else 0}" for k in range(1, SLICES + 1)]
-    for name, amplitude, probe in (
-        ("pair", "pair_amp=0.1", "-i(vz)"),
-        ("buffer", f"z_amp={level.w_thd / level.beta:.6f}", "v(wn)"),
-        ("block", f"port_amp={level.port_a:.6e}", "v(in2)"),
-    ):
+    # THD is taken at the middle code alone
+    for name, amplitude, probe in (() if MIDDLE_CODE not in codes else thd_runs(level)):
         lines += [*middle, f"alterparam {amplitude}", "reset", f"tran 2n {stop:g} 0 2n", f"wrdata thd_{name}.txt {probe}"]
         lines.append(f"alterparam {amplitude.split('=')[0]}=0")
     lines += CLOSING
@@ -193,11 +202,11 @@ class CornerRun:
     thd: dict[str, float]
 
 
-def read_corner(folder: Path, text: str, corner: str, r2_ohm: float) -> CornerRun:
-    """Figures of every code and the THD parts of one corner's run. The open copy reads beta
+def read_corner(folder: Path, text: str, corner: str, r2_ohm: float, codes: tuple[int, ...] = CODES) -> CornerRun:
+    """Figures of every code run and the THD parts of one corner's run. The open copy reads beta
     with R2 on W, which divides it by 1 + Rw/R2; that divider is taken out here."""
     rows = []
-    for code in CODES:
+    for code in codes:
         values = echoed(text, f"c{code}", f"{corner}, code {code}", list(FIGURES))
         beta = values["beta"] * (r2_ohm + values["rw"]) / r2_ohm
         port = read_wrdata(folder / f"port_{code}.txt", 4)
@@ -212,7 +221,7 @@ def read_corner(folder: Path, text: str, corner: str, r2_ohm: float) -> CornerRu
             )
         )
     thd = {}
-    for name in ("pair", "buffer", "block"):
+    for name in THD_PARTS if MIDDLE_CODE in codes else ():
         data = read_wrdata(folder / f"thd_{name}.txt", 2)
         # ngspice writes a time point twice at a breakpoint of a source
         data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
@@ -238,18 +247,21 @@ def bench_levels(tool: Tool, design: Design, target: Target) -> dict[str, BenchL
 
 
 def characterise(
-    kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, corners: tuple[str, ...] | None = None
+    kit: Kit, design: Design, target: Target, tables_folder: Path, work: Path, corners: tuple[str, ...] | None = None,
+    codes: dict[str, tuple[int, ...]] | None = None,
 ) -> tuple[dict[str, CornerRun], Figures]:
-    """Every corner's figures from the bench, and the tool's for the same corners."""
+    """Every corner's figures from the bench, at the codes given for it (every code by default),
+    and the tool's for the same corners."""
     names = corners or tuple(c.name for c in CORNERS)
     tool = tool_point(design, target, tables_folder, names)
     levels = bench_levels(tool, design, target)
 
     def one(name: str) -> tuple[str, CornerRun]:
         folder = work / name
+        chosen = CODES if codes is None else codes[name]
         try:
-            result = run(kit, folder, deck(kit, design, name, levels[name]), "fbvdba.cir")
-            return name, read_corner(folder, result.stdout, name, design.r2_ohm)
+            result = run(kit, folder, deck(kit, design, name, levels[name], chosen), "fbvdba.cir")
+            return name, read_corner(folder, result.stdout, name, design.r2_ohm, chosen)
         except SpiceError as error:
             raise CharacteriseError(str(error)) from None
 
@@ -353,7 +365,8 @@ def report(found: dict[str, CornerRun], compared: list[Check], delays: list[Limi
             )
     lines += ["", f"THD at 100 mV and 1 MHz, code {MIDDLE_CODE}", "", "| corner | pair (%) | buffer (%) | block (%) |", "|---|---|---|---|"]
     for name, corner in found.items():
-        lines.append(f"| {name} | {corner.thd['pair']:.2f} | {corner.thd['buffer']:.2f} | {corner.thd['block']:.2f} |")
+        if corner.thd:
+            lines.append(f"| {name} | {corner.thd['pair']:.2f} | {corner.thd['buffer']:.2f} | {corner.thd['block']:.2f} |")
     near = closest(delays)
     lines += [
         "",
@@ -366,3 +379,14 @@ def report(found: dict[str, CornerRun], compared: list[Check], delays: list[Limi
             f"| {figure} | {last.corner} | {last.code} | {last.tool:.4g} | {last.bench:.4g} | {100 * last.error:+.1f}% | {100 * BOUNDS[figure]:g}% |"
         )
     return "\n".join(lines) + "\n"
+
+
+def bindings(compared: list[Check], delays: list[Limit]) -> list[Binding]:
+    """The point of each figure's largest error against the tool, and of the delay nearest its limit."""
+    found = []
+    for figure in BOUNDS:
+        last = worst(compared, figure)
+        found.append(Binding(f"{figure} against the tool", last.corner, last.code, f"{100 * last.error:+.1f}% against {100 * BOUNDS[figure]:g}%"))
+    near = closest(delays)
+    found.append(Binding("delay against Leq/(6 R2)", near.corner, near.code, f"{near.delay * 1e9:.2f} ns against {near.limit * 1e9:.2f} ns"))
+    return found

@@ -7,8 +7,9 @@ from pathlib import Path
 
 from gyrator import bench
 from gyrator.cells import bias_mirrors, fbvdba, gm_reference, grounded_inductor
-from gyrator.characterise import dcpath, loops
+from gyrator.characterise import dcpath, loops, short
 from gyrator.characterise.decks import CLOSING, opening
+from gyrator.characterise.short import Binding
 from gyrator.corners import corner as corner_named
 from gyrator.design import CODES, MIDDLE_CODE, SLICES, Design
 from gyrator.gmid.lookup import Tables
@@ -22,19 +23,30 @@ from gyrator.spice import SpiceError, run
 WORKERS = 2
 POINTS = "dec 20 10 1e10"
 LOOPS = ("reference", "diode", "buffer", "port")
+LOOP_CHECKS = ("loop margin", "loop gain")
 # the port loop holds the inner loops of the fbvdba, so it is judged only when they pass
 INNER = ("diode", "buffer")
 KICKS = (("y", "x1_yn", 10e-6), ("x", "x1_buffern_x", 10e-6), ("in", "in", 20e-6))
 KICK_START_S, KICK_APART_S, KICK_WIDTH_S = 0.1e-6, 0.1e-6, 10e-9
 KICK_STEP_S, KICK_STOP_S, KICK_LARGEST_S = 1e-9, 1.6e-6, 200e-12
 KICK_METHOD = "trap"
-# nets with no DC path today, listed in miss:fbvdba_x_floating; any other fails the run. With EN high
-# at code 0: the tied-off X+, the sources of the slices that are off and the inner nodes of the
-# decoder's stacks. With EN low, every node that only the bias held, and W and IN, which nothing holds (DR19).
-FLOATING_ON = frozenset({"x1_bufferp_x", "x1_core_s2", "x1_core_s3", "x1_core_s4", "xbias_a2", "xbias_a3", "xbias_a4", "xbias_a5"})
-FLOATING_OFF = FLOATING_ON | {
-    "in", "in_r", "w", "x1_buffern_x", "x1_core_s1", "x1_core_xa", "x1_core_xb", "x1_fn", "x1_fp", "x1_yn", "x1_yp",
-    "xbias_qn", "xbias_qp", "xbias_sn1", "xbias_sn2", "xbias_sn3", "xbias_sp1",
+# nets with no DC path by design, each with its reason; any other fails the run
+STACK_NODE = "inner node of a logic stack with an off device on each side"
+BIAS_ONLY = "a node of the fbvdba that only the bias holds"
+SELF_CASCODE = "inner node of a self-cascode stack, whose devices are off with their gate at the rail"
+PRECHARGE = "between the diode PRE and the switch PRES, which is off while HZ is low"
+FLOATING_ON = {
+    "x1_bufferp_x": "X of the tied-off W+ buffer, whose source device and follower are both off",
+    **{f"x1_core_s{k}": "source of a slice that is off at code 0" for k in range(2, SLICES + 1)},
+    **{f"xbias_a{k}": STACK_NODE for k in range(2, 6)},
+    "xbias_zs": PRECHARGE,
+}
+FLOATING_OFF = {
+    **FLOATING_ON,
+    **{f"x1_{net}": BIAS_ONLY for net in ("core_s1", "core_xa", "core_xb", "fn", "fp", "yn", "yp")},
+    **{f"xbias_{net}": SELF_CASCODE for net in ("qn", "qp", "sn1", "sn2", "sn3", "sp1")},
+    **{f"xbias_{net}": STACK_NODE for net in ("fx", "hx1", "hx2", "hzx")},
+    "xbias_nl": "the VCP copies' local diode, whose only feed VCPP is off with PG at VDD",
 }
 KEEP_OHM = 1e12
 WATCHED = (("y", "x1_yn"), ("z", "z"), ("w", "w"), ("in", "in"))
@@ -201,23 +213,67 @@ class Code:
 @dataclass(frozen=True)
 class LoopRun:
     codes: list[Code]
-    # nets with no DC path at code 0 with EN high, and with EN low
-    floating_on: list[dcpath.Floating]
-    floating_off: list[dcpath.Floating]
+    # nets with no DC path at code 0 with EN high, and with EN low; None where the paths were not run
+    floating_on: list[dcpath.Floating] | None
+    floating_off: list[dcpath.Floating] | None
 
 
-def read_corner(folder: Path, text: str, corner: str, flat: dcpath.Flat, codes: tuple[int, ...] = CODES) -> LoopRun:
-    """The loops and kicks of every code from the run's files, and the DC paths from the text of the paths run."""
+@dataclass(frozen=True)
+class Planned:
+    """What runs at one corner: the loop probes at `codes`, the kicks at `kicked` among them, and the DC paths."""
+
+    codes: tuple[int, ...]
+    kicked: tuple[int, ...]
+    dc_paths: bool
+
+
+EVERYTHING = Planned(CODES, CODES, True)
+KICKS_CHECK, PATHS_CHECK = "kicks", "DC paths"
+
+
+def owns(check: str) -> bool:
+    return check.endswith(LOOP_CHECKS) or check in (KICKS_CHECK, PATHS_CHECK)
+
+
+def described(plan: dict[str, Planned]) -> dict[str, str]:
+    """What the plan runs, by part."""
+    parts = {
+        "loop probes": {c: p.codes for c, p in plan.items() if p.codes},
+        "kicks": {c: p.kicked for c, p in plan.items() if p.kicked},
+    }
+    told = {part: short.described(runs) for part, runs in parts.items()}
+    told["DC paths"] = ", ".join(c for c, p in plan.items() if p.dc_paths) + ", code 0"
+    return told
+
+
+def planned(bindings: tuple[Binding, ...]) -> dict[str, Planned]:
+    """The short form of the loop bench: tt in full, the loop probes wherever a loop check binds, the
+    kicks where the kicks bind, and the DC paths where they bind."""
+    probed = short.plan(tuple(b for b in bindings if b.check.endswith(LOOP_CHECKS) or b.check == KICKS_CHECK))
+    kicked = short.plan(tuple(b for b in bindings if b.check == KICKS_CHECK))
+    traced = {short.ALWAYS} | {b.corner for b in bindings if b.check == PATHS_CHECK}
+    corners = short.plan(tuple(b for b in bindings if owns(b.check)))
+    return {corner: Planned(probed.get(corner, ()), kicked.get(corner, ()), corner in traced) for corner in corners}
+
+
+def read_corner(
+    folder: Path, text: str | None, corner: str, flat: dcpath.Flat, codes: tuple[int, ...] = CODES, kicked: tuple[int, ...] | None = None
+) -> LoopRun:
+    """The loops of every code and the kicks of the kicked codes (every code by default) from the run's
+    files, and the DC paths from the text of the paths run, where it ran."""
     found = []
     for code in codes:
         where = folder / f"c{code}"
         try:
             margins = {name: loops.margins(loops.read_loop(where, name)) for name in LOOPS}
-            kicks = loops.read_kick(folder / "kicks" / f"c{code}" / "kick_block.txt", [node for _, node in WATCHED])
+            wanted = kicked is None or code in kicked
+            kicks = loops.read_kick(folder / "kicks" / f"c{code}" / "kick_block.txt", [node for _, node in WATCHED]) if wanted else []
         except loops.LoopError as error:
             raise LoopBenchError(f"{corner}, code {code}: {error}") from None
         named = {node: label for label, node in WATCHED}
         found.append(Code(corner, code, margins, [replace(k, node=named[k.node]) for k in kicks]))
+    if text is None:
+        return LoopRun(found, None, None)
     return LoopRun(found, paths(text, flat, corner, HIGH_MARK, LOW_MARK), paths(text, flat, corner, LOW_MARK, None))
 
 
@@ -235,20 +291,27 @@ def paths(text: str, flat: dcpath.Flat, corner: str, mark: str, end: str | None)
         raise LoopBenchError(f"{corner}: {error}") from None
 
 
-def characterise(kit: Kit, design: Design, work: Path, corners: tuple[str, ...], codes: tuple[int, ...] = CODES) -> dict[str, LoopRun]:
+def characterise(
+    kit: Kit, design: Design, work: Path, corners: tuple[str, ...], codes: tuple[int, ...] = CODES, plan: dict[str, Planned] | None = None
+) -> dict[str, LoopRun]:
+    """Every corner at the codes given with its kicks and DC paths, or as the plan has it."""
+
     def one(name: str) -> tuple[str, LoopRun]:
         folder = work / name
-        for code in codes:
+        chosen = Planned(codes, codes, True) if plan is None else plan[name]
+        for code in chosen.codes:
             (folder / f"c{code}").mkdir(parents=True, exist_ok=True)
             (folder / "kicks" / f"c{code}").mkdir(parents=True, exist_ok=True)
         text, flat = paths_deck(kit, design, name)
         try:
-            run(kit, folder, deck(kit, design, name, codes), "loops.cir")
-            run(kit, folder / "kicks", kick_deck(kit, design, name, codes), "kicks.cir")
-            result = run(kit, folder / "paths", text, "paths.cir")
+            if chosen.codes:
+                run(kit, folder, deck(kit, design, name, chosen.codes), "loops.cir")
+            if chosen.kicked:
+                run(kit, folder / "kicks", kick_deck(kit, design, name, chosen.kicked), "kicks.cir")
+            result = run(kit, folder / "paths", text, "paths.cir").stdout if chosen.dc_paths else None
         except SpiceError as error:
             raise LoopBenchError(str(error)) from None
-        return name, read_corner(folder, result.stdout, name, flat, codes)
+        return name, read_corner(folder, result, name, flat, chosen.codes, chosen.kicked)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         return dict(pool.map(one, corners))
@@ -263,6 +326,35 @@ def worst(found: dict[str, LoopRun], name: str) -> tuple[str, int, loops.Margin]
 def largest_kick(found: dict[str, LoopRun]) -> tuple[str, int, loops.Kick]:
     chosen = [(c, code.code, kick) for c, corner in found.items() for code in corner.codes for kick in code.kicks]
     return bench.greatest(chosen, lambda entry: entry[2].ringing_v, LoopBenchError("no kicked run"))
+
+
+def strongest_reference(found: dict[str, LoopRun]) -> tuple[str, int, loops.Margin]:
+    """The reference's positive loop nearest to crossing unity: the largest peak of |T|."""
+    chosen = [(c, code.code, code.margins["reference"]) for c, corner in found.items() for code in corner.codes]
+    return bench.greatest(chosen, lambda entry: entry[2].peak, LoopBenchError("no probe of the reference loop"))
+
+
+def bindings(found: dict[str, LoopRun]) -> list[Binding]:
+    """The least margin of each loop but the reference's, the reference's largest loop gain, the
+    largest kick, and the DC paths wherever a corner's floating nets differ from tt's."""
+    made = []
+    for loop in LOOPS[1:]:
+        at, number, m = worst(found, loop)
+        made.append(Binding(f"{loop} loop margin", at, number, f"{m.pm_deg:.1f} deg"))
+    at, number, m = strongest_reference(found)
+    made.append(Binding("reference loop gain", at, number, f"peak |T| {m.peak:.3g}"))
+    at, number, kick = largest_kick(found)
+    made.append(Binding(KICKS_CHECK, at, number, f"{kick.ringing_v * 1e3:.3g} mV at {kick.node.upper()}"))
+
+    def nets(run: LoopRun) -> tuple[set[str], set[str]]:
+        return {f.net for f in run.floating_on or []}, {f.net for f in run.floating_off or []}
+
+    home = found.get(ESTIMATE_CORNER)
+    traced = [c for c, run in found.items() if run.floating_on is not None]
+    differ = [c for c in traced if home is not None and nets(found[c]) != nets(home)]
+    for corner in differ or [ESTIMATE_CORNER]:
+        made.append(Binding(PATHS_CHECK, corner, 0, "the nets of tt" if not differ else "other nets than tt"))
+    return made
 
 
 def report(found: dict[str, LoopRun], made_by: str) -> str:
@@ -281,7 +373,7 @@ def report(found: dict[str, LoopRun], made_by: str) -> str:
             for loop in LOOPS:
                 m = code.margins[loop]
                 cells += [f"{m.pm_deg:.1f}", "-" if m.ugf_hz is None else f"{m.ugf_hz / 1e6:.3g}"]
-            kicks = [f"{k.ringing_v * 1e3:.3g}" for k in code.kicks]
+            kicks = [f"{k.ringing_v * 1e3:.3g}" for k in code.kicks] or ["-"] * len(WATCHED)
             lines.append(f"| {name} | {code.code} | " + " | ".join(cells + kicks) + f" | {'passes' if code.passed else 'FAILS'} |")
     lines += ["", "| loop | least margin (deg) | corner | code |", "|---|---|---|---|"]
     for loop in LOOPS:
@@ -289,11 +381,18 @@ def report(found: dict[str, LoopRun], made_by: str) -> str:
         lines.append(f"| {loop} | {m.pm_deg:.1f} | {at} | {number} |")
     at, number, kick = largest_kick(found)
     lines += ["", f"Largest peak-to-peak after the kicks: {kick.ringing_v * 1e3:.3g} mV at {kick.node.upper()}, {at}, code {number}"]
-    lines += ["", "Nets with no DC path, z+ half tied off, at code 0 with EN high and with EN low (a star marks a net not listed in miss:fbvdba_x_floating):", ""]
-    for name, corner in found.items():
-        on = ", ".join(f.net + ("" if f.net in FLOATING_ON else "*") for f in corner.floating_on) or "none"
-        off = ", ".join(f.net + ("" if f.net in FLOATING_OFF else "*") for f in corner.floating_off) or "none"
-        lines.append(f"- {name}, EN high: {on}; EN low: {off}")
+    lines += ["", "Nets with no DC path at code 0, z+ half tied off:", "", "| EN | nets | corners | reason |", "|---|---|---|---|"]
+    for state, listed in (("high", FLOATING_ON), ("low", FLOATING_OFF)):
+        where: dict[str, list[str]] = {}
+        traced = [name for name, corner in found.items() if corner.floating_on is not None]
+        for name, corner in found.items():
+            for f in (corner.floating_on if state == "high" else corner.floating_off) or []:
+                where.setdefault(f.net, []).append(name)
+        grouped: dict[tuple[str, str], list[str]] = {}
+        for net, corners in where.items():
+            named = "every corner" if len(corners) == len(traced) > 1 else ", ".join(corners)
+            grouped.setdefault((listed.get(net, "NOT LISTED"), named), []).append(net)
+        lines += [f"| {state} | {', '.join(nets)} | {named} | {reason} |" for (reason, named), nets in grouped.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -308,8 +407,8 @@ def failures(found: dict[str, LoopRun]) -> list[str]:
             if not inner:
                 told.append(f"port loop at {name}, code {code.code}: not judged, an inner loop fails")
             told += [f"kick at {name}, code {code.code}: {k.node.upper()} rings {k.ringing_v * 1e3:.3g} mV" for k in code.kicks if not k.passed]
-        told += [f"{f.net} at {name} has no DC path at code 0 with EN high" for f in corner.floating_on if f.net not in FLOATING_ON]
-        told += [f"{f.net} at {name} has no DC path with EN low" for f in corner.floating_off if f.net not in FLOATING_OFF]
+        told += [f"{f.net} at {name} has no DC path at code 0 with EN high" for f in corner.floating_on or [] if f.net not in FLOATING_ON]
+        told += [f"{f.net} at {name} has no DC path with EN low" for f in corner.floating_off or [] if f.net not in FLOATING_OFF]
     return told
 
 

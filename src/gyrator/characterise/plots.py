@@ -10,8 +10,8 @@ from matplotlib.figure import Figure  # noqa: E402
 import numpy as np  # noqa: E402
 
 from gyrator.design import CODES  # noqa: E402
-from gyrator.measure import leq_band, leq_pointwise  # noqa: E402
-from gyrator.post import AC_FILE  # noqa: E402
+from gyrator.measure import leq_band, leq_pointwise, sliding_impedance  # noqa: E402
+from gyrator.post import AC_FILE, WAKE_EN_S, WAKE_FILES, WAKE_HZ, WAKE_RUN_S, WAKE_SLIDE_S, wake_of_code  # noqa: E402
 from gyrator.spice import read_wrdata  # noqa: E402
 
 COMMAND = "gyrator plot-block (make block-plots)"
@@ -49,6 +49,30 @@ def write(folder: Path, out: Path, run_name: str) -> list[Path]:
     axes.legend(fontsize=8)
     written.append(finish(figure, out / "leq_band.png", f"made by {COMMAND} from {run_name}"))
     return written
+
+
+def write_wake(folder: Path, out: Path, run_name: str) -> Path:
+    """|Z| at 2 MHz from the sliding lock-in against time after EN, each code over its settled value, from one run of benches/wake.sp."""
+    out.mkdir(parents=True, exist_ok=True)
+    colours = plt.colormaps["viridis"](np.linspace(0, 0.85, len(CODES)))
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for code in CODES:
+        wake_s, settled = wake_of_code(folder, code)
+        rows = read_wrdata(folder / WAKE_FILES["tran"].format(code=code), 3, header=True)
+        ends, zmag = sliding_impedance(
+            rows[:, 0], rows[:, 1], rows[:, 2], WAKE_HZ, WAKE_EN_S + 1 / WAKE_HZ, WAKE_EN_S + WAKE_RUN_S, WAKE_SLIDE_S
+        )
+        axes.plot((ends - WAKE_EN_S) * 1e6, zmag / settled, color=colours[code], label=f"code {code}, {wake_s * 1e6:.3f} us")
+        axes.axvline(wake_s * 1e6, color=colours[code], linestyle=":", linewidth=1)
+    for bound in (0.95, 1.05):
+        axes.axhline(bound, color="black", linestyle="--", linewidth=0.8)
+    axes.axvline(2, color="red", linestyle="--", linewidth=1, label="limit, 2 us")
+    axes.set_xlabel("end of the one-period window after EN (us)")
+    axes.set_ylabel("|Z| at 2 MHz over its settled value")
+    axes.set_ylim(0, 2.5)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    return finish(figure, out / "wake.png", f"made by {COMMAND} from {run_name}")
 
 
 def finish(figure: Figure, target: Path, note: str) -> Path:

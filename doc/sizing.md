@@ -6,7 +6,7 @@
     .venv/bin/gyrator compare                              # the transconductor against ngspice (make compare)
     .venv/bin/gyrator characterise                         # the fbvdba at every corner (make characterise, doc/fbvdba.md)
 
-The gm reference and the code mirrors are sized after the fbvdba and then run in ngspice at every corner, and the fbvdba's budgets are checked again with their currents and levels (doc/gm_reference.md). R2 is drawn as equal res_xhigh_po_0p35 segments in parallel and C2 as one square cap_mim_m3_1, their sizes taken from a calibration run of two sizes of each at tt. The count of R2's segments and the size of the devices that set the tail current follow from the mismatch budget (Mismatch). The block that these parts make up is described in doc/grounded_inductor.md. An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
+The gm reference and the code mirrors are sized after the fbvdba and then run in ngspice at every corner, and the fbvdba's budgets are checked again with their currents and levels (doc/gm_reference.md). R2 is drawn as equal res_xhigh_po_0p35 segments in parallel and C2 as one square cap_mim_m3_1, their sizes taken from a calibration run of two sizes of each at tt. The count of R2's segments and the scales of the devices that set the tail current follow from the mismatch and wake-up budgets (Mismatch, Wake-up). The block that these parts make up is described in doc/grounded_inductor.md. An lvt input pair (`--input pfet_01v8_lvt`) is refused, because its class AB buffer is not modelled (doc/fbvdba.md gives the study).
 
 ## Circuit
 
@@ -88,7 +88,7 @@ The target file is TOML. A field that is missing, not a number, outside its rang
 | bench.sine_mhz | frequency of the sine bench, middle code | 0.01 to 20 MHz |
 | bench.wake_mhz | frequency of the wake bench, every code | 0.01 to 20 MHz |
 
-The band and the wake-up time are not yet read by any budget.
+The band is not yet read by any budget.
 
 ## Operating points
 
@@ -115,6 +115,7 @@ The excess delay of the transconductor is the mean of its two paths to z-: the B
 | compensation capacitor | CY and CX at most 1 pF each |
 | reference loop gain | under 1 at every point of the bias run |
 | Leq at the middle code | within 25% of the target's Leq at each of the 11 corners, with nominal passives and the bias run's own currents; the passive corners are reported beside it |
+| wake-up time | the estimate at most 0.8 of the target's wake time at every corner and code (Wake-up) |
 
 The binding swing of W is the port amplitude times R2/(w Leq), at the sine frequency for the middle code and at the wake frequency for every code. The shunt device may leave saturation at the low peak, because the loop raises its gate until it sinks the current. The W and Z ranges at the thd point (100 mV at the sine frequency, middle code) are printed beside the budgets and never stop the tool. Where the peak port current there exceeds the buffer's quiescent current, the report says so with both currents.
 
@@ -131,9 +132,70 @@ The sigma of Leq at the middle code must be at most 3% over the 40 fixed-seed sa
 | Rb | x I2 Rb/Vden times Rb's sigma, which the kit does not model (miss:rb_mismatch_model) |
 | output mirrors | half of x(mirror) (gm/ID) of each mirror device, z- half only |
 
-x is d ln gm/d ln I of the pair, x(mirror) that of the mirror device, and eta is P2's gmbs/gm. For the default design at tt they are 0.78, 0.79 for the n mirror and 0.67 for the p mirror (`gyrator size` of 2026-12-26). The tool then takes the least scale from 1 to 4, and at it the fewest R2 segments from 4 to 16, whose sum holds 3%, with R2 alone held to a third of it. At scale s the reference's devices, the tail line's copies, the tails and the W buffer's source are drawn at s times the width and length of their unit in s fingers, so every copy keeps its density and its length. A target that no scale meets is refused with the least sum.
+x is d ln gm/d ln I of the pair, x(mirror) that of the mirror device, and eta is P2's gmbs/gm. For the default design at tt they are 0.78, 0.79 for the n mirror and 0.67 for the p mirror (`gyrator size` of 2026-12-26).
 
-`gyrator spread` holds the tool's sigma against that of the 40 samples of a signoff run (spec/values.csv) within 35%, and make check runs it after signoff. For the default target `gyrator size` on 2026-12-26 took a scale of 3 and 12 segments, a sum of 2.64% of which the output mirrors give 1.92%, and the samples of the signoff run read 2.42% (doc/grounded_inductor.md gives the sources and the same sum against the samples at scales 1 and 2).
+The current-setting devices are drawn at two scales. The reference's scale covers P1, P2, N1 and N2 and every copy of PG or NG (TAILN, VCNP and VCPP), because a copy keeps its diode's current density only at its diode's size. The tail's scale covers what hangs on VBW: the tails, the tail line's diode TAILP, the comparison device CBP beside it and the W buffer's source. At scale s a unit is drawn at s times the width and length of its unit in s fingers, so it keeps its density. In the design file reference.pfet and reference.nfet carry the reference's scale, and transconductor.tail and buffer.source the tail's.
+
+The gate area on PG, NG and VBW grows as the square of the two scales, and the wake-up time with it, whereas R2 and the output mirrors sit on no slow line. R2 is drawn as 4 to 32 segments, and its sigma falls as one over the count while its area grows as the count squared (32 um2 at 12 segments of 4.7 kOhm). A longer output mirror lowers the mirrors' share, so every shape of the search that holds every budget with its design factors at the chosen R2 is a candidate too. The tool tries each pair of scales from 1 to 4 with each candidate shape, and at each pair takes the fewest R2 segments whose sum holds 3%, with R2 alone held to a third of it. Of the pairs that hold 3% it keeps the one with the least settling time on the slow lines, then the fewest segments. That time is the reference's slow time constant plus the slew of VBW at the top code (Wake-up), the larger over the corners, with the design's reference current. A target that no pair meets is refused with the least sum. The report gives every pair's sum and time, and says what kept each other shape from being a candidate.
+
+For the default target `gyrator size` on 2026-12-26 took the reference at 3, the tail at 2 and 12 segments, a sum of 2.81% of which the output mirrors give 1.92% and the tail line's p units 1.31%. At 4.7 kOhm only the shapes with 1 um mirrors are candidates, because the longer mirrors leave the delay at 0.72 to 0.88 of its limit, past its design factor of 0.6, or past the limit itself. The pairs that hold 3% in that run were these:
+
+| reference | tail | R2 segments | sum (%) | slow lines (ns) |
+|---|---|---|---|---|
+| 3 | 2 | 12 | 2.81 | 567 |
+| 2 | 3 | 24 | 2.98 | 751 |
+| 4 | 2 | 12 | 2.66 | 801 |
+| 3 | 3 | 12 | 2.64 | 869 |
+| 4 | 3 | 12 | 2.48 | 1103 |
+| 2 | 4 | 16 | 2.96 | 1259 |
+| 3 | 4 | 12 | 2.57 | 1369 |
+| 4 | 4 | 12 | 2.41 | 1523 |
+
+Both scales at 2 read 3.12% even with 32 segments. At 3 x 2, 24 and 32 segments would give 2.72% and 2.70%.
+
+`gyrator spread` holds the tool's sigma against that of the 40 samples of a signoff run (spec/values.csv) within 35%, and make check runs it after signoff. The design with both scales at 3 and 12 segments, a sum of 2.64%, read 2.42% over the samples of its signoff run (doc/grounded_inductor.md gives the sources and the same sum against the samples at scales 1 and 2).
+
+## Wake-up
+
+The wake-up time is the time from EN to the end of the first lock-in period of the wake bench after which |Z| at the wake frequency stays within 5% of its settled value. `gyrator size` estimates it at every corner and code from the tables and the drawn gate areas, and the estimate must stay within 0.8 of the target's wake.time_us. The start-up leg joins PG and NG within a few tens of ns, near both of their levels, so the reference's current comes within a factor of e of its value in one time constant of its slow mode. Its copies then pull the bias lines from their rails, the holds let go once SU is low and VBW and VCP are near their levels, and the port loop brings Z the rest of the way from the precharge, which leaves Z about one follower threshold above REF. The estimate is the sum of the four parts below, but at least the reference's own settling into the band (ln 20 of its time constants) plus the lock-in period.
+
+| part | estimate |
+|---|---|
+| reference | the slower root of (1 + s tau_p)(1 + s tau_n) = A, with tau_p the gate capacitance on PG over gm of P1, tau_n that on NG over gm of N2, and A the reference's loop gain at DC |
+| slowest line | the gate charge that moves VBW, VCP or VCN from its rail to its level, over the current of the copies that pull it (TAILN for VBW, VCNP for VCN, the VCP copies for VCP after VCPP has lifted NL) |
+| loop | tau ln(k beta dZ/(0.05 Vp)), with tau = (C2 + Cz)/(gm beta), dZ the follower's overdrive VGS - VTH, Vp the port amplitude and k = 2 tau/(T sqrt(1 + (w tau)^2)) the share of a decay that one lock-in period sees |
+| lock-in | one period T of the wake frequency |
+
+The gate loads are counted from the drawn rows of both bias cells, with the fbvdba's devices on the lines: the tails of the slices that are on and the z- buffer's source on VBW, the z- stage's n cascodes on VCN and its p cascodes on VCP. A copy carries its diode's current over the diode's units. Every device is taken at VDS = VGS, but for the self-cascode stacks, which sit in triode and are taken at 50 mV, and a device longer than the tables' 8 um is taken at 8 um with the same area. The gate charge is cgg integrated from the rail to the level, and the capacitances of PG and NG are cgg at the level.
+
+The estimate is checked twice. Right after the mismatch stage it is taken with the design's reference current at every corner, so a short target is refused before the bias run (a target of 0.2 us is refused with "infeasible target: wake-up time ..."). After the bias run it is taken again with each corner's own reference current, VBW, VCN and VCP, and that is the budget in the report. `sizing.wake.against_bench` compares the largest estimate over the codes at tt with the wake bench's largest wake_us over the codes, and they must agree within a factor of 1.7 either way.
+
+The form was checked against scratch runs of a wake deck on 2026-12-26 (EN at 50 ns from the EN-low operating point, 1 uA at 2 MHz into IN, a one-period lock-in sliding in 25 ns steps, the settled |Z| from an .ac at the EN-high point), at all 11 corners and four codes for four pairs of scales. The estimate below takes the bias run of the chosen design and the target's 10 mV port amplitude, whereas the runs drove 1 uA, which leaves 1 to 4.5 mV at the port and adds up to about 80 ns to the loop.
+
+| reference x tail | estimate, slowest corner (us) | runs, slowest corner (us) | estimate over runs, corner by corner |
+|---|---|---|---|
+| 3 x 3 | 1.481 (sf_cold) | 1.750 (ss_cold) | 0.80 to 1.14 |
+| 3 x 2 | 1.438 (ff_hot) | 1.325 (ss_cold) | 0.93 to 1.44 |
+| 2 x 3 | 1.353 (sf_cold) | 1.575 (sf_cold) | 0.83 to 1.07 |
+| 2 x 2 | 1.278 (ff_hot) | 1.225 (ss_cold) | 0.91 to 1.25 |
+
+The design factor of 0.8 covers the lowest of these reads. The estimate leaves out the time that SU takes to fall while K is barely on, which reads it low at the cold corners where VBW is heavy, and the copies of PG that run fast while PG is still low after the leg, which reads it high at tt (1.33 against 0.925 us at 3 x 2). For the default design the bias run gives these, each corner at its slowest code:
+
+| corner | code | reference (ns) | slowest line | line (ns) | loop (ns) | total (us) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 257 | VCP | 388 | 183 | 1.328 |
+| tt_cold | 0 | 239 | VCP | 438 | 66 | 1.243 |
+| tt_hot | 0 | 284 | VCP | 368 | 266 | 1.418 |
+| ss_cold | 0 | 227 | VCP | 427 | 79 | 1.233 |
+| ss_hot | 0 | 270 | VCP | 359 | 272 | 1.401 |
+| ff_cold | 0 | 252 | VCP | 450 | 52 | 1.254 |
+| ff_hot | 0 | 301 | VCP | 377 | 260 | 1.438 |
+| sf_cold | 0 | 239 | VCP | 445 | 69 | 1.253 |
+| sf_hot | 0 | 285 | VCP | 371 | 268 | 1.423 |
+| fs_cold | 0 | 238 | VCP | 432 | 64 | 1.235 |
+| fs_hot | 0 | 283 | VCP | 365 | 265 | 1.414 |
+
+The largest, 1.438 us at ff_hot, holds the limit of 1.6 us for the default target's 2 us. With the tail at 2, VCP is the slowest line at every corner, so a smaller tail would buy no wake time.
 
 ## Default design
 
