@@ -89,25 +89,25 @@ def at_tt(design: Design, tt_tables: Path) -> list[Parts]:
     return wake.of_design(design, load(DEFAULT), tt_tables)
 
 
-# a scratch run of the wake deck on the design with both scales at 3 (tt, 1 uA at 2 MHz into IN)
-SCRATCH_US = {0: 1.125, 1: 1.125, 2: 1.225, 3: 1.3}
+# the wake bench at tt on the default design (signoff run on the tree of commit b81d37b, 2026-12-26)
+BENCH_AT_TT_US = {0: 0.900, 1: 0.875, 2: 0.875, 3: 0.925}
 
 
-def test_the_estimate_at_tt_against_a_scratch_wake_run(at_tt: list[Parts]) -> None:
+def test_the_estimate_at_tt_against_the_wake_bench(at_tt: list[Parts]) -> None:
     assert [(p.corner, p.code) for p in at_tt] == [("tt", code) for code in range(4)]
-    compared = wake.against_bench(at_tt, SCRATCH_US)
+    compared = wake.against_bench(at_tt, BENCH_AT_TT_US)
     assert compared.passed, compared.told()
     assert compared.bench_code == 3
 
 
 def test_the_vbw_slew_by_hand(design: Design, tt_tables: Path) -> None:
-    """VBW from VDD to 0.64 V at code 1: TAILP, CBP and four tails of 15 by 3 um and two source units
-    of three times that, 540 um2 in all. cgg of that pfet at tt, read at 0.1 V steps of VSG, averages
+    """VBW from VDD to 0.64 V at code 1: TAILP, CBP and four tails of 10 by 2 um and two source units
+    of three times that, 240 um2 in all. cgg of that pfet at tt, read at 0.1 V steps of VSG, averages
     2.5 fF/um2 from 0 to 1.16 V (about 2 in depletion, 4.5 at the level), and TAILN pulls 3.75 uA."""
     tables = Tables(tt_tables, (corner("tt"),))
     lines = [wake.Lines(1.875e-6, 0.64, 1.03, 0.33)]
     slew = float(wake.line_times(tables, design, wake.gates(design, 1), lines, ["VBW"])["VBW"][0])
-    assert slew == pytest.approx(540 * 2.5e-15 * (1.8 - 0.64) / 3.75e-6, rel=0.15)
+    assert slew == pytest.approx(240 * 2.5e-15 * (1.8 - 0.64) / 3.75e-6, rel=0.15)
 
 
 @pytest.mark.parametrize("ratio, passes", [(1.69, True), (1.71, False), (1 / 1.69, True), (1 / 1.71, False)])

@@ -221,7 +221,7 @@ From the same run: margins in degrees, unity-gain frequencies in MHz, and the ki
 
 The largest peak-to-peak after the kicks is 0.533 mV, at Z at ff_hot, code 0, where the port loop is slowest. The first design (tests/cases/design_oscillating.json) read -57.6 degrees for its diode loop and 40.7 for its buffer loop at tt, code 1 in the same bench (a one-off run of `loop_bench.characterise` on 2026-12-25), and its Y rang by 1.42 V peak-to-peak over the last microsecond.
 
-Nets with no DC path are the same at every corner. With EN high at code 0 they are X of the tied-off W+ buffer, the sources of the three slices that are off (S2 to S4) and the inner nodes of the code decoder's stacks (A2 to A5). With EN low every node that only the bias held floats too, among them X of the W- buffer, both Y nodes and the core's diodes, and W and IN, which nothing holds while EN is low (design review DR19). All of them stand in miss:fbvdba_x_floating.
+Nets with no DC path are the same at every corner. With EN high at code 0 they are X of the tied-off W+ buffer, the sources of the three slices that are off (S2 to S4), the inner nodes of the code decoder's stacks (A2 to A5) and ZS, between the bias cells' precharge diode and its open switch. With EN low every node that only the bias held floats too, among them both Y nodes and the core's diodes, the inner nodes of the holds' logic and the local diode NL of the VCP copies. W, IN and the W- buffer's X have a DC path with EN low since the bias cells hold W at REF and Z at VDD (design review DR19, W1). All of them stand in miss:fbvdba_x_floating.
 
 The tool's estimates of the loops are held against the probe at tt, code 1 within 30% in frequency and 20 degrees. From the same run:
 

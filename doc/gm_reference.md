@@ -100,45 +100,19 @@ The groups and their rings are written beside each GDS (build/gds/CELL.groups.js
 
 ## Characterisation
 
-`gyrator characterise-bias` (make characterise-bias) runs both cells in ngspice at every corner with their real loads: the transconductor core on the slice gates (inputs at REF, outputs held at the tool's levels), a z- output stage on VCN and VCP, and the W buffer's source device on VBW. At each code it takes the reference current, Rb, the tail current and the gm of one slice (the z- current at 1 kHz, the B side through ZN less the A side through YN, over the number of slices on) with EN high, and the supply current of the two cells with EN low. A transient from the EN-low operating point then raises EN at the middle code. The start-up time is the time after the edge from which the reference current stays within 5% of its final value, and each line's settling time the time from which it stays within 10 mV of its level. A second copy of gm_reference has EN tied to its own supply, which ramps from zero over 10 us. The figures below come from that command on 2026-12-26, on the tree of commit 4b72d24 (the current-setting devices at three times a pair finger).
+`gyrator characterise-bias` runs both cells in ngspice with their real loads: the transconductor core on the slice gates (inputs at REF, outputs held at the tool's levels), a z- output stage on VCN and VCP, and a W buffer on VBW, Z and W. At each code it takes the reference current, Rb, the tail current and the gm of one slice (the z- current at 1 kHz, the B side through ZN less the A side through YN, over the number of slices on) with EN high, and the supply current of the cells with EN low, counted from VDD, REF and the logic pins. It reads the holds at every operating point: with EN high HW and HZ must be low and WHOLD and PRES carry nothing, with EN low HW must be high, HZ low, W at REF and Z at VDD. A transient from the EN-low operating point then raises EN at the middle code. The start-up time is the time after the edge from which the reference current stays within 5% of its final value, each line's settling time the time from which it stays within 10 mV of its level, and the holds' release the time from which HW stays below half of VDD. A second copy of gm_reference has EN tied to its own supply, which ramps from zero over 10 us.
 
-| corner | Iref (uA) | Rb (kohm) | tail (uA) | gm a slice, codes 0 to 3 (uS) | gm Rb/2 | start-up (ns) | off, codes 0 to 3 (nA) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.914 | 37.15 | 7.534 | 52.62 / 52.54 / 52.46 / 52.39 | 0.976 | 548 | 0.131 / 0.129 / 0.131 / 0.129 |
-| tt_cold | 1.657 | 33.72 | 6.498 | 55.91 / 56.03 / 56.07 / 56.07 | 0.945 | 1542 | 0.120 / 0.118 / 0.120 / 0.118 |
-| tt_hot | 2.051 | 40.30 | 8.097 | 49.47 / 49.29 / 49.16 / 49.04 | 0.993 | 1048 | 0.774 / 0.771 / 0.775 / 0.774 |
-| ss_cold | 1.740 | 32.30 | 6.816 | 57.50 / 57.65 / 57.70 / 57.71 | 0.931 | 1782 | 0.120 / 0.118 / 0.120 / 0.118 |
-| ss_hot | 2.154 | 38.60 | 8.498 | 50.94 / 50.77 / 50.64 / 50.52 | 0.980 | 854 | 0.696 / 0.693 / 0.696 / 0.695 |
-| ff_cold | 1.576 | 35.29 | 6.185 | 54.26 / 54.35 / 54.38 / 54.38 | 0.959 | 1249 | 0.120 / 0.118 / 0.120 / 0.118 |
-| ff_hot | 1.950 | 42.17 | 7.703 | 47.95 / 47.76 / 47.63 / 47.52 | 1.007 | 1180 | 0.886 / 0.882 / 0.887 / 0.888 |
-| sf_cold | 1.655 | 33.72 | 6.473 | 55.56 / 55.67 / 55.70 / 55.70 | 0.939 | 1626 | 0.120 / 0.118 / 0.120 / 0.118 |
-| sf_hot | 2.052 | 40.30 | 8.086 | 49.32 / 49.13 / 49.00 / 48.89 | 0.990 | 1077 | 0.998 / 0.994 / 1.000 / 1.002 |
-| fs_cold | 1.659 | 33.72 | 6.519 | 56.22 / 56.35 / 56.40 / 56.40 | 0.950 | 1481 | 0.120 / 0.118 / 0.120 / 0.118 |
-| fs_hot | 2.051 | 40.30 | 8.107 | 49.61 / 49.43 / 49.30 / 49.18 | 0.996 | 1012 | 0.654 / 0.652 / 0.655 / 0.653 |
+`make characterise-bias-full` runs every corner outside CI and writes its report to doc/runs/characterise-bias.md (generated, with the run it came from), where every corner's figures stand. From that run on the tree of commit b81d37b: the reference starts at every corner, the slowest in 861 ns at ss_cold, and on the ramping supply within 0.95 us of the end of its ramp; the holds release 152 to 456 ns after EN; VCN and VCP are the slowest lines, settled 0.21 to 0.94 us after EN. With EN high HW and HZ stay below 1e-7 V and WHOLD and PRES carry less than 1 fA at every corner and code, and with EN low W sits within 0.05 mV of REF and Z at VDD. The largest supply current with EN low is 16.3 nA (sf_hot), of which 15.3 nA comes from REF through the W- buffer's shunt (miss:w_hold_ref_leak). gm of a slice follows 1/Rb over temperature, and gm Rb/2 stays between 0.92 and 1.01 at every corner and code. In `make check` the command runs tt and the corners where each check came nearest its bound in the full run (doc/runs/characterise-bias.json).
 
-| corner | VCP (V) | VCP settled (ns) | VCN (V) | VCN settled (ns) | VBW (V) | VBW settled (ns) | start-up on the ramp (ns) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.326 | 570 | 1.027 | 650 | 0.640 | 518 | 0 |
-| tt_cold | 0.304 | 1514 | 0.964 | 1558 | 0.557 | 1100 | 150 |
-| tt_hot | 0.358 | 1162 | 1.079 | 1280 | 0.717 | 754 | 0 |
-| ss_cold | 0.282 | 1770 | 0.992 | 1812 | 0.543 | 1350 | 250 |
-| ss_hot | 0.331 | 978 | 1.113 | 1096 | 0.700 | 414 | 0 |
-| ff_cold | 0.326 | 1203 | 0.937 | 1249 | 0.572 | 883 | 50 |
-| ff_hot | 0.384 | 1280 | 1.044 | 1402 | 0.733 | 870 | 0 |
-| sf_cold | 0.264 | 1600 | 0.936 | 1638 | 0.519 | 1178 | 190 |
-| sf_hot | 0.317 | 1193 | 1.050 | 1309 | 0.678 | 779 | 0 |
-| fs_cold | 0.343 | 1451 | 0.993 | 1501 | 0.595 | 1045 | 130 |
-| fs_hot | 0.399 | 1120 | 1.108 | 1244 | 0.755 | 718 | 0 |
+Four checks hold the figures against a hand calculation or the tool, and the command fails when one is past its bound, when the reference does not start in either run, when a line or the holds' release takes longer than the wake-up time, or when a hold is in the wrong state:
 
-The reference starts at every corner, the slowest in 1.78 us at ss_cold, and the copy on the ramping supply starts within 0.25 us of the end of its ramp. VCN is the slowest line, settled 0.65 to 1.81 us after EN (ss_cold), and VCP 0.57 to 1.77 us, inside the 2 us of the wake-up row but with almost nothing left for the loop. At a scale of 1 the reference started in 0.10 to 0.30 us and VCP settled in 0.24 to 0.41 us. The scale multiplies the gate capacitance on PG and NG by nine at the same currents, and with it the reference's own settling time (miss:wake_headroom). The largest supply current with EN low is 1.002 nA (sf_hot, code 3), against the block's 200 nA. gm of a slice follows 1/Rb over temperature, and gm Rb/2 stays between 0.93 and 1.01 at every corner and code.
-
-Four checks hold the figures against a hand calculation or the tool, and the command fails when one is past its bound, when the reference does not start in either run, or when a line takes longer than the wake-up time:
-
-| figure | against | bound | worst in the run above |
+| figure | against | bound | worst in the full run |
 |---|---|---|---|
-| gm of a slice times Rb over 2 | the square law, 1 | 15% | -7.2% at ss_cold, code 0 |
-| supply current with EN low at ff_hot | the tool's summed off current | 40% | +10.1% at code 3 |
-| gm of a slice at the middle code | the tool's gm at the tail current, VCN and VCP read in the same bench, which is how the sizing computes Leq with the cells' own bias | 10% | -1.4% at tt_hot, ss_hot and ff_hot |
-| VCP settling after EN | the p cascodes' gate charge from VDD to VCP over the generator's current, C (VDD - VCP) / I, with C from the tables | 50% | +783 to +2143%, a listed miss (below) |
+| gm of a slice times Rb over 2 | the square law, 1 | 15% | -7.9% at ss_cold, code 0 |
+| supply current with EN low at ff_hot | the tool's summed off current of both cells and of the W- buffer's shunt that REF feeds | 40% | +0.3% at code 3 |
+| gm of a slice at the middle code | the tool's gm at the tail current, VCN and VCP read in the same bench, which is how the sizing computes Leq with the cells' own bias | 10% | -1.4% at the hot corners |
+| VCP settling after EN | the p cascodes' gate charge from VDD to VCP over the generator's current, C (VDD - VCP) / I, with C from the tables | 50% | +320 to +1490%, a listed miss (below) |
 
-The law reads low at -40 C, where the pair and P1 sit nearer weak inversion than the square law assumes. Since the p cascodes became 1 um long (design review DR17), their gate charge is a fifteenth of what it was, and VCP settles in 8.8 to 22 times the slew time with the current-setting devices at scale 3 (4.3 to 5.2 times at scale 1). The settling is then set by the generator's own output conductance and the load, which the law leaves out, so the check fails at every corner. It is printed as failing and stands as miss:vcp_settling_law in signoff/pending, and it does not stop the command.
+The law reads low at -40 C, where the pair and P1 sit nearer weak inversion than the square law assumes. VCP settles in 4.2 to 15.9 times the slew of the p cascodes' gate charge, because with 1 um p cascodes the settling is set by the generator's own output conductance and the load, which the law leaves out, so the check fails at every corner. It is printed as failing and stands as miss:vcp_settling_law in signoff/pending, and it does not stop the command.
+
+The command also runs the wake bench at tt and holds it against a hand sum (the start-up, the slowest line after it, the loop's settling to 5% as ln 20 times C2 over gm, and one 2 MHz period of the lock-in) and against the sizing's wake estimate, each with bounds that catch a factor of 2. In the full run the bench's 875 ns at code 1 is 0.64 of the hand sum (bounds 0.60 to 1.40), and its 925 ns at code 3 is 0.69 of the sizing's 1347 ns (bounds 0.59 to 1.70). Both estimates read above the bench, because the port settles before the reference current and VCN reach their own bands.
