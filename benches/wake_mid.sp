@@ -1,6 +1,6 @@
-* grounded_inductor: wake-up from the EN-low point at the middle code, 1 uA at 2 MHz into IN
+* grounded_inductor: wake-up from the EN-low point at the middle code, +1 uA and -1 uA at 2 MHz into IN
 .include $ROOT/build/benches/levels.sp
-.param code1=0 code0=0 enable=1
+.param code1=0 code0=0 enable=1 peak=1u
 
 Vdd vdd 0 {vdd}
 Vref ref 0 {ref_v}
@@ -8,7 +8,7 @@ Vref ref 0 {ref_v}
 Ven en 0 pwl(0 {enable*vdd} 50n {enable*vdd} 51n {vdd})
 Vc1 c1 0 {code1*vdd}
 Vc0 c0 0 {code0*vdd}
-Iin 0 drive dc 0 ac 1 sin(0 1u 2meg 50n)
+Iin 0 drive dc 0 ac 1 sin(0 {peak} 2meg 50n)
 Vsense drive in 0
 * gmin stepping once led mismatch samples to a false operating point with IN near 1e7 V, where the body
 * model of res_xhigh_po turns negative, and source stepping alone fails at several corners, so IN is clamped
@@ -25,7 +25,11 @@ Xdut in ref en c1 c0 vdd 0 grounded_inductor
 set wr_singlescale
 set wr_vecnames
 * a reset before each analysis keeps one operating point from steering the next
-* a 5 ns step reads every code as a 0.2 ns step does at tt and ss -40 C
+* a 5 ns step reads every code within one 25 ns slide of a 0.2 ns step with reltol=1e-4 at tt and
+* ss -40 C, while a 0.2 ns step at the default reltol strays by 100 ns at ss -40 C, code 0
+* IN moves by itself by up to 60 mV after the holds release, against 1 to 4 mV from the drive, and a
+* one-period lock-in reads that drift as |Z|, so each transient runs with the sine at +1 uA and at
+* -1 uA and the post takes |Z| from the difference of the two
 
 * code 1
 alterparam code1 = 0
@@ -39,9 +43,14 @@ reset
 ac lin 1 2meg 2meg
 wrdata wake_ac_c1.txt v(in,ref)
 alterparam enable = 0
+alterparam peak = 1u
 reset
 tran 5n 5.05u
 wrdata wake_c1.txt v(in,ref) i(vsense)
+alterparam peak = -1u
+reset
+tran 5n 5.05u
+wrdata wake_minus_c1.txt v(in,ref) i(vsense)
 destroy all
 .endc
 .end

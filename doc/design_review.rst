@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). K1 to K9 are those of the review of the block at schematic level, its benches and the c2_halved fault (one reviewer who had no part in it, 2026-12-25, working cases with signoff sim and ngspice). M1 to M5 are those of the review of the sizing for mismatch (one reviewer who had no part in it, 2026-12-26, working cases in ngspice with one device's threshold stepped at a time), and M6 to M9 were found while it was built. W1 to W6 were found while the holds and the wake budget were built, and H1 to H4 are those of the review of the holds (one reviewer who had no part in it, 2026-12-26, working cases in ngspice on the netlists of the change). A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
+Every finding on the plan and on the project's own changes has a row here: the failing case, its severity, the fix (or the reason there is none) and the test or run that covers it. DR1 to DR16 are the findings of the plan's design review (Design review of the grounded inductor plan, sections DR1 to DR16). R1 and R2 are the two cases of the second review of the plan, written up below the table. S1 to S8 are findings on the sizing step, and V1 to V9 those of the review of the buffer and delay sizing, the fbvdba netlist and its characterisation (one reviewer, 2026-12-25). G1 to G4 were found while the gm reference and code mirrors were built, and B1 to B5 are those of the review of that change (one reviewer who had no part in it, 2026-12-25, working from the netlists of the sized default design). DR17 to DR22 are the findings of the revised plan's review (Design review of the grounded inductor plan, sections DR17 to DR22). L1 to L7 are those of the review of the stability change (one reviewer who had no part in it, 2026-12-25, working cases in ngspice), and L8 and L9 were found while the loop bench was built. P1 to P9 are those of the review of the package regroup and its repairs (one reviewer who had no part in it, 2026-12-25, working cases on a clone). K1 to K9 are those of the review of the block at schematic level, its benches and the c2_halved fault (one reviewer who had no part in it, 2026-12-25, working cases with signoff sim and ngspice). M1 to M5 are those of the review of the sizing for mismatch (one reviewer who had no part in it, 2026-12-26, working cases in ngspice with one device's threshold stepped at a time), and M6 to M9 were found while it was built. W1 to W6 were found while the holds and the wake budget were built, and H1 to H4 are those of the review of the holds (one reviewer who had no part in it, 2026-12-26, working cases in ngspice on the netlists of the change). E1 and E2 are those of the review of the wake measurement and budget (one reviewer who had no part in it, 2026-12-26, working cases with synthetic data, edited decks and the sizing), and E3 was found while E1 was fixed. A row whose test or run does not exist yet is open, and its part stands in signoff/pending.
 
 Severity is high where the case makes a row of the specification fail or a check pass falsely, medium where a printed figure or margin is wrong but no row is, and low for reporting.
 
@@ -23,7 +23,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - A dead block has a constant \|Z\| and passed the wake-up figure.
      - high
      - Settled value from an .ac around the EN-high point, a liveness floor, a 5 us run.
-     - ``gyrator.measure.wake_time`` in tests/test_measure.py (a constant \|Z\| and one settling at 2.1 us fail, one at 1.9 us passes). Open: the wake bench and fault:startup_dead.
+     - ``gyrator.measure.wake_time`` in tests/test_measure.py (a constant \|Z\| and one settling at 2.1 us fail, one at 1.9 us passes); tests/test_post.py (a dead block and one that never settles read 5 us); the fault startup_dead, caught by spec:wake at 5 us at every corner in signoff run.
    * - DR3
      - Below a few hundred kHz Re Y is set by Rs, so Req read from Re Y is about 0.7 kohm.
      - high
@@ -248,7 +248,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - With 127 pF at IN and nothing holding W or IN while EN is low, the port took about 3 us to wake.
      - high
      - W is to be held at REF and Z near its level while EN is low or the supply ramps. bias_mirrors holds Z at REF; nothing holds W yet, and the DC-path run of ``gyrator characterise`` lists W and IN as floating with EN low.
-     - Open: the W hold, the wake bench and the tank cases (spec:wake, miss:fbvdba_x_floating).
+     - The W hold of the bias cells (W1) and the wake bench at every corner. Open: the tank and coupling cases of the mode-change issue (miss:hold_handover, miss:ramp_w_hold).
    * - DR20
      - REF plus the tail's VSG at sf -40 C leaves the tail 0.04 V at 1.62 V.
      - medium
@@ -257,8 +257,8 @@ Severity is high where the case makes a row of the specification fail or a check
    * - DR21
      - A whole-period grid read wake_us only in 0.5 us steps, and a decade .ac grid read the band edge at 1.995 MHz for an edge anywhere up to 2.5 MHz.
      - medium
-     - The band edge is interpolated in log frequency (``measure.leq_band``). The sliding one-period lock-in of the wake figure waits for the wake bench.
-     - tests/test_measure.py for the band. Open: the lock-in and the wake bench (spec:wake).
+     - The band edge is interpolated in log frequency (``measure.leq_band``), and the wake figure comes from a one-period lock-in that slides in 25 ns steps (``measure.sliding_impedance``).
+     - tests/test_measure.py for the band; tests/test_post.py (envelopes crossing 5% at 1.9 and 2.1 us, and a block 13.6% off at 2 us that fails); the wake bench in signoff run.
    * - DR22
      - Candidate B's class AB buffer could not reach the thd row at 10 kohm and 200 uH, nor at 8 kohm and 250 uH.
      - medium
@@ -494,6 +494,21 @@ Severity is high where the case makes a row of the specification fail or a check
      - low
      - REF must come from a low-impedance source, as the Ports section says; the datasheet gives the charge.
      - doc/grounded_inductor.md (Wake-up).
+   * - E1
+     - The wake figure demodulated V(IN, REF) alone, and after the holds release IN moves by itself by 14 to 60 mV against 1.2 to 3.8 mV from the 1 uA drive, so the one-period lock-in read IN's drift as \|Z\|. The driven part alone read 1.000 us at ss_cold, code 0, where the bench read 1.325 us, and 0.850 us at ff_hot, code 0, against 1.300 us; the datasheet's ring of -9% at the hot corners was IN's drift. A port settled from the first window read 2.225 us when IN settled by 10 mV with a 700 ns time constant, so a good design could fail the row.
+     - medium
+     - Each code's transient runs twice, with the sine at +1 uA and at -1 uA, and the lock-in demodulates the difference of the two port voltages against the difference of the two currents.
+     - tests/test_post.py (the drifting port reads 0.5 us, the single run 2.225 us; a missing or repeated second file voids the run); tests/test_measure.py (an ngspice port with the same drift against the hand figure); the wake benches in signoff run.
+   * - E2
+     - The mismatch stage ranked the pairs of scales by the reference's time constant and VBW's slew, while the wake budget found VCP the slowest line at every corner, so a feasible target was refused: with a wake time of 1.75 us the tool chose 3 x 2 and refused it at 1.493 us against 1.400 us, where 2 x 3, which holds 2.98%, passed every budget at 1.345 us.
+     - medium
+     - The pairs that hold the sigma budget are ranked by the wake estimate itself, the figure that the budget judges.
+     - tests/test_mismatch.py and tests/test_wake_budget.py (a stubbed pair that misses the budget and the next that holds, in both orders; the 0.2 us target still refused).
+   * - E3
+     - The hand sum that characterise-bias holds the wake bench against added the reference's start-up, the slowest line after it, the loop and one lock-in period, while the holds release before the lines settle; with the bench of E1 it read 0.61 of the sum at tt against a bound of 0.60, so it could not catch a doubled sum.
+     - low
+     - The sum takes the holds' release from the same run, then the loop's settling and one lock-in period.
+     - tests/test_characterise_wake.py; ``gyrator characterise-bias`` (the wake bench at tt against the sum).
 
 Second review of the plan
 -------------------------

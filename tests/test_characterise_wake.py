@@ -11,26 +11,24 @@ from gyrator.characterise.wake import WakeCheck
 LEVELS = {"pg": 0.95, "ng": 0.62, "vbw": 0.66, "vcn": 1.03, "vcp": 0.29}
 
 
-def run(start: float | None, lines: dict[str, float | None], gm: float = 50e-6) -> bench.BiasRun:
+def run(start: float | None, lines: dict[str, float | None], gm: float = 50e-6, release: float | None = 0.22e-6) -> bench.BiasRun:
     code = bench.Code(1.9e-6, 37e3, gm, 7.5e-6, 1e-9, LEVELS)
-    return bench.BiasRun({c: code for c in range(4)}, start, lines, 0.0, 0.4e-6)
+    return bench.BiasRun({c: code for c in range(4)}, start, lines, 0.0, release)
 
 
 def test_hand_sum_by_hand() -> None:
-    # 680 ns to start, VCN 100 ns later, 3.7 pF on 2 x 50 uS settling to 5% in 3.0 x 37 ns, and 500 ns
+    # holds released 220 ns after EN, 3.7 pF on 2 x 50 uS settling to 5% in 3.0 x 37 ns, and 500 ns
     parts = wake.hand(run(680e-9, {"vbw": 520e-9, "vcn": 780e-9, "vcp": 760e-9}), 3.7e-12)
-    assert parts.line == "vcn" and parts.line_s == pytest.approx(100e-9)
+    assert parts.release_s == pytest.approx(220e-9)
     assert parts.loop_s == pytest.approx(math.log(20) * 37e-9)
-    assert parts.total_s == pytest.approx(680e-9 + 100e-9 + 110.8e-9 + 500e-9, rel=1e-3)
-    # a line that settles before the reference adds nothing
-    assert wake.hand(run(900e-9, {"vbw": 500e-9}), 3.7e-12).line_s == 0.0
+    assert parts.total_s == pytest.approx(220e-9 + 110.8e-9 + 500e-9, rel=1e-3)
 
 
-def test_hand_sum_of_a_dead_or_unsettled_run_fails() -> None:
+def test_hand_sum_of_a_dead_or_held_run_fails() -> None:
     with pytest.raises(bench.CharacteriseBiasError, match="never started"):
         wake.hand(run(None, {"vbw": 5e-7}), 3.7e-12)
-    with pytest.raises(bench.CharacteriseBiasError, match="VCP never settled"):
-        wake.hand(run(6e-7, {"vbw": 5e-7, "vcp": None}), 3.7e-12)
+    with pytest.raises(bench.CharacteriseBiasError, match="never released"):
+        wake.hand(run(6e-7, {"vbw": 5e-7}, release=None), 3.7e-12)
     with pytest.raises(bench.CharacteriseBiasError, match="no loop time constant"):
         wake.hand(run(6e-7, {"vbw": 5e-7}, gm=0.0), 3.7e-12)
 
@@ -57,6 +55,6 @@ def test_bench_times_need_every_code() -> None:
 
 
 def test_against_hand_takes_the_middle_code() -> None:
-    times = {0: 1.0e-6, 1: 1.2e-6, 2: 1.3e-6, 3: 1.4e-6}
+    times = {0: 0.7e-6, 1: 0.9e-6, 2: 1.3e-6, 3: 1.4e-6}
     parts, check = wake.against_hand(run(680e-9, {"vcn": 780e-9}), 3.7e-12, times)
-    assert check.bench_s == 1.2e-6 and check.expected_s == parts.total_s and check.passed
+    assert check.bench_s == 0.9e-6 and check.expected_s == parts.total_s and check.passed

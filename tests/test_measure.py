@@ -10,8 +10,8 @@ import pytest
 
 from gyrator.kit import Kit
 from gyrator.measure import (
-    MeasureError, Wake, fit_admittance, largest, least, leq_band, leq_pointwise, sliding_impedance, thd_pct, transient_admittance,
-    transient_leq, wake_time,
+    MeasureError, Wake, fit_admittance, largest, least, leq_band, leq_pointwise, record_difference, sliding_impedance, thd_pct,
+    transient_admittance, transient_leq, wake_time,
 )
 from gyrator.spice import read_wrdata, run
 
@@ -224,6 +224,64 @@ def test_sliding_impedance_refuses_windows_outside_the_record(first: float, last
     time, voltage, current = sine_record(2e6, 6, 1e-3)
     with pytest.raises(MeasureError, match=message):
         sliding_impedance(time, voltage, current, 2e6, first, last, step)
+
+
+# difference of two runs
+
+def paired_runs(
+    y: complex, drift: Callable[[npt.NDArray[np.float64]], npt.NDArray[np.float64]]
+) -> tuple[tuple[npt.NDArray[np.float64], ...], tuple[npt.NDArray[np.float64], ...]]:
+    """The port driven at 2 MHz in each sense on grids of their own, with the same drift added to both."""
+    runs = []
+    for sense, step in ((1, 1e-9), (-1, 1.3e-9)):
+        time, voltage, current = sine_record(2e6, 6, y, step)
+        runs.append((time, sense * voltage + drift(time), sense * current))
+    return runs[0], runs[1]
+
+
+def test_difference_of_two_runs_cancels_what_they_share() -> None:
+    y = complex(port(np.array([2e6]))[0])
+    first, second = paired_runs(y, lambda t: 0.05 * np.exp(-t / 0.7e-6))
+    time, voltage, current = record_difference(first, second)
+    assert set(first[0]) | set(second[0]) == set(time)
+    ends, zmag = sliding_impedance(time, voltage, current, 2e6, 0.5e-6, 3e-6, 25e-9)
+    assert zmag == pytest.approx(np.full(len(ends), 1 / abs(y)), rel=1e-3)
+    # the first run alone reads the drift as |Z|, past the wake row's band
+    ends, alone = sliding_impedance(*first, 2e6, 0.5e-6, 3e-6, 25e-9)
+    assert np.max(np.abs(alone * abs(y) - 1)) > 0.05
+
+
+def test_difference_holds_only_the_shared_span() -> None:
+    first, second = paired_runs(1e-3, lambda t: 0 * t)
+    short = tuple(values[second[0] < 2.5e-6] for values in second)
+    time, _, _ = record_difference(first, short)
+    assert time[0] == 0 and time[-1] == short[0][-1]
+    with pytest.raises(MeasureError, match="does not hold windows"):
+        sliding_impedance(*record_difference(first, short), 2e6, 0.5e-6, 3e-6, 25e-9)
+    later = (second[0] + 3.1e-6, *second[1:])
+    with pytest.raises(MeasureError, match="share no time"):
+        record_difference(first, later)
+
+
+@pytest.mark.parametrize(("case", "message"), [
+    ("nan", "second v: a value is not finite"),
+    ("length", "unequal length"),
+    ("order", "second time_s: not strictly increasing"),
+    ("text", "second i: not a real vector"),
+])
+def test_difference_refuses_a_garbled_run(case: str, message: str) -> None:
+    first, (time, voltage, current) = paired_runs(1e-3, lambda t: 0 * t)
+    second: tuple[npt.ArrayLike, npt.ArrayLike, npt.ArrayLike] = (time, voltage, current)
+    if case == "nan":
+        voltage[50] = np.nan
+    elif case == "length":
+        second = (time, voltage[:-1], current)
+    elif case == "order":
+        time[[50, 51]] = time[[51, 50]]
+    else:
+        second = (time, voltage, "garbled")
+    with pytest.raises(MeasureError, match=message):
+        record_difference(first, second)
 
 
 # wake-up

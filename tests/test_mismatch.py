@@ -29,14 +29,14 @@ def units(mirror_pct: float = 1.0, reference: float = TINY, r2: dict[int, float]
     return Units(reference, TINY, TINY, TINY, mirror_pct / 100 / (0.5 * GAINS.pmirror_x * GAINS.pmirror), segments, None)
 
 
-def candidate(mirror_pct: float, slow_ns: float, scales: tuple[int, int] = (1, 1), reference: float = TINY, r2: dict[int, float] | None = None) -> Matching:
-    return mismatch.fewest(GAINS, units(mirror_pct, reference, r2), COUNTS, *scales, slow_ns * 1e-9)
+def candidate(mirror_pct: float, wake_us: float, scales: tuple[int, int] = (1, 1), reference: float = TINY, r2: dict[int, float] | None = None) -> Matching:
+    return replace(mismatch.fewest(GAINS, units(mirror_pct, reference, r2), COUNTS, *scales), wake_s=wake_us * 1e-6)
 
 
 # R2 only at 4 segments, where it reads 0.5%, so the sum meets 3% with the mirror at 2.958%
 @pytest.mark.parametrize("mirror_pct, meets", [(2.95, True), (2.97, False)])
 def test_the_sum_just_inside_and_just_past_the_budget(mirror_pct: float, meets: bool) -> None:
-    tried = [candidate(mirror_pct, 100, r2={count: 0.05 for count in mismatch.R2_COUNTS if count != 4})]
+    tried = [candidate(mirror_pct, 1.0, r2={count: 0.05 for count in mismatch.R2_COUNTS if count != 4})]
     if meets:
         assert mismatch.choose(tried).sigma_pct == pytest.approx(math.hypot(0.5, mirror_pct))
     else:
@@ -54,28 +54,34 @@ def test_the_reference_term_by_hand() -> None:
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_the_least_slow_lines_that_hold_in_either_order(order: int) -> None:
-    # the cheapest pair misses the sum, so the next cheapest that holds it is taken
-    tried = [candidate(3.5, 50, (1, 1)), candidate(2.0, 200, (3, 3)), candidate(2.0, 120, (3, 2)), candidate(2.0, 121, (2, 3))]
+def test_the_least_wake_estimate_that_holds_in_either_order(order: int) -> None:
+    # the quickest pair misses the sum, so the next quickest that holds it is taken
+    tried = [candidate(3.5, 0.9, (1, 1)), candidate(2.0, 1.6, (3, 3)), candidate(2.0, 1.2, (3, 2)), candidate(2.0, 1.201, (2, 3))]
     chosen = mismatch.choose(tried[::order])
     assert (chosen.reference_scale, chosen.tail_scale) == (3, 2)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_equal_slow_lines_take_the_fewest_r2_segments_in_either_order(order: int) -> None:
+def test_equal_wake_estimates_take_the_fewest_r2_segments_in_either_order(order: int) -> None:
     # at 6 segments R2 reads 0.82%, at 4 it would be past its share
-    fewer = candidate(2.0, 100, (3, 2), r2={4: 0.05})
-    more = candidate(2.0, 100, (2, 3), r2={4: 0.05, 6: 0.05, 8: 0.05, 12: 0.05})
+    fewer = candidate(2.0, 1.2, (3, 2), r2={4: 0.05})
+    more = candidate(2.0, 1.2, (2, 3), r2={4: 0.05, 6: 0.05, 8: 0.05, 12: 0.05})
     assert (fewer.r2_segments, more.r2_segments) == (6, 16)
     assert mismatch.choose([fewer, more][::order]).r2_segments == 6
 
 
+def test_a_held_pair_without_a_wake_estimate_fails() -> None:
+    tried = [candidate(2.0, 1.2, (3, 2)), replace(candidate(2.0, 1.0, (2, 3)), wake_s=None)]
+    with pytest.raises(MismatchError, match="no wake-up estimate at 2 x 3"):
+        mismatch.choose(tried)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_none_meets_names_the_least_in_either_order(order: int) -> None:
-    tried = [candidate(2.9, 100, (1, 2), reference=0.004), candidate(2.9, 100, (2, 1), reference=0.001)]
+    tried = [candidate(2.9, 1.0, (1, 2), reference=0.004), candidate(2.9, 1.0, (2, 1), reference=0.001)]
     with pytest.raises(MismatchError, match="at 2 x 1"):
         mismatch.choose(tried[::order])
-    tried = [candidate(2.9, 100, (1, 2), reference=0.001), candidate(2.9, 100, (2, 1), reference=0.004)]
+    tried = [candidate(2.9, 1.0, (1, 2), reference=0.001), candidate(2.9, 1.0, (2, 1), reference=0.004)]
     with pytest.raises(MismatchError, match="at 1 x 2"):
         mismatch.choose(tried[::order])
 
@@ -88,19 +94,19 @@ def test_nothing_to_choose_from() -> None:
 # R2's share is a third of 3%: 1% of Leq
 @pytest.mark.parametrize("r2_4, segments", [(0.0198, 4), (0.0202, 6)])
 def test_the_fewest_r2_segments_just_inside_their_share(r2_4: float, segments: int) -> None:
-    chosen = mismatch.choose([candidate(1.0, 100, r2={4: r2_4, 6: 0.0244})])
+    chosen = mismatch.choose([candidate(1.0, 1.0, r2={4: r2_4, 6: 0.0244})])
     assert chosen.r2_segments == segments
 
 
 def test_more_r2_segments_where_the_fewest_miss_the_sum() -> None:
     # at 4 segments R2 reads 0.9% and the sum 3.03%; at 32 it reads 0.45% and the sum 2.93%
     r2 = {count: 0.05 for count in mismatch.R2_COUNTS} | {4: 0.018, 32: 0.0255}
-    assert mismatch.choose([candidate(2.893, 100, r2=r2)]).r2_segments == 32
+    assert mismatch.choose([candidate(2.893, 1.0, r2=r2)]).r2_segments == 32
 
 
 def test_no_r2_count_holds_its_share() -> None:
     with pytest.raises(MismatchError, match="R2 segments"):
-        candidate(1.0, 100, r2={count: 0.06 for count in mismatch.R2_COUNTS})
+        candidate(1.0, 1.0, r2={count: 0.06 for count in mismatch.R2_COUNTS})
 
 
 def test_r2_goes_to_32_segments() -> None:
@@ -131,16 +137,41 @@ def unscaled(design: Design) -> Sizing:
 
 def test_matching_at_tt_weighs_both_scales(kit: Kit, design: Design, tt_tables: Path) -> None:
     """With the kit's coefficients the tail line's p units need a scale of 2 and the reference one of
-    3; a slow-line time that grows with either scale then takes 3 x 2 at the fewest R2 segments."""
+    3; an estimate that grows with either scale then takes 3 x 2 at the fewest R2 segments, and only
+    the pairs that hold the sum are estimated."""
     tables = Tables(tt_tables, (corner("tt"),))
     lengths = {count: 7675 * count // 12 for count in mismatch.R2_COUNTS}
-    chosen, tried = mismatch.matching(kit, tables, [unscaled(design)], lengths, {"ra": 1000.0, "rb": 3000.0}, lambda scale, tail: scale + 2 * tail)
+    asked = []
+
+    def estimate(shape: int, scale: int, tail: int) -> float:
+        asked.append((shape, scale, tail))
+        return (scale + 2 * tail) * 1e-7
+
+    chosen, tried = mismatch.matching(kit, tables, [unscaled(design)], lengths, {"ra": 1000.0, "rb": 3000.0}, estimate)
     assert len(tried) == len(mismatch.SCALES) ** 2
     assert (chosen.reference_scale, chosen.tail_scale) == (3, 2)
     assert chosen.sigma_pct <= mismatch.LEQ_SIGMA_PCT
     held = [m for m in tried if m.held and (m.reference_scale, m.tail_scale) == (3, 2)]
     assert [m.r2_segments for m in held] == [chosen.r2_segments]
     assert not any(m.held for m in tried if m.reference_scale + 2 * m.tail_scale < 7)
+    assert sorted(asked) == sorted((m.shape, m.reference_scale, m.tail_scale) for m in tried if m.held)
+    assert all(m.wake_s is None for m in tried if not m.held)
+
+
+# the 1.75 us target's limit at the design factor of 0.8; 3 x 2 costs fewer R2 segments than 2 x 3
+@pytest.mark.parametrize("estimates_us, scales", [({(3, 2): 1.493, (2, 3): 1.325}, (2, 3)), ({(3, 2): 1.325, (2, 3): 1.493}, (3, 2))])
+def test_matching_takes_the_pair_whose_estimate_the_budget_passes(
+    kit: Kit, design: Design, tt_tables: Path, estimates_us: dict[tuple[int, int], float], scales: tuple[int, int]
+) -> None:
+    tables = Tables(tt_tables, (corner("tt"),))
+    lengths = {count: 7675 * count // 12 for count in mismatch.R2_COUNTS}
+
+    def estimate(shape: int, scale: int, tail: int) -> float:
+        return estimates_us.get((scale, tail), 2.0) * 1e-6
+
+    chosen, _ = mismatch.matching(kit, tables, [unscaled(design)], lengths, {"ra": 1000.0, "rb": 3000.0}, estimate)
+    assert (chosen.reference_scale, chosen.tail_scale) == scales
+    assert chosen.wake_s is not None and chosen.wake_s <= 0.8 * 1.75e-6
 
 
 class Placed:

@@ -10,9 +10,10 @@ import pytest
 
 from gyrator import cli
 from gyrator.kit import Kit
-from gyrator.measure import sliding_impedance
+from gyrator.measure import sliding_impedance, wake_time
 from gyrator.post import (
     WAKE_EN_S, WAKE_FLOOR_A, WAKE_HZ, WAKE_RUN_S, WAKE_SLIDE_S, PostError, ac_figures, dc_figures, wake_figures, wake_mid_figures,
+    wake_trace,
 )
 from gyrator.spice import read_wrdata, run
 
@@ -187,8 +188,15 @@ def rings(s: npt.NDArray[np.float64]) -> npt.NDArray[np.float64]:
     return 1 + 0.4 * np.exp(-s / 0.6e-6) * np.cos(2 * np.pi * s / 1.6e-6)
 
 
-def wake_bench(folder: Path, code: int, envelope: Envelope, supply_a: float = 75e-6, offset_v: float = 3e-3) -> None:
-    """The three files of one code: 1 uA at 2 MHz into IN from EN, and |Z| times the envelope of the time after EN."""
+def still(s: npt.NDArray[np.float64]) -> npt.NDArray[np.float64]:
+    return np.zeros(len(s))
+
+
+def wake_bench(
+    folder: Path, code: int, envelope: Envelope, supply_a: float = 75e-6, offset_v: float = 3e-3, drift: Envelope = still
+) -> None:
+    """The four files of one code: 1 uA at 2 MHz into IN from EN in each sense, |Z| times the envelope of
+    the time after EN, and IN's own drift in volts after EN, the same in both runs."""
     (folder / f"wake_op_c{code}.txt").write_text(f" vdd idd v(in,ref)\n 1.8e+00 {supply_a:.8e} {offset_v:.8e}\n")
     (folder / f"wake_ac_c{code}.txt").write_text(
         f" frequency v(in,ref) v(in,ref)\n 2.0e+06 {SETTLED * math.cos(PHASE):.8e} {SETTLED * math.sin(PHASE):.8e}\n"
@@ -197,10 +205,24 @@ def wake_bench(folder: Path, code: int, envelope: Envelope, supply_a: float = 75
     time = np.linspace(0, stop, round(stop / 2e-9) + 1)
     after = np.maximum(time - WAKE_EN_S, 0)
     on = time > WAKE_EN_S
-    current = np.where(on, 1e-6 * np.sin(2 * np.pi * WAKE_HZ * after), 0)
-    voltage = np.where(on, SETTLED * envelope(after) * 1e-6 * np.sin(2 * np.pi * WAKE_HZ * after + PHASE), 0)
-    rows = "".join(f" {t:.10e} {v:.10e} {i:.10e}\n" for t, v, i in zip(time, voltage, current))
-    (folder / f"wake_c{code}.txt").write_text(" time v(in,ref) i(vsense)\n" + rows)
+    for name, sense in (("wake", 1), ("wake_minus", -1)):
+        current = np.where(on, sense * 1e-6 * np.sin(2 * np.pi * WAKE_HZ * after), 0)
+        voltage = np.where(on, sense * SETTLED * envelope(after) * 1e-6 * np.sin(2 * np.pi * WAKE_HZ * after + PHASE) + drift(after), 0)
+        rows = "".join(f" {t:.10e} {v:.10e} {i:.10e}\n" for t, v, i in zip(time, voltage, current))
+        (folder / f"{name}_c{code}.txt").write_text(" time v(in,ref) i(vsense)\n" + rows)
+
+
+def drifts(volts: float, tau_s: float) -> Envelope:
+    return lambda s: volts * np.exp(-s / tau_s)
+
+
+def single_run_wake(folder: Path, settled: float = SETTLED) -> float:
+    """wake_us of the middle code read from the +1 uA run alone, as the bench once did."""
+    data = read_wrdata(folder / "wake_c1.txt", 3, header=True)
+    ends, zmag = sliding_impedance(
+        data[:, 0], data[:, 1], data[:, 2], WAKE_HZ, WAKE_EN_S + 1 / WAKE_HZ, WAKE_EN_S + WAKE_RUN_S, WAKE_SLIDE_S
+    )
+    return 1e6 * wake_time(ends, zmag, settled, 75e-6, WAKE_FLOOR_A, WAKE_EN_S, WAKE_RUN_S).wake_s
 
 
 def wake_run(folder: Path, envelopes: tuple[Envelope, ...]) -> dict[str, float]:
@@ -241,6 +263,21 @@ def test_a_ring_that_decays_is_awake_only_after_its_last_swing_out(tmp_path: Pat
     found = wake_mid_figures(tmp_path)["wake_us"]
     # the ring passes through the band near 0.4 us, long before it stays there
     assert 0.9 < last_out <= found < last_out + 0.5
+
+
+def test_in_settling_by_itself_is_not_read_as_z(tmp_path: Path) -> None:
+    # |Z| is settled from the first window while IN settles by 10 mV with a 700 ns time constant
+    wake_bench(tmp_path, 1, settles(0.0), drift=drifts(-10e-3, 700e-9))
+    assert single_run_wake(tmp_path) > 2.0
+    assert wake_mid_figures(tmp_path)["wake_us"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("envelope", [settles(1.5e-6), decays(1.9e-6), rings])
+def test_a_drift_of_in_leaves_the_figure_as_it_is(tmp_path: Path, envelope: Envelope) -> None:
+    wake_bench(tmp_path, 1, envelope)
+    alone = wake_mid_figures(tmp_path)["wake_us"]
+    wake_bench(tmp_path, 1, envelope, drift=drifts(-60e-3, 300e-9))
+    assert wake_mid_figures(tmp_path)["wake_us"] == alone
 
 
 def test_a_block_that_never_settles_or_is_dead_reads_the_run_length(tmp_path: Path) -> None:
@@ -303,6 +340,24 @@ def test_wake_output_missing_or_garbled_fails(tmp_path: Path, capsys: pytest.Cap
         wake_figures(tmp_path)
 
     wake_bench(tmp_path, 3, settles(1e-6))
+    (tmp_path / "wake_minus_c0.txt").unlink()
+    with pytest.raises(PostError, match="wake, code 0: .*wake_minus_c0.txt: missing"):
+        wake_figures(tmp_path)
+    wake_bench(tmp_path, 0, settles(1e-6))
+    path = tmp_path / "wake_minus_c2.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1000]) + "\n")
+    with pytest.raises(PostError, match="wake, code 2: the record .* does not hold windows"):
+        wake_figures(tmp_path)
+    path.write_text("\n".join(lines[:1000] + [" 2.0e-06 1.0e-03 1.0e-07 4.0"] + lines[1001:]) + "\n")
+    with pytest.raises(PostError, match="wake, code 2: .*wake_minus_c2.txt: line 1001: 4 fields"):
+        wake_figures(tmp_path)
+    # a second run that repeats the first, as when the sense of the drive was never flipped
+    path.write_text((tmp_path / "wake_c2.txt").read_text())
+    with pytest.raises(PostError, match="wake, code 2: no port voltage"):
+        wake_figures(tmp_path)
+
+    wake_bench(tmp_path, 2, settles(1e-6))
     path = tmp_path / "wake_ac_c1.txt"
     path.write_text(path.read_text().replace("2.0e+06", "1.0e+06"))
     with pytest.raises(PostError, match="wake, code 1: the .ac point is at 1e\\+06 Hz"):
@@ -323,6 +378,7 @@ def test_wake_post_command_prints_every_code(tmp_path: Path, capsys: pytest.Capt
 
 R0, RD, TAU = 10.0, 2e3, 0.5e-6
 RP, RS, L = 5e3, 2.0, 200e-6
+DRIFT_V, DRIFT_TAU = -10e-3, 700e-9
 
 
 def window_impedance(end_s: float) -> complex:
@@ -339,11 +395,12 @@ def window_impedance(end_s: float) -> complex:
 
 def test_wake_of_an_ngspice_port_against_the_hand_calculation(kit: Kit, tmp_path: Path) -> None:
     stop = WAKE_EN_S + WAKE_RUN_S
-    deck = (CASES / "wake_port.cir").read_text().format(r0=R0, rd=RD, tau=TAU, rp=RP, rs=RS, l=L, en=WAKE_EN_S, stop=stop)
-    run(kit, tmp_path, deck, "wake_port.cir")
+    deck = (CASES / "wake_port_pair.cir").read_text().format(
+        r0=R0, rd=RD, tau=TAU, vd=DRIFT_V, taud=DRIFT_TAU, rp=RP, rs=RS, l=L, en=WAKE_EN_S, stop=stop
+    )
+    run(kit, tmp_path, deck, "wake_port_pair.cir")
 
-    data = read_wrdata(tmp_path / "wake_c1.txt", 3, header=True)
-    ends, zmag = sliding_impedance(data[:, 0], data[:, 1], data[:, 2], WAKE_HZ, WAKE_EN_S + 1 / WAKE_HZ, stop, WAKE_SLIDE_S)
+    ends, zmag = wake_trace(tmp_path, 1)
     hand = np.array([abs(window_impedance(end)) for end in ends])
     settled = abs(window_impedance(stop))
     # the inductor's own start-up (L/(RS + RP) = 40 ns) is left out of the hand value, so the
@@ -356,6 +413,8 @@ def test_wake_of_an_ngspice_port_against_the_hand_calculation(kit: Kit, tmp_path
     outside = np.flatnonzero(np.abs(hand / settled - 1) > 0.05)
     expected = ends[outside[-1] + 1] - WAKE_EN_S
     found = wake_mid_figures(tmp_path)["wake_us"]
-    print(f"wake: {found:.3f} us against {1e6 * expected:.3f} us by hand")
+    alone = single_run_wake(tmp_path, settled)
+    print(f"wake: {found:.3f} us against {1e6 * expected:.3f} us by hand, {alone:.3f} us from the +1 uA run alone")
     assert 1.0 < 1e6 * expected < 2.0
     assert found == pytest.approx(1e6 * expected, abs=1e6 * WAKE_SLIDE_S)
+    assert alone > found + 0.1

@@ -64,11 +64,16 @@ def test_the_slow_root_by_hand() -> None:
         wake.slow_root(np.array([1e-7]), np.array([1e-7]), np.array([1.0]))
 
 
-def test_the_loop_time_by_hand() -> None:
-    # tau of 80 ns against a 500 ns period: w tau = 1.005, so one period sees 2 x 80/(500 x 1.418) = 0.2257
-    # of the step; 0.83 x 60 mV of it against 5% of 10 mV is 22.48, and 80 ns x ln 22.48 = 249 ns
-    assert wake.loop_time(80e-9, 0.83, 0.06, 0.01, PERIOD) == pytest.approx(249e-9, rel=2e-3)
-    assert wake.loop_time(80e-9, 0.83, 1e-4, 0.01, PERIOD) == 0.0
+def test_the_band_time_by_hand() -> None:
+    # tau of 80 ns against a 500 ns period: one period sees 80 (1 - exp(-6.25))/500 = 0.1597 of the
+    # decay, 3.194 times the band, and 80 ns x ln 3.194 = 92.9 ns
+    assert wake.band_time(80e-9, PERIOD) == pytest.approx(92.9e-9, rel=2e-3)
+
+
+# one period sees tau/T of a decay much shorter than it, so the band alone holds it from 25 ns down
+@pytest.mark.parametrize("tau_ns, zero", [(24.9, True), (25.1, False)])
+def test_the_band_time_just_inside_and_past_the_band(tau_ns: float, zero: bool) -> None:
+    assert (wake.band_time(tau_ns * 1e-9, PERIOD) == 0.0) == zero
 
 
 def test_what_hangs_on_each_line(design: Design) -> None:
@@ -89,15 +94,36 @@ def at_tt(design: Design, tt_tables: Path) -> list[Parts]:
     return wake.of_design(design, load(DEFAULT), tt_tables)
 
 
-# the wake bench at tt on the default design (signoff run on the tree of commit b81d37b, 2026-12-26)
-BENCH_AT_TT_US = {0: 0.900, 1: 0.875, 2: 0.875, 3: 0.925}
+# the wake bench at tt on the default design, reading |Z| alone without IN's own drift (signoff sim
+# on the working tree of commit b81d37b, 2026-12-26)
+BENCH_AT_TT_US = {0: 0.850, 1: 0.825, 2: 0.800, 3: 0.775}
 
 
 def test_the_estimate_at_tt_against_the_wake_bench(at_tt: list[Parts]) -> None:
     assert [(p.corner, p.code) for p in at_tt] == [("tt", code) for code in range(4)]
     compared = wake.against_bench(at_tt, BENCH_AT_TT_US)
     assert compared.passed, compared.told()
-    assert compared.bench_code == 3
+    assert compared.bench_code == 0
+    # the estimate reads about 1.33 of the bench, so a doubled one is caught and a halved one is not
+    doubled = [replace(p, reference_s=2 * p.reference_s, settled_s=2 * p.settled_s, line_s=2 * p.line_s, loop_s=2 * p.loop_s, window_s=2 * p.window_s) for p in at_tt]
+    assert not wake.against_bench(doubled, BENCH_AT_TT_US).passed
+
+
+def test_the_vok_switching_level_against_the_wake_deck(design: Design, tt_tables: Path) -> None:
+    """VCP read 0.65 V where VOK crossed half the supply in the undriven run of the same deck at tt, code 0."""
+    level = float(wake.switching_level(Tables(tt_tables, (corner("tt"),)), design)[0])
+    assert level == pytest.approx(0.65, abs=0.08)
+
+
+@pytest.mark.parametrize("offset_v, holds", [(-0.001, True), (0.001, False)])
+def test_vcp_just_under_and_over_the_switching_level(design: Design, tt_tables: Path, offset_v: float, holds: bool) -> None:
+    tables = Tables(tt_tables, (corner("tt"),))
+    lines = [wake.Lines(1.875e-6, 0.64, 1.03, float(wake.switching_level(tables, design)[0]) + offset_v)]
+    if holds:
+        assert wake.line_times(tables, design, wake.gates(design, 0), lines, ["VCP"])["VCP"][0] > 0
+    else:
+        with pytest.raises(WakeError, match="holds never let go"):
+            wake.line_times(tables, design, wake.gates(design, 0), lines, ["VCP"])
 
 
 def test_the_vbw_slew_by_hand(design: Design, tt_tables: Path) -> None:

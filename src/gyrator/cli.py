@@ -114,8 +114,8 @@ def command_size(args: argparse.Namespace) -> None:
         passive_found = passives.calibrate(kit, work)
         r2_ohm, c2_f = searched.sizing.r2_ohm, searched.sizing.c2_f
         lengths = {count: passives.sizes(passive_found, kit, r2_ohm, c2_f, count).r2_l_nm for count in mismatch.R2_COUNTS}
-        slow = wake.scale_pairs(found, searched, target, passives.sizes(passive_found, kit, r2_ohm, c2_f, mismatch.R2_COUNTS[0]))
-        match, tried = mismatch.matching(kit, found, [r.sizing for r in designed], lengths, rb_found, slow)
+        estimates = wake.scale_pairs(found, designed, target, passives.sizes(passive_found, kit, r2_ohm, c2_f, mismatch.R2_COUNTS[0]))
+        match, tried = mismatch.matching(kit, found, [r.sizing for r in designed], lengths, rb_found, estimates)
         result = designed[match.shape]
         matched = replace(result, sizing=mismatch.with_scaled_tail(result.sizing, match.tail_scale))
         reference, mirrors = bias.sizes(found, matched.sizing, match.reference_scale)

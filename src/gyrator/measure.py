@@ -241,6 +241,35 @@ def window(
     return cut
 
 
+Record = tuple[npt.NDArray[np.float64], npt.NDArray[np.float64], npt.NDArray[np.float64]]
+
+
+def checked_record(name: str, time_s: npt.ArrayLike, v: npt.ArrayLike, i: npt.ArrayLike) -> Record:
+    time = real_vector(f"{name} time_s", time_s)
+    voltage = real_vector(f"{name} v", v)
+    current = real_vector(f"{name} i", i)
+    same_length(time_s=time, v=voltage, i=current)
+    increasing(f"{name} time_s", time)
+    return time, voltage, current
+
+
+def record_difference(
+    first: tuple[npt.ArrayLike, npt.ArrayLike, npt.ArrayLike], second: tuple[npt.ArrayLike, npt.ArrayLike, npt.ArrayLike]
+) -> Record:
+    """Time, v and i of the first record less those of the second, on the union of their time points over
+    the span that both hold."""
+    time_a, v_a, i_a = checked_record("first", *first)
+    time_b, v_b, i_b = checked_record("second", *second)
+    begin, end = max(time_a[0], time_b[0]), min(time_a[-1], time_b[-1])
+    if end <= begin:
+        raise MeasureError(f"the records share no time: {time_a[0]:g} to {time_a[-1]:g} s and {time_b[0]:g} to {time_b[-1]:g} s")
+    time = np.union1d(time_a, time_b)
+    time = time[(time >= begin) & (time <= end)]
+    voltage = np.interp(time, time_a, v_a) - np.interp(time, time_b, v_b)
+    current = np.interp(time, time_a, i_a) - np.interp(time, time_b, i_b)
+    return np.asarray(time, dtype=np.float64), np.asarray(voltage, dtype=np.float64), np.asarray(current, dtype=np.float64)
+
+
 def sliding_impedance(
     time_s: npt.ArrayLike, v: npt.ArrayLike, i: npt.ArrayLike, freq_hz: float,
     first_end_s: float, last_end_s: float, step_s: float,

@@ -3,10 +3,12 @@ from __future__ import annotations
 from pathlib import Path
 
 import numpy as np
+import numpy.typing as npt
 
 from gyrator.design import CODES, MIDDLE_CODE
 from gyrator.measure import (
-    FREQ_MATCH, MeasureError, fit_admittance, largest, least, leq_band, leq_pointwise, sliding_impedance, wake_time,
+    FREQ_MATCH, MeasureError, fit_admittance, largest, least, leq_band, leq_pointwise, record_difference, sliding_impedance,
+    wake_time,
 )
 from gyrator.spice import SpiceError, read_wrdata
 
@@ -20,8 +22,11 @@ DC_FILES = {"on": ("dc_on_c{code}.txt", 5), "off": ("dc_off_c{code}.txt", 7)}
 OFF_SOURCES = 5
 
 # wake benches: the EN-high point (supply current, V(IN, REF)), |Z| from the .ac around it with 1 A
-# into IN, and the transient from the EN-low point (V(IN, REF), current into IN)
-WAKE_FILES = {"op": "wake_op_c{code}.txt", "ac": "wake_ac_c{code}.txt", "tran": "wake_c{code}.txt"}
+# into IN, and the transient from the EN-low point (V(IN, REF), current into IN) with the sine at +1 uA
+# and again at -1 uA
+WAKE_FILES = {
+    "op": "wake_op_c{code}.txt", "ac": "wake_ac_c{code}.txt", "tran": "wake_c{code}.txt", "tran_minus": "wake_minus_c{code}.txt",
+}
 WAKE_HZ = 2e6
 WAKE_EN_S = 50e-9
 WAKE_RUN_S = 5e-6
@@ -88,20 +93,28 @@ def dc_figures(folder: Path) -> dict[str, float]:
     }
 
 
+def wake_trace(folder: Path, code: int) -> tuple[npt.NDArray[np.float64], npt.NDArray[np.float64]]:
+    """|Z| at 2 MHz of each window after EN, from the difference of the two transients. IN's own
+    settling after EN is the same in both and drops out, while the drive's response doubles."""
+    plus = read_wrdata(folder / WAKE_FILES["tran"].format(code=code), 3, header=True)
+    minus = read_wrdata(folder / WAKE_FILES["tran_minus"].format(code=code), 3, header=True)
+    time, voltage, current = record_difference(
+        (plus[:, 0], plus[:, 1], plus[:, 2]), (minus[:, 0], minus[:, 1], minus[:, 2])
+    )
+    return sliding_impedance(time, voltage, current, WAKE_HZ, WAKE_EN_S + 1 / WAKE_HZ, WAKE_EN_S + WAKE_RUN_S, WAKE_SLIDE_S)
+
+
 def wake_of_code(folder: Path, code: int) -> tuple[float, float]:
     """Seconds from EN until |Z| at 2 MHz stays within 5% of the .ac value, or the run's length after EN
     when the EN-high point draws less than the floor or |Z| never settles, and that settled |Z|."""
     op = read_wrdata(folder / WAKE_FILES["op"].format(code=code), 3, rows=1, header=True)[0]
     ac = read_wrdata(folder / WAKE_FILES["ac"].format(code=code), 3, rows=1, header=True)[0]
-    tran = read_wrdata(folder / WAKE_FILES["tran"].format(code=code), 3, header=True)
+    ends, zmag = wake_trace(folder, code)
     supply, offset = float(op[1]), float(op[2])
     if abs(ac[0] / WAKE_HZ - 1) > FREQ_MATCH:
         raise MeasureError(f"the .ac point is at {ac[0]:g} Hz, not {WAKE_HZ:g} Hz")
     if supply >= WAKE_FLOOR_A and abs(offset) > WAKE_OFFSET_V:
         raise MeasureError(f"the EN-high point has IN {1e3 * offset:.1f} mV from REF, so it is not the settled port")
-    ends, zmag = sliding_impedance(
-        tran[:, 0], tran[:, 1], tran[:, 2], WAKE_HZ, WAKE_EN_S + 1 / WAKE_HZ, WAKE_EN_S + WAKE_RUN_S, WAKE_SLIDE_S
-    )
     settled = float(np.hypot(ac[1], ac[2]))
     return wake_time(ends, zmag, settled, supply, WAKE_FLOOR_A, WAKE_EN_S, WAKE_RUN_S).wake_s, settled
 

@@ -10,8 +10,8 @@ from matplotlib.figure import Figure  # noqa: E402
 import numpy as np  # noqa: E402
 
 from gyrator.design import CODES  # noqa: E402
-from gyrator.measure import leq_band, leq_pointwise, sliding_impedance  # noqa: E402
-from gyrator.post import AC_FILE, WAKE_EN_S, WAKE_FILES, WAKE_HZ, WAKE_RUN_S, WAKE_SLIDE_S, wake_of_code  # noqa: E402
+from gyrator.measure import leq_band, leq_pointwise  # noqa: E402
+from gyrator.post import AC_FILE, WAKE_EN_S, wake_of_code, wake_trace  # noqa: E402
 from gyrator.spice import read_wrdata  # noqa: E402
 
 COMMAND = "gyrator plot-block (make block-plots)"
@@ -58,10 +58,7 @@ def write_wake(folder: Path, out: Path, run_name: str) -> Path:
     figure, axes = plt.subplots(figsize=(7, 4.5))
     for code in CODES:
         wake_s, settled = wake_of_code(folder, code)
-        rows = read_wrdata(folder / WAKE_FILES["tran"].format(code=code), 3, header=True)
-        ends, zmag = sliding_impedance(
-            rows[:, 0], rows[:, 1], rows[:, 2], WAKE_HZ, WAKE_EN_S + 1 / WAKE_HZ, WAKE_EN_S + WAKE_RUN_S, WAKE_SLIDE_S
-        )
+        ends, zmag = wake_trace(folder, code)
         axes.plot((ends - WAKE_EN_S) * 1e6, zmag / settled, color=colours[code], label=f"code {code}, {wake_s * 1e6:.3f} us")
         axes.axvline(wake_s * 1e6, color=colours[code], linestyle=":", linewidth=1)
     for bound in (0.95, 1.05):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gyrator.characterise import block
-from gyrator.characterise.bias import BiasRun, CharacteriseBiasError, slowest_line
+from gyrator.characterise.bias import BiasRun, CharacteriseBiasError
 from gyrator.corners import corner as corner_named
 from gyrator.design import CODES, MIDDLE_CODE, Design
 from gyrator.gmid.lookup import Tables
@@ -27,18 +27,16 @@ HAND_RANGE = (0.6, 1.4)
 
 @dataclass(frozen=True)
 class Hand:
-    """The reference's start-up, the slowest line's settling after it, the loop's settling to the
-    band with the time constant C2/gm, and one lock-in period, by which the bench reads late."""
+    """The holds' release after EN, from the bias cells' own run, the loop's settling to the band with
+    the time constant C2/gm, and one lock-in period, by which the bench reads late."""
 
-    start_s: float
-    line: str
-    line_s: float
+    release_s: float
     loop_s: float
     period_s: float
 
     @property
     def total_s(self) -> float:
-        return self.start_s + self.line_s + self.loop_s + self.period_s
+        return self.release_s + self.loop_s + self.period_s
 
 
 def loop_settling(c2_f: float, gm_s: float) -> float:
@@ -48,17 +46,16 @@ def loop_settling(c2_f: float, gm_s: float) -> float:
 
 
 def hand(result: BiasRun, c2_f: float, code: int = CODE) -> Hand:
-    """A line's time in the bias run counts from EN, as the start-up's does, so the line adds only
-    what it takes after the start-up. gm is that of the code's slices from the same run."""
+    """gm is that of the code's slices from the same run. Z sits near its level when the holds let go,
+    so the loop settles from there."""
     if result.start_s is None:
         raise CharacteriseBiasError("the reference never started, so there is no wake time to add up")
-    line, settled = slowest_line(result)
-    if settled is None:
-        raise CharacteriseBiasError(f"{line.upper()} never settled, so there is no wake time to add up")
+    if result.release_s is None:
+        raise CharacteriseBiasError("the holds never released, so there is no wake time to add up")
     if code not in result.codes:
         raise CharacteriseBiasError(f"no gm at code {code}")
     gm = result.codes[code].gm * (code + 1)
-    return Hand(result.start_s, line, max(settled - result.start_s, 0.0), loop_settling(c2_f, gm), 1 / LOCK_IN_HZ)
+    return Hand(result.release_s, loop_settling(c2_f, gm), 1 / LOCK_IN_HZ)
 
 
 @dataclass(frozen=True)
@@ -116,7 +113,7 @@ def table(checks: list[WakeCheck], parts: Hand | None) -> str:
     lines = [f"The wake bench (benches/wake.sp) at {CORNER} against the hand sum at code {CODE} and the sizing's estimate:", ""]
     if parts is not None:
         lines += [
-            f"Hand sum: start-up {parts.start_s * 1e9:.0f} ns, then {parts.line.upper()} {parts.line_s * 1e9:.0f} ns, "
+            f"Hand sum: the holds released {parts.release_s * 1e9:.0f} ns after EN, "
             f"the loop to {100 * BAND:g}% {parts.loop_s * 1e9:.0f} ns (ln 20 C2/gm), and one lock-in period {parts.period_s * 1e9:.0f} ns.",
             "",
         ]

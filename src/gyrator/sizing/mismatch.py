@@ -177,15 +177,15 @@ def total(found: list[Source]) -> float:
 @dataclass(frozen=True)
 class Matching:
     """One pair of scales with one shape's output mirrors, at the fewest R2 segments whose sum holds
-    the budget (or at the least sum, where none does), and the settling time its scales put on the
-    slow lines."""
+    the budget (or at the least sum, where none does), and the largest wake-up estimate of its design
+    (taken only where the sum holds)."""
 
     reference_scale: int
     tail_scale: int
     r2_segments: int
     sigma_pct: float
     sources: list[Source]
-    slow_s: float = 0.0
+    wake_s: float | None = None
     shape: int = 0
 
     @property
@@ -193,7 +193,7 @@ class Matching:
         return self.sigma_pct <= LEQ_SIGMA_PCT
 
 
-def fewest(g: Gains, u: Units, counts: Counts, reference_scale: int, tail_scale: int, slow_s: float = 0.0, shape: int = 0) -> Matching:
+def fewest(g: Gains, u: Units, counts: Counts, reference_scale: int, tail_scale: int, shape: int = 0) -> Matching:
     """The fewest R2 segments that hold the sum, where R2 alone holds its share of it; the least sum
     where no count does."""
     counted = sorted(count for count, sigma in u.r2.items() if 100 * sigma / math.sqrt(count) <= R2_SHARE * LEQ_SIGMA_PCT)
@@ -202,15 +202,15 @@ def fewest(g: Gains, u: Units, counts: Counts, reference_scale: int, tail_scale:
     tried = []
     for count in counted:
         found = sources(g, u, counts, count)
-        tried.append(Matching(reference_scale, tail_scale, count, total(found), found, slow_s, shape))
+        tried.append(Matching(reference_scale, tail_scale, count, total(found), found, None, shape))
         if tried[-1].held:
             return tried[-1]
     return min(tried, key=lambda m: m.sigma_pct)
 
 
 def choose(tried: Sequence[Matching]) -> Matching:
-    """The least settling time on the slow lines among the candidates that hold the budget, then the
-    fewest R2 segments, then the first."""
+    """The least wake-up estimate among the candidates that hold the budget, then the fewest R2
+    segments, then the first."""
     if not tried:
         raise MismatchError("no scale to try")
     held = [m for m in tried if m.held]
@@ -220,18 +220,22 @@ def choose(tried: Sequence[Matching]) -> Matching:
             f"no scales of the reference and the tail up to {max(SCALES)} hold the Leq sigma to {LEQ_SIGMA_PCT:.2f}%: "
             f"least {least.sigma_pct:.2f}% at {least.reference_scale} x {least.tail_scale} with {least.r2_segments} R2 segments"
         )
-    return min(held, key=lambda m: (m.slow_s, m.r2_segments))
+    untimed = [m for m in held if m.wake_s is None]
+    if untimed:
+        raise MismatchError(f"no wake-up estimate at {untimed[0].reference_scale} x {untimed[0].tail_scale}, which holds the Leq sigma")
+    return min(held, key=lambda m: (math.inf if m.wake_s is None else m.wake_s, m.r2_segments))
 
 
-SlowLines = Callable[[int, int], float]
+# the largest wake-up estimate of a shape's design at a pair of scales, the reference's and the tail's
+WakeEstimate = Callable[[int, int, int], float]
 
 
 def matching(
-    kit: Kit, tables: Tables, shaped: Sequence[Sizing], r2_lengths: dict[int, int], rb_found: dict[str, float], slow: SlowLines
+    kit: Kit, tables: Tables, shaped: Sequence[Sizing], r2_lengths: dict[int, int], rb_found: dict[str, float], wake: WakeEstimate
 ) -> tuple[Matching, list[Matching]]:
     """Every pair of scales with each shape's output mirrors; rb_found is the segment calibration that
-    gives each scale's Rb its segment length, and slow gives the settling time that a pair of scales
-    puts on the slow lines."""
+    gives each scale's Rb its segment length. Only the pairs that hold the sigma are estimated, because
+    the estimate is the slowest step of the stage."""
     tried = []
     for index, sizing in enumerate(shaped):
         counts = Counts(RATIO, 2, tail_copies(sizing), UNITS * (MIDDLE_CODE + 1), RB_SEGMENTS)
@@ -241,7 +245,8 @@ def matching(
             for tail_scale in SCALES:
                 found = replace(reference, tail=tail_gain(tables, sizing, tail_scale))
                 drawn = units(kit, sizing, scale, r2_lengths, rb_l_nm, tail_scale)
-                tried.append(fewest(found, drawn, counts, scale, tail_scale, slow(scale, tail_scale), index))
+                tried.append(fewest(found, drawn, counts, scale, tail_scale, index))
+    tried = [replace(m, wake_s=wake(m.shape, m.reference_scale, m.tail_scale)) if m.held else m for m in tried]
     return choose(tried), tried
 
 
@@ -317,11 +322,12 @@ def report(chosen: Matching, tried: Sequence[Matching], shaped: Sequence[Shaped]
     lines += [f"    {s.shape.describe()}: {s.verdict}" for s in shaped[1:]] or ["    none after the search's shape"]
     lines += [
         "",
-        "  candidates: the least settling on the slow lines (PG, NG, VBW) that holds the budget, then the fewest R2 segments",
-        "  mirrors (n, p um)  reference  tail  R2 segments  sum (%)  slow lines (ns)",
+        "  candidates: of the pairs that hold the sigma, the least wake-up estimate (the budget's, with the design's reference current), then the fewest R2 segments",
+        "  mirrors (n, p um)  reference  tail  R2 segments  sum (%)  wake-up (us)",
     ]
     for m in tried:
         n_um, p_um = mirrors_of(designed[m.shape].shape)
         mark = "  chosen" if m == chosen else "" if m.held else "  misses"
-        lines.append(f"  {n_um:>8g}, {p_um:<8g} {m.reference_scale:9d} {m.tail_scale:5d} {m.r2_segments:12d} {m.sigma_pct:8.2f} {m.slow_s * 1e9:16.0f}{mark}")
+        waking = "-" if m.wake_s is None else f"{m.wake_s * 1e6:.3f}"
+        lines.append(f"  {n_um:>8g}, {p_um:<8g} {m.reference_scale:9d} {m.tail_scale:5d} {m.r2_segments:12d} {m.sigma_pct:8.2f} {waking:>13}{mark}")
     return "\n".join(lines) + "\n"

@@ -1,8 +1,9 @@
 """The wake-up time after EN, estimated from the tables and the drawn gate areas (doc/sizing.md, Wake-up).
 
-The start-up leg joins PG and NG within a few tens of ns, close to both of their levels, so the
-reference's current comes within a factor of e of its value in one time constant of its slow mode,
-and the lines' copies pull from then on.
+The start-up leg joins PG and NG within a few tens of ns, and the reference's current is taken to
+come within a factor of e of its value in one time constant of its slow mode, after which the lines'
+copies pull. That matches -40 C, where NG is still short of its level, and reads high at 27 and 85 C,
+where NG runs past it and the copies pull at once.
 """
 
 from __future__ import annotations
@@ -28,12 +29,13 @@ from gyrator.sizing.target import Target
 
 # the wake row's band on |Z| about its settled value
 TOLERANCE = 0.05
-# the estimate is held to this share of the target's wake time, because it read 0.80 to 1.44 of
-# scratch wake runs of four pairs of scales, corner by corner (doc/sizing.md, Wake-up)
+# the estimate is held to this share of the target's wake time, because it read 0.97 to 1.36 of
+# wake runs of |Z| alone on the default design, corner by corner (doc/sizing.md, Wake-up)
 WAKE_DESIGN = 0.8
 # the estimate against the wake bench at tt, either way
 BENCH_FACTOR = 1.7
 STEPS = 24
+HALVINGS = 30
 # the self-cascode stacks sit in triode, with a few tens of mV across each device
 TRIODE_ROWS = ("vcn_stack", "vcp_stack")
 TRIODE_V = 0.05
@@ -199,45 +201,64 @@ def reference_time(tables: Tables, design: Design, found: dict[str, list[Gate]],
     return slow_root(c_pg / (p1.gm_id * iref_a), c_ng / (n2.gm_id * iref_a), loop_gains(branches, ref.rb_ohm))
 
 
+def switching_level(tables: Tables, design: Design) -> np.ndarray:
+    """The input level of the VOK inverter (switch_n under switch_p) with its output at half the
+    supply, a page each."""
+    nfet, pfet = tables.get("nfet"), tables.get("pfet")
+    n, p = design.reference.switch_n, design.reference.switch_p
+    pages = np.arange(len(tables.corners))
+    half = np.full(len(pages), VDD / 2)
+    low, high = np.zeros(len(pages)), np.full(len(pages), VDD)
+    for _ in range(HALVINGS):
+        middle = (low + high) / 2
+        sink = nfet.at_vgs(n.l_nm / 1000, middle, half, 0.0, pages).id_per_um * n.w_nm / 1000
+        source = pfet.at_vgs(p.l_nm / 1000, VDD - middle, half, 0.0, pages).id_per_um * p.w_nm / 1000
+        above = sink > source
+        high, low = np.where(above, middle, high), np.where(above, low, middle)
+    return np.asarray((low + high) / 2)
+
+
 def line_times(
     tables: Tables, design: Design, found: dict[str, list[Gate]], lines: Sequence[Lines], nets: Sequence[str] = LINES
 ) -> dict[str, np.ndarray]:
-    """Each line's slew from its rail to its level on its copies' current, a page each; VCP first waits for NL."""
+    """Each line's slew from its rail on its copies' current, a page each: VBW and VCN to their
+    levels, VCP after NL only as far as VOK's switching level."""
     iref = np.array([at.iref_a for at in lines])
     shares = unit_shares(design)
     drawn = pulls(design)
 
-    def slew(net: str, start: np.ndarray, end: np.ndarray) -> np.ndarray:
+    def pulling(net: str) -> float:
         share = sum(count * shares[gate] for gate, count in drawn.get(net, {}).items())
         if share <= 0:
             raise WakeError(f"nothing pulls {net} from its rail")
-        return np.asarray(charge(tables, found[net], start, end) / (share * iref))
+        return share
 
+    def slew(net: str, start: np.ndarray, end: np.ndarray) -> np.ndarray:
+        return np.asarray(charge(tables, found[net], start, end) / (pulling(net) * iref))
+
+    for net in nets:
+        pulling(net)
     rails = {"VBW": VDD, "VCP": VDD, "VCN": 0.0}
-    levels = {"VBW": np.array([at.vbw for at in lines]), "VCP": np.array([at.vcp for at in lines]), "VCN": np.array([at.vcn for at in lines])}
-    times = {net: slew(net, np.full(len(lines), rails[net]), levels[net]) for net in nets}
+    ends = {"VBW": np.array([at.vbw for at in lines]), "VCN": np.array([at.vcn for at in lines])}
+    if "VCP" in nets:
+        # the holds let go once VOK switches, and VCP's fall below that holds nothing up
+        ends["VCP"] = switching_level(tables, design)
+        vcp = np.array([at.vcp for at in lines])
+        if np.any(vcp >= ends["VCP"]):
+            page = int(np.argmax(vcp - ends["VCP"]))
+            raise WakeError(f"VCP settles at {vcp[page]:.3f} V at {tables.names()[page]}, above VOK's switching level of {ends['VCP'][page]:.3f} V, so the holds never let go")
+    times = {net: slew(net, np.full(len(lines), rails[net]), ends[net]) for net in nets}
     if "VCP" in nets:
         nl = diode(tables, "nfet", design.reference.unit_n, shares["NL"] * iref)
         times["VCP"] = times["VCP"] + slew("NL", np.zeros(len(lines)), nl)
     return times
 
 
-def loop_time(tau: float, beta: float, short_v: float, port_v: float, period_s: float) -> float:
-    """Z starts short_v below its level and settles with tau = (C2 + Cz)/(gm beta). W carries beta
-    of the step, and one lock-in period sees a decay of amplitude a as about
-    2 a tau/(T sqrt(1 + (w tau)^2)), which must fall under the band's share of the port voltage."""
-    omega = 2 * math.pi / period_s
-    seen = min(1.0, 2 * tau / (period_s * math.hypot(1.0, omega * tau)))
-    ratio = seen * beta * short_v / (TOLERANCE * port_v)
-    return tau * math.log(ratio) if ratio > 1 else 0.0
-
-
-def overdrive(tables: Tables, sizing: Sizing, levels: Levels) -> np.ndarray:
-    """How far Z starts below its level: the precharge diode leaves it about one follower threshold
-    above REF, short of the follower's VGS by its overdrive."""
-    count = len(tables.corners)
-    point = sizing.follower().point(tables.get("nfet"), tables.get("pfet"), np.full(count, levels.ref), np.full(count, sizing.buffer_a), np.arange(count))
-    return np.asarray(np.maximum(point.follower.vgs - point.follower.vth, 0.0))
+def band_time(tau: float, period_s: float) -> float:
+    """When one lock-in period first sees a share of |Z| that decays from 1 with tau inside the band.
+    Averaged over a period T, the share is tau (1 - exp(-T/tau))/T of its value at the period's start."""
+    seen = tau * -math.expm1(-period_s / tau) / period_s
+    return tau * math.log(seen / TOLERANCE) if seen > TOLERANCE else 0.0
 
 
 def ordered(tables: Tables, lines: Mapping[str, Lines]) -> list[Lines]:
@@ -250,22 +271,21 @@ def ordered(tables: Tables, lines: Mapping[str, Lines]) -> list[Lines]:
 def estimate(
     tables: Tables, design: Design, sizing: Sizing, figures: Figures, levels: Levels, lines: Mapping[str, Lines], target: Target
 ) -> list[Parts]:
-    """The estimate at every corner of the tables and every code; sizing, figures and levels are the
-    tool's for the same design."""
+    """The estimate at every corner of the tables and every code; sizing and figures are the tool's
+    for the same design, and levels goes unread."""
     at = ordered(tables, lines)
     period = 1 / (target.wake_mhz * 1e6)
-    short = overdrive(tables, sizing, levels)
     reference = reference_time(tables, design, gates(design, 0), np.array([a.iref_a for a in at]))
+    # only VBW carries the slices that a code turns on
+    fixed = line_times(tables, design, gates(design, 0), at, [name for name in LINES if name != "VBW"])
     made = []
     for code in CODES:
-        times = line_times(tables, design, gates(design, code), at)
+        times = fixed | line_times(tables, design, gates(design, code), at, ["VBW"])
         for page, corner in enumerate(tables.names()):
             slowest = max(LINES, key=lambda name: float(times[name][page]))
             entry = figures.at(corner, code)
-            beta = float(figures.beta[entry])
-            tau = (sizing.c2_f + sizing.cz_f) / (float(figures.gm[entry]) * beta)
-            loop = loop_time(tau, beta, float(short[page]), target.port_mv * 1e-3, period)
-            settled = float(reference[page]) * math.log(1 / TOLERANCE)
+            loop = band_time((sizing.c2_f + sizing.cz_f) / (float(figures.gm[entry]) * float(figures.beta[entry])), period)
+            settled = band_time(float(reference[page]), period)
             made.append(Parts(corner, code, float(reference[page]), settled, slowest, float(times[slowest][page]), loop, period))
     return sorted(made, key=lambda p: (tables.names().index(p.corner), p.code))
 
@@ -275,15 +295,6 @@ def of_design(design: Design, target: Target, tables_folder: Path, corners: tupl
     tool = tool_point(design, target, tables_folder, corners)
     tables = Tables(tables_folder, tuple(corner_named(name) for name in corners))
     return estimate(tables, design, tool.sizing, tool.figures, tool.levels, tool_lines(tables, design, tool.levels), target)
-
-
-def slow_lines(tables: Tables, design: Design, lines: Mapping[str, Lines]) -> float:
-    """The reference's slow time constant and VBW's slew at the top code, the larger over the corners:
-    the wake time that the scales of the mismatch stage buy."""
-    at = ordered(tables, lines)
-    found = gates(design, CODES[-1])
-    reference = reference_time(tables, design, found, np.array([a.iref_a for a in at]))
-    return float(np.max(reference + line_times(tables, design, found, at, ["VBW"])["VBW"]))
 
 
 def tool_lines(tables: Tables, design: Design, levels: Levels) -> dict[str, Lines]:
@@ -297,19 +308,23 @@ def tool_lines(tables: Tables, design: Design, levels: Levels) -> dict[str, Line
     }
 
 
-def scale_pairs(tables: Tables, result: Result, target: Target, drawn: PassiveSizes) -> Callable[[int, int], float]:
-    """slow_lines of the design that a pair of scales, the reference's and the tail's, would draw."""
+def scale_pairs(tables: Tables, results: Sequence[Result], target: Target, drawn: PassiveSizes) -> Callable[[int, int, int], float]:
+    """The largest estimate, with the design's reference current, of the design that one of the
+    results would draw at a pair of scales, the reference's and the tail's: what the budget judges
+    right after the mismatch stage."""
 
-    known: dict[int, tuple[ReferenceSizes, MirrorSizes]] = {}
+    known: dict[tuple[int, int], tuple[ReferenceSizes, MirrorSizes]] = {}
 
-    def slow(scale: int, tail_scale: int) -> float:
+    def waking(shape: int, scale: int, tail_scale: int) -> float:
+        result = results[shape]
         tailed = replace(result, sizing=with_scaled_tail(result.sizing, tail_scale))
-        if scale not in known:
-            known[scale] = sizes(tables, tailed.sizing, scale)
-        design = design_of(tailed, target, "", *known[scale], drawn, 0.0)
-        return slow_lines(tables, design, tool_lines(tables, design, result.levels))
+        if (shape, scale) not in known:
+            known[(shape, scale)] = sizes(tables, tailed.sizing, scale)
+        design = design_of(tailed, target, "", *known[(shape, scale)], drawn, 0.0)
+        found = estimate(tables, design, tailed.sizing, tailed.figures, tailed.levels, tool_lines(tables, design, tailed.levels), target)
+        return largest(found).total_s
 
-    return slow
+    return waking
 
 
 def largest(parts: Sequence[Parts]) -> Parts:

@@ -136,20 +136,20 @@ x is d ln gm/d ln I of the pair, x(mirror) that of the mirror device, and eta is
 
 The current-setting devices are drawn at two scales. The reference's scale covers P1, P2, N1 and N2 and every copy of PG or NG (TAILN, VCNP and VCPP), because a copy keeps its diode's current density only at its diode's size. The tail's scale covers what hangs on VBW: the tails, the tail line's diode TAILP, the comparison device CBP beside it and the W buffer's source. At scale s a unit is drawn at s times the width and length of its unit in s fingers, so it keeps its density. In the design file reference.pfet and reference.nfet carry the reference's scale, and transconductor.tail and buffer.source the tail's.
 
-The gate area on PG, NG and VBW grows as the square of the two scales, and the wake-up time with it, whereas R2 and the output mirrors sit on no slow line. R2 is drawn as 4 to 32 segments, and its sigma falls as one over the count while its area grows as the count squared (32 um2 at 12 segments of 4.7 kOhm). A longer output mirror lowers the mirrors' share, so every shape of the search that holds every budget with its design factors at the chosen R2 is a candidate too. The tool tries each pair of scales from 1 to 4 with each candidate shape, and at each pair takes the fewest R2 segments whose sum holds 3%, with R2 alone held to a third of it. Of the pairs that hold 3% it keeps the one with the least settling time on the slow lines, then the fewest segments. That time is the reference's slow time constant plus the slew of VBW at the top code (Wake-up), the larger over the corners, with the design's reference current. A target that no pair meets is refused with the least sum. The report gives every pair's sum and time, and says what kept each other shape from being a candidate.
+The gate area on PG, NG and VBW grows as the square of the two scales, and the wake-up time with it, whereas R2 and the output mirrors sit on no slow line. R2 is drawn as 4 to 32 segments, and its sigma falls as one over the count while its area grows as the count squared (32 um2 at 12 segments of 4.7 kOhm). A longer output mirror lowers the mirrors' share, so every shape of the search that holds every budget with its design factors at the chosen R2 is a candidate too. The tool tries each pair of scales from 1 to 4 with each candidate shape, and at each pair takes the fewest R2 segments whose sum holds 3%, with R2 alone held to a third of it. Of the pairs that hold 3% it keeps the one with the least wake-up estimate, then the fewest segments. This is the estimate that the wake-up budget judges right after the mismatch stage (Wake-up), the largest over every corner and code with the design's reference current, so a target is refused for its wake-up time only when no pair that holds 3% meets it. The estimate is taken only for the pairs that hold 3%. A target that no pair meets is refused with the least sum. The report gives every pair's sum and the estimate of each pair that holds it, and says what kept each other shape from being a candidate.
 
 For the default target `gyrator size` on 2026-12-26 took the reference at 3, the tail at 2 and 12 segments, a sum of 2.81% of which the output mirrors give 1.92% and the tail line's p units 1.31%. At 4.7 kOhm only the shapes with 1 um mirrors are candidates, because the longer mirrors leave the delay at 0.72 to 0.88 of its limit, past its design factor of 0.6, or past the limit itself. The pairs that hold 3% in that run were these:
 
-| reference | tail | R2 segments | sum (%) | slow lines (ns) |
+| reference | tail | R2 segments | sum (%) | wake-up estimate (us) |
 |---|---|---|---|---|
-| 3 | 2 | 12 | 2.81 | 567 |
-| 2 | 3 | 24 | 2.98 | 751 |
-| 4 | 2 | 12 | 2.66 | 801 |
-| 3 | 3 | 12 | 2.64 | 869 |
-| 4 | 3 | 12 | 2.48 | 1103 |
-| 2 | 4 | 16 | 2.96 | 1259 |
-| 3 | 4 | 12 | 2.57 | 1369 |
-| 4 | 4 | 12 | 2.41 | 1523 |
+| 3 | 2 | 12 | 2.81 | 1.240 |
+| 2 | 3 | 24 | 2.98 | 1.251 |
+| 3 | 3 | 12 | 2.64 | 1.369 |
+| 2 | 4 | 16 | 2.96 | 1.759 |
+| 3 | 4 | 12 | 2.57 | 1.869 |
+| 4 | 2 | 12 | 2.66 | 1.930 |
+| 4 | 3 | 12 | 2.48 | 1.930 |
+| 4 | 4 | 12 | 2.41 | 2.023 |
 
 Both scales at 2 read 3.12% even with 32 segments. At 3 x 2, 24 and 32 segments would give 2.72% and 2.70%.
 
@@ -157,45 +157,39 @@ Both scales at 2 read 3.12% even with 32 segments. At 3 x 2, 24 and 32 segments 
 
 ## Wake-up
 
-The wake-up time is the time from EN to the end of the first lock-in period of the wake bench after which |Z| at the wake frequency stays within 5% of its settled value. `gyrator size` estimates it at every corner and code from the tables and the drawn gate areas, and the estimate must stay within 0.8 of the target's wake.time_us. The start-up leg joins PG and NG within a few tens of ns, near both of their levels, so the reference's current comes within a factor of e of its value in one time constant of its slow mode. Its copies then pull the bias lines from their rails, the holds let go once SU is low and VBW and VCP are near their levels, and the port loop brings Z the rest of the way from the precharge, which leaves Z about one follower threshold above REF. The estimate is the sum of the four parts below, but at least the reference's own settling into the band (ln 20 of its time constants) plus the lock-in period.
+The wake-up time is the time from EN to the end of the first lock-in period of the wake bench after which |Z| at the wake frequency stays within 5% of its settled value. `gyrator size` estimates it at every corner and code from the tables and the drawn gate areas, and the estimate must stay within 0.8 of the target's wake.time_us. The start-up leg joins PG and NG within a few tens of ns, and the reference's current is taken to come within a factor of e of its value in one time constant of its slow mode. Its copies then pull the bias lines from their rails. The holds let go once SU is low, CB is high (VBW near its level) and VOK is high (VCP below the VOK inverter's switching level), and the port loop closes. The estimate is the sum of the first four parts below, but at least the reference's settling plus the lock-in period.
 
 | part | estimate |
 |---|---|
 | reference | the slower root of (1 + s tau_p)(1 + s tau_n) = A, with tau_p the gate capacitance on PG over gm of P1, tau_n that on NG over gm of N2, and A the reference's loop gain at DC |
-| slowest line | the gate charge that moves VBW, VCP or VCN from its rail to its level, over the current of the copies that pull it (TAILN for VBW, VCNP for VCN, the VCP copies for VCP after VCPP has lifted NL) |
-| loop | tau ln(k beta dZ/(0.05 Vp)), with tau = (C2 + Cz)/(gm beta), dZ the follower's overdrive VGS - VTH, Vp the port amplitude and k = 2 tau/(T sqrt(1 + (w tau)^2)) the share of a decay that one lock-in period sees |
+| slowest line | the gate charge that moves VBW or VCN from its rail to its level, or VCP from VDD to VOK's switching level after VCPP has lifted NL, over the current of the copies that pull it (TAILN for VBW, VCNP for VCN, the VCP copies for VCP) |
+| loop | b(tau) with tau = (C2 + Cz)/(gm beta) |
 | lock-in | one period T of the wake frequency |
+| reference settled (the least) | b(tau) of the reference's slow mode |
 
-The gate loads are counted from the drawn rows of both bias cells, with the fbvdba's devices on the lines: the tails of the slices that are on and the z- buffer's source on VBW, the z- stage's n cascodes on VCN and its p cascodes on VCP. A copy carries its diode's current over the diode's units. Every device is taken at VDS = VGS, but for the self-cascode stacks, which sit in triode and are taken at 50 mV, and a device longer than the tables' 8 um is taken at 8 um with the same area. The gate charge is cgg integrated from the rail to the level, and the capacitances of PG and NG are cgg at the level.
+A share of |Z| that decays from its full value with tau is seen by one lock-in period as k = tau (1 - exp(-T/tau))/T of it, so b(tau) = tau ln(k/0.05) is the time until that share is inside the band, and zero where k is under 0.05. The loop starts from its full error, because |Z| is far from its settled value while W is held at REF.
+
+VCP's line ends at the VOK inverter's switching level, the VCP at which its two switch devices carry equal current with VOK at half the supply (0.62 to 0.74 V over the corners), because the holds let go there and VCP's further fall holds nothing up. A VCP level at or above the switching level would keep the holds on, and the estimate then fails. The gate loads are counted from the drawn rows of both bias cells, with the fbvdba's devices on the lines: the tails of the slices that are on and the z- buffer's source on VBW, the z- stage's n cascodes on VCN and its p cascodes on VCP. A copy carries its diode's current over the diode's units. Every device is taken at VDS = VGS, but for the self-cascode stacks, which sit in triode and are taken at 50 mV, and a device longer than the tables' 8 um is taken at 8 um with the same area. The gate charge is cgg integrated from the rail to the end level, and the capacitances of PG and NG are cgg at the level.
 
 The estimate is checked twice. Right after the mismatch stage it is taken with the design's reference current at every corner, so a short target is refused before the bias run (a target of 0.2 us is refused with "infeasible target: wake-up time ..."). After the bias run it is taken again with each corner's own reference current, VBW, VCN and VCP, and that is the budget in the report. `sizing.wake.against_bench` compares the largest estimate over the codes at tt with the wake bench's largest wake_us over the codes, and they must agree within a factor of 1.7 either way.
 
-The form was checked against scratch runs of a wake deck on 2026-12-26 (EN at 50 ns from the EN-low operating point, 1 uA at 2 MHz into IN, a one-period lock-in sliding in 25 ns steps, the settled |Z| from an .ac at the EN-high point), at all 11 corners and four codes for four pairs of scales. The estimate below takes the bias run of the chosen design and the target's 10 mV port amplitude, whereas the runs drove 1 uA, which leaves 1 to 4.5 mV at the port and adds up to about 80 ns to the loop.
+The form was checked on 2026-12-26 against the wake deck of the signoff run on the tree of commit b81d37b, at all 11 corners for codes 0 and 3 and at every code at tt. Each deck was run with and without its 1 uA drive and the undriven V(IN, REF) was subtracted from the driven one, so that the lock-in reads |Z| alone and not IN's own drift after the holds let go. For the default design the bias run of `gyrator size` on 2026-12-26 gives these, each corner at its slowest code, against the largest time of the runs at that corner:
 
-| reference x tail | estimate, slowest corner (us) | runs, slowest corner (us) | estimate over runs, corner by corner |
-|---|---|---|---|
-| 3 x 3 | 1.481 (sf_cold) | 1.750 (ss_cold) | 0.80 to 1.14 |
-| 3 x 2 | 1.438 (ff_hot) | 1.325 (ss_cold) | 0.93 to 1.44 |
-| 2 x 3 | 1.353 (sf_cold) | 1.575 (sf_cold) | 0.83 to 1.07 |
-| 2 x 2 | 1.278 (ff_hot) | 1.225 (ss_cold) | 0.91 to 1.25 |
+| corner | code | reference (ns) | slowest line | line (ns) | loop (ns) | total (us) | runs (us) | total over runs |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 257 | VCP | 265 | 101 | 1.123 | 0.825 | 1.36 |
+| tt_cold | 0 | 239 | VCP | 297 | 74 | 1.110 | 1.050 | 1.06 |
+| tt_hot | 0 | 284 | VCN | 261 | 124 | 1.170 | 1.000 | 1.17 |
+| ss_cold | 0 | 227 | VCP | 285 | 75 | 1.086 | 1.125 | 0.97 |
+| ss_hot | 0 | 270 | VCN | 256 | 126 | 1.152 | 0.875 | 1.32 |
+| ff_cold | 0 | 252 | VCP | 312 | 73 | 1.136 | 0.900 | 1.26 |
+| ff_hot | 0 | 301 | VCP | 270 | 123 | 1.193 | 1.025 | 1.16 |
+| sf_cold | 0 | 239 | VCP | 304 | 74 | 1.118 | 1.075 | 1.04 |
+| sf_hot | 0 | 285 | VCP | 258 | 125 | 1.168 | 1.000 | 1.17 |
+| fs_cold | 0 | 238 | VCP | 292 | 73 | 1.103 | 1.025 | 1.08 |
+| fs_hot | 0 | 283 | VCN | 264 | 124 | 1.172 | 1.000 | 1.17 |
 
-The design factor of 0.8 covers the lowest of these reads. The estimate leaves out the time that SU takes to fall while K is barely on, which reads it low at the cold corners where VBW is heavy, and the copies of PG that run fast while PG is still low after the leg, which reads it high at tt (1.33 against 0.925 us at 3 x 2). For the default design the bias run gives these, each corner at its slowest code:
-
-| corner | code | reference (ns) | slowest line | line (ns) | loop (ns) | total (us) |
-|---|---|---|---|---|---|---|
-| tt | 0 | 257 | VCP | 388 | 183 | 1.328 |
-| tt_cold | 0 | 239 | VCP | 438 | 66 | 1.243 |
-| tt_hot | 0 | 284 | VCP | 368 | 266 | 1.418 |
-| ss_cold | 0 | 227 | VCP | 427 | 79 | 1.233 |
-| ss_hot | 0 | 270 | VCP | 359 | 272 | 1.401 |
-| ff_cold | 0 | 252 | VCP | 450 | 52 | 1.254 |
-| ff_hot | 0 | 301 | VCP | 377 | 260 | 1.438 |
-| sf_cold | 0 | 239 | VCP | 445 | 69 | 1.253 |
-| sf_hot | 0 | 285 | VCP | 371 | 268 | 1.423 |
-| fs_cold | 0 | 238 | VCP | 432 | 64 | 1.235 |
-| fs_hot | 0 | 283 | VCP | 365 | 265 | 1.414 |
-
-The largest, 1.438 us at ff_hot, holds the limit of 1.6 us for the default target's 2 us. With the tail at 2, VCP is the slowest line at every corner, so a smaller tail would buy no wake time.
+The largest, 1.193 us at ff_hot, holds the limit of 1.6 us for the default target's 2 us. The design factor of 0.8 covers the lowest read, 0.97 at ss_cold, which is also the slowest corner of the runs. The estimate reads high at 27 and 85 C, where NG reaches its level within 50 ns of EN and runs past it while PG sits 100 to 180 mV below its own. The copies then pull at full current or more from the start, and the holds let go 134 to 263 ns after EN. At -40 C NG is still 27 to 60 mV short 50 ns after EN, the lines wait for it, and the holds let go 304 to 546 ns after EN. The one time constant of the reference ahead of the lines matches the cold corners and is not spent at the warm ones. At tt the estimate of the tool's point, 1.134 us, reads 1.33 of the wake bench (0.850 us at code 0, a signoff sim at tt on the working tree of commit b81d37b, 2026-12-26), so the comparison within 1.7 catches an estimate twice too long but not one half as long.
 
 ## Default design
 
