@@ -136,7 +136,7 @@ def test_the_vbw_slew_by_hand(design: Design, tt_tables: Path) -> None:
     assert slew == pytest.approx(240 * 2.5e-15 * (1.8 - 0.64) / 3.75e-6, rel=0.15)
 
 
-@pytest.mark.parametrize("ratio, passes", [(1.69, True), (1.71, False), (1 / 1.69, True), (1 / 1.71, False)])
+@pytest.mark.parametrize("ratio, passes", [(1.44, True), (1.46, False), (1 / 1.44, True), (1 / 1.46, False)])
 def test_against_the_bench_just_inside_and_past_its_factor(ratio: float, passes: bool) -> None:
     bench_us = {0: 0.8, 1: 1.0, 2: 0.9, 3: 0.95}
     assert wake.against_bench([parts(ratio * 1.0, "tt", 2), parts(0.5, "ss_cold", 0)], bench_us).passed == passes

@@ -33,7 +33,7 @@ TOLERANCE = 0.05
 # wake runs of |Z| alone on the default design, corner by corner (doc/sizing.md, Wake-up)
 WAKE_DESIGN = 0.8
 # the estimate against the wake bench at tt, either way
-BENCH_FACTOR = 1.7
+BENCH_FACTOR = 1.45
 STEPS = 24
 HALVINGS = 30
 # the self-cascode stacks sit in triode, with a few tens of mV across each device

@@ -171,7 +171,7 @@ A share of |Z| that decays from its full value with tau is seen by one lock-in p
 
 VCP's line ends at the VOK inverter's switching level, the VCP at which its two switch devices carry equal current with VOK at half the supply (0.62 to 0.74 V over the corners), because the holds let go there and VCP's further fall holds nothing up. A VCP level at or above the switching level would keep the holds on, and the estimate then fails. The gate loads are counted from the drawn rows of both bias cells, with the fbvdba's devices on the lines: the tails of the slices that are on and the z- buffer's source on VBW, the z- stage's n cascodes on VCN and its p cascodes on VCP. A copy carries its diode's current over the diode's units. Every device is taken at VDS = VGS, but for the self-cascode stacks, which sit in triode and are taken at 50 mV, and a device longer than the tables' 8 um is taken at 8 um with the same area. The gate charge is cgg integrated from the rail to the end level, and the capacitances of PG and NG are cgg at the level.
 
-The estimate is checked twice. Right after the mismatch stage it is taken with the design's reference current at every corner, so a short target is refused before the bias run (a target of 0.2 us is refused with "infeasible target: wake-up time ..."). After the bias run it is taken again with each corner's own reference current, VBW, VCN and VCP, and that is the budget in the report. `sizing.wake.against_bench` compares the largest estimate over the codes at tt with the wake bench's largest wake_us over the codes, and they must agree within a factor of 1.7 either way.
+The estimate is checked twice. Right after the mismatch stage it is taken with the design's reference current at every corner, so a short target is refused before the bias run (a target of 0.2 us is refused with "infeasible target: wake-up time ..."). After the bias run it is taken again with each corner's own reference current, VBW, VCN and VCP, and that is the budget in the report. `sizing.wake.against_bench` compares the largest estimate over the codes at tt with the wake bench's largest wake_us over the codes, and they must agree within a factor of 1.45 either way, which catches an estimate twice too long or half as long from where it reads now.
 
 The form was checked on 2026-12-26 against the wake deck of the signoff run on the tree of commit b81d37b, at all 11 corners for codes 0 and 3 and at every code at tt. Each deck was run with and without its 1 uA drive and the undriven V(IN, REF) was subtracted from the driven one, so that the lock-in reads |Z| alone and not IN's own drift after the holds let go. For the default design the bias run of `gyrator size` on 2026-12-26 gives these, each corner at its slowest code, against the largest time of the runs at that corner:
 
@@ -189,7 +189,7 @@ The form was checked on 2026-12-26 against the wake deck of the signoff run on t
 | fs_cold | 0 | 238 | VCP | 292 | 73 | 1.103 | 1.025 | 1.08 |
 | fs_hot | 0 | 283 | VCN | 264 | 124 | 1.172 | 1.000 | 1.17 |
 
-The largest, 1.193 us at ff_hot, holds the limit of 1.6 us for the default target's 2 us. The design factor of 0.8 covers the lowest read, 0.97 at ss_cold, which is also the slowest corner of the runs. The estimate reads high at 27 and 85 C, where NG reaches its level within 50 ns of EN and runs past it while PG sits 100 to 180 mV below its own. The copies then pull at full current or more from the start, and the holds let go 134 to 263 ns after EN. At -40 C NG is still 27 to 60 mV short 50 ns after EN, the lines wait for it, and the holds let go 304 to 546 ns after EN. The one time constant of the reference ahead of the lines matches the cold corners and is not spent at the warm ones. At tt the estimate of the tool's point, 1.134 us, reads 1.33 of the wake bench (0.850 us at code 0, a signoff sim at tt on the working tree of commit b81d37b, 2026-12-26), so the comparison within 1.7 catches an estimate twice too long but not one half as long.
+The largest, 1.193 us at ff_hot, holds the limit of 1.6 us for the default target's 2 us. The design factor of 0.8 covers the lowest read, 0.97 at ss_cold, which is also the slowest corner of the runs. The estimate reads high at 27 and 85 C, where NG reaches its level within 50 ns of EN and runs past it while PG sits 100 to 180 mV below its own. The copies then pull at full current or more from the start, and the holds let go 134 to 263 ns after EN. At -40 C NG is still 27 to 60 mV short 50 ns after EN, the lines wait for it, and the holds let go 304 to 546 ns after EN. The one time constant of the reference ahead of the lines matches the cold corners and is not spent at the warm ones. At tt the estimate of the tool's point, 1.134 us, reads 1.33 of the wake bench (0.850 us at code 0, a signoff sim at tt on the working tree of commit b81d37b, 2026-12-26), and the comparison within 1.45 catches an estimate twice too long (2.66) and one half as long (0.67).
 
 ## Default design
 
