@@ -475,7 +475,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - The holds last until the reference runs and VBW and VCP are near their levels.
      - tests/test_bias.py (test_holds_last_until_the_reference_runs_and_both_lines_are_near); the wake bench.
    * - H1
-     - On a supply ramp with EN tied high, ZUP (gate on EN) stays off, so Z sits at 6 to 40 mV while W is held. Once VBW comes up, X of the W buffer rises, the shunt device pulls W and IN to 0 V against WHOLD, and REF sources 70 to 134 uA. The block then wakes 2.025 to 2.10 us after a 1 us or 10 us ramp ends at the cold corners, against 1.575 us from EN.
+     - On a supply ramp with EN tied high, ZUP (gate on EN) stays off, so Z sits at 6 to 40 mV while W is held. Once VBW comes up, X of the W buffer rises, the shunt device pulls W and IN to 0 V against WHOLD, and REF sources 70 to 134 uA. A single-run lock-in, which also counts IN's own drift (E1), read the wake-up 2.025 to 2.10 us after a 1 us or 10 us ramp ends at the cold corners, against 1.575 us from EN.
      - high
      - Not fixed. Every pull-up of Z that is gated by the reference's state made the EN-high operating point fail: ZUP on while EN is high and SU high failed gmin and source stepping at 8 of 11 corners (1 by 0.5 um) and at 5 (1 by 4 um), a 1 by 20 um one converged everywhere but lifts Z by only 0.1 V per us, and a copy of the buffer's current into Z or into the precharge diode failed likewise. The W buffer's own bias line of the mode-change issue allows its source to be held off while W is held, which removes the case at its root.
      - Open: miss:ramp_w_hold, and the supply-ramp cases of the mode-change issue.
@@ -485,7 +485,7 @@ Severity is high where the case makes a row of the specification fail or a check
      - Every bench takes the recipe of W2, with a .nodeset of IN at REF; ioff is the sum of the currents from VDD, REF and the logic pins.
      - The wake, wake_mid, ac and dc benches in signoff run; tests/test_post.py (test_a_live_point_with_in_far_from_ref_voids_the_run, test_off_current_counts_ref_and_the_logic_pins).
    * - H3
-     - The precharge leaves Z 100 to 120 mV under its level, because the diode carries almost no current at the end, so X rises to about 0.77 V once VBW comes up and before the holds release. W then drops to 0.18 to 0.20 V and REF sources 13 to 33 uA at every corner run (0.185 to 0.203 V over the 40 samples at tt). The bare port still wakes in time, but with 127 pF at IN, or 100 pF coupled to 0.9 V, IN rings between 0.245 and 0.285 V and \|Z\| is not within 5% by 5 us at tt or ss_cold, code 1.
+     - The precharge leaves Z 100 to 120 mV under its level, because the diode carries almost no current at the end, so X rises to about 0.77 V once VBW comes up and before the holds release. W then drops to 0.18 to 0.20 V and REF sources 13 to 33 uA at every corner run (0.185 to 0.203 V over the 40 samples at tt). The bare port still wakes in time, but with 127 pF at IN, or 100 pF coupled to 0.9 V, IN rings between 0.245 and 0.285 V, and a single-run lock-in (E1) read \|Z\| outside 5% at 5 us at tt and ss_cold, code 1.
      - medium
      - Not fixed here. A copy of the buffer's current into the diode sets Z exactly but made the EN-high operating point fail (H1). Holding the W buffer's source off while W is held, on its own bias line, is the fix the mode-change issue brings.
      - Open: miss:hold_handover, and the loaded wake-up cases of the mode-change issue.

@@ -102,7 +102,7 @@ The groups and their rings are written beside each GDS (build/gds/CELL.groups.js
 
 `gyrator characterise-bias` runs both cells in ngspice with their real loads: the transconductor core on the slice gates (inputs at REF, outputs held at the tool's levels), a z- output stage on VCN and VCP, and a W buffer on VBW, Z and W. At each code it takes the reference current, Rb, the tail current and the gm of one slice (the z- current at 1 kHz, the B side through ZN less the A side through YN, over the number of slices on) with EN high, and the supply current of the cells with EN low, counted from VDD, REF and the logic pins. It reads the holds at every operating point: with EN high HW and HZ must be low and WHOLD and PRES carry nothing, with EN low HW must be high, HZ low, W at REF and Z at VDD. A transient from the EN-low operating point then raises EN at the middle code. The start-up time is the time after the edge from which the reference current stays within 5% of its final value, each line's settling time the time from which it stays within 10 mV of its level, and the holds' release the time from which HW stays below half of VDD. A second copy of gm_reference has EN tied to its own supply, which ramps from zero over 10 us.
 
-`make characterise-bias-full` runs every corner outside CI and writes its report to doc/runs/characterise-bias.md (generated, with the run it came from), where every corner's figures stand. From that run on the tree of commit b81d37b: the reference starts at every corner, the slowest in 861 ns at ss_cold, and on the ramping supply within 0.95 us of the end of its ramp; the holds release 152 to 456 ns after EN; VCN and VCP are the slowest lines, settled 0.21 to 0.94 us after EN. With EN high HW and HZ stay below 1e-7 V and WHOLD and PRES carry less than 1 fA at every corner and code, and with EN low W sits within 0.05 mV of REF and Z at VDD. The largest supply current with EN low is 16.3 nA (sf_hot), of which 15.3 nA comes from REF through the W- buffer's shunt (miss:w_hold_ref_leak). gm of a slice follows 1/Rb over temperature, and gm Rb/2 stays between 0.92 and 1.01 at every corner and code. In `make check` the command runs tt and the corners where each check came nearest its bound in the full run (doc/runs/characterise-bias.json).
+`make characterise-bias-full` runs every corner outside CI and writes its report to doc/runs/characterise-bias.md (generated, with the run it came from), where every corner's figures stand. From that run on the tree of commit 9f26884: the reference starts at every corner, the slowest in 861 ns at ss_cold, and on the ramping supply within 0.95 us of the end of its ramp; the holds release 152 to 456 ns after EN; VCN and VCP are the slowest lines, settled 0.21 to 0.94 us after EN. With EN high HW and HZ stay below 1e-7 V and WHOLD and PRES carry less than 1 fA at every corner and code, and with EN low W sits within 0.05 mV of REF and Z at VDD. The largest supply current with EN low is 16.3 nA (sf_hot), of which 15.3 nA comes from REF through the W- buffer's shunt (miss:w_hold_ref_leak). gm of a slice follows 1/Rb over temperature, and gm Rb/2 stays between 0.92 and 1.01 at every corner and code. In `make check` the command runs tt and the corners where each check came nearest its bound in the full run (doc/runs/characterise-bias.json).
 
 Four checks hold the figures against a hand calculation or the tool, and the command fails when one is past its bound, when the reference does not start in either run, when a line or the holds' release takes longer than the wake-up time, or when a hold is in the wrong state:
 
@@ -115,4 +115,4 @@ Four checks hold the figures against a hand calculation or the tool, and the com
 
 The law reads low at -40 C, where the pair and P1 sit nearer weak inversion than the square law assumes. VCP settles in 4.2 to 15.9 times the slew of the p cascodes' gate charge, because with 1 um p cascodes the settling is set by the generator's own output conductance and the load, which the law leaves out, so the check fails at every corner. It is printed as failing and stands as miss:vcp_settling_law in signoff/pending, and it does not stop the command.
 
-The command also runs the wake bench at tt and holds it against a hand sum (the start-up, the slowest line after it, the loop's settling to 5% as ln 20 times C2 over gm, and one 2 MHz period of the lock-in) and against the sizing's wake estimate, each with bounds that catch a factor of 2. In the full run the bench's 875 ns at code 1 is 0.64 of the hand sum (bounds 0.60 to 1.40), and its 925 ns at code 3 is 0.69 of the sizing's 1347 ns (bounds 0.59 to 1.70). Both estimates read above the bench, because the port settles before the reference current and VCN reach their own bands.
+The command also runs the wake bench at tt and holds it against a hand sum (the holds' release from its own run, the loop's settling to 5% as ln 20 times C2 over gm, and one 2 MHz period of the lock-in) and against the sizing's wake estimate, each with bounds that catch a factor of 2. In the full run of commit 9f26884 the bench's 825 ns at code 1 is 1.00 of the hand sum of 824 ns (bounds 0.60 to 1.40), and its 850 ns at code 0 is 0.75 of the sizing's 1134 ns (bounds 0.69 to 1.45). The sizing reads high at tt, because there NG reaches its level within 50 ns of EN while the estimate keeps one time constant of the reference ahead of the lines (doc/sizing.md, Wake-up).

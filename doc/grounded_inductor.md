@@ -49,27 +49,27 @@ The sizing's sources of the sigma of Leq at the middle code (doc/sizing.md, Mism
 
 ## Results
 
-The table is from `signoff run signoff/grounded_inductor.toml` on 2026-12-26 on eight cores, on the tree committed as b81d37b, taken from its spec/values.csv. Every row ran on the schematic, because the block has no layout yet. Resistors and capacitors were typical in every run. ioff is the sum of the currents drawn from VDD, REF and the three logic pins with EN low.
+The table is from `signoff run signoff/grounded_inductor.toml` on 2026-12-26 on eight cores, on the tree committed as 9046f56, taken from its spec/values.csv. Every row ran on the schematic, because the block has no layout yet. Resistors and capacitors were typical in every run. ioff is the sum of the currents drawn from VDD, REF and the three logic pins with EN low.
 
 | corner | leq_mid (uH) | leq_ratio | leq_band (MHz) | idd (uA) | ioff (nA) | wake (us) | req (kohm, stretch) |
 |---|---|---|---|---|---|---|---|
-| tt | 204.6 | 3.924 | 7.51 | 103.8 | 1.06 | 0.925 | 5.16 |
-| tt_cold | 192.7 | 3.941 | 7.58 | 88.8 | 0.24 | 1.300 | 5.18 |
-| tt_hot | 217.8 | 3.913 | 7.38 | 112.1 | 8.58 | 1.275 | 5.16 |
-| ss_cold | 187.1 | 3.944 | 7.72 | 93.1 | 0.23 | 1.325 | 5.18 |
-| ss_hot | 211.1 | 3.915 | 7.50 | 117.5 | 5.97 | 1.275 | 5.16 |
-| ff_cold | 198.9 | 3.937 | 7.44 | 84.6 | 0.25 | 1.100 | 5.19 |
-| ff_hot | 225.2 | 3.910 | 7.25 | 106.7 | 12.45 | 1.300 | 5.16 |
-| sf_cold | 194.2 | 3.938 | 7.55 | 88.7 | 0.27 | 1.300 | 5.18 |
-| sf_hot | 218.8 | 3.911 | 7.35 | 112.0 | 16.40 | 1.275 | 5.16 |
-| fs_cold | 191.4 | 3.943 | 7.61 | 88.9 | 0.23 | 1.275 | 5.18 |
-| fs_hot | 216.9 | 3.914 | 7.40 | 112.1 | 4.62 | 1.275 | 5.16 |
+| tt | 204.6 | 3.924 | 7.51 | 103.8 | 1.06 | 0.850 | 5.16 |
+| tt_cold | 192.7 | 3.941 | 7.58 | 88.8 | 0.24 | 1.050 | 5.18 |
+| tt_hot | 217.8 | 3.913 | 7.38 | 112.1 | 8.58 | 1.000 | 5.16 |
+| ss_cold | 187.1 | 3.944 | 7.72 | 93.1 | 0.23 | 1.125 | 5.18 |
+| ss_hot | 211.1 | 3.915 | 7.50 | 117.5 | 5.97 | 0.975 | 5.16 |
+| ff_cold | 198.9 | 3.937 | 7.44 | 84.6 | 0.25 | 0.950 | 5.19 |
+| ff_hot | 225.2 | 3.910 | 7.25 | 106.7 | 12.45 | 1.025 | 5.16 |
+| sf_cold | 194.2 | 3.938 | 7.55 | 88.7 | 0.27 | 1.075 | 5.18 |
+| sf_hot | 218.8 | 3.911 | 7.35 | 112.0 | 16.40 | 1.000 | 5.16 |
+| fs_cold | 191.4 | 3.943 | 7.61 | 88.9 | 0.23 | 0.975 | 5.18 |
+| fs_hot | 216.9 | 3.914 | 7.40 | 112.1 | 4.62 | 1.000 | 5.16 |
 | limit | 150 to 250 | at least 3.5 | at least 2 | at most 150 | at most 200 | at most 2 | 8 to 12 |
-| least margin | 24.8 (ff_hot) | 0.410 (ff_hot) | 5.25 (ff_hot) | 32.5 (ss_hot) | 183.6 (sf_hot) | 0.675 (ss_cold) | missed by 2.84 (ss_hot) |
+| least margin | 24.8 (ff_hot) | 0.410 (ff_hot) | 5.25 (ff_hot) | 32.5 (ss_hot) | 183.6 (sf_hot) | 0.875 (ss_cold) | missed by 2.84 (ss_hot) |
 
 Most of the off current at hot corners is drawn from REF: while EN is low, W is held at REF and the W- buffer's shunt device sits at a gate voltage of REF in weak inversion (11.5 nA at ff_hot, 15.3 nA at sf_hot, miss:w_hold_ref_leak). VDD supplies about 1 nA.
 
-Under mismatch (mc_leq_mid, 40 fixed-seed samples at tt), Leq at the middle code runs from 192.8 uH (sample 9) to 217.5 uH (sample 16), every sample inside the row's window, with a mean of 206.1 uH and a sigma of 2.36% of the mean. The row mc_leq_mid_sigma of signoff/grounded_inductor.toml holds that sigma to the sizing's budget of 3%. `gyrator spread` reads the sizing's 2.81% as 18.9% above the samples, within its bound of 35%. The block wakes in 0.875 us in every one of the 40 samples (mc_wake).
+Under mismatch (mc_leq_mid, 40 fixed-seed samples at tt), Leq at the middle code runs from 192.8 uH (sample 9) to 217.5 uH (sample 16), every sample inside the row's window, with a mean of 206.1 uH and a sigma of 2.36% of the mean. The row mc_leq_mid_sigma of signoff/grounded_inductor.toml holds that sigma to the sizing's budget of 3%. `gyrator spread` reads the sizing's 2.81% as 18.9% above the samples, within its bound of 35%. The block wakes in 0.825 us in 29 of the 40 samples and in 0.850 us in the other 11 (mc_wake).
 
 The same sum at three designs with one scale for both lines, from the sizing's own functions (sizing.mismatch.gains, units and sources) in a one-off script on the search's result of 2026-12-26, against the 40 samples of `signoff sim signoff/grounded_inductor.toml ac --corner tt --schematic --samples 40` on the same day (the second and third on netlists edited by hand to the scale and count given):
 
@@ -91,15 +91,15 @@ The fault c2_halved, C2 drawn at half its area by a patch on the view writer, is
 
 ## Wake-up
 
-After EN rises the reference starts, and until it runs and VBW and VCP are near their levels, the bias cells hold W at REF and bring Z down from VDD to about one follower VGS above REF (doc/gm_reference.md). The holds then release and the loop settles. wake_us is the end of the first one-period window at 2 MHz after which every window stays within 5% of the settled \|Z\|, so the figure includes up to one period (0.5 us) after the port has settled. In the run above the slowest corner is ss_cold, code 0, at 1.325 us, a margin of 0.675 us on the 2 us row. At the hot corners code 0 rings through about -9% near 1.2 us, which sets its figure. The plot is \|Z\| at 2 MHz against the end of the window after EN at tt, each code over its own settled value, from the same run.
+After EN rises the reference starts, and until it runs and VBW and VCP are near their levels, the bias cells hold W at REF and bring Z down from VDD to about one follower VGS above REF (doc/gm_reference.md). The holds then release and the loop settles. wake_us is the end of the first one-period window at 2 MHz after which every window stays within 5% of the settled \|Z\|, so the figure includes up to one period (0.5 us) after the port has settled. \|Z\| is taken from the difference of two transients driven at +1 uA and -1 uA, because after the holds release IN moves by itself by up to 60 mV, against 1 to 4 mV from the drive, and a single run reads that drift as \|Z\| (design review E1). In the run above the slowest corner is ss_cold at code 3, 1.125 us, a margin of 0.875 us on the 2 us row. At the cold corners the top code is the slowest, and at tt code 0. The plot is \|Z\| at 2 MHz against the end of the window after EN at tt, each code over its own settled value, from the same run.
 
 ![wake-up at tt](figures/wake.png)
 
-Each EN rise dumps the charge of C2 from VDD down to its precharge level, 2.9 to 3.9 pC and 300 to 363 uA at its peak, into REF, so REF must come from a low-impedance source: with 1 kohm in series with REF it rises by 0.19 V and W and IN reach 0.43 V, though the wake figure does not change (design review H4). The holds are weaker than the plan asks in two cases, both listed in signoff/pending: on a supply ramp with EN tied high, Z is not lifted and W and IN fall to 0 V while W is held (miss:ramp_w_hold), and the precharge leaves Z 100 to 120 mV under its level, so that a port loaded with 127 pF or 100 pF of coupling does not settle within 5 us (miss:hold_handover).
+Each EN rise dumps the charge of C2 from VDD down to its precharge level, 2.9 to 3.9 pC and 300 to 363 uA at its peak, into REF, so REF must come from a low-impedance source: with 1 kohm in series with REF it rises by 0.19 V and W and IN reach 0.43 V, though the wake figure does not change (design review H4). The holds are weaker than the plan asks in two cases, both listed in signoff/pending: on a supply ramp with EN tied high, Z is not lifted and W and IN fall to 0 V while W is held (miss:ramp_w_hold), and the precharge leaves Z 100 to 120 mV under its level, so that with 127 pF at IN or 100 pF of coupling IN rings between 0.245 and 0.285 V after the holds release (miss:hold_handover).
 
 ## Checks against the tool
 
-`gyrator characterise` runs benches/ac.sp and benches/dc.sp on the same netlists at tt, and dc again at ff and 85 C. It holds the fitted Leq against (R2 + Rw)(C2 + Cz)/(gm beta) with the fbvdba's own figures from its characterisation, the supply current against the tool's branch currents with the bias run's currents, and the off current against the tool's summed leakage of the two bias cells and of the W- buffer's shunt that REF feeds. From `make characterise-full` on the tree of commit b81d37b (doc/runs/characterise.md):
+`gyrator characterise` runs benches/ac.sp and benches/dc.sp on the same netlists at tt, and dc again at ff and 85 C. It holds the fitted Leq against (R2 + Rw)(C2 + Cz)/(gm beta) with the fbvdba's own figures from its characterisation, the supply current against the tool's branch currents with the bias run's currents, and the off current against the tool's summed leakage of the two bias cells and of the W- buffer's shunt that REF feeds. From `make characterise-full` on the tree of commit 9046f56 (doc/runs/characterise.md):
 
 | figure | corner | bench | tool or hand law | error | bound |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The off current of the bench holds the fbvdba's other devices as well, which the
 |---|---|---|
 | benches/ac.sp | .ac from 10 kHz to 20 MHz at each code, 1 A into IN | leq_mid_uh, leq_ratio, leq_band_mhz, req_kohm, rs_ohm, Leq of each code |
 | benches/dc.sp | .op at each code with EN high, and with EN low | idd_ua, ioff_na (each the largest over the codes, ioff from VDD, REF and the logic pins), ioff_vdd_na, ioff_ref_na, the DC levels of IN, Z and W at the middle code, IN with EN low |
-| benches/wake.sp | at each code, .op and .ac at 2 MHz around the EN-high point, then a 5 us transient from the EN-low point with EN rising at 50 ns and 1 uA at 2 MHz into IN | wake_us (largest over the codes), each code's figure and settled \|Z\| |
+| benches/wake.sp | at each code, .op and .ac at 2 MHz around the EN-high point, then two 5 us transients from the EN-low point with EN rising at 50 ns and +1 uA and -1 uA at 2 MHz into IN | wake_us (largest over the codes), each code's figure and settled \|Z\| |
 | benches/wake_mid.sp | the same at the middle code, for the mismatch samples | wake_us, the settled \|Z\| |
 
-The decks drive REF from build/benches/levels.sp, which `make views` writes from the design. Every deck clamps IN to the rails with two junction diodes of no capacitance, which carry no current inside the rails and remove a false operating point with IN near 1e7 V, where the body expression of res_xhigh_po turns negative (design review M6, W2). It keeps ngspice's own order of Newton, gmin stepping and source stepping, resets before each analysis, and sets IN to REF as the operating point's first guess; with source stepping alone most corners fell back to a transient operating point once the bias cells gained their holds. Each deck writes its vectors into its run folder, and `gyrator post ac`, `dc`, `wake` or `wake_mid` reads them. The admittance is fitted from 10 kHz to 2 MHz to Y = 1/Rp + 1/(Rs + s L), and the 10% band edge is interpolated in log frequency between the two points around it. For the wake-up figure a one-period lock-in at 2 MHz slides over the transient in 25 ns steps, and the settled \|Z\| comes from the .ac. An EN-high point that draws less than 10 uA, or a \|Z\| that never settles, prints wake_us as the length of the run (5 us), so the row fails with a number. A figure that cannot be computed, a sweep that ends short of 20 MHz, or an EN-high point with IN more than 50 mV from REF voids the run. The transient's 5 ns step read every code the same as a 0.2 ns step at tt and ss_cold. With `taskset -c 0,1` on a loaded machine (2026-12-26), one corner of wake takes 14 to 20 s and the 40 samples of wake_mid 171 s.
+The decks drive REF from build/benches/levels.sp, which `make views` writes from the design. Every deck clamps IN to the rails with two junction diodes of no capacitance, which carry no current inside the rails and remove a false operating point with IN near 1e7 V, where the body expression of res_xhigh_po turns negative (design review M6, W2). It keeps ngspice's own order of Newton, gmin stepping and source stepping, resets before each analysis, and sets IN to REF as the operating point's first guess; with source stepping alone most corners fell back to a transient operating point once the bias cells gained their holds. Each deck writes its vectors into its run folder, and `gyrator post ac`, `dc`, `wake` or `wake_mid` reads them. The admittance is fitted from 10 kHz to 2 MHz to Y = 1/Rp + 1/(Rs + s L), and the 10% band edge is interpolated in log frequency between the two points around it. For the wake-up figure a one-period lock-in at 2 MHz slides in 25 ns steps over the difference of the two transients, and the settled \|Z\| comes from the .ac. An EN-high point that draws less than 10 uA, or a \|Z\| that never settles, prints wake_us as the length of the run (5 us), so the row fails with a number. A figure that cannot be computed, a sweep that ends short of 20 MHz, or an EN-high point with IN more than 50 mV from REF voids the run. The transient's 5 ns step reads every code within one 25 ns slide of a 0.2 ns step with reltol=1e-4 at tt and ss_cold. A 0.2 ns step at the default reltol strays by 100 ns at ss_cold, code 0, where the port dips to the band's edge just after the holds release. With `taskset -c 0,1` on a loaded machine (2026-12-26), one corner of wake takes 21 s and the 40 samples of wake_mid 122 s.
