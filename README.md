@@ -15,20 +15,20 @@ The characterisations in `make check` run tt and the corners where each of their
 
 ## Stage times
 
-`.ci/run` on a clean clone of commit 752ad85, with an empty HOME on two cores (taskset -c 0,1), 2026-12-26, took 2263 s in all. `make check` prints the time of each of its stages.
+`.ci/run` on a clean clone of commit c3e65ae, with an empty HOME on two cores (taskset -c 0,1), 2026-12-26, took 1639 s in all. `make check` prints the time of each of its stages.
 
 | stage | time (s) | budget of the plan (s) |
 |---|---|---|
-| make env | 34 | |
-| make tables | 228 | 300 |
-| make (sizing and views) | 254 | 180 |
-| crosscheck, compare, characterise, characterise-bias | 49, 30, 989, 101 | 480 |
-| guard rings, paper | 8, 2 | |
-| tests (466 passed, 4 expected failures) | 313 | 300 |
-| typecheck | 8 | |
-| signoff run (spec 144 s, faults 98 s) | 243 | about 2100 |
+| make env | 28 | |
+| make tables | 179 | 300 |
+| make (sizing and views) | 213 | 180 |
+| crosscheck, compare, characterise, characterise-bias | 34, 23, 152, 74 | 480 |
+| guard rings, paper | 6, 2 | |
+| tests (620 passed, 4 expected failures) | 298 | 300 |
+| typecheck | 7 | |
+| signoff run (spec 351 s, faults 267 s) | 619 | about 2100 |
 
-On the schematic, one corner of benches/ac.sp takes 4.9 s and of benches/dc.sp 4.0 s on two cores, and the 40 mismatch samples of ac 92 s (doc/grounded_inductor.md). The sizing, the characterisations and the tests are over their budgets of the plan; the room kept for the extracted benches is what signoff leaves of the 60 minutes.
+In the signoff run of the same CI run, which runs two simulations at a time, one corner of benches/ac.sp took 4.0 s, of benches/dc.sp 4.1 s and of benches/wake.sp 18.8 s, one sample of benches/wake_mid.sp 5.8 s, and the 40 samples of wake_mid 121 s. The characterisations in CI are their short forms (Commands). The sizing is over its budget of the plan, and the tests are within 2 s of theirs; the room kept for the extracted benches is what signoff leaves of the 60 minutes.
 
 ## Tools
 

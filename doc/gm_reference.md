@@ -77,7 +77,7 @@ Rb is 37.15 kohm at tt (12 segments). The reference carries 1.875 uA in each bra
 
 ## Sizing
 
-`gyrator size` sizes the fbvdba first (doc/sizing.md) and then both cells. The reference current is one pair finger at the pair's own current density. The devices that copy NG and PG (the reference itself, TAILN, VCNP and VCPP) are drawn at one scale and those that copy VBW (the tails, TAILP, CBP and the W buffer's source) at another, each chosen by the mismatch stage for the least settling time of the slow lines that holds the sigma of Leq (doc/sizing.md, Mismatch). The default design takes three times a pair finger for the reference and two times a tail unit for the tail line. Rb is solved from the tables at tt so that VSG(P1) - VSG(P2) = I Rb, with P2's body on VDD and its drain on N2, and the segment length for 12 equal segments comes from two segments of the kit's model at tt. The tail line takes as many n copies as put one tail unit at the tails' density. The counts of the self-cascodes (VCN from two p copies over four 8 um devices, VCP from two n units under two in each column) were found by hand at all 11 corners against the tool's own ideal levels, within 0.03 V at each.
+`gyrator size` sizes the fbvdba first (doc/sizing.md) and then both cells. The reference current is one pair finger at the pair's own current density. The devices that copy NG and PG (the reference itself, TAILN, VCNP and VCPP) are drawn at one scale and those that copy VBW (the tails, TAILP, CBP and the W buffer's source) at another, each chosen by the mismatch stage for the least settling time of the slow lines that holds the sigma of Leq (doc/sizing.md, Mismatch). The default design takes three times a pair finger for the reference and two times a tail unit for the tail line. Rb is solved from the tables at tt so that VSG(P1) - VSG(P2) = I Rb, with P2's body on VDD and its drain on N2, and the segment length for 12 equal segments comes from two segments of the kit's model at tt. The tail line takes as many n copies as put one tail unit at the tails' density. The counts of the self-cascodes (VCN from two p copies over four 8 um devices, VCP from two n units under two in each column) are fixed in the tool rather than sized by it, and they were set against the tool's own ideal levels at all 11 corners, within 0.03 V at each.
 
 The tool then runs both cells in ngspice at the 11 corners and at the high and low passive corners (hh, ll) at -40, 27 and 85 C, with a replica tail on VB1 and a replica buffer source on VBW, each drain held at the tool's level. The run refuses a design whose reference current at tt is more than 5% off the tables' aim, and reads every corner's tail and buffer currents, VCN, VCP and the cells' own supply current. The fbvdba's budgets are then checked again at every corner and code with these in place of ideal sources, and Leq at the middle code is computed with R2 and C2 from the same runs. ngspice keeps the body of res_xhigh_po flat over temperature, because it is a voltage-dependent resistor, so the tool takes R2's drift from the tc1 and tc2 of the kit's model card instead (-2.47e-3 per K at the nominal sheet). Every bench still sees a flat R2 (miss:r2_tc_ngspice). The off current of every device of both cells with EN low at ff and 85 C is taken from the tables at its own VDS and VGS = 0, to which Rb's junction current from the bias run is added, and summed for each code. A device that is on with a voltage across it while EN is low stops the tool. The wake-up budget (doc/sizing.md, Wake-up) is checked with the same run's currents and levels.
 

@@ -71,7 +71,7 @@ Most of the off current at hot corners is drawn from REF: while EN is low, W is 
 
 Under mismatch (mc_leq_mid, 40 fixed-seed samples at tt), Leq at the middle code runs from 192.8 uH (sample 9) to 217.5 uH (sample 16), every sample inside the row's window, with a mean of 206.1 uH and a sigma of 2.36% of the mean. The row mc_leq_mid_sigma of signoff/grounded_inductor.toml holds that sigma to the sizing's budget of 3%. `gyrator spread` reads the sizing's 2.81% as 18.9% above the samples, within its bound of 35%. The block wakes in 0.825 us in 29 of the 40 samples and in 0.850 us in the other 11 (mc_wake).
 
-The same sum at three designs with one scale for both lines, from the sizing's own functions (sizing.mismatch.gains, units and sources) in a one-off script on the search's result of 2026-12-26, against the 40 samples of `signoff sim signoff/grounded_inductor.toml ac --corner tt --schematic --samples 40` on the same day (the second and third on netlists edited by hand to the scale and count given):
+The same sum at three designs with one scale for both lines, from the sizing's own functions (sizing.mismatch.gains, units and sources) in a one-off script on the search's result of 2026-12-26, against the 40 samples of `signoff sim signoff/grounded_inductor.toml ac --corner tt --schematic --samples 40` on the same day (the second and third on netlists edited to the scale and count given):
 
 | current-setting devices | R2 segments | sizing (%) | samples (%) |
 |---|---|---|---|
