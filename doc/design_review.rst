@@ -509,6 +509,11 @@ Severity is high where the case makes a row of the specification fail or a check
      - low
      - The sum takes the holds' release from the same run, then the loop's settling and one lock-in period.
      - tests/test_characterise_wake.py; ``gyrator characterise-bias`` (the wake bench at tt against the sum).
+   * - X1
+     - Extracted cells: wake-up 2.775 us after a 1 us supply ramp (sf_cold, code 0); schematic at 1.62 V, -40 C: 2.725 us (ss).
+     - high
+     - Open: miss:ramp_w_hold, study:crossings.
+     - ``signoff sim`` wake at vdd=1.62; a ramp deck outside the benches, 6f50844.
 
 Second review of the plan
 -------------------------

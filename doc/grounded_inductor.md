@@ -20,6 +20,10 @@ The block is a netlist so far (spice/grounded_inductor.spice, written by `make v
 
 At DC the block is nearly a short from IN to REF, with a gain of several thousand from IN to Z. IN may only be AC-coupled or loaded by a circuit that leaves its DC level to the block, and every bench feeds it from a current source with no DC part.
 
+The results hold at 1.8 V. At 1.62 V and -40 C the wake-up exceeds 2 us at every process corner, by `signoff sim signoff/grounded_inductor.toml wake --schematic --at vdd=1.62` on the tree of 6f50844 (study:crossings).
+
+The W- buffer carries the whole port current, so the peak current into IN must stay below the buffer's quiescent current, 18.6 uA at ff_cold to 25.6 uA at ss_hot, above which the block no longer acts as an inductor. At ff_cold, Leq from the phase of a 1 MHz sine stays within 2.4% of the .ac figure up to 19 uA peak at codes 1 and 3 and more than doubles at 20 uA. The currents are from an .op of the schematic at every corner, and the Leq figures from 1 MHz sine transients at tt and ff_cold, both outside the benches, on the tree of 6f50844.
+
 ## Sized values
 
 From `gyrator size targets/grounded_inductor.toml` (make) on 2026-12-26. The target asks for Leq of 200 uH at the middle code, Req of 10 kohm, a band of 2 MHz, 150 uA of supply and a wake-up of 2 us. A target is refused when Leq at the middle code leaves the target's Leq by more than 25% at any of the 11 corners, with nominal passives and the bias cells' own currents, when no pair of scales holds the sigma of Leq to 3%, or when the wake-up estimate exceeds its budget (doc/sizing.md).
@@ -95,7 +99,7 @@ After EN rises the reference starts, and until it runs and VBW and VCP are near 
 
 ![wake-up at tt](figures/wake.png)
 
-Each EN rise dumps the charge of C2 from VDD down to its precharge level, 2.9 to 3.9 pC and 300 to 363 uA at its peak, into REF, so REF must come from a low-impedance source: with 1 kohm in series with REF it rises by 0.19 V and W and IN reach 0.43 V, though the wake figure does not change (design review H4). The holds are weaker than the plan asks in two cases, both listed in signoff/pending: on a supply ramp with EN tied high, Z is not lifted and W and IN fall to 0 V while W is held (miss:ramp_w_hold), and the precharge leaves Z 100 to 120 mV under its level, so that with 127 pF at IN or 100 pF of coupling IN rings between 0.245 and 0.285 V after the holds release (miss:hold_handover).
+Each EN rise dumps the charge of C2 from VDD down to its precharge level, 2.9 to 3.9 pC and 300 to 363 uA at its peak, into REF, so REF must come from a low-impedance source: with 1 kohm in series with REF it rises by 0.19 V and W and IN reach 0.43 V, though the wake figure does not change (design review H4). The holds are weaker than the plan asks in two cases, both listed in signoff/pending: on a supply ramp with EN tied high, Z is not lifted and W and IN fall to 0 V while W is held, and with the drawn cells extracted the wake-up after the ramp exceeds 2 us at the cold corners (miss:ramp_w_hold), and the precharge leaves Z 100 to 120 mV under its level, so that with 127 pF at IN or 100 pF of coupling IN rings between 0.245 and 0.285 V after the holds release (miss:hold_handover).
 
 ## Checks against the tool
 
